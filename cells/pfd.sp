@@ -1,0 +1,90 @@
+.subckt pfd ref fb up upb dn dnb vdd vss
+* FLOPS
+* The super-low-threshold flop is used because the regular one needs 64 ps from
+* reset to QN at tt, which alone would make the both-on pulse about 100 ps.
+Xflop_ref vss vdd ref vdd resetb vdd qn_ref DFFASRHQNx1_ASAP7_75t_SL
+Xflop_fb vss vdd fb vdd resetb vdd qn_fb DFFASRHQNx1_ASAP7_75t_SL
+
+* RESET
+* QN of both flops low raises reset_req, and resetb falls about 30 ps later at tt.
+Nreq_p1 req_mid qn_ref vdd vdd pmos_lvt l=20n nfin=2
+Nreq_p2 reset_req qn_fb req_mid vdd pmos_lvt l=20n nfin=2
+Nreq_n1 reset_req qn_ref vss vss nmos_lvt l=20n nfin=1
+Nreq_n2 reset_req qn_fb vss vss nmos_lvt l=20n nfin=1
+* delay chain
+Ndelay1_n1 delay1 reset_req delay1_n vss nmos_lvt l=20n nfin=1 $ stacked to slow the asserting edge
+Ndelay1_n2 delay1_n reset_req vss vss nmos_lvt l=20n nfin=1
+Ndelay1_p delay1 reset_req vdd vdd pmos_lvt l=20n nfin=1
+Ndelay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
+Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=1
+Nreset_n resetb delay2 vss vss nmos_lvt l=20n nfin=2 $ drives both RESETN pins
+Nreset_p resetb delay2 vdd vdd pmos_lvt l=20n nfin=2
+
+* UP OUTPUTS
+Nup_in_n up_a qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on QN
+Nup_in_p up_a qn_ref vdd vdd pmos_lvt l=20n nfin=2
+* The pass gate stands in for one inverter delay on the true side, so up and upb
+* leave through the same number of stages.
+Nup_pass_n up_b vdd up_a vss nmos_lvt l=20n nfin=4
+Nup_pass_p up_b vss up_a vdd pmos_lvt l=20n nfin=4
+Nup_true_n up_c up_b vss vss nmos_lvt l=20n nfin=6
+Nup_true_p up_c up_b vdd vdd pmos_lvt l=20n nfin=6
+Nup_inverse1_n up_d up_a vss vss nmos_lvt l=20n nfin=4
+Nup_inverse1_p up_d up_a vdd vdd pmos_lvt l=20n nfin=4
+Nup_inverse2_n up_e up_d vss vss nmos_lvt l=20n nfin=6
+Nup_inverse2_p up_e up_d vdd vdd pmos_lvt l=20n nfin=6
+* weak cross-coupled pair pulls the crossings together
+Nup_keep1_n up_e up_c vss vss nmos_lvt l=20n nfin=2
+Nup_keep1_p up_e up_c vdd vdd pmos_lvt l=20n nfin=2
+Nup_keep2_n up_c up_e vss vss nmos_lvt l=20n nfin=2
+Nup_keep2_p up_c up_e vdd vdd pmos_lvt l=20n nfin=2
+Nup_drive_n up up_c vss vss nmos_lvt l=20n nfin=24 $ 320-fin switch gates in pump_prop
+Nup_drive_p up up_c vdd vdd pmos_lvt l=20n nfin=8
+Nupb_drive_n upb up_e vss vss nmos_lvt l=20n nfin=24
+Nupb_drive_p upb up_e vdd vdd pmos_lvt l=20n nfin=12
+
+* DOWN OUTPUTS
+* copy of the up side, so the two paths match
+Ndn_in_n dn_a qn_fb vss vss nmos_lvt l=20n nfin=2
+Ndn_in_p dn_a qn_fb vdd vdd pmos_lvt l=20n nfin=2
+Ndn_pass_n dn_b vdd dn_a vss nmos_lvt l=20n nfin=4
+Ndn_pass_p dn_b vss dn_a vdd pmos_lvt l=20n nfin=4
+Ndn_true_n dn_c dn_b vss vss nmos_lvt l=20n nfin=6
+Ndn_true_p dn_c dn_b vdd vdd pmos_lvt l=20n nfin=6
+Ndn_inverse1_n dn_d dn_a vss vss nmos_lvt l=20n nfin=4
+Ndn_inverse1_p dn_d dn_a vdd vdd pmos_lvt l=20n nfin=4
+Ndn_inverse2_n dn_e dn_d vss vss nmos_lvt l=20n nfin=6
+Ndn_inverse2_p dn_e dn_d vdd vdd pmos_lvt l=20n nfin=6
+Ndn_keep1_n dn_e dn_c vss vss nmos_lvt l=20n nfin=2
+Ndn_keep1_p dn_e dn_c vdd vdd pmos_lvt l=20n nfin=2
+Ndn_keep2_n dn_c dn_e vss vss nmos_lvt l=20n nfin=2
+Ndn_keep2_p dn_c dn_e vdd vdd pmos_lvt l=20n nfin=2
+Ndn_drive_n dn dn_c vss vss nmos_lvt l=20n nfin=8
+Ndn_drive_p dn dn_c vdd vdd pmos_lvt l=20n nfin=24
+Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=8
+Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=24
+
+* WIRE LOAD
+Cw_qn_ref qn_ref vss {cwire}
+Cw_qn_fb qn_fb vss {cwire}
+Cw_resetb resetb vss {cwire}
+Cw_req_mid req_mid vss {cwire}
+Cw_reset_req reset_req vss {cwire}
+Cw_delay1 delay1 vss {cwire}
+Cw_delay1_n delay1_n vss {cwire}
+Cw_delay2 delay2 vss {cwire}
+Cw_up_a up_a vss {cwire}
+Cw_up_b up_b vss {cwire}
+Cw_up_c up_c vss {cwire}
+Cw_up_d up_d vss {cwire}
+Cw_up_e up_e vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn_a dn_a vss {cwire}
+Cw_dn_b dn_b vss {cwire}
+Cw_dn_c dn_c vss {cwire}
+Cw_dn_d dn_d vss {cwire}
+Cw_dn_e dn_e vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+.ends
