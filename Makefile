@@ -1,10 +1,9 @@
 CONFIG := signoff/bocquad.toml
 CORNER ?= tt
-N ?= 16
 CORNERS := tt ss ff
 SIM := build/signoff/bocquad.sim
 
-.PHONY: test unit signoff lock plots tuning clean
+.PHONY: test unit signoff tuning clean
 
 # CI
 test: unit signoff
@@ -20,17 +19,10 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$'
 
 # MAIN JOB
-lock:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
-	@case "$(N)" in 10|11|12|13|14|15|16) ;; *) echo "N must be a whole number from 10 to 16" >&2; exit 2;; esac
-	BOCQUAD_N=$(N) signoff sim $(CONFIG) closed_loop --corner $(CORNER)
-	python3 bench/plot_lock.py $(SIM).closed_loop/spec/closed_loop/$(CORNER) doc/lock_transient.png
-
 tuning:
-	signoff sim $(CONFIG) ring_bands --corner tt
-	python3 bench/plot_tuning.py $(SIM).ring_bands/spec/ring_bands/tt doc/tuning_curves.png
-
-plots: lock tuning
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) ring_bands --corner $(CORNER)
+	python3 bench/plot_tuning.py $(SIM).ring_bands/spec/ring_bands/$(CORNER) doc/tuning_curves.png
 
 clean:
 	rm -rf build

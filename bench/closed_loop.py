@@ -18,12 +18,13 @@ PHASE_STEP = 20e-12
 RELEASE_TIME = 4.0e-9
 SETTLE_CYCLES = 10
 STEP = "3p"
-LOOP_STEP = "4p"
+LOOP_STEP = "3p"
+EARLY_EDGE = 1.5e-9
 RING_KICK = "v(xtop.xring.n0)=0 v(xtop.xring.n1)=0 v(xtop.xring.n2)=0 v(xtop.xring.n3)=0 v(xtop.xring.n4)={vdd} v(xtop.xring.n5)={vdd} v(xtop.xring.n6)={vdd} v(xtop.xring.n7)={vdd}"
 
 # Pump codes at N = 16, from the loop calculation on the ring's measured gains.
-PROP_CODE = 8
-INT_CODE = 8
+PROP_CODE = 10
+INT_CODE = 3
 TRIM_CODE = 16
 
 
@@ -71,8 +72,8 @@ def top_instance(setting):
     divide = bits(n // 2, 4)
     ports = ["ref_pin", "0"]
     ports += [level(bit) for bit in bits(setting["band"], 5)]
-    ports += [level(bit) for bit in bits(setting["prop"], 4)] + [level(setting["prop_en"])]
-    ports += [level(bit) for bit in bits(setting["int"], 4)] + [level(setting["hold"])]
+    ports += [level(bit) for bit in bits(setting["prop"], 4)] + ["prop_en"]
+    ports += [f"int{3 - k}" if bit else "0" for k, bit in enumerate(bits(setting["int"], 4))] + ["0"]
     ports += [level(bit) for bit in divide] + [level(n % 2), "rstb"]
     ports += [level(bit) for bit in bits(TRIM_CODE, 5)] * 2
     ports += ["0", "0", "0"] + ["0"] * 6 + ["vdd"]
@@ -121,7 +122,12 @@ def deck(env, setting, body, control, top=ROOT / "top" / "bocquad.sp"):
 
 
 def reference_source(edges, stop):
-    """A PWL reference with 15 ps edges, high for half a period after each rising edge."""
+    """A PWL reference with 15 ps edges, high for half a period after each rising edge.
+
+    One early edge clears the detector after the spurious fb edge of the start, and
+    the reference then rests low until its first edge of the run.
+    """
+    edges = [EARLY_EDGE] + list(edges)
     points = [(0.0, 0.0)]
     for edge in edges:
         if edge + REFERENCE_PERIOD / 2 > stop:
@@ -131,8 +137,16 @@ def reference_source(edges, stop):
     return f"vref ref_source 0 pwl({text})"
 
 
-def release_source():
-    return f"vrstb rstb 0 pwl(0 0 {RELEASE_TIME:.4e} 0 {RELEASE_TIME + 20e-12:.4e} {{vdd}})"
+def release_sources(setting, enable):
+    """Counter release and pump enables, switched by the logic at the release.
+
+    The pumps stay off until the counter is released, because the kit counter's
+    outputs start from the zero state of uic and give fb one spurious edge.
+    """
+    edge = f"pwl(0 0 {RELEASE_TIME:.4e} 0 {RELEASE_TIME + 20e-12:.4e} {{vdd}})"
+    lines = [f"vrstb rstb 0 {edge}", f"vprop_en prop_en 0 {edge if enable else 0}"]
+    lines += [f"vint{3 - k} int{3 - k} 0 {edge if enable else 0}" for k, bit in enumerate(bits(setting["int"], 4)) if bit]
+    return lines
 
 
 # RUNS
@@ -176,7 +190,7 @@ def operating_point(env, setting, vint, reduced):
     kind = "reduced" if reduced else "full"
     top = top_without(env, f"operating_{kind}", DIVIDER + (IDLE_BLOCKS if reduced else ()))
     name = f"operating_{kind}_{int(round(vint * 1e4))}"
-    body = ["vref ref_source 0 0", "vrstb rstb 0 0", f".ic v(xtop.vint)={vint} {RING_KICK}"]
+    body = ["vref ref_source 0 0", "vrstb rstb 0 0", "vprop_en prop_en 0 0", f".ic v(xtop.vint)={vint} {RING_KICK}"]
     control = ["op", "set width=1000", f"print all > {name}.txt"]
     cpu = run(env, name, deck(env, dict(setting, title="operating point"), body, control, top))
     lines = []
@@ -198,7 +212,7 @@ def operating_point(env, setting, vint, reduced):
 def ring_frequency(env, setting, vint, start):
     """Oscillator at a forced vint, the divider held in reset and the pumps off."""
     name = f"ring_b{setting['band']:02d}_{int(round(vint * 1e4))}"
-    body = ["vref ref_source 0 0", "vrstb rstb 0 0", f"vint_force xtop.vint 0 {vint}", f".include {start}"]
+    body = [reference_source([], RELEASE_TIME), "vrstb rstb 0 0", "vprop_en prop_en 0 0", f"vint_force xtop.vint 0 {vint}", f".include {start}"]
     control = [f"tran {STEP} {RELEASE_TIME:.4e} uic", f"wrdata {name}.txt v(xtop.tap1)"]
     top = top_without(env, "reduced", IDLE_BLOCKS)
     cpu = run(env, name, deck(env, dict(setting, title=name), body, control, top))
@@ -239,13 +253,17 @@ def first_feedback(env, setting, vint, name):
     """The oscillator and divider with the reference held low: ring frequency and the first fb edge."""
     start, cpu = operating_point(env, setting, vint, reduced=True)
     stop = RELEASE_TIME + 1.5 * REFERENCE_PERIOD
-    body = ["vref ref_source 0 0", release_source(), f"vint_force xtop.vint 0 {vint}", f".include {start}"]
-    control = [f"tran {STEP} {stop:.4e} uic", f"wrdata {name}.txt v(xtop.fb) v(xtop.tap1)"]
+    body = [reference_source([], stop), *release_sources(setting, False), f"vint_force xtop.vint 0 {vint}", f".include {start}"]
+    control = [f"tran {STEP} {stop:.4e} uic", f"wrdata {name}.txt v(xtop.fb) v(xtop.tap1) v(xtop.up) v(xtop.dn)"]
     top = top_without(env, "reduced", IDLE_BLOCKS)
     cpu += run(env, name, deck(env, dict(setting, title=name), body, control, top))
     table = measure.read_table(env["folder"] / f"{name}.txt")
     threshold = env["vdd"] / 2
     frequency = measure.frequency(table["time"], table["v(xtop.tap1)"], threshold, start=RELEASE_TIME - 1.0e-9)
+    before = table["time"] < RELEASE_TIME
+    for signal in ["v(xtop.up)", "v(xtop.dn)"]:
+        if table[signal][before][-1] > threshold:
+            raise BenchError(f"{signal} is high when the pumps are enabled, so the detector was not cleared")
     edges = measure.crossings(table["time"], table["v(xtop.fb)"], threshold, "rise")
     edges = edges[edges > RELEASE_TIME]
     if len(edges) == 0:
@@ -256,7 +274,7 @@ def first_feedback(env, setting, vint, name):
 def closed_loop(env, setting, vint, first_edge, stop):
     edges = [first_edge - PHASE_STEP + k * REFERENCE_PERIOD for k in range(int(stop / REFERENCE_PERIOD) + 2)]
     start, cpu = operating_point(env, setting, vint, reduced=False)
-    body = [reference_source(edges, stop), release_source(), f".include {start}"]
+    body = [reference_source(edges, stop), *release_sources(setting, True), f".include {start}"]
     control = [
         f"tran {LOOP_STEP} {stop:.4e} uic",
         "let supply = -i(vdd)",
@@ -290,6 +308,7 @@ def main():
 
     threshold = env["vdd"] / 2
     reference = measure.crossings(table["time"], table["v(ref_pin)"], threshold, "rise")
+    reference = reference[reference > RELEASE_TIME]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], threshold, "rise")
     feedback = feedback[feedback > RELEASE_TIME]
     offsets = measure.edge_offsets(reference, feedback)

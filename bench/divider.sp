@@ -5,6 +5,7 @@ divider: prescaler and counter over input frequency and N
 
 .param period=200p edge=15p
 .param release={3*period}
+* expected first fb edge, good to one input cycle
 .param first={release+13*period+100p}
 .param change2={first+17*period} change3={first+27*period} change4={first+38*period}
 .param change5={first+50*period} change6={first+63*period} change7={first+77*period}
@@ -25,9 +26,9 @@ vrelease release_b 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 Xrelease vss vdd_bench release_b rstb INVx1_ASAP7_75t_R
 
 * CODES
-* The sequence is N = 16 10 11 12 13 14 15, one fb period each. A code changes
-* about one input cycle after the fb edge that opens its period, well before the
-* counter samples s and loads P.
+* The sequence is N = 16 10 11 12 13 14 15, one fb period each. Each code change
+* falls one to three input cycles after the fb edge that opens its period, before
+* the counter samples s and loads P for that period.
 vp3 p3_src 0 pwl(0 {vdd} {change2} {vdd} {change2+edge} 0)
 vp2 p2_src 0 pwl(0 0 {change2} 0 {change2+edge} {vdd})
 vp1 p1_src 0 pwl(0 0 {change4} 0 {change4+edge} {vdd})
@@ -175,7 +176,6 @@ echo "divider_fmax_ghz = $&fmax"
 echo "divider_fmin_ghz = $&fmin"
 echo "divider_power_mw = $&power"
 echo "fb_release_cycles = $&released"
-rusage cputime
 .endc
 
 .end

@@ -15,10 +15,10 @@ vload vload 0 {vdd}
 Ntap_n out in vss vss nmos_lvt l=20n nfin=2
 Ntap_p out in vdd vdd pmos_lvt l=20n nfin=2
 .ends
-vsrc_i src_i 0 pulse(0 {vdd} 96.5p 15p 15p 79p 200p)
-vsrc_q src_q 0 pulse(0 {vdd} 146.5p 15p 15p 79p 200p)
-vsrc_ib src_ib 0 pulse(0 {vdd} 196.5p 15p 15p 79p 200p)
-vsrc_qb src_qb 0 pulse(0 {vdd} 246.5p 15p 15p 79p 200p)
+vsrc_i src_i 0 pulse(0 {vdd} 92.5p 15p 15p 85p 200p)
+vsrc_q src_q 0 pulse(0 {vdd} 142.5p 15p 15p 85p 200p)
+vsrc_ib src_ib 0 pulse(0 {vdd} 192.5p 15p 15p 85p 200p)
+vsrc_qb src_qb 0 pulse(0 {vdd} 242.5p 15p 15p 85p 200p)
 Xtap_i src_i i vtap 0 tap
 Xtap_q src_q q vtap 0 tap
 Xtap_ib src_ib ib vtap 0 tap
@@ -51,7 +51,6 @@ Xload_qb clk_qb vload 0 mux_load
 .options method=trap
 
 .control
-set noaskquit
 save i ib q qb clk_i clk_ib clk_q clk_qb vdd#branch
 let supply = @vdd[dc]
 let half = supply/2

@@ -5,6 +5,7 @@ pfd_pump: detector and both pumps with real-edge inputs
 .include ../cells/bias.sp
 .include ../cells/ring.sp
 
+* MEASUREMENT CONSTANTS
 .csparam cint = {4p*cap_scale}
 .csparam supply = {vdd}
 .csparam vhalf = {vdd/2}
@@ -13,9 +14,11 @@ pfd_pump: detector and both pumps with real-edge inputs
 vdd vdd 0 {vdd}
 
 * BIAS AND RING
-* The bias block reads the held vint. The ring is parked in band 16 with its
-* taps loaded by two inverters each, as in the oscillator bench.
-Xbias vint_held low vtail nbias pbias vmid vdd 0 bias
+* The bias block reads its own copy of the held vint, so that its input current
+* stays out of the integral charge. The ring is parked in band 16 with its taps
+* loaded by two inverters each, as in the oscillator bench.
+vbias_vint bias_vint 0 0.325
+Xbias bias_vint low vtail nbias pbias vmid vdd 0 bias
 Xring vtail vring high low low low low p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 iinject 0 vring 0
 
@@ -43,9 +46,9 @@ vlow low 0 0
 
 * CLOCKS
 * 312.5 MHz from 15 ps edges, each through a kit inverter. A short first pulse
-* sets both flops into a known state, and the edge at 0.8 ns is the one measured.
-vref_src ref_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 800p {vdd} 815p 0 2.4n 0 2.415n {vdd})
-vfb_src fb_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 800p {vdd} 815p 0 2.4n 0 2.415n {vdd})
+* sets both flops into a known state, and the edge at 0.9 ns is the one measured.
+vref_src ref_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n 0 2.5n 0 2.515n {vdd})
+vfb_src fb_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n 0 2.5n 0 2.515n {vdd})
 Xref_in 0 vdd ref_src ref INVx1_ASAP7_75t_R
 Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 
@@ -61,13 +64,19 @@ vvint vint_held 0 0.325
 Rsense vring_pump vring 10
 
 * STATIC PUMPS
-* One pump of each kind with its inputs held, first up-only and then down-only.
+* One pump of each kind with its inputs held. Both run up-only first. Then the
+* integral pump runs down-only, and the proportional pump runs with both halves
+* on, so its forced node takes the difference of the two currents. Down-only
+* would leave 0.5 mA of idle up current with nowhere to go, and the operating
+* point then takes twice as long.
 vstatic_up static_up 0 {vdd}
 vstatic_upb static_upb 0 0
 vstatic_dn static_dn 0 0
 vstatic_dnb static_dnb 0 {vdd}
+vstatic_prop_up static_prop_up 0 {vdd}
+vstatic_prop_upb static_prop_upb 0 0
 Xint_static static_up static_upb static_dn static_dnb nbias pbias high low low low low vmid int_force vdd 0 pump_int
-Xprop_static static_up static_upb static_dn static_dnb nbias pbias high low low low high ring_force vdd 0 pump_prop
+Xprop_static static_prop_up static_prop_upb static_dn static_dnb nbias pbias high low low low high ring_force vdd 0 pump_prop
 vint_force int_force 0 0.325
 Ering_scale ring_scaled 0 int_force 0 0.8
 vring_force ring_force ring_scaled 0.19
@@ -75,12 +84,16 @@ vring_force ring_force ring_scaled 0.19
 * START
 * Ring nodes start near the middle of their swing with a small differential kick.
 * The mean-vring filter of the proportional pump has a 100 ns time constant, so
-* it starts at the running mean of vring found in the first ring run.
+* it starts at the running mean of vring from the injection run, a few mV high.
 .ic v(Xring.n0)=0.23 v(Xring.n1)=0.2 v(Xring.n2)=0.2 v(Xring.n3)=0.2
 + v(Xring.n4)=0.17 v(Xring.n5)=0.2 v(Xring.n6)=0.2 v(Xring.n7)=0.2
 + v(Xprop.vring_mean)={vring_start}
 .nodeset v(Xpfd.qn_ref)={vdd} v(Xpfd.qn_fb)={vdd} v(Xpfd.resetb)={vdd} v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
-+ v(Xbias.ncore)=0.22 v(Xbias.pcore)=0.39 v(vtail)=0.3 v(Xbias.amp)=0.24 v(nbias)=0.4 v(pbias)=0.26
++ v(Xbias.ncore)=0.245 v(Xbias.pcore)={vdd-0.35} v(vtail)={vdd-0.345} v(Xbias.amp)=0.2 v(nbias)=0.4 v(pbias)={vdd-0.446}
++ v(Xint.nref)=0.29 v(Xint.pref)={vdd-0.31} v(Xint.dummy)=0.325 v(Xint.tail)={vdd-0.24}
++ v(Xint.side_a)=0.18 v(Xint.side_b)=0.18 v(Xint.turn)={vdd-0.25}
++ v(Xprop.nref)=0.31 v(Xprop.pref)={vdd-0.26} v(Xprop.dummy)=0.42 v(Xprop.tail)=0.27
++ v(Xprop.side_a)={vdd-0.21} v(Xprop.side_b)={vdd-0.21} v(Xprop.turn)=0.26 v(vring)=0.42
 
 * The shunt gives the nodes of the idle halves a DC path. Without it the
 * operating point does not converge at ff.
@@ -99,7 +112,7 @@ alter vstatic_dn dc = $&supply
 alter vstatic_dnb dc = 0
 dc vint_force 0.2 0.45 0.125
 let int_dn = -i(vint_force)
-let prop_dn = -i(vring_force)
+let prop_dn = dc1.prop_up - i(vring_force)
 let int_up = dc1.int_up
 let prop_up = dc1.prop_up
 
@@ -108,6 +121,8 @@ let high_end = 200*abs(int_up[2] - int_dn[2])/(int_up[2] + int_dn[2])
 let pump_match_pct = (low_end + high_end + abs(low_end - high_end))/2
 let int_up_mid = int_up[1]
 let int_dn_mid = int_dn[1]
+set up_mid = "$&int_up_mid"
+set dn_mid = "$&int_dn_mid"
 let int_unit_ua = 1e6*(int_up[1] + int_dn[1])/16
 
 let low_end = 200*abs(prop_up[0] - prop_dn[0])/(prop_up[0] + prop_dn[0])
@@ -122,51 +137,31 @@ set prop_unit = "$&prop_unit_ua"
 set prop_droop = "$&prop_up_droop_pct"
 
 * RING GAINS
-* Three short ring runs with the clocks held: the base point, vint 12.5 mV up,
-* and 20 uA injected into vring. They share one window from 0.5 ns, so the slow
-* settling of the ring cancels in the differences.
-setplot const
-let flat = vector(4)
-let flat[1] = supply
-let flat[2] = 1e-9
-let flat[3] = supply
-set stop = 2.0n
-foreach run 1 2 3
+* Two short runs, one with vint 12.5 mV up and one with 20 uA injected into
+* vring, against the start of the pulse run. All three share the clocks and one
+* ring period from 0.2 ns, before the measured edge, so the start-up of the ring
+* cancels in the differences.
+foreach run 1 2
   reset
-  alter @vref_src[pwl] = flat
-  alter @vfb_src[pwl] = flat
   alter vstatic_up dc = 0
   alter vstatic_upb dc = $&supply
   alter vstatic_dnb dc = $&supply
-  if $run = 2
-    alter vvint dc = 0.3375
-  end
-  if $run = 3
+  if $run = 1
+    alter vbias_vint dc = 0.3375
+  else
     alter iinject dc = 20e-6
   end
-  tran 1p $stop 0 3p
+  tran 1p 0.85n 0 3p
   let ring_diff = v(xring.n0) - v(xring.n4)
-  meas tran first_cross when ring_diff=0 rise=1 from=0.5n
-  meas tran last_cross when ring_diff=0 rise=4 from=0.5n
-  let ring_freq = 3/(last_cross - first_cross)
+  meas tran first_cross when ring_diff=0 rise=1 from=0.2n
+  meas tran last_cross when ring_diff=0 rise=2 from=0.2n
+  let ring_freq = 1/(last_cross - first_cross)
   set freq$run = "$&ring_freq"
-  if $run = 1
+  if $run = 2
     meas tran vring_avg avg v(vring) from=first_cross to=last_cross
     set vring_run = "$&vring_avg"
-    let tail = last_cross + 0.4/ring_freq
-    set stop = "$&tail"
   end
 end
-let kv = ($freq2 - $freq1)/0.0125
-let kf = ($freq3 - $freq1)/20e-6
-let ring_ghz = $freq1/1e9
-let kv_ghz_per_v = kv/1e9
-let kf_ghz_per_ma = kf/1e12
-set kv_value = "$&kv"
-set kf_value = "$&kf"
-set ring_f = "$&ring_ghz"
-set kv_ghz = "$&kv_ghz_per_v"
-set kf_ghz = "$&kf_ghz_per_ma"
 
 * PULSES
 alterparam vring_start = $vring_run
@@ -174,32 +169,41 @@ reset
 alter vstatic_up dc = 0
 alter vstatic_upb dc = $&supply
 alter vstatic_dnb dc = $&supply
-tran 1p 1.75n 0 1p
-meas tran up_rise when v(up)=$&vhalf rise=1 td=0.75n
-meas tran up_fall when v(up)=$&vhalf fall=1 td=0.75n
-meas tran dn_rise when v(dn)=$&vhalf rise=1 td=0.75n
-meas tran dn_fall when v(dn)=$&vhalf fall=1 td=0.75n
+tran 1p 1.5n 0 1p
+let ring_diff = v(xring.n0) - v(xring.n4)
+meas tran first_cross when ring_diff=0 rise=1 from=0.2n
+meas tran last_cross when ring_diff=0 rise=2 from=0.2n
+let freq0 = 1/(last_cross - first_cross)
+let kv = ($freq1 - freq0)/0.0125
+let kf = ($freq2 - freq0)/20e-6
+let ring_ghz = freq0/1e9
+let kv_ghz_per_v = kv/1e9
+let kf_ghz_per_ma = kf/1e12
+
+meas tran up_rise when v(up)=$&vhalf rise=1 td=0.85n
+meas tran up_fall when v(up)=$&vhalf fall=1 td=0.85n
+meas tran dn_rise when v(dn)=$&vhalf rise=1 td=0.85n
+meas tran dn_fall when v(dn)=$&vhalf fall=1 td=0.85n
 let last_rise = (up_rise + dn_rise + abs(up_rise - dn_rise))/2
 let first_fall = (up_fall + dn_fall - abs(up_fall - dn_fall))/2
 let reset_width_ps = 1e12*(first_fall - last_rise)
-meas tran qn_ref_fall when v(xpfd.qn_ref)=$&vhalf fall=1 td=0.75n
-meas tran qn_fb_fall when v(xpfd.qn_fb)=$&vhalf fall=1 td=0.75n
-meas tran resetb_fall when v(xpfd.resetb)=$&vhalf fall=1 td=0.75n
+meas tran qn_ref_fall when v(xpfd.qn_ref)=$&vhalf fall=1 td=0.85n
+meas tran qn_fb_fall when v(xpfd.qn_fb)=$&vhalf fall=1 td=0.85n
+meas tran resetb_fall when v(xpfd.resetb)=$&vhalf fall=1 td=0.85n
 let last_set = (qn_ref_fall + qn_fb_fall + abs(qn_ref_fall - qn_fb_fall))/2
 let reset_delay_ps = 1e12*(resetb_fall - last_set)
 
 * STATIC OFFSET
 * Skew counts positive when ref leads. Extra skew in either direction adds the
 * current of the wider side, so the zero of the net charge follows from the
-* charge at zero skew. The run ends 1 ns after the edge, once both pumps are
-* back at their idle currents, and the idle current stands for the rest of the
-* period.
-meas tran int_idle avg i(vvint) from=0.72n to=0.82n
-meas tran int_pulse integ i(vvint) from=0.75n to=1.75n
-let charge = int_pulse + int_idle*2.2n
-let slope = dc2.int_dn_mid
+* charge at zero skew. The run ends 0.6 ns after the edge, once both pumps are
+* back at idle. The idle leakage into vint is left out: it is under 2 nA, still
+* settling at this point, and a 4 ns run at ff moved the offset by 0.2 ps with it.
+meas tran int_idle avg i(vvint) from=0.82n to=0.9n
+meas tran charge integ i(vvint) from=0.85n to=1.5n
+let slope = $dn_mid
 if charge < 0
-  let slope = dc2.int_up_mid
+  let slope = $up_mid
 end
 let static_offset_ps = -1e12*charge/slope
 
@@ -211,22 +215,20 @@ let static_offset_ps = -1e12*charge/slope
 * to the fundamental once subtracted.
 let omega = 2*pi*312.5e6
 let ring_current = (v(vring_pump) - v(vring))/10
-meas tran ring_idle avg ring_current from=0.72n to=0.82n
+meas tran ring_idle avg ring_current from=0.82n to=0.9n
 let int_cos = (i(vvint) - int_idle)*cos(omega*time)
 let int_sin = (i(vvint) - int_idle)*sin(omega*time)
 let ring_cos = (ring_current - ring_idle)*cos(omega*time)
 let ring_sin = (ring_current - ring_idle)*sin(omega*time)
-meas tran int_c integ int_cos from=0.75n to=1.75n
-meas tran int_s integ int_sin from=0.75n to=1.75n
-meas tran ring_c integ ring_cos from=0.75n to=1.75n
-meas tran ring_s integ ring_sin from=0.75n to=1.75n
+meas tran int_c integ int_cos from=0.85n to=1.5n
+meas tran int_s integ int_sin from=0.85n to=1.5n
+meas tran ring_c integ ring_cos from=0.85n to=1.5n
+meas tran ring_s integ ring_sin from=0.85n to=1.5n
 let period = 3.2n
 let int_re = 2*int_c/period
 let int_im = -2*int_s/period
 let ring_re = 2*ring_c/period
 let ring_im = -2*ring_s/period
-let kv = $kv_value
-let kf = $kf_value
 let dev_re = kv*int_im/(omega*cint) + kf*ring_re
 let dev_im = -kv*int_re/(omega*cint) + kf*ring_im
 let beta = sqrt(dev_re^2 + dev_im^2)*period
@@ -245,8 +247,8 @@ echo "prop_unit_ua = $prop_unit"
 echo "prop_up_droop_pct = $prop_droop"
 echo "vint_ripple_uv = $&vint_ripple_uv"
 echo "ring_fund_ua = $&ring_fund_ua"
-echo "ring_ghz = $ring_f"
-echo "kv_ghz_per_v = $kv_ghz"
-echo "kf_ghz_per_ma = $kf_ghz"
+echo "ring_ghz = $&ring_ghz"
+echo "kv_ghz_per_v = $&kv_ghz_per_v"
+echo "kf_ghz_per_ma = $&kf_ghz_per_ma"
 .endc
 .end

@@ -3,9 +3,10 @@ ring_bands: tuning curves of the bias and ring cells with their real loads
 .include ../cells/bias.sp
 .include ../cells/ring.sp
 
-* A 3 ps step limit keeps ngspice out of the step collapse it shows with larger
-* steps on these models, mostly at ff.
-.options method=trap rshunt=1e12
+* Every transient is held to 3 ps steps, because larger steps end in a step
+* collapse on these models, mostly at ff. The 10 Gohm shunts let the operating
+* point converge at ff, where it otherwise turns to NaN now and then.
+.options method=trap rshunt=1e10
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -109,13 +110,14 @@ end
 * PILOT RUNS
 * Bands 0 and 31 at 0.20 V and band 31 at 0.325 V, each run alone, time the
 * sweeps.
-foreach pilot 0 31 131
+foreach pilot 1 2 3
   reset
   setplot const
-  if $pilot = 131
-    let c = 31
-  else
-    let c = $pilot
+  let c = 31
+  if $pilot = 1
+    let c = 0
+  end
+  if $pilot < 3
     alter vint dc=0.2
   end
   let pw4 = vector(4)
@@ -143,7 +145,7 @@ foreach pilot 0 31 131
   alter @vband2[pwl] = pw2
   alter @vband1[pwl] = pw1
   alter @vband0[pwl] = pw0
-  if $pilot = 0
+  if $pilot = 1
     tran 0.1p 2.8n 0 3p
   else
     tran 0.1p 1.3n 0 3p
@@ -154,10 +156,14 @@ foreach pilot 0 31 131
   let x = 2/(tb-ta)
   set fv = "$&x"
   setplot const
-  if $pilot = 131
+  if $pilot = 1
+    let fslow[0] = $fv
+  end
+  if $pilot = 2
+    let fslow[31] = $fv
+  end
+  if $pilot = 3
     let ratio = $fv/fslow[31]
-  else
-    let fslow[$pilot] = $fv
   end
 end
 
@@ -414,9 +420,9 @@ foreach vi 0.2 0.325 0.45
     let x = fhigh[f5]
   end
   let per = 1/x
-  let x = 2.4e-9 + 3.2*per
+  let x = 1.8e-9 + 3.2*per
   set tstop = "$&x"
-  let x = 2.4e-9
+  let x = 1.8e-9
   set from = "$&x"
   reset
   alter vint dc=$vi

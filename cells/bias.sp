@@ -11,7 +11,8 @@ Nmd4 amp pd vss vss nmos_lvt l=20n nfin=1
 * CONSTANT-GM CORE
 * The NMOS pair runs in weak inversion, so the current is kT/q*ln(8)/Rs. Its rise
 * with temperature cancels the resistor spread of the slow and fast corners.
-Nmc1a pa pcore vdd vdd pmos_lvt l=20n nfin=2 $ 1:1 mirror, 2.5 uA, three long for vdd rejection
+* 1:1 mirror at 2.5 uA, three long for supply rejection
+Nmc1a pa pcore vdd vdd pmos_lvt l=20n nfin=2
 Nmc1b pa2 pcore pa vdd pmos_lvt l=20n nfin=2
 Nmc1c pcore pcore pa2 vdd pmos_lvt l=20n nfin=2
 Nmc2a pb pcore vdd vdd pmos_lvt l=20n nfin=2
@@ -51,10 +52,10 @@ Cnbias nbias vss {50e-15*cap_scale}
 Cpbias pbias vdd {50e-15*cap_scale}
 
 * REPLICA LOOP
-* The amplifier holds the replica's drain at vint across Rv, so the replica
-* carries vint/Rv plus the 5 uA offset sink, and the ring tail 48 times that.
-* Both see vdd minus roughly the same drain voltage, so their currents follow
-* vdd alike and the loop removes the common part.
+* The amplifier holds vrep at vint, so the replica carries vint/Rv plus the
+* 5 uA offset sink, and the ring tail 48 times that. Rx lifts the replica drain
+* to about the ring supply at mid-range, so replica and tail see the same drain
+* voltage, follow vdd alike, and the loop removes the common part.
 Nma1 atail pbias vdd vdd pmos_lvt l=20n nfin=2 $ about 12 uA
 Nma2 amin vint atail vdd pmos_slvt l=20n nfin=16 $ low vsg for vint up to 0.45 V
 Nma3 amp vrep atail vdd pmos_slvt l=20n nfin=16
@@ -62,7 +63,7 @@ Nma4 ama amin vss vss nmos_slvt l=20n nfin=8 $ stacked for gain
 Nma5 amin amin ama vss nmos_slvt l=20n nfin=8
 Nma6 amb amin vss vss nmos_slvt l=20n nfin=8
 Nma7 amp amin amb vss nmos_slvt l=20n nfin=8
-Ccomp amp vss {500e-15*cap_scale} $ 70 MHz or more at ss, mild peaking at ff
+Ccomp amp vss {500e-15*cap_scale} $ over 60 MHz at ss, 3 dB peaking at ff
 
 Nmg1 g1 vtail vdd vdd pmos_lvt l=20n nfin=48 $ diode, twice the replica, holds the second pole high
 Nmg2 g2 vtail g1 vdd pmos_lvt l=20n nfin=48

@@ -18,7 +18,7 @@ Ninb_n inb_a inb vss vss nmos_lvt l=20n nfin=2
 Ninb_p inb_a inb vdd vdd pmos_lvt l=20n nfin=2
 
 * PREDRIVERS
-Npre_na pre_a in_a vss vss nmos_lvt l=20n nfin=6 $ fanout 3 both ways
+Npre_na pre_a in_a vss vss nmos_lvt l=20n nfin=6 $ fanout about 3 each side
 Npre_pa pre_a in_a vdd vdd pmos_lvt l=20n nfin=6
 Npre_nb pre_b inb_a vss vss nmos_lvt l=20n nfin=6
 Npre_pb pre_b inb_a vdd vdd pmos_lvt l=20n nfin=6
@@ -71,7 +71,7 @@ Ncap_nb vss slow_b vss vss nmos_lvt l=20n nfin=28
 Ncap_pb vdd slow_b vdd vdd pmos_lvt l=20n nfin=28
 
 * RESTORE
-Nra_n out slow_a vss vss nmos_lvt l=20n nfin=18 $ mismatch on slow edges
+Nra_n out slow_a vss vss nmos_lvt l=20n nfin=18 $ delay matching on slow edges
 Nra_p out slow_a vdd vdd pmos_lvt l=20n nfin=22
 Nrb_n outb slow_b vss vss nmos_lvt l=20n nfin=18
 Nrb_p outb slow_b vdd vdd pmos_lvt l=20n nfin=22

@@ -11,12 +11,27 @@
 * CONTROL DECODE
 Nmnpd pdb pd vss vss nmos_lvt l=20n nfin=1
 Nmppd pdb pd vdd vdd pmos_lvt l=20n nfin=1
-Nmns1 sel1b sel1 vss vss nmos_lvt l=20n nfin=1
-Nmps1 sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1
-Nmns0 sel0b sel0 vss vss nmos_lvt l=20n nfin=1
-Nmps0 sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1
-Nmnsw swapb swap vss vss nmos_lvt l=20n nfin=2
-Nmpsw swapb swap vdd vdd pmos_lvt l=20n nfin=2
+Nmns1 sel1b sel1 vss vss nmos_lvt l=20n nfin=4
+Nmps1 sel1b sel1 vdd vdd pmos_lvt l=20n nfin=4
+Nmns1i sel1i sel1b vss vss nmos_lvt l=20n nfin=4
+Nmps1i sel1i sel1b vdd vdd pmos_lvt l=20n nfin=4
+Nmns0 sel0b sel0 vss vss nmos_lvt l=20n nfin=4
+Nmps0 sel0b sel0 vdd vdd pmos_lvt l=20n nfin=4
+Nmns0i sel0i sel0b vss vss nmos_lvt l=20n nfin=4
+Nmps0i sel0i sel0b vdd vdd pmos_lvt l=20n nfin=4
+Nmnsw swapb swap vss vss nmos_lvt l=20n nfin=4
+Nmpsw swapb swap vdd vdd pmos_lvt l=20n nfin=4
+Nmnswi swapi swapb vss vss nmos_lvt l=20n nfin=4
+Nmpswi swapi swapb vdd vdd pmos_lvt l=20n nfin=4
+
+* The gate lines of the selection carry both inputs, so each is held by a
+* capacitor. Without them an edge of one input moves the other by 0.3 ps.
+Cdsel1b sel1b vss {20f*cap_scale}
+Cdsel1i sel1i vss {20f*cap_scale}
+Cdsel0b sel0b vss {20f*cap_scale}
+Cdsel0i sel0i vss {20f*cap_scale}
+Cdswapb swapb vss {20f*cap_scale}
+Cdswapi swapi vss {20f*cap_scale}
 
 * input enables, low in power-down
 Nmnei1 en_i pd vss vss nmos_lvt l=20n nfin=1
@@ -42,66 +57,6 @@ Nmpeb3 en_ib sel0b en_ib_s2 vdd pmos_lvt l=20n nfin=1
 Nmndb dis_ib en_ib vss vss nmos_lvt l=20n nfin=1
 Nmpdb dis_ib en_ib vdd vdd pmos_lvt l=20n nfin=1
 
-* mode lines, low for the selected reading, so that only the leaves in use toggle
-Nmnm001 mq pd vss vss nmos_lvt l=20n nfin=1
-Nmnm002 mq sel1 vss vss nmos_lvt l=20n nfin=1
-Nmnm003 mq sel0 vss vss nmos_lvt l=20n nfin=1
-Nmpm001 m00_s1 pd vdd vdd pmos_lvt l=20n nfin=1
-Nmpm002 m00_s2 sel1 m00_s1 vdd pmos_lvt l=20n nfin=1
-Nmpm003 mq sel0 m00_s2 vdd pmos_lvt l=20n nfin=1
-Nmnm00i mqb mq vss vss nmos_lvt l=20n nfin=1
-Nmpm00i mqb mq vdd vdd pmos_lvt l=20n nfin=1
-Nmnm011 mi pd vss vss nmos_lvt l=20n nfin=1
-Nmnm012 mi sel1 vss vss nmos_lvt l=20n nfin=1
-Nmnm013 mi sel0b vss vss nmos_lvt l=20n nfin=1
-Nmpm011 m01_s1 pd vdd vdd pmos_lvt l=20n nfin=1
-Nmpm012 m01_s2 sel1 m01_s1 vdd pmos_lvt l=20n nfin=1
-Nmpm013 mi sel0b m01_s2 vdd pmos_lvt l=20n nfin=1
-Nmnm01i mib mi vss vss nmos_lvt l=20n nfin=1
-Nmpm01i mib mi vdd vdd pmos_lvt l=20n nfin=1
-Nmnm101 mu pd vss vss nmos_lvt l=20n nfin=1
-Nmnm102 mu sel1b vss vss nmos_lvt l=20n nfin=1
-Nmnm103 mu sel0 vss vss nmos_lvt l=20n nfin=1
-Nmpm101 m10_s1 pd vdd vdd pmos_lvt l=20n nfin=1
-Nmpm102 m10_s2 sel1b m10_s1 vdd pmos_lvt l=20n nfin=1
-Nmpm103 mu sel0 m10_s2 vdd pmos_lvt l=20n nfin=1
-Nmnm10i mub mu vss vss nmos_lvt l=20n nfin=1
-Nmpm10i mub mu vdd vdd pmos_lvt l=20n nfin=1
-
-* leaf enables, low for the one leaf pair in use
-Nmpeq0a eq0b mq vdd vdd pmos_lvt l=20n nfin=1
-Nmpeq0b eq0b swapb vdd vdd pmos_lvt l=20n nfin=1
-Nmneq0a eq0b mq eq0_s vss nmos_lvt l=20n nfin=1
-Nmneq0b eq0_s swapb vss vss nmos_lvt l=20n nfin=1
-Nmpeq1a eq1b mq vdd vdd pmos_lvt l=20n nfin=1
-Nmpeq1b eq1b swap vdd vdd pmos_lvt l=20n nfin=1
-Nmneq1a eq1b mq eq1_s vss nmos_lvt l=20n nfin=1
-Nmneq1b eq1_s swap vss vss nmos_lvt l=20n nfin=1
-Nmpei0a ei0b mi vdd vdd pmos_lvt l=20n nfin=1
-Nmpei0b ei0b swapb vdd vdd pmos_lvt l=20n nfin=1
-Nmnei0a ei0b mi ei0_s vss nmos_lvt l=20n nfin=1
-Nmnei0b ei0_s swapb vss vss nmos_lvt l=20n nfin=1
-Nmpei1a ei1b mi vdd vdd pmos_lvt l=20n nfin=1
-Nmpei1b ei1b swap vdd vdd pmos_lvt l=20n nfin=1
-Nmnei1a ei1b mi ei1_s vss nmos_lvt l=20n nfin=1
-Nmnei1b ei1_s swap vss vss nmos_lvt l=20n nfin=1
-Nmpeu0a eu0b mu vdd vdd pmos_lvt l=20n nfin=1
-Nmpeu0b eu0b swapb vdd vdd pmos_lvt l=20n nfin=1
-Nmneu0a eu0b mu eu0_s vss nmos_lvt l=20n nfin=1
-Nmneu0b eu0_s swapb vss vss nmos_lvt l=20n nfin=1
-Nmpeu1a eu1b mu vdd vdd pmos_lvt l=20n nfin=1
-Nmpeu1b eu1b swap vdd vdd pmos_lvt l=20n nfin=1
-Nmneu1a eu1b mu eu1_s vss nmos_lvt l=20n nfin=1
-Nmneu1b eu1_s swap vss vss nmos_lvt l=20n nfin=1
-Nmpeb0a eb0b en_ib vdd vdd pmos_lvt l=20n nfin=1
-Nmpeb0b eb0b swapb vdd vdd pmos_lvt l=20n nfin=1
-Nmneb0a eb0b en_ib eb0_s vss nmos_lvt l=20n nfin=1
-Nmneb0b eb0_s swapb vss vss nmos_lvt l=20n nfin=1
-Nmpeb1a eb1b en_ib vdd vdd pmos_lvt l=20n nfin=1
-Nmpeb1b eb1b swap vdd vdd pmos_lvt l=20n nfin=1
-Nmneb1a eb1b en_ib eb1_s vss nmos_lvt l=20n nfin=1
-Nmneb1b eb1_s swap vss vss nmos_lvt l=20n nfin=1
-
 * rail exchange of the second input, quadrature with swap only
 Nmnrx1 rxc sel1 vss vss nmos_lvt l=20n nfin=1
 Nmnrx2 rxc sel0 vss vss nmos_lvt l=20n nfin=1
@@ -109,8 +64,10 @@ Nmnrx3 rxc swapb vss vss nmos_lvt l=20n nfin=1
 Nmprx1 rxc_s1 sel1 vdd vdd pmos_lvt l=20n nfin=1
 Nmprx2 rxc_s2 sel0 rxc_s1 vdd pmos_lvt l=20n nfin=1
 Nmprx3 rxc swapb rxc_s2 vdd pmos_lvt l=20n nfin=1
-Nmnrxb rxcb rxc vss vss nmos_lvt l=20n nfin=1
-Nmprxb rxcb rxc vdd vdd pmos_lvt l=20n nfin=1
+Nmnrxb rxcb rxc vss vss nmos_lvt l=20n nfin=4
+Nmprxb rxcb rxc vdd vdd pmos_lvt l=20n nfin=4
+Cdrxc rxc vss {20f*cap_scale}
+Cdrxcb rxcb vss {20f*cap_scale}
 
 * comparator clock, held low in power-down
 Nmnck clkb clk vss vss nmos_lvt l=20n nfin=1
@@ -168,57 +125,38 @@ Nmncd rqb vdd vss vss nmos_lvt l=20n nfin=1
 Nmnkd rqb_u vdd vss vss nmos_lvt l=20n nfin=1
 
 * LEAF DRIVERS
-* Every leaf of the selection has its own driver, gated by the mode so that a
-* leaf that is not read stays quiet. p is the clock, n its inversion one stage
-* later. Spare inverters give every input inverter the same load.
-Nmnpiaa pia ri vss vss nmos_lvt l=20n nfin=1
-Nmnpiab pia eq0b vss vss nmos_lvt l=20n nfin=1
-Nmppiab pia_s eq0b vdd vdd pmos_lvt l=20n nfin=2
-Nmppiaa pia ri pia_s vdd pmos_lvt l=20n nfin=2
-Nmnpica pic ri vss vss nmos_lvt l=20n nfin=1
-Nmnpicb pic eq1b vss vss nmos_lvt l=20n nfin=1
-Nmppicb pic_s eq1b vdd vdd pmos_lvt l=20n nfin=2
-Nmppica pic ri pic_s vdd pmos_lvt l=20n nfin=2
-Nmnpiba pib ri vss vss nmos_lvt l=20n nfin=1
-Nmnpibb pib ei0b vss vss nmos_lvt l=20n nfin=1
-Nmppibb pib_s ei0b vdd vdd pmos_lvt l=20n nfin=2
-Nmppiba pib ri pib_s vdd pmos_lvt l=20n nfin=2
+* Every leaf of the selection has its own driver, so that no driver in use
+* carries a leaf that is switched off further on. p is the clock, n its
+* inversion one stage later. Spare inverters give every input inverter the
+* same load.
+Nmnpia pia ri vss vss nmos_lvt l=20n nfin=1
+Nmppia pia ri vdd vdd pmos_lvt l=20n nfin=1
+Nmnpib pib ri vss vss nmos_lvt l=20n nfin=1
+Nmppib pib ri vdd vdd pmos_lvt l=20n nfin=1
+Nmnpic pic ri vss vss nmos_lvt l=20n nfin=1
+Nmppic pic ri vdd vdd pmos_lvt l=20n nfin=1
 Nmnti ti ri vss vss nmos_lvt l=20n nfin=1
 Nmpti ti ri vdd vdd pmos_lvt l=20n nfin=1
-Nmnnia ni ti vss vss nmos_lvt l=20n nfin=1
-Nmnnib ni ei1b vss vss nmos_lvt l=20n nfin=1
-Nmpnib ni_s ei1b vdd vdd pmos_lvt l=20n nfin=2
-Nmpnia ni ti ni_s vdd pmos_lvt l=20n nfin=2
+Nmnni ni ti vss vss nmos_lvt l=20n nfin=1
+Nmpni ni ti vdd vdd pmos_lvt l=20n nfin=1
 
-Nmnpqaa pqa rq vss vss nmos_lvt l=20n nfin=1
-Nmnpqab pqa eq1b vss vss nmos_lvt l=20n nfin=1
-Nmppqab pqa_s eq1b vdd vdd pmos_lvt l=20n nfin=2
-Nmppqaa pqa rq pqa_s vdd pmos_lvt l=20n nfin=2
-Nmnpqca pqc rq vss vss nmos_lvt l=20n nfin=1
-Nmnpqcb pqc eq0b vss vss nmos_lvt l=20n nfin=1
-Nmppqcb pqc_s eq0b vdd vdd pmos_lvt l=20n nfin=2
-Nmppqca pqc rq pqc_s vdd pmos_lvt l=20n nfin=2
-Nmnpqba pqb rq vss vss nmos_lvt l=20n nfin=1
-Nmnpqbb pqb eu0b vss vss nmos_lvt l=20n nfin=1
-Nmppqbb pqb_s eu0b vdd vdd pmos_lvt l=20n nfin=2
-Nmppqba pqb rq pqb_s vdd pmos_lvt l=20n nfin=2
+Nmnpqa pqa rq vss vss nmos_lvt l=20n nfin=1
+Nmppqa pqa rq vdd vdd pmos_lvt l=20n nfin=1
+Nmnpqb pqb rq vss vss nmos_lvt l=20n nfin=1
+Nmppqb pqb rq vdd vdd pmos_lvt l=20n nfin=1
+Nmnpqc pqc rq vss vss nmos_lvt l=20n nfin=1
+Nmppqc pqc rq vdd vdd pmos_lvt l=20n nfin=1
 Nmntq tq rq vss vss nmos_lvt l=20n nfin=1
 Nmptq tq rq vdd vdd pmos_lvt l=20n nfin=1
-Nmnnqa nq tq vss vss nmos_lvt l=20n nfin=1
-Nmnnqb nq eu1b vss vss nmos_lvt l=20n nfin=1
-Nmpnqb nq_s eu1b vdd vdd pmos_lvt l=20n nfin=2
-Nmpnqa nq tq nq_s vdd pmos_lvt l=20n nfin=2
+Nmnnq nq tq vss vss nmos_lvt l=20n nfin=1
+Nmpnq nq tq vdd vdd pmos_lvt l=20n nfin=1
 
-Nmnpbaa pba rib vss vss nmos_lvt l=20n nfin=1
-Nmnpbab pba eb0b vss vss nmos_lvt l=20n nfin=1
-Nmppbab pba_s eb0b vdd vdd pmos_lvt l=20n nfin=2
-Nmppbaa pba rib pba_s vdd pmos_lvt l=20n nfin=2
+Nmnpba pba rib vss vss nmos_lvt l=20n nfin=1
+Nmppba pba rib vdd vdd pmos_lvt l=20n nfin=1
 Nmntb tb rib vss vss nmos_lvt l=20n nfin=1
 Nmptb tb rib vdd vdd pmos_lvt l=20n nfin=1
-Nmnnba nb tb vss vss nmos_lvt l=20n nfin=1
-Nmnnbb nb eb1b vss vss nmos_lvt l=20n nfin=1
-Nmpnbb nb_s eb1b vdd vdd pmos_lvt l=20n nfin=2
-Nmpnba nb tb nb_s vdd pmos_lvt l=20n nfin=2
+Nmnnb nb tb vss vss nmos_lvt l=20n nfin=1
+Nmpnb nb tb vdd vdd pmos_lvt l=20n nfin=1
 Nmnub ub rib vss vss nmos_lvt l=20n nfin=1
 Nmpub ub rib vdd vdd pmos_lvt l=20n nfin=1
 Nmnvb vb rib vss vss nmos_lvt l=20n nfin=1
@@ -245,57 +183,57 @@ Nmptd td rqb vdd vdd pmos_lvt l=20n nfin=1
 *   10   Q         not Q
 *   11   Ib        not Ib
 Nmnf00a f00 swapb pia vss nmos_lvt l=20n nfin=2
-Nmpf00a f00 swap pia vdd pmos_lvt l=20n nfin=2
-Nmnf00b f00 swap pqa vss nmos_lvt l=20n nfin=2
+Nmpf00a f00 swapi pia vdd pmos_lvt l=20n nfin=2
+Nmnf00b f00 swapi pqa vss nmos_lvt l=20n nfin=2
 Nmpf00b f00 swapb pqa vdd pmos_lvt l=20n nfin=2
 Nmnl00 f00b f00 vss vss nmos_lvt l=20n nfin=2
 Nmpl00 f00b f00 vdd vdd pmos_lvt l=20n nfin=2
 Nmnf01a f01 swapb pib vss nmos_lvt l=20n nfin=2
-Nmpf01a f01 swap pib vdd pmos_lvt l=20n nfin=2
-Nmnf01b f01 swap ni vss nmos_lvt l=20n nfin=2
+Nmpf01a f01 swapi pib vdd pmos_lvt l=20n nfin=2
+Nmnf01b f01 swapi ni vss nmos_lvt l=20n nfin=2
 Nmpf01b f01 swapb ni vdd pmos_lvt l=20n nfin=2
 Nmnl01 f01b f01 vss vss nmos_lvt l=20n nfin=2
 Nmpl01 f01b f01 vdd vdd pmos_lvt l=20n nfin=2
 Nmnf10a f10 swapb pqb vss nmos_lvt l=20n nfin=2
-Nmpf10a f10 swap pqb vdd pmos_lvt l=20n nfin=2
-Nmnf10b f10 swap nq vss nmos_lvt l=20n nfin=2
+Nmpf10a f10 swapi pqb vdd pmos_lvt l=20n nfin=2
+Nmnf10b f10 swapi nq vss nmos_lvt l=20n nfin=2
 Nmpf10b f10 swapb nq vdd pmos_lvt l=20n nfin=2
 Nmnl10 f10b f10 vss vss nmos_lvt l=20n nfin=2
 Nmpl10 f10b f10 vdd vdd pmos_lvt l=20n nfin=2
 Nmnf11a f11 swapb pba vss nmos_lvt l=20n nfin=2
-Nmpf11a f11 swap pba vdd pmos_lvt l=20n nfin=2
-Nmnf11b f11 swap nb vss nmos_lvt l=20n nfin=2
+Nmpf11a f11 swapi pba vdd pmos_lvt l=20n nfin=2
+Nmnf11b f11 swapi nb vss nmos_lvt l=20n nfin=2
 Nmpf11b f11 swapb nb vdd pmos_lvt l=20n nfin=2
 Nmnl11 f11b f11 vss vss nmos_lvt l=20n nfin=2
 Nmpl11 f11b f11 vdd vdd pmos_lvt l=20n nfin=2
 Nmnf0a f0 sel0b f00b vss nmos_lvt l=20n nfin=4
-Nmpf0a f0 sel0 f00b vdd pmos_lvt l=20n nfin=4
-Nmnf0b f0 sel0 f01b vss nmos_lvt l=20n nfin=4
+Nmpf0a f0 sel0i f00b vdd pmos_lvt l=20n nfin=4
+Nmnf0b f0 sel0i f01b vss nmos_lvt l=20n nfin=4
 Nmpf0b f0 sel0b f01b vdd pmos_lvt l=20n nfin=4
 Nmnf1a f1 sel0b f10b vss nmos_lvt l=20n nfin=4
-Nmpf1a f1 sel0 f10b vdd pmos_lvt l=20n nfin=4
-Nmnf1b f1 sel0 f11b vss nmos_lvt l=20n nfin=4
+Nmpf1a f1 sel0i f10b vdd pmos_lvt l=20n nfin=4
+Nmnf1b f1 sel0i f11b vss nmos_lvt l=20n nfin=4
 Nmpf1b f1 sel0b f11b vdd pmos_lvt l=20n nfin=4
 Nmnfl0 fa sel1b f0 vss nmos_lvt l=20n nfin=4
-Nmpfl0 fa sel1 f0 vdd pmos_lvt l=20n nfin=4
-Nmnfl1 fa sel1 f1 vss nmos_lvt l=20n nfin=4
+Nmpfl0 fa sel1i f0 vdd pmos_lvt l=20n nfin=4
+Nmnfl1 fa sel1i f1 vss nmos_lvt l=20n nfin=4
 Nmpfl1 fa sel1b f1 vdd pmos_lvt l=20n nfin=4
 
 * The second input is Q or I in quadrature and held at the idle level
 * otherwise, through three levels like the first.
 Nmns00a s00 swapb pqc vss nmos_lvt l=20n nfin=2
-Nmps00a s00 swap pqc vdd pmos_lvt l=20n nfin=2
-Nmns00b s00 swap pic vss nmos_lvt l=20n nfin=2
+Nmps00a s00 swapi pqc vdd pmos_lvt l=20n nfin=2
+Nmns00b s00 swapi pic vss nmos_lvt l=20n nfin=2
 Nmps00b s00 swapb pic vdd pmos_lvt l=20n nfin=2
 Nmnm00 s00b s00 vss vss nmos_lvt l=20n nfin=2
 Nmpm00 s00b s00 vdd vdd pmos_lvt l=20n nfin=2
 Nmns0a s0 sel0b s00b vss nmos_lvt l=20n nfin=4
-Nmps0a s0 sel0 s00b vdd pmos_lvt l=20n nfin=4
-Nmns0b s0 sel0 vdd vss nmos_lvt l=20n nfin=4
+Nmps0a s0 sel0i s00b vdd pmos_lvt l=20n nfin=4
+Nmns0b s0 sel0i vdd vss nmos_lvt l=20n nfin=4
 Nmps0b s0 sel0b vdd vdd pmos_lvt l=20n nfin=4
 Nmnsa0 sa sel1b s0 vss nmos_lvt l=20n nfin=4
-Nmpsa0 sa sel1 s0 vdd pmos_lvt l=20n nfin=4
-Nmnsa1 sa sel1 vdd vss nmos_lvt l=20n nfin=4
+Nmpsa0 sa sel1i s0 vdd pmos_lvt l=20n nfin=4
+Nmnsa1 sa sel1i vdd vss nmos_lvt l=20n nfin=4
 Nmpsa1 sa sel1b vdd vdd pmos_lvt l=20n nfin=4
 
 * rails of both inputs
@@ -529,10 +467,10 @@ Cry ry vss {20f*cap_scale}
 * StrongARM with two input pairs. Side x discharges faster when
 * pavg + rx > navg + ry. Large input pairs keep the offset inside the ladder range.
 Nmntl tail ck vss vss nmos_lvt l=20n nfin=16
-Nmnip dx pavg tail vss nmos_slvt l=20n nfin=48
-Nmnir dx rx tail vss nmos_slvt l=20n nfin=48
-Nmnin dy navg tail vss nmos_slvt l=20n nfin=48
-Nmniq dy ry tail vss nmos_slvt l=20n nfin=48
+Nmnip dx pavg tail vss nmos_lvt l=20n nfin=48
+Nmnir dx rx tail vss nmos_lvt l=20n nfin=48
+Nmnin dy navg tail vss nmos_lvt l=20n nfin=48
+Nmniq dy ry tail vss nmos_lvt l=20n nfin=48
 Nmnlx ox oy dx vss nmos_lvt l=20n nfin=8
 Nmnly oy ox dy vss nmos_lvt l=20n nfin=8
 Nmplx ox oy vdd vdd pmos_lvt l=20n nfin=8
@@ -563,8 +501,11 @@ Nmpdec dec dm vdd vdd pmos_lvt l=20n nfin=2
 * WIRE LOAD
 Cw_pdb pdb vss {cwire}
 Cw_sel1b sel1b vss {cwire}
+Cw_sel1i sel1i vss {cwire}
 Cw_sel0b sel0b vss {cwire}
+Cw_sel0i sel0i vss {cwire}
 Cw_swapb swapb vss {cwire}
+Cw_swapi swapi vss {cwire}
 Cw_en_i en_i vss {cwire}
 Cw_en_i_s en_i_s vss {cwire}
 Cw_dis_i dis_i vss {cwire}
@@ -575,34 +516,6 @@ Cw_en_ib en_ib vss {cwire}
 Cw_en_ib_s1 en_ib_s1 vss {cwire}
 Cw_en_ib_s2 en_ib_s2 vss {cwire}
 Cw_dis_ib dis_ib vss {cwire}
-Cw_mq mq vss {cwire}
-Cw_m00_s1 m00_s1 vss {cwire}
-Cw_m00_s2 m00_s2 vss {cwire}
-Cw_mqb mqb vss {cwire}
-Cw_mi mi vss {cwire}
-Cw_m01_s1 m01_s1 vss {cwire}
-Cw_m01_s2 m01_s2 vss {cwire}
-Cw_mib mib vss {cwire}
-Cw_mu mu vss {cwire}
-Cw_m10_s1 m10_s1 vss {cwire}
-Cw_m10_s2 m10_s2 vss {cwire}
-Cw_mub mub vss {cwire}
-Cw_eq0b eq0b vss {cwire}
-Cw_eq0_s eq0_s vss {cwire}
-Cw_eq1b eq1b vss {cwire}
-Cw_eq1_s eq1_s vss {cwire}
-Cw_ei0b ei0b vss {cwire}
-Cw_ei0_s ei0_s vss {cwire}
-Cw_ei1b ei1b vss {cwire}
-Cw_ei1_s ei1_s vss {cwire}
-Cw_eu0b eu0b vss {cwire}
-Cw_eu0_s eu0_s vss {cwire}
-Cw_eu1b eu1b vss {cwire}
-Cw_eu1_s eu1_s vss {cwire}
-Cw_eb0b eb0b vss {cwire}
-Cw_eb0_s eb0_s vss {cwire}
-Cw_eb1b eb1b vss {cwire}
-Cw_eb1_s eb1_s vss {cwire}
 Cw_rxc rxc vss {cwire}
 Cw_rxc_s1 rxc_s1 vss {cwire}
 Cw_rxc_s2 rxc_s2 vss {cwire}
@@ -629,28 +542,18 @@ Cw_rqb_u rqb_u vss {cwire}
 Cw_rqb rqb vss {cwire}
 Cw_rqb_d rqb_d vss {cwire}
 Cw_pia pia vss {cwire}
-Cw_pia_s pia_s vss {cwire}
-Cw_pic pic vss {cwire}
-Cw_pic_s pic_s vss {cwire}
 Cw_pib pib vss {cwire}
-Cw_pib_s pib_s vss {cwire}
+Cw_pic pic vss {cwire}
 Cw_ti ti vss {cwire}
 Cw_ni ni vss {cwire}
-Cw_ni_s ni_s vss {cwire}
 Cw_pqa pqa vss {cwire}
-Cw_pqa_s pqa_s vss {cwire}
-Cw_pqc pqc vss {cwire}
-Cw_pqc_s pqc_s vss {cwire}
 Cw_pqb pqb vss {cwire}
-Cw_pqb_s pqb_s vss {cwire}
+Cw_pqc pqc vss {cwire}
 Cw_tq tq vss {cwire}
 Cw_nq nq vss {cwire}
-Cw_nq_s nq_s vss {cwire}
 Cw_pba pba vss {cwire}
-Cw_pba_s pba_s vss {cwire}
 Cw_tb tb vss {cwire}
 Cw_nb nb vss {cwire}
-Cw_nb_s nb_s vss {cwire}
 Cw_ub ub vss {cwire}
 Cw_vb vb vss {cwire}
 Cw_ud ud vss {cwire}

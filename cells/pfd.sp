@@ -38,13 +38,18 @@ Nup_keep1_n up_e up_c vss vss nmos_lvt l=20n nfin=2
 Nup_keep1_p up_e up_c vdd vdd pmos_lvt l=20n nfin=2
 Nup_keep2_n up_c up_e vss vss nmos_lvt l=20n nfin=2
 Nup_keep2_p up_c up_e vdd vdd pmos_lvt l=20n nfin=2
+* Strong pull-downs and weak pull-ups put the up/upb crossing low, so each pmos
+* switch pair in the pumps makes before it breaks and the source node never
+* floats. The upb pull-up is a little stronger than the up one, which trims the
+* static offset of the integral pump to about 1 ps.
 Nup_drive_n up up_c vss vss nmos_lvt l=20n nfin=24 $ 320-fin switch gates in pump_prop
 Nup_drive_p up up_c vdd vdd pmos_lvt l=20n nfin=8
 Nupb_drive_n upb up_e vss vss nmos_lvt l=20n nfin=24
 Nupb_drive_p upb up_e vdd vdd pmos_lvt l=20n nfin=12
 
 * DOWN OUTPUTS
-* copy of the up side, so the two paths match
+* Same stages as the up side. The drivers are mirrored, so the dn/dnb crossing
+* sits high for the nmos switch pairs.
 Ndn_in_n dn_a qn_fb vss vss nmos_lvt l=20n nfin=2
 Ndn_in_p dn_a qn_fb vdd vdd pmos_lvt l=20n nfin=2
 Ndn_pass_n dn_b vdd dn_a vss nmos_lvt l=20n nfin=4

@@ -92,7 +92,7 @@ Ndn0_3 dn0_2 gate_n0 dn0_3 vss nmos_lvt l=20n nfin=4
 Ndn0_4 dn0_3 gate_n0 vss vss nmos_lvt l=20n nfin=4
 
 * STEERING
-Nsteer_up vint upb source_p vdd pmos_slvt l=20n nfin=16 $ 15 mV drop at vint = 0.45 V, code 8
+Nsteer_up vint upb source_p vdd pmos_slvt l=20n nfin=16 $ 17 mV drop at vint = 0.45 V, ss, code 8
 Nsteer_up_dummy dummy up source_p vdd pmos_slvt l=20n nfin=16 $ twin of the output switch
 Nsteer_dn vint dn source_n vss nmos_slvt l=20n nfin=16 $ same gate load as the up pair
 Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=16
@@ -102,7 +102,7 @@ Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=16
 * The source nodes carry about 10 fF, and every mV between dummy and vint becomes a
 * fixed charge per cycle that the loop can only cancel with a static phase offset.
 * Both input drains see a diode, so drain-induced barrier lowering cannot skew the pair.
-Ntail_p tail pref vdd vdd pmos_lvt l=20n nfin=6 $ about 13 uA
+Ntail_p tail pref vdd vdd pmos_lvt l=20n nfin=6 $ about 12 uA
 Nin_plus side_a vint tail vdd pmos_slvt l=20n nfin=40 $ weak inversion up to vint = 0.45 V at ss
 Nin_minus side_b dummy tail vdd pmos_slvt l=20n nfin=40
 Nside_a1 side_a side_a side_a1 vss nmos_slvt l=20n nfin=64 $ low diode voltage keeps the pair saturated at 0.20 V

@@ -21,7 +21,7 @@ Ndiode_n2 diode_n nref vss vss nmos_lvt l=20n nfin=5
 Nmirror_n1 pref nref mirror_n vss nmos_lvt l=20n nfin=10 $ same as the diode
 Nmirror_n2 mirror_n nref vss vss nmos_lvt l=20n nfin=5
 Ndiode_p1 pref pref diode_p vdd pmos_lvt l=20n nfin=40 $ one sixth of a source unit
-Ndiode_p2 diode_p pref vdd vdd pmos_lvt l=20n nfin=10
+Ndiode_p2 diode_p pref vdd vdd pmos_lvt l=20n nfin=20
 
 * en low collapses both gate lines
 Nen_n nref enb vss vss nmos_lvt l=20n nfin=1
@@ -47,8 +47,8 @@ Noff_n0 gate_n0 code0b vss vss nmos_lvt l=20n nfin=1
 
 * GATE BYPASS
 * The top devices couple the source nodes into the gate lines, which sit behind
-* one-fin pass switches. Without these capacitors a pulse lifts gate_p3 by 30 mV
-* and the source loses half its current for a nanosecond.
+* one-fin pass switches. Without these capacitors one pulse lifted gate_p3 by
+* 30 mV, and the gate took about a nanosecond to recover.
 Cbypass_p3 gate_p3 vdd {1.6p*cap_scale}
 Cbypass_p2 gate_p2 vdd {0.8p*cap_scale}
 Cbypass_p1 gate_p1 vdd {0.4p*cap_scale}
@@ -59,17 +59,17 @@ Cbypass_n1 gate_n1 vss {0.2p*cap_scale}
 Cbypass_n0 gate_n0 vss {0.1p*cap_scale}
 
 * UP SOURCES
-* A unit (60 uA) is a pair in series at 1 uA per fin with the top device four
-* times wider. At vring = 0.55 V and ss only about 0.11 V is left across the
-* source and its switch, and this density keeps the droop near 10 %.
+* A unit (60 uA) is a pair in series, the lower device at 0.5 uA per fin and the
+* top one twice as wide. At vring = 0.55 V and ss only about 0.11 V is left
+* across the source and its switch, and this density keeps the droop near 10 %.
 Nup3_1 source_p gate_p3 up3_1 vdd pmos_lvt l=20n nfin=1920 $ eight units
-Nup3_2 up3_1 gate_p3 vdd vdd pmos_lvt l=20n nfin=480
+Nup3_2 up3_1 gate_p3 vdd vdd pmos_lvt l=20n nfin=960
 Nup2_1 source_p gate_p2 up2_1 vdd pmos_lvt l=20n nfin=960 $ four units
-Nup2_2 up2_1 gate_p2 vdd vdd pmos_lvt l=20n nfin=240
+Nup2_2 up2_1 gate_p2 vdd vdd pmos_lvt l=20n nfin=480
 Nup1_1 source_p gate_p1 up1_1 vdd pmos_lvt l=20n nfin=480 $ two units
-Nup1_2 up1_1 gate_p1 vdd vdd pmos_lvt l=20n nfin=120
+Nup1_2 up1_1 gate_p1 vdd vdd pmos_lvt l=20n nfin=240
 Nup0_1 source_p gate_p0 up0_1 vdd pmos_lvt l=20n nfin=240 $ one unit
-Nup0_2 up0_1 gate_p0 vdd vdd pmos_lvt l=20n nfin=60
+Nup0_2 up0_1 gate_p0 vdd vdd pmos_lvt l=20n nfin=120
 
 * DOWN SINKS
 * vring leaves the sinks at least 0.3 V, so they run at 2 uA per fin.
@@ -83,7 +83,7 @@ Ndn0_1 source_n gate_n0 dn0_1 vss nmos_lvt l=20n nfin=60 $ one unit
 Ndn0_2 dn0_1 gate_n0 vss vss nmos_lvt l=20n nfin=30
 
 * STEERING
-Nsteer_up vring upb source_p vdd pmos_slvt l=20n nfin=320 $ 15 mV drop at vring = 0.55 V, code 8
+Nsteer_up vring upb source_p vdd pmos_slvt l=20n nfin=320 $ 15 mV drop at vring = 0.55 V, ss, code 8
 Nsteer_up_dummy dummy up source_p vdd pmos_slvt l=20n nfin=320 $ twin of the output switch
 Nsteer_dn vring dn source_n vss nmos_slvt l=20n nfin=320 $ same gate load as the up pair
 Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=320
@@ -93,9 +93,9 @@ Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=320
 * If the two differ, each switching edge moves the 100 fF of the source nodes and
 * both switches of a pair conduct for a moment, so charge passes between vring
 * and the dummy node and the proportional gain drops with the skew.
-Rsense vring vring_mean {200k*res_scale} $ follower sees the mean of vring only
-Csense vring_mean vss {0.5p*cap_scale}
-Ntail_n tail nref vss vss nmos_lvt l=20n nfin=8 $ about 20 uA
+Rmean vring vring_mean {200k*res_scale} $ follower sees the mean of vring only
+Cmean vring_mean vss {0.5p*cap_scale}
+Ntail_n tail nref vss vss nmos_lvt l=20n nfin=8 $ about 25 uA
 Nin_plus side_a vring_mean tail vss nmos_slvt l=20n nfin=40 $ weak inversion from vring = 0.35 V
 Nin_minus side_b dummy tail vss nmos_slvt l=20n nfin=40
 Nside_a1 side_a side_a side_a1 vdd pmos_slvt l=20n nfin=64 $ low diode voltage keeps the pair saturated at 0.55 V

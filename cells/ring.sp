@@ -9,7 +9,6 @@ Nmt3 vring vtail t2 vdd pmos_lvt l=20n nfin=1152
 Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_vring vring vss {cwire}
-Cw_vrest vrest vss {cwire}
 
 * DELAY STAGES
 * Each inverter drives n(j+5) from n(j), so node k lags n0 by k*45 degrees and
@@ -95,7 +94,7 @@ Cw_n7 n7 vss {cwire}
 
 * BAND CODE
 * A high bit opens its switches, so band 31 carries the least capacitance.
-* Drivers grow with the switch gates they carry.
+* Each driver grows with the switch gates it carries.
 Nbp4 bandb4 band4 vdd vdd pmos_lvt l=20n nfin=8
 Nbn4 bandb4 band4 vss vss nmos_lvt l=20n nfin=8
 Nbp3 bandb3 band3 vdd vdd pmos_lvt l=20n nfin=4
@@ -117,7 +116,7 @@ Cw_bandb0 bandb0 vss {cwire}
 * resistors hold every plate at 0 V in both states, so a band change moves no
 * plate charge. An open plate swings about 0.17 V below ground, where rvt
 * switches leak a tenth of what lvt ones do. Each resistor stays several times
-* the plate's reactance at 5 GHz.
+* the reactance of its plate at 5 GHz.
 Cb0_0 n0 c0_0 {3e-15*cap_scale}
 Nw0_0 c0_0 bandb0 vss vss nmos_rvt l=20n nfin=9
 Rw0_0 c0_0 vss {200e3*res_scale}
@@ -284,40 +283,43 @@ Cw_c7_4 c7_4 vss {cwire}
 * (vtail at vdd) also ends their crowbar current at the trip point.
 Nmh vrest vtail vdd vdd pmos_lvt l=20n nfin=48 $ under 20 mV drop at 60 uA
 Crest vrest vss {100e-15*cap_scale}
+Cw_vrest vrest vss {cwire}
+
 * p(k) inverts n(k+4). Each input idles at its own trip point through the
 * feedback resistor, and 75 kohm with 8 fF keeps the coupling corner far below
 * the lowest band at ff, where a shorter time constant broke the duty cycle.
+* The inverters carry one lvt 2+2 load with their trip point near vdd/2.
 Cc0 n4 g0 {8e-15*cap_scale}
 Rf0 p0 g0 {75e3*res_scale}
-Nrp0 p0 g0 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp0 p0 g0 vrest vdd pmos_lvt l=20n nfin=4
 Nrn0 p0 g0 vss vss nmos_lvt l=20n nfin=3
 Cc1 n5 g1 {8e-15*cap_scale}
 Rf1 p1 g1 {75e3*res_scale}
-Nrp1 p1 g1 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp1 p1 g1 vrest vdd pmos_lvt l=20n nfin=4
 Nrn1 p1 g1 vss vss nmos_lvt l=20n nfin=3
 Cc2 n6 g2 {8e-15*cap_scale}
 Rf2 p2 g2 {75e3*res_scale}
-Nrp2 p2 g2 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp2 p2 g2 vrest vdd pmos_lvt l=20n nfin=4
 Nrn2 p2 g2 vss vss nmos_lvt l=20n nfin=3
 Cc3 n7 g3 {8e-15*cap_scale}
 Rf3 p3 g3 {75e3*res_scale}
-Nrp3 p3 g3 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp3 p3 g3 vrest vdd pmos_lvt l=20n nfin=4
 Nrn3 p3 g3 vss vss nmos_lvt l=20n nfin=3
 Cc4 n0 g4 {8e-15*cap_scale}
 Rf4 p4 g4 {75e3*res_scale}
-Nrp4 p4 g4 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp4 p4 g4 vrest vdd pmos_lvt l=20n nfin=4
 Nrn4 p4 g4 vss vss nmos_lvt l=20n nfin=3
 Cc5 n1 g5 {8e-15*cap_scale}
 Rf5 p5 g5 {75e3*res_scale}
-Nrp5 p5 g5 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp5 p5 g5 vrest vdd pmos_lvt l=20n nfin=4
 Nrn5 p5 g5 vss vss nmos_lvt l=20n nfin=3
 Cc6 n2 g6 {8e-15*cap_scale}
 Rf6 p6 g6 {75e3*res_scale}
-Nrp6 p6 g6 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp6 p6 g6 vrest vdd pmos_lvt l=20n nfin=4
 Nrn6 p6 g6 vss vss nmos_lvt l=20n nfin=3
 Cc7 n3 g7 {8e-15*cap_scale}
 Rf7 p7 g7 {75e3*res_scale}
-Nrp7 p7 g7 vrest vdd pmos_lvt l=20n nfin=4 $ one lvt 2+2 load, trip near vdd/2
+Nrp7 p7 g7 vrest vdd pmos_lvt l=20n nfin=4
 Nrn7 p7 g7 vss vss nmos_lvt l=20n nfin=3
 
 Cw_g0 g0 vss {cwire}

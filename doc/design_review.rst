@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic against the specification. Each
-fault below comes with the case that showed it. Cases 1 to 13 come from the first review and cases 14 to 18 from
-a second one, which read the plan again and worked each case through the blocks by hand. A status of *covered*
-means that the named bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet,
-and the case stands in ``signoff/pending`` until it is.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic against the specification, and
+nothing was simulated for it. Each fault below comes with the case that showed it. Cases 1 to 13 come from the
+first review and cases 14 to 18 from a second reading of the plan. A status of *covered* means that the named
+bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
+in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -32,15 +32,15 @@ and the case stands in ``signoff/pending`` until it is.
      - serious
      - ``lock_detect`` integrates the phase error over 64 cycles and compares it with a window. Lock needs two
        windows inside, loss of lock four windows outside or a count off by two.
-     - ``lock_window`` bench, logic bench
-     - partly (cell built, logic pending)
+     - ``lock_window`` rows ``lock_window_high`` and ``lock_window_low``, logic bench
+     - partly (cell covered without mismatch, logic pending)
    * - 3
      - Counting fb for 32 cycles resolves 3.1 %, coarser than the 6 % top band step, so the search could pick a
        band 9 % away and hunt without end. An end band set cal_fail although 5.0 GHz was reachable.
      - serious
      - The trial compares the arrival of the 32nd fb and reference edges, so the sign is exact. The fine range
        is at least 9 % either side. ``vlow`` and ``vhigh`` move the band by one after the hand-over.
-     - ``ring_bands`` (band step and fine range), logic bench
+     - ``ring_bands`` (own row ``fine_range``), logic bench
      - partly (ring covered, logic pending)
    * - 4
      - With vint near a rail one half of ``pump_int`` has about 0.1 V across it, and a 10 to 20 % mismatch at
@@ -48,14 +48,14 @@ and the case stands in ``signoff/pending`` until it is.
      - serious
      - The usable vint range is 0.20 to 0.45 V, where the halves match within 5 %. Range figures are taken at
        its ends.
-     - ``pfd_pump`` (pump match), ``ring_bands``
+     - ``pfd_pump`` (own row ``pump_match``), ``ring_bands``
      - covered
    * - 5
      - The ring nodes swing from 0 to vring but the next stages switch near VDD/2, which gives 5 to 11 % of
        duty error before mismatch and moves with vint.
      - serious
      - An AC-coupled self-biased inverter restores every ring node to full swing.
-     - ``ring_bands`` (tap duty)
+     - ``ring_bands`` (own row ``tap_duty``)
      - covered
    * - 6
      - The proportional path pushes the ring about 26 % above its lock frequency during a pulse, and no bench
@@ -63,7 +63,7 @@ and the case stands in ``signoff/pending`` until it is.
      - serious
      - The divider must count correctly to 7 GHz at every corner. The counter is released on a reference edge.
      - ``divider`` (own row ``divider_speed``)
-     - covered
+     - covered at the three corners
    * - 7
      - Supply-induced jitter peaks near 0.4 of the crossover, not at the bandwidth, where the ring alone took
        14.3 of the 16 ps.
@@ -106,8 +106,8 @@ and the case stands in ``signoff/pending`` until it is.
      - moderate
      - The monitor bench drives the monitor alone from programmed sources. ``closed_loop`` measures only the
        preset it needs and stops at 200 ns. Each bench's CPU time is recorded.
-     - CPU times in the datasheet, CI time
-     - covered for the benches built so far
+     - CPU times in the README, CI time
+     - partly (``closed_loop`` is over its CPU share, see the failure notes)
    * - 13
      - Pump codes proportional to N spread the bandwidth by x1.6, because K_f rises with frequency and K_P/N
        hardly depends on N.
@@ -144,8 +144,8 @@ and the case stands in ``signoff/pending`` until it is.
      - serious
      - Drift in a fixed band is measured from -40 to 125 C, the fine range must cover one band step plus that
        drift on each side, and hops are blocked while locked.
-     - ``ring_bands`` figure ``drift_pct``, logic bench
-     - partly (drift measured, logic pending)
+     - a drift run of ``ring_bands`` from -40 to 125 C, logic bench
+     - pending
    * - 18
      - Self-test limits equal to the specification's 4 deg and 2 % pass a part at 4.8 deg whose monitor reads
        0.9 deg low.
