@@ -124,8 +124,8 @@ def deck(env, setting, body, control, top=ROOT / "top" / "bocquad.sp"):
 def reference_source(edges, stop):
     """A PWL reference with 15 ps edges, high for half a period after each rising edge.
 
-    One early edge clears the detector after the spurious fb edge of the start, and
-    the reference then rests low until its first edge of the run.
+    One early edge clears the detector after any fb edge of the start, and the
+    reference then rests low until its first edge of the run.
     """
     edges = [EARLY_EDGE] + list(edges)
     points = [(0.0, 0.0)]
@@ -140,8 +140,8 @@ def reference_source(edges, stop):
 def release_sources(setting, enable):
     """Counter release and pump enables, switched by the logic at the release.
 
-    The pumps stay off until the counter is released, because the kit counter's
-    outputs start from the zero state of uic and give fb one spurious edge.
+    The pumps stay off until the counter is released, so no edge of the divider's
+    start from the zero state of uic can reach them.
     """
     edge = f"pwl(0 0 {RELEASE_TIME:.4e} 0 {RELEASE_TIME + 20e-12:.4e} {{vdd}})"
     lines = [f"vrstb rstb 0 {edge}", f"vprop_en prop_en 0 {edge if enable else 0}"]

@@ -45,7 +45,10 @@ Rs s_src s 1k
 * DIVIDER AND DETECTOR LOAD
 xprescaler ring mc div vdd vss prescaler
 xcounter div p3 p2 p1 p0 s rstb mc fb vdd vss counter
-Xload vss vdd_bench fb vss load_qn DFFHQNx1_ASAP7_75t_R
+* fb drives the gates of one detector set stage, 1 pmos fin and 2 nmos fins.
+Nload_p load_out fb vdd_bench vdd_bench pmos_lvt l=20n nfin=1
+Nload_n load_out fb vss vss nmos_lvt l=20n nfin=2
+Cw_load_out load_out vss {cwire}
 
 .options method=trap klu
 

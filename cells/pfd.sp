@@ -1,27 +1,52 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
-* FLOPS
-* The super-low-threshold flop is used because the regular one needs 64 ps from
-* reset to QN at tt, which alone would make the both-on pulse about 100 ps.
-Xflop_ref vss vdd ref vdd resetb vdd qn_ref DFFASRHQNx1_ASAP7_75t_SL
-Xflop_fb vss vdd fb vdd resetb vdd qn_fb DFFASRHQNx1_ASAP7_75t_SL
+
+* SET STAGES
+* Each side is a TSPC stage with its data tied high. x is armed (high) while the
+* clock is low and reset is low. The rising clock edge pulls qn low through the
+* nmos stack. reset discharges x, which lifts qn again and keeps it high until
+* the clock has fallen and x is armed once more.
+* The keeper holds qn high between edges, which also gives the idle state a
+* unique operating point with ref and fb low.
+* ref and fb each see 3 fins. The stack at 2 fins sets qn against the 1-fin
+* keeper, and the 1-fin reset devices add to the reset delay.
+Nref_arm_p1 ref_top reset vdd vdd pmos_lvt l=20n nfin=1
+Nref_arm_p2 ref_x ref ref_top vdd pmos_lvt l=20n nfin=1
+Nref_arm_n ref_x reset vss vss nmos_lvt l=20n nfin=1
+Nref_set_p qn_ref ref_x vdd vdd pmos_lvt l=20n nfin=1
+Nref_set_n1 qn_ref ref ref_mid vss nmos_lvt l=20n nfin=2
+Nref_set_n2 ref_mid ref_x vss vss nmos_lvt l=20n nfin=2
+Nref_keep qn_ref up_a vdd vdd pmos_lvt l=20n nfin=1
+
+Nfb_arm_p1 fb_top reset vdd vdd pmos_lvt l=20n nfin=1
+Nfb_arm_p2 fb_x fb fb_top vdd pmos_lvt l=20n nfin=1
+Nfb_arm_n fb_x reset vss vss nmos_lvt l=20n nfin=1
+Nfb_set_p qn_fb fb_x vdd vdd pmos_lvt l=20n nfin=1
+Nfb_set_n1 qn_fb fb fb_mid vss nmos_lvt l=20n nfin=2
+Nfb_set_n2 fb_mid fb_x vss vss nmos_lvt l=20n nfin=2
+Nfb_keep qn_fb dn_a vdd vdd pmos_lvt l=20n nfin=1
 
 * RESET
-* QN of both flops low raises reset_req, and resetb falls about 30 ps later at tt.
+* Both qn low raise reset_req, and resetb falls about 44 ps later at tt. The
+* stacked devices slow only the asserting edges of the chain.
 Nreq_p1 req_mid qn_ref vdd vdd pmos_lvt l=20n nfin=2
 Nreq_p2 reset_req qn_fb req_mid vdd pmos_lvt l=20n nfin=2
 Nreq_n1 reset_req qn_ref vss vss nmos_lvt l=20n nfin=1
 Nreq_n2 reset_req qn_fb vss vss nmos_lvt l=20n nfin=1
-* delay chain
-Ndelay1_n1 delay1 reset_req delay1_n vss nmos_lvt l=20n nfin=1 $ stacked to slow the asserting edge
-Ndelay1_n2 delay1_n reset_req vss vss nmos_lvt l=20n nfin=1
+Ndelay1_n1 delay1 reset_req delay1_n1 vss nmos_lvt l=20n nfin=1
+Ndelay1_n2 delay1_n1 reset_req delay1_n2 vss nmos_lvt l=20n nfin=1
+Ndelay1_n3 delay1_n2 reset_req vss vss nmos_lvt l=20n nfin=1
 Ndelay1_p delay1 reset_req vdd vdd pmos_lvt l=20n nfin=1
 Ndelay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
-Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=1
-Nreset_n resetb delay2 vss vss nmos_lvt l=20n nfin=2 $ drives both RESETN pins
-Nreset_p resetb delay2 vdd vdd pmos_lvt l=20n nfin=2
+Ndelay2_p1 delay2 delay1 delay2_p vdd pmos_lvt l=20n nfin=1
+Ndelay2_p2 delay2_p delay1 vdd vdd pmos_lvt l=20n nfin=1
+Nresetb_n1 resetb delay2 resetb_n vss nmos_lvt l=20n nfin=1
+Nresetb_n2 resetb_n delay2 vss vss nmos_lvt l=20n nfin=1
+Nresetb_p resetb delay2 vdd vdd pmos_lvt l=20n nfin=1
+Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=1 $ four 1-fin gates
+Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=1
 
 * UP OUTPUTS
-Nup_in_n up_a qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on QN
+Nup_in_n up_a qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on qn_ref
 Nup_in_p up_a qn_ref vdd vdd pmos_lvt l=20n nfin=2
 * The pass gate stands in for one inverter delay on the true side, so up and upb
 * leave through the same number of stages.
@@ -70,14 +95,24 @@ Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=8
 Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=24
 
 * WIRE LOAD
+Cw_ref_top ref_top vss {cwire}
+Cw_ref_x ref_x vss {cwire}
+Cw_ref_mid ref_mid vss {cwire}
 Cw_qn_ref qn_ref vss {cwire}
+Cw_fb_top fb_top vss {cwire}
+Cw_fb_x fb_x vss {cwire}
+Cw_fb_mid fb_mid vss {cwire}
 Cw_qn_fb qn_fb vss {cwire}
-Cw_resetb resetb vss {cwire}
 Cw_req_mid req_mid vss {cwire}
 Cw_reset_req reset_req vss {cwire}
 Cw_delay1 delay1 vss {cwire}
-Cw_delay1_n delay1_n vss {cwire}
+Cw_delay1_n1 delay1_n1 vss {cwire}
+Cw_delay1_n2 delay1_n2 vss {cwire}
 Cw_delay2 delay2 vss {cwire}
+Cw_delay2_p delay2_p vss {cwire}
+Cw_resetb resetb vss {cwire}
+Cw_resetb_n resetb_n vss {cwire}
+Cw_reset reset vss {cwire}
 Cw_up_a up_a vss {cwire}
 Cw_up_b up_b vss {cwire}
 Cw_up_c up_c vss {cwire}

@@ -33,8 +33,10 @@ CPU cost of the kit cells
   flip-flops) raised it to 20 s, and adding the kit-cell counter and prescaler to 40 s. The kit's flip-flop
   netlists carry their extracted parasitics, several hundred resistors and capacitors each, some of a few
   micro-ohms. At the measured rate a 60 ns loop run would take about an hour, so the closed-loop bench is kept
-  out of the configuration until the counter and the detector's flip-flops are rewritten in own transistors
-  with an asynchronous reset, which also gives the counter a defined operating point.
+  out of the configuration. The counter and the detector were then rewritten with own TSPC flip-flops. A 2 ns
+  run of prescaler and counter fell from 19 to 20 s of CPU to 7.3 to 7.6 s at tt, the ``divider`` bench from
+  10 to 16 minutes a corner to about 4, and the counter's operating point with rstb low now converges. The
+  whole loop has not been run with them yet.
 
 Ring and bias
 -------------
@@ -121,3 +123,42 @@ Tail error at a 2 ps step
   The behavioural detector's bridges see an edge only at the next time point, so at a 2 ps step the settled
   error read 1.0 to 1.4 ps above the linear model. A 0.5 ps step brings it within 0.4 ps. Seen in
   ``loop_behavioural`` runs by hand.
+
+Divider and detector
+--------------------
+
+No operating point with the prescaler
+  The TSPC prescaler's dynamic nodes float at DC, so node ``a`` settled at 0.42 V and the counter's
+  flip-flops were clocked from mid-rail. The divider benches start from ``uic``. Seen in development runs at tt.
+
+Time-step collapse in the divider
+  Runs stopped with "timestep too small" at maximum steps of about 3.7 ps and above, at ff also at 2.9 ps, and
+  once at exactly 2 ps on a source breakpoint. The ``divider`` bench caps the step at 1.9 ps and delays the
+  first clock edge by half a period. Seen in ``divider`` at ss and ff.
+
+Count slips at low frequency
+  With the own TSPC counter the periods at a 2 GHz ring (1 GHz at ``in``, tt) came out 16, 10, 14 instead of
+  16, 10, 11. A floating first-stage node was coupled up by a rising gate input and flipped the output
+  mid-cycle. Every flip-flop now has a keeper on its second-stage node, and the code input sits next to the
+  floating node in each stack. Seen in a count testbench at tt.
+
+Release read from the start-up kick
+  ``fb_release_cycles`` read 16.8 instead of 13.8 because the driver of rstb kicks it to about half supply at
+  the ``uic`` start, and the lighter own counter took that as a release. Larger rstb pull-downs hold the kick
+  to 0.31 V at tt. Seen in ``divider`` at tt.
+
+Detector reset pulse
+  With the own set stages the reset pulse came out at 18 ps (tt), since they reset much faster than the kit
+  flip-flop. One-fin reset devices and stacked devices on the asserting edges of the chain give 45 ps at tt,
+  but 59.6 ps at ss, above the planned 50 ps. This is open and listed. Seen in ``pfd_pump`` at the three
+  corners.
+
+Proportional gain a fifth of the expected
+  20 ps of skew moved 4 fC into vring instead of 9.6 fC, because the pump's dummy node floated away from vring
+  and charge passed between them at each edge. A follower amplifier on the dummy node, a 1 pF dummy capacitor
+  and skewed detector drivers give 457 uA per ps at vring = 0.45 V (tt). Seen in development runs of the pumps.
+
+Dummy follower offset of the integral pump
+  A five-transistor amplifier held the dummy node 14 to 20 mV from vint, because of drain-induced barrier
+  lowering on unequal drains. A symmetric amplifier with diode-loaded drains holds it within 3.5 mV. Seen in
+  ``pfd_pump`` at tt.
