@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/bocquad.toml
 CORNER ?= tt
 CORNERS := tt ss ff
@@ -16,7 +18,7 @@ signoff:
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN) '
 
 # MAIN JOB
 tuning:

@@ -25,32 +25,47 @@ simulation in ngspice.
 
 ## Results
 
-STATUS_TABLE
+All figures come from schematic simulation in ngspice (no layout exists), from one `signoff run` of this
+configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and
+−40 °C). "Worst" is the worst of the three corners.
 
-## Running it
+| row | limit | worst | corner | bench | status |
+|---|---|---|---|---|---|
+| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.853 GHz | ff | ring_bands | met |
+| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.964 GHz | ss | ring_bands | met |
+| band_overlap: least overlap of adjacent bands | ≥ 0 % | 41.95 % | tt | ring_bands | met |
+| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
+| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
+| pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
+| reference_spur (stretch) | ≤ −35 dBc | −53.9 dBc | ff | pfd_pump | met |
+| divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
+| lock_window_high and lock_window_low (own) | within ±5 ps | ±3.52 ps | ff | lock_window | met |
+| lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
+| trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
+| trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
+| lock_typical, power, model_agreement | | | | closed_loop | not run yet |
+| every model, jitter, quadrature, monitor, lock-at-corner and logic row | | | | | not built yet |
 
-The project needs the `signoff` command (installed on the machine, not part of this repository), ngspice with the
-ASAP7 models under `$PDK_ROOT`, Python 3 and the packages in `requirements.txt`. `signoff` is the project's
-sign-off: it runs the benches at the three corners and holds every figure to the specification. Only a run whose
-last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
+found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
-On a fresh machine:
+At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
+current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional and integral
+pump units are 63 uA and 2.6 uA (pfd_pump, tt).
 
-| command | what it does |
-|---|---|
-| `make lock CORNER=tt N=16` | the main job: the whole transistor loop at one corner, and the lock transient plot `doc/lock_transient.png` |
-| `bash .ci/run` | installs what the project uses, then runs `make test`: the unit tests, `signoff run` on every configuration, and the list of open items |
+![Tuning curves at tt](doc/tuning_curves.png)
 
-`make lock` refuses a corner other than tt, ss or ff and an N outside 10 to 16 before it starts anything.
+The tuning curves come from the `ring_bands` run at tt (schematic), made by `make tuning`.
 
-## Layout of the repository
+### Bench run times
 
-| folder | contents |
-|---|---|
-| `cells/` | one hand-written SPICE subcircuit per block |
-| `top/` | the top level `bocquad`, included by the benches |
-| `bench/` | ngspice benches, the closed-loop script, the measurement library and plots |
-| `model/` | the linear loop calculator |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement code and the loop calculator |
-| `doc/` | design review, failure notes and plots |
+The spec check of one CI run took 576 s on 8 cores, with every bench and corner sharing the machine. The CPU
+time of single runs, from ngspice's own count where the bench prints it:
+
+| bench | CPU of one run | source |
+|---|---|---|
+| ring_bands | 186 to 237 s at tt | `signoff sim` at tt while other runs shared the machine |
+| pfd_pump | 154 s at tt | `signoff sim` at tt |
+| divider | 223 s wall at tt | `signoff sim` at tt, two benches at once |
+| lock_window | 164 s at tt, 133 s at ss, 131 s at ff | `signoff sim` |
+| duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
