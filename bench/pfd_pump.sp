@@ -9,7 +9,6 @@ pfd_pump: detector and both pumps with real-edge inputs
 .csparam cint = {4p*cap_scale}
 .csparam supply = {vdd}
 .csparam vhalf = {vdd/2}
-.param vring_start = 0.38
 
 vdd vdd 0 {vdd}
 
@@ -40,15 +39,19 @@ Xload6 p6 vdd 0 tapload
 Xload7 p7 vdd 0 tapload
 
 * CODES
-* code 8 on both pumps, hold low, proportional pump enabled, ring band 16
+* code 8 on the integral pumps and the static proportional pump, code 10 on the
+* proportional pump of the locked path as in the loop, hold low, proportional
+* pump enabled, ring band 16
 vhigh high 0 {vdd}
 vlow low 0 0
 
 * CLOCKS
 * 312.5 MHz from 15 ps edges, each through a kit inverter. A short first pulse
 * sets both flops into a known state, and the edge at 0.9 ns is the one measured.
-vref_src ref_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n 0 2.5n 0 2.515n {vdd})
-vfb_src fb_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n 0 2.5n 0 2.515n {vdd})
+* edge = 0 leaves that edge out for the quiet run.
+.param edge = 1
+vref_src ref_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n {vdd*(1-edge)} 2.5n {vdd*(1-edge)} 2.515n {vdd})
+vfb_src fb_src 0 pwl(0 {vdd} 50p {vdd} 65p 0 400p 0 415p {vdd} 0.9n {vdd} 0.915n {vdd*(1-edge)} 2.5n {vdd*(1-edge)} 2.515n {vdd})
 Xref_in 0 vdd ref_src ref INVx1_ASAP7_75t_R
 Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 
@@ -56,9 +59,9 @@ Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 * vint is held at mid range by a source, whose current is the integral charge.
 * The 10 ohm in series keeps trapezoidal integration from ringing on Cint. The
 * proportional current is read across 10 ohm in front of the ring.
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb high up upb dn dnb vdd 0 pfd
 Xint up upb dn dnb nbias pbias high low low low low vmid vint vdd 0 pump_int
-Xprop up upb dn dnb nbias pbias high low low low high vring_pump vdd 0 pump_prop
+Xprop up upb dn dnb nbias pbias high low high low high vring_pump vdd 0 pump_prop
 Rvint vint vint_held 10
 vvint vint_held 0 0.325
 Rsense vring_pump vring 10
@@ -83,17 +86,13 @@ vring_force ring_force ring_scaled 0.19
 
 * START
 * Ring nodes start near the middle of their swing with a small differential kick.
-* The mean-vring filter of the proportional pump has a 100 ns time constant, so
-* it starts at the running mean of vring from the injection run, a few mV high.
 .ic v(Xring.n0)=0.23 v(Xring.n1)=0.2 v(Xring.n2)=0.2 v(Xring.n3)=0.2
 + v(Xring.n4)=0.17 v(Xring.n5)=0.2 v(Xring.n6)=0.2 v(Xring.n7)=0.2
-+ v(Xprop.vring_mean)={vring_start}
 .nodeset v(Xpfd.qn_ref)={vdd} v(Xpfd.qn_fb)={vdd} v(Xpfd.resetb)={vdd} v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 + v(Xbias.ncore)=0.245 v(Xbias.pcore)={vdd-0.35} v(vtail)={vdd-0.345} v(Xbias.amp)=0.2 v(nbias)=0.4 v(pbias)={vdd-0.446}
 + v(Xint.nref)=0.29 v(Xint.pref)={vdd-0.31} v(Xint.dummy)=0.325 v(Xint.tail)={vdd-0.24}
 + v(Xint.side_a)=0.18 v(Xint.side_b)=0.18 v(Xint.turn)={vdd-0.25}
-+ v(Xprop.nref)=0.31 v(Xprop.pref)={vdd-0.26} v(Xprop.dummy)=0.42 v(Xprop.tail)=0.27
-+ v(Xprop.side_a)={vdd-0.21} v(Xprop.side_b)={vdd-0.21} v(Xprop.turn)=0.26 v(vring)=0.42
++ v(Xprop.rep_n)=0.31 v(Xprop.pref)={vdd-0.26} v(Xprop.dummy)=0.38 v(Xprop.amp_out)={vdd-0.18} v(vring)=0.38
 
 * The shunt gives the nodes of the idle halves a DC path. Without it the
 * operating point does not converge at ff.
@@ -125,16 +124,8 @@ set up_mid = "$&int_up_mid"
 set dn_mid = "$&int_dn_mid"
 let int_unit_ua = 1e6*(int_up[1] + int_dn[1])/16
 
-let low_end = 200*abs(prop_up[0] - prop_dn[0])/(prop_up[0] + prop_dn[0])
-let high_end = 200*abs(prop_up[2] - prop_dn[2])/(prop_up[2] + prop_dn[2])
-let prop_match_pct = (low_end + high_end + abs(low_end - high_end))/2
-let prop_unit_ua = 1e6*(prop_up[1] + prop_dn[1])/16
-let prop_up_droop_pct = 100*(1 - prop_up[2]/prop_up[1])
 set pump_match = "$&pump_match_pct"
-set prop_match = "$&prop_match_pct"
 set int_unit = "$&int_unit_ua"
-set prop_unit = "$&prop_unit_ua"
-set prop_droop = "$&prop_up_droop_pct"
 
 * RING GAINS
 * Two short runs, one with vint 12.5 mV up and one with 20 uA injected into
@@ -157,19 +148,37 @@ foreach run 1 2
   meas tran last_cross when ring_diff=0 rise=2 from=0.2n
   let ring_freq = 1/(last_cross - first_cross)
   set freq$run = "$&ring_freq"
-  if $run = 2
-    meas tran vring_avg avg v(vring) from=first_cross to=last_cross
-    set vring_run = "$&vring_avg"
-  end
 end
 
-* PULSES
-alterparam vring_start = $vring_run
+* QUIET RUN
+* The pulse run again without the edge at 0.9 ns. Its ring crossings are the
+* reference for the spur.
+alterparam edge = 0
 reset
 alter vstatic_up dc = 0
 alter vstatic_upb dc = $&supply
 alter vstatic_dnb dc = $&supply
-tran 1p 1.5n 0 1p
+tran 1p 4.2n 0 1p
+let window_start = 0.85n
+* As many ring crossings as one reference period holds after the event.
+let edges = floor(6.5n*$freq1)
+let ring_diff = v(xring.n0) - v(xring.n4)
+let quiet_edge = vector(edges)
+let index = 0
+while index < edges
+  let count = index + 1
+  meas tran crossing when ring_diff=0 cross=$&count from=$&window_start
+  let quiet_edge[index] = crossing
+  let index = index + 1
+end
+
+* PULSES
+alterparam edge = 1
+reset
+alter vstatic_up dc = 0
+alter vstatic_upb dc = $&supply
+alter vstatic_dnb dc = $&supply
+tran 1p 4.2n 0 1p
 let ring_diff = v(xring.n0) - v(xring.n4)
 meas tran first_cross when ring_diff=0 rise=1 from=0.2n
 meas tran last_cross when ring_diff=0 rise=2 from=0.2n
@@ -208,43 +217,85 @@ end
 let static_offset_ps = -1e12*charge/slope
 
 * SPUR
-* Fundamentals over one reference period: the integral current ripples vint
-* across Cint, and the proportional current moves the ring through K_f. The
-* current into vring is taken as it leaves the pump, before the vring pole.
-* Outside the window both currents sit at their idle values, which add nothing
-* to the fundamental once subtracted.
-let omega = 2*pi*312.5e6
+* The crossings of the pulse run against the quiet run give the ring's phase
+* deviation over the reference period after the zero-error event at 0.9 ns.
+* Less the ramp with which the loop returns it to zero, it is the sawtooth that
+* the loop leaves every period. Its fundamental, plus the integral current's
+* vint ripple across Cint through K_v, gives the phase modulation at the
+* reference frequency. Phasors are taken against the event at 0.9 ns.
+let period = 3.2n
+let omega = 2*pi/period
+let event = 0.9n
+let window_start = 0.85n
+let edges = floor(6.5n*$freq1)
+* ngspice numbers dc and tran plots with one counter, so after dc1, dc2 and
+* the two gain runs (tran2, tran3) the quiet run is tran4.
+let quiet = tran4.quiet_edge
+let half = 1/(2*freq0)
+let shift = vector(edges)
+let when = vector(edges)
+let index = 0
+while index < edges
+  let count = index + 1
+  meas tran crossing when ring_diff=0 cross=$&count from=$&window_start
+  let shift[index] = crossing - quiet[index]
+  let when[index] = crossing - event
+  let index = index + 1
+end
+let hit = shift[edges - 1]
+let saw = shift - hit*when/period
+let inside = when ge 0
+let ring_re = 2*mean(saw*cos(omega*when)*inside)*edges*half/period
+let ring_im = -2*mean(saw*sin(omega*when)*inside)*edges*half/period
+
 let ring_current = (v(vring_pump) - v(vring))/10
 meas tran ring_idle avg ring_current from=0.82n to=0.9n
-let int_cos = (i(vvint) - int_idle)*cos(omega*time)
-let int_sin = (i(vvint) - int_idle)*sin(omega*time)
-let ring_cos = (ring_current - ring_idle)*cos(omega*time)
-let ring_sin = (ring_current - ring_idle)*sin(omega*time)
-meas tran int_c integ int_cos from=0.85n to=1.5n
-meas tran int_s integ int_sin from=0.85n to=1.5n
-meas tran ring_c integ ring_cos from=0.85n to=1.5n
-meas tran ring_s integ ring_sin from=0.85n to=1.5n
-let period = 3.2n
+let ring_cos = (ring_current - ring_idle)*cos(omega*(time - event))
+let ring_sin = (ring_current - ring_idle)*sin(omega*(time - event))
+let int_cos = (i(vvint) - int_idle)*cos(omega*(time - event))
+let int_sin = (i(vvint) - int_idle)*sin(omega*(time - event))
+let window_end = event + period
+meas tran ring_c integ ring_cos from=$&event to=$&window_end
+meas tran ring_s integ ring_sin from=$&event to=$&window_end
+meas tran int_c integ int_cos from=$&event to=$&window_end
+meas tran int_s integ int_sin from=$&event to=$&window_end
 let int_re = 2*int_c/period
 let int_im = -2*int_s/period
-let ring_re = 2*ring_c/period
-let ring_im = -2*ring_s/period
-let dev_re = kv*int_im/(omega*cint) + kf*ring_re
-let dev_im = -kv*int_re/(omega*cint) + kf*ring_im
-let beta = sqrt(dev_re^2 + dev_im^2)*period
+let ripple_re = int_im/(omega*cint)
+let ripple_im = -int_re/(omega*cint)
+let int_shift_re = -kv*ripple_im/(omega*freq0)
+let int_shift_im = kv*ripple_re/(omega*freq0)
+let total_re = ring_re + int_shift_re
+let total_im = ring_im + int_shift_im
+let beta = 2*pi*freq0*sqrt(total_re^2 + total_im^2)
 let ref_spur_dbc = 20*log10(beta/2)
-let vint_ripple_uv = 1e6*sqrt(int_re^2 + int_im^2)/(omega*cint)
-let ring_fund_ua = 1e6*sqrt(ring_re^2 + ring_im^2)
+let phase_hit_ps = 1e12*hit
+let vint_ripple_uv = 1e6*sqrt(ripple_re^2 + ripple_im^2)
+let ring_fund_ua = 1e6*2*sqrt(ring_c^2 + ring_s^2)/period
+
+* PROPORTIONAL MATCH
+* The level shift of the replica draws about 15 uA from vring at every code,
+* which the up-only sweep counts against the up current. The idle current into
+* vring before the event is that current, so it is added back. The both-on
+* sweep cancels it by itself.
+let prop_up = dc1.prop_up - ring_idle
+let prop_dn = dc2.prop_dn
+let low_end = 200*abs(prop_up[0] - prop_dn[0])/(prop_up[0] + prop_dn[0])
+let high_end = 200*abs(prop_up[2] - prop_dn[2])/(prop_up[2] + prop_dn[2])
+let prop_match_pct = (low_end + high_end + abs(low_end - high_end))/2
+let prop_unit_ua = 1e6*(prop_up[1] + prop_dn[1])/16
+let prop_up_droop_pct = 100*(1 - prop_up[2]/prop_up[1])
 
 echo "pump_match_pct = $pump_match"
-echo "prop_match_pct = $prop_match"
+echo "prop_match_pct = $&prop_match_pct"
 echo "reset_width_ps = $&reset_width_ps"
 echo "reset_delay_ps = $&reset_delay_ps"
 echo "static_offset_ps = $&static_offset_ps"
 echo "ref_spur_dbc = $&ref_spur_dbc"
+echo "event_phase_ps = $&phase_hit_ps"
 echo "int_unit_ua = $int_unit"
-echo "prop_unit_ua = $prop_unit"
-echo "prop_up_droop_pct = $prop_droop"
+echo "prop_unit_ua = $&prop_unit_ua"
+echo "prop_up_droop_pct = $&prop_up_droop_pct"
 echo "vint_ripple_uv = $&vint_ripple_uv"
 echo "ring_fund_ua = $&ring_fund_ua"
 echo "ring_ghz = $&ring_ghz"

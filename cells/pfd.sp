@@ -1,4 +1,4 @@
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 
 * SET STAGES
 * Each side is a TSPC stage with its data tied high. x is armed (high) while the
@@ -26,24 +26,27 @@ Nfb_set_n2 fb_mid fb_x vss vss nmos_lvt l=20n nfin=2
 Nfb_keep qn_fb dn_a vdd vdd pmos_lvt l=20n nfin=1
 
 * RESET
-* Both qn low raise reset_req, and resetb falls about 44 ps later at tt. The
-* stacked devices slow only the asserting edges of the chain.
+* Both qn low raise reset_req, and up and dn overlap for about 33 ps at tt and
+* 44 ps at ss. That still turns every switch fully on, and a shorter overlap
+* leaves less of the pumps' residual mismatch in each event.
 Nreq_p1 req_mid qn_ref vdd vdd pmos_lvt l=20n nfin=2
 Nreq_p2 reset_req qn_fb req_mid vdd pmos_lvt l=20n nfin=2
 Nreq_n1 reset_req qn_ref vss vss nmos_lvt l=20n nfin=1
 Nreq_n2 reset_req qn_fb vss vss nmos_lvt l=20n nfin=1
-Ndelay1_n1 delay1 reset_req delay1_n1 vss nmos_lvt l=20n nfin=1
-Ndelay1_n2 delay1_n1 reset_req delay1_n2 vss nmos_lvt l=20n nfin=1
-Ndelay1_n3 delay1_n2 reset_req vss vss nmos_lvt l=20n nfin=1
+Ndelay1_n delay1 reset_req vss vss nmos_lvt l=20n nfin=2 $ 2 fins on the asserting edges
 Ndelay1_p delay1 reset_req vdd vdd pmos_lvt l=20n nfin=1
 Ndelay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
-Ndelay2_p1 delay2 delay1 delay2_p vdd pmos_lvt l=20n nfin=1
-Ndelay2_p2 delay2_p delay1 vdd vdd pmos_lvt l=20n nfin=1
-Nresetb_n1 resetb delay2 resetb_n vss nmos_lvt l=20n nfin=1
-Nresetb_n2 resetb_n delay2 vss vss nmos_lvt l=20n nfin=1
+Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=2
+Nresetb_n resetb delay2 vss vss nmos_lvt l=20n nfin=2
 Nresetb_p resetb delay2 vdd vdd pmos_lvt l=20n nfin=1
-Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=1 $ four 1-fin gates
-Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=1
+
+* CLEAR
+* A low en holds both set stages in reset. The top drives it from the counter's
+* release, so every closed-loop run starts from a cleared detector.
+Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=1 $ four 1-fin gates
+Nreset_en_p reset en vdd vdd pmos_lvt l=20n nfin=1
+Nreset_n1 reset resetb reset_n vss nmos_lvt l=20n nfin=2 $ 2 fins each for the two-high stack
+Nreset_n2 reset_n en vss vss nmos_lvt l=20n nfin=2
 
 * UP OUTPUTS
 Nup_in_n up_a qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on qn_ref
@@ -67,10 +70,10 @@ Nup_keep2_p up_c up_e vdd vdd pmos_lvt l=20n nfin=2
 * switch pair in the pumps makes before it breaks and the source node never
 * floats. The upb pull-up is a little stronger than the up one, which trims the
 * static offset of the integral pump to about 1 ps.
-Nup_drive_n up up_c vss vss nmos_lvt l=20n nfin=24 $ 320-fin switch gates in pump_prop
-Nup_drive_p up up_c vdd vdd pmos_lvt l=20n nfin=8
-Nupb_drive_n upb up_e vss vss nmos_lvt l=20n nfin=24
-Nupb_drive_p upb up_e vdd vdd pmos_lvt l=20n nfin=12
+Nup_drive_n up up_c vss vss nmos_lvt l=20n nfin=8 $ pump_int switches and pump_prop's first driver stage
+Nup_drive_p up up_c vdd vdd pmos_lvt l=20n nfin=3
+Nupb_drive_n upb up_e vss vss nmos_lvt l=20n nfin=8
+Nupb_drive_p upb up_e vdd vdd pmos_lvt l=20n nfin=4
 
 * DOWN OUTPUTS
 * Same stages as the up side. The drivers are mirrored, so the dn/dnb crossing
@@ -89,10 +92,10 @@ Ndn_keep1_n dn_e dn_c vss vss nmos_lvt l=20n nfin=2
 Ndn_keep1_p dn_e dn_c vdd vdd pmos_lvt l=20n nfin=2
 Ndn_keep2_n dn_c dn_e vss vss nmos_lvt l=20n nfin=2
 Ndn_keep2_p dn_c dn_e vdd vdd pmos_lvt l=20n nfin=2
-Ndn_drive_n dn dn_c vss vss nmos_lvt l=20n nfin=8
-Ndn_drive_p dn dn_c vdd vdd pmos_lvt l=20n nfin=24
-Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=8
-Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=24
+Ndn_drive_n dn dn_c vss vss nmos_lvt l=20n nfin=3
+Ndn_drive_p dn dn_c vdd vdd pmos_lvt l=20n nfin=8
+Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=3
+Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=8
 
 * WIRE LOAD
 Cw_ref_top ref_top vss {cwire}
@@ -106,13 +109,10 @@ Cw_qn_fb qn_fb vss {cwire}
 Cw_req_mid req_mid vss {cwire}
 Cw_reset_req reset_req vss {cwire}
 Cw_delay1 delay1 vss {cwire}
-Cw_delay1_n1 delay1_n1 vss {cwire}
-Cw_delay1_n2 delay1_n2 vss {cwire}
 Cw_delay2 delay2 vss {cwire}
-Cw_delay2_p delay2_p vss {cwire}
 Cw_resetb resetb vss {cwire}
-Cw_resetb_n resetb_n vss {cwire}
 Cw_reset reset vss {cwire}
+Cw_reset_n reset_n vss {cwire}
 Cw_up_a up_a vss {cwire}
 Cw_up_b up_b vss {cwire}
 Cw_up_c up_c vss {cwire}
