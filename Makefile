@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 SIM := build/signoff/bocquad.sim
 
-.PHONY: test unit signoff tuning clean
+.PHONY: test unit signoff lock tuning clean
 
 # CI
 test: unit signoff
@@ -21,6 +21,11 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN) '
 
 # MAIN JOB
+lock:
+	signoff sim $(CONFIG) closed_loop --corner tt
+	python3 bench/plot_lock.py $(SIM).closed_loop/spec/closed_loop/tt doc/lock_transient.png
+
+# PLOTS
 tuning:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) ring_bands --corner $(CORNER)

@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,13 +16,17 @@ REFERENCE_HZ = 312.5e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
 VINT_MID = 0.325
 VINT_SPAN = 0.025
+VINT_RANGE = (0.20, 0.45)
 PHASE_STEP = 20e-12
-RELEASE_TIME = 4.0e-9
+SUPPLY_RAMP = 200e-12
+RELEASE_TIME = 11.5e-9
+FREQUENCY_WINDOW = 2e-9
+SETTLED_FREQUENCY = 5e-4
+FREQUENCY_TOLERANCE = 2e-4
 SETTLE_CYCLES = 10
-STEP = "3p"
-LOOP_STEP = "3p"
-EARLY_EDGE = 1.5e-9
-RING_KICK = "v(xtop.xring.n0)=0 v(xtop.xring.n1)=0 v(xtop.xring.n2)=0 v(xtop.xring.n3)=0 v(xtop.xring.n4)={vdd} v(xtop.xring.n5)={vdd} v(xtop.xring.n6)={vdd} v(xtop.xring.n7)={vdd}"
+RUN_CYCLES = 24
+SEARCH_STOP = 4e-9
+EDGE = 15e-12
 
 # Pump codes at N = 16, from the loop calculation on the ring's measured gains.
 PROP_CODE = 10
@@ -69,12 +75,11 @@ def level(bit):
 def top_instance(setting):
     """The bocquad instance with every code tied to a rail, as the logic holds them."""
     n = setting["n"]
-    divide = bits(n // 2, 4)
     ports = ["ref_pin", "0"]
     ports += [level(bit) for bit in bits(setting["band"], 5)]
-    ports += [level(bit) for bit in bits(setting["prop"], 4)] + ["prop_en"]
-    ports += [f"int{3 - k}" if bit else "0" for k, bit in enumerate(bits(setting["int"], 4))] + ["0"]
-    ports += [level(bit) for bit in divide] + [level(n % 2), "rstb"]
+    ports += [level(bit) for bit in bits(PROP_CODE, 4)] + ["prop_en"]
+    ports += [level(bit) for bit in bits(INT_CODE, 4)] + ["0"]
+    ports += [level(bit) for bit in bits(n // 2, 4)] + [level(n % 2), "rstb"]
     ports += [level(bit) for bit in bits(TRIM_CODE, 5)] * 2
     ports += ["0", "0", "0"] + ["0"] * 6 + ["vdd"]
     ports += ["0", "0"]
@@ -82,18 +87,14 @@ def top_instance(setting):
     return "xtop " + " ".join(ports) + " bocquad"
 
 
-def deck(env, setting, body, control, top=ROOT / "top" / "bocquad.sp"):
+def deck(env, title, body, control, top=ROOT / "top" / "bocquad.sp", setting=None):
     lines = [
-        f"bocquad {setting['title']}",
+        f"bocquad {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {top}",
         f".include {ROOT / 'bench' / 'mux_load.sp'}",
         ".options method=trap rshunt=1e12",
-        "",
-        "* SUPPLIES",
-        "vdd vdd 0 {vdd}",
-        "vdd_drive vdd_drive 0 {vdd}",
         "",
         "* DEVICE UNDER TEST",
         top_instance(setting),
@@ -121,32 +122,34 @@ def deck(env, setting, body, control, top=ROOT / "top" / "bocquad.sp"):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(edges, stop):
-    """A PWL reference with 15 ps edges, high for half a period after each rising edge.
+def power_up(vint):
+    """Supplies ramped from 0 V, every node but vint and the ring starting at 0 V.
 
-    One early edge clears the detector after any fb edge of the start, and the
-    reference then rests low until its first edge of the run.
+    ngspice has no noise to start a symmetric ring, so half of the ring's nodes
+    start 0.2 V up. vint is the preset voltage on Cint.
     """
-    edges = [EARLY_EDGE] + list(edges)
-    points = [(0.0, 0.0)]
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+    kick = " ".join(f"v(xtop.xring.n{k})={0.2 if k >= 4 else 0}" for k in range(8))
+    return [
+        "* SUPPLIES",
+        f"vdd vdd 0 {ramp}",
+        f"vdd_drive vdd_drive 0 {ramp}",
+        f"vprop_en prop_en 0 {ramp}",
+        f".ic v(xtop.vint)={vint:.6f} {kick}",
+    ]
+
+
+def reference_source(edges):
+    """A PWL reference with 15 ps ramps, high for half a period from each ramp start."""
+    points = [(0.0, 0)]
     for edge in edges:
-        if edge + REFERENCE_PERIOD / 2 > stop:
-            break
-        points += [(edge, 0.0), (edge + 15e-12, None), (edge + REFERENCE_PERIOD / 2, None), (edge + REFERENCE_PERIOD / 2 + 15e-12, 0.0)]
-    text = " ".join(f"{time:.6e} {'{vdd}' if value is None else '0'}" for time, value in points)
+        points += [(edge, 0), (edge + EDGE, 1), (edge + REFERENCE_PERIOD / 2, 1), (edge + REFERENCE_PERIOD / 2 + EDGE, 0)]
+    text = " ".join(f"{time:.6e} {'{vdd}' if high else '0'}" for time, high in points)
     return f"vref ref_source 0 pwl({text})"
 
 
-def release_sources(setting, enable):
-    """Counter release and pump enables, switched by the logic at the release.
-
-    The pumps stay off until the counter is released, so no edge of the divider's
-    start from the zero state of uic can reach them.
-    """
-    edge = f"pwl(0 0 {RELEASE_TIME:.4e} 0 {RELEASE_TIME + 20e-12:.4e} {{vdd}})"
-    lines = [f"vrstb rstb 0 {edge}", f"vprop_en prop_en 0 {edge if enable else 0}"]
-    lines += [f"vint{3 - k} int{3 - k} 0 {edge if enable else 0}" for k, bit in enumerate(bits(setting["int"], 4)) if bit]
-    return lines
+def release_source():
+    return f"vrstb rstb 0 pwl(0 0 {RELEASE_TIME:.4e} 0 {RELEASE_TIME + 20e-12:.4e} {{vdd}})"
 
 
 # RUNS
@@ -162,170 +165,191 @@ def run(env, name, text):
     if done.returncode != 0 or re.search(r"timestep too small|simulation aborted|Error:|error on line", output, re.IGNORECASE):
         raise BenchError(f"ngspice failed in {name}, see {log}")
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output)
-    return float(cpu[-1]) if cpu else 0.0
+    if not cpu:
+        raise BenchError(f"{name} printed no analysis time, so its run did not finish")
+    return float(cpu[-1])
 
 
-# Instances left out of the oscillator runs. They do not load the ring or the divider,
-# and leaving them out makes each search run about four times cheaper.
-IDLE_BLOCKS = ("xmonitor", "xlock", "xpump_int", "xbuffer")
-DIVIDER = ("xprescaler", "xcounter")
+# Instances left out of the band search. They do not load the ring, and leaving
+# them out makes each search run cheaper. The buffers also take
+# away the operating point, and the divider's dynamic nodes have none.
+IDLE_BLOCKS = ("xmonitor", "xlock", "xpump_int", "xbuffer", "xprescaler", "xcounter")
 
 
-def top_without(env, name, prefixes):
+def reduced_top(env):
     text = (ROOT / "top" / "bocquad.sp").read_text()
-    path = env["folder"] / f"top_{name}.sp"
-    path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith(prefixes)))
+    path = env["folder"] / "top_reduced.sp"
+    path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith(IDLE_BLOCKS)))
     return path
 
 
-def operating_point(env, setting, vint, reduced):
-    """Initial conditions for every run, from a DC solution of the top without its divider.
+def ring_frequency(env, setting, vint, step):
+    """Oscillator of the reduced top at a forced vint, from its own operating point.
 
-    ngspice finds no DC solution with the kit flip-flops of the counter clocked from a
-    mid-rail tap, so the operating point is solved without the divider and each run
-    starts from it with uic. The divider's nodes start at zero and settle within the
-    first nanosecond, while the counter is still held in reset.
+    The ring's nodes are held at the kick while the operating point is solved, and
+    released at the start of the transient.
     """
-    folder = env["folder"]
-    kind = "reduced" if reduced else "full"
-    top = top_without(env, f"operating_{kind}", DIVIDER + (IDLE_BLOCKS if reduced else ()))
-    name = f"operating_{kind}_{int(round(vint * 1e4))}"
-    body = ["vref ref_source 0 0", "vrstb rstb 0 0", "vprop_en prop_en 0 0", f".ic v(xtop.vint)={vint} {RING_KICK}"]
-    control = ["op", "set width=1000", f"print all > {name}.txt"]
-    cpu = run(env, name, deck(env, dict(setting, title="operating point"), body, control, top))
-    lines = []
-    for line in (folder / f"{name}.txt").read_text().splitlines():
-        node, equals, value = line.partition("=")
-        node = node.strip()
-        if not equals or "#" in node or "(" in node or not node.startswith("xtop."):
-            continue
-        if node == "xtop.vint":
-            value = str(vint)
-        lines.append(f".ic v({node})={float(value):.6g}")
-    if not any(line.startswith(".ic v(xtop.vtail)") for line in lines):
-        raise BenchError(f"operating point in {name} lacks the oscillator's bias")
-    path = folder / f"{name}.ic"
-    path.write_text("\n".join(lines) + "\n")
-    return path, cpu
-
-
-def ring_frequency(env, setting, vint, start):
-    """Oscillator at a forced vint, the divider held in reset and the pumps off."""
     name = f"ring_b{setting['band']:02d}_{int(round(vint * 1e4))}"
-    body = [reference_source([], RELEASE_TIME), "vrstb rstb 0 0", "vprop_en prop_en 0 0", f"vint_force xtop.vint 0 {vint}", f".include {start}"]
-    control = [f"tran {STEP} {RELEASE_TIME:.4e} uic", f"wrdata {name}.txt v(xtop.tap1)"]
-    top = top_without(env, "reduced", IDLE_BLOCKS)
-    cpu = run(env, name, deck(env, dict(setting, title=name), body, control, top))
+    kick = " ".join(f"v(xtop.xring.n{k})={{vdd}}" if k >= 4 else f"v(xtop.xring.n{k})=0" for k in range(8))
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vdd_drive vdd_drive 0 {vdd}",
+        "vprop_en prop_en 0 {vdd}",
+        "vref ref_source 0 0",
+        "vrstb rstb 0 0",
+        f"vint_force xtop.vint 0 {vint:.6f}",
+        f".ic {kick}",
+    ]
+    control = [f"tran {step} {SEARCH_STOP:.4e}", f"wrdata {name}.txt v(xtop.tap1)"]
+    cpu = run(env, name, deck(env, name, body, control, reduced_top(env), setting))
     table = measure.read_table(env["folder"] / f"{name}.txt")
-    return measure.frequency(table["time"], table["v(xtop.tap1)"], env["vdd"] / 2, start=RELEASE_TIME - 1.0e-9), cpu
+    return measure.frequency(table["time"], table["v(xtop.tap1)"], env["vdd"] / 2, start=SEARCH_STOP - 1.5e-9), cpu
 
 
-def preset(env, n):
+def preset(env, n, step):
     """Band by successive approximation at the middle of the vint range, then vint by interpolation."""
     target = n * REFERENCE_HZ
-    setting = {"n": n, "band": 16, "prop": PROP_CODE, "prop_en": 0, "int": INT_CODE, "hold": 0}
-    start, cpu = operating_point(env, setting, VINT_MID, reduced=True)
+    setting = {"n": n, "band": 0}
+    cpu = 0.0
     band = 0
     for position in reversed(range(5)):
         trial = band | (1 << position)
-        frequency, used = ring_frequency(env, dict(setting, band=trial), VINT_MID, start)
+        frequency, used = ring_frequency(env, dict(setting, band=trial), VINT_MID, step)
         cpu += used
         if frequency <= target:
             band = trial
-    if band < 31:
-        upper, used = ring_frequency(env, dict(setting, band=band + 1), VINT_MID - VINT_SPAN, start)
-        cpu += used
-        if upper <= target:
-            band += 1
-    low, used_low = ring_frequency(env, dict(setting, band=band), VINT_MID - VINT_SPAN, start)
-    high, used_high = ring_frequency(env, dict(setting, band=band), VINT_MID + VINT_SPAN, start)
+    low, used_low = ring_frequency(env, dict(setting, band=band), VINT_MID - VINT_SPAN, step)
+    high, used_high = ring_frequency(env, dict(setting, band=band), VINT_MID + VINT_SPAN, step)
     cpu += used_low + used_high
     slope = (high - low) / (2 * VINT_SPAN)
     if slope <= 0:
         raise BenchError(f"frequency does not rise with vint in band {band}")
     vint = VINT_MID - VINT_SPAN + (target - low) / slope
-    if not 0.20 <= vint <= 0.45:
-        raise BenchError(f"no band reaches {target / 1e9:.3f} GHz inside the vint range (band {band}, vint {vint:.3f} V)")
+    check_vint(vint, f"band {band}")
     return band, vint, slope, cpu
 
 
-def first_feedback(env, setting, vint, name):
-    """The oscillator and divider with the reference held low: ring frequency and the first fb edge."""
-    start, cpu = operating_point(env, setting, vint, reduced=True)
-    stop = RELEASE_TIME + 1.5 * REFERENCE_PERIOD
-    body = [reference_source([], stop), *release_sources(setting, False), f"vint_force xtop.vint 0 {vint}", f".include {start}"]
-    control = [f"tran {STEP} {stop:.4e} uic", f"wrdata {name}.txt v(xtop.fb) v(xtop.tap1) v(xtop.up) v(xtop.dn)"]
-    top = top_without(env, "reduced", IDLE_BLOCKS)
-    cpu += run(env, name, deck(env, dict(setting, title=name), body, control, top))
+def check_vint(vint, where):
+    if not VINT_RANGE[0] <= vint <= VINT_RANGE[1]:
+        raise BenchError(f"{where} needs vint = {vint:.3f} V, outside the usable range {VINT_RANGE[0]} to {VINT_RANGE[1]} V")
+
+
+def release(env, setting, vint, step):
+    """Power-up and release of the whole top with the reference held low after the release.
+
+    Gives the ring frequency over the last 2 ns before the release, the first fb
+    edge, the ring's first full swing, and the reference driver's delay from ramp
+    start to the crossing at ref_pin.
+    """
+    name = "release"
+    early = [RELEASE_TIME - (k + 1) * REFERENCE_PERIOD for k in range(2)]
+    stop = RELEASE_TIME + REFERENCE_PERIOD
+    body = power_up(vint) + [reference_source(sorted(early)), release_source()]
+    signals = "v(ref_pin) v(xtop.fb) v(xtop.tap1) v(xtop.up) v(xtop.dn) v(xtop.vtail)"
+    control = [f"tran {step} {stop:.4e} uic", f"wrdata {name}.txt {signals}"]
+    cpu = run(env, name, deck(env, name, body, control, setting=setting))
     table = measure.read_table(env["folder"] / f"{name}.txt")
+    time = table["time"]
     threshold = env["vdd"] / 2
-    frequency = measure.frequency(table["time"], table["v(xtop.tap1)"], threshold, start=RELEASE_TIME - 1.0e-9)
-    before = table["time"] < RELEASE_TIME
+
+    before = time <= RELEASE_TIME
+    window = before & (time >= RELEASE_TIME - FREQUENCY_WINDOW)
+    frequency = measure.frequency(time[window], table["v(xtop.tap1)"][window], threshold)
+    drift = np.ptp(table["v(xtop.vtail)"][window])
+    if drift > 2e-3:
+        raise BenchError(f"vtail still moves by {drift * 1e3:.1f} mV before the release, so the bias has not settled")
+
+    # The ring's frequency settles after vtail does, so the two halves of the window must agree.
+    middle = RELEASE_TIME - FREQUENCY_WINDOW / 2
+    halves = [window & (time < middle), window & (time >= middle)]
+    first, second = (measure.frequency(time[half], table["v(xtop.tap1)"][half], threshold) for half in halves)
+    if abs(second / first - 1) > SETTLED_FREQUENCY:
+        raise BenchError(f"the ring moved from {first / 1e9:.4f} to {second / 1e9:.4f} GHz before the release, so it has not settled")
     for signal in ["v(xtop.up)", "v(xtop.dn)"]:
-        if table[signal][before][-1] > threshold:
-            raise BenchError(f"{signal} is high when the pumps are enabled, so the detector was not cleared")
-    edges = measure.crossings(table["time"], table["v(xtop.fb)"], threshold, "rise")
+        if np.max(table[signal][before]) > threshold:
+            raise BenchError(f"{signal} rose while the detector was held clear")
+
+    edges = measure.crossings(time, table["v(xtop.fb)"], threshold, "rise")
     edges = edges[edges > RELEASE_TIME]
     if len(edges) == 0:
-        raise BenchError("fb never rose after the counter was released")
-    return edges[0], frequency, cpu
+        raise BenchError("fb never rose within a reference period of the release")
+    crossing = measure.crossings(time, table["v(ref_pin)"], threshold, "rise")
+    delay = crossing[0] - min(early)
+    ring = measure.crossings(time, table["v(xtop.tap1)"], threshold, "rise")[0]
+    return {"frequency": frequency, "first": edges[0], "ring": ring, "driver": delay, "cpu": cpu}
 
 
-def closed_loop(env, setting, vint, first_edge, stop):
-    edges = [first_edge - PHASE_STEP + k * REFERENCE_PERIOD for k in range(int(stop / REFERENCE_PERIOD) + 2)]
-    start, cpu = operating_point(env, setting, vint, reduced=False)
-    body = [reference_source(edges, stop), *release_sources(setting, True), f".include {start}"]
+def closed_loop(env, setting, vint, start, step, cycles):
+    """The whole loop, the reference placed so that its first edge after the release leads fb by the step."""
+    first_reference = start["first"] - PHASE_STEP - start["driver"]
+    if first_reference - REFERENCE_PERIOD > RELEASE_TIME - 50e-12:
+        raise BenchError("the first fb edge comes more than a reference period after the release")
+    if first_reference < RELEASE_TIME:
+        raise BenchError("the first fb edge comes too soon after the release for a leading reference edge")
+    stop = first_reference + cycles * REFERENCE_PERIOD + 0.5e-9
+    count = int((stop - 1e-9) / REFERENCE_PERIOD) + 1
+    edges = [first_reference + k * REFERENCE_PERIOD for k in range(-count, cycles + 1)]
+    edges = [edge for edge in edges if 0.5e-9 < edge < stop - REFERENCE_PERIOD / 2]
+    body = power_up(vint) + [reference_source(edges), release_source()]
     control = [
-        f"tran {LOOP_STEP} {stop:.4e} uic",
+        f"tran {step} {stop:.4e} uic",
         "let supply = -i(vdd)",
-        "wrdata loop.txt v(ref_pin) v(xtop.fb) v(xtop.vint) v(xtop.vring) supply",
+        "wrdata loop.txt v(ref_pin) v(xtop.fb) v(xtop.vint) v(xtop.vring) v(xtop.up) v(xtop.dn) supply",
     ]
-    cpu += run(env, "loop", deck(env, dict(setting, title="closed loop"), body, control))
+    cpu = run(env, "loop", deck(env, "closed loop", body, control, setting=setting))
     return measure.read_table(env["folder"] / "loop.txt"), cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, default=70e-9, help="end of the closed-loop run in seconds (at most 200 ns)")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles after the first comparison")
+    parser.add_argument("--step", default="3p", help="largest time step of every transient")
     arguments = parser.parse_args()
-    if not 0 < arguments.stop <= 200e-9:
-        raise BenchError("the closed-loop run is capped at 200 ns")
+    stop = RELEASE_TIME + (arguments.cycles + 1) * REFERENCE_PERIOD
+    if not SETTLE_CYCLES < arguments.cycles or stop > 200e-9:
+        raise BenchError(f"the run must hold more than {SETTLE_CYCLES} cycles and stop by 200 ns")
     env = environment()
     n = divide_ratio()
-
-    band, vint, slope, cpu_preset = preset(env, n)
-    setting = {"n": n, "band": band, "prop": PROP_CODE, "prop_en": 1, "int": INT_CODE, "hold": 0}
-
-    # The forced-vint runs miss the loaded top by a few tenths of a percent, which the
-    # loop would take longer than the run to pull out, so one correction is made here.
     target = n * REFERENCE_HZ
-    first_edge, frequency, cpu_release = first_feedback(env, setting, vint, "release")
-    if abs(frequency / target - 1) > 2e-4:
-        vint += (target - frequency) / slope
-        first_edge, frequency, used = first_feedback(env, setting, vint, "release_corrected")
-        cpu_release += used
-    table, cpu_loop = closed_loop(env, setting, vint, first_edge, arguments.stop)
+
+    band, vint, slope, cpu_preset = preset(env, n, arguments.step)
+    setting = {"n": n, "band": band}
+
+    # A frequency error of 0.1 % drifts the phase by 3 ps a cycle, which the integral
+    # path would take longer than the run to pull out, so vint is corrected from the
+    # release run where the search missed the whole top. The ring's edges then move
+    # in proportion to the time since the ring started, and the first fb edge with them.
+    start = release(env, setting, vint, arguments.step)
+    error = start["frequency"] / target - 1
+    if abs(error) > FREQUENCY_TOLERANCE:
+        vint += (target - start["frequency"]) / slope
+        check_vint(vint, "the corrected preset")
+        start["first"] = start["ring"] + (start["first"] - start["ring"]) * start["frequency"] / target
+    table, cpu_loop = closed_loop(env, setting, vint, start, arguments.step, arguments.cycles)
 
     threshold = env["vdd"] / 2
     reference = measure.crossings(table["time"], table["v(ref_pin)"], threshold, "rise")
     reference = reference[reference > RELEASE_TIME]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], threshold, "rise")
-    feedback = feedback[feedback > RELEASE_TIME]
+    feedback = feedback[(feedback > RELEASE_TIME) & (feedback < reference[-1] + REFERENCE_PERIOD / 2)]
     offsets = measure.edge_offsets(reference, feedback)
+    if abs(offsets[0] - PHASE_STEP) > 5e-12:
+        raise BenchError(f"the first comparison read {offsets[0] * 1e12:.1f} ps against a step of {PHASE_STEP * 1e12:.0f} ps")
     settled = measure.settled_phase_error(reference, feedback, SETTLE_CYCLES)
-    window_start = reference[-SETTLE_CYCLES - 1]
-    window_stop = reference[-1]
-    power = measure.mean_power(table["time"], table["supply"], env["vdd"], window_start, window_stop)
+    window = feedback[-SETTLE_CYCLES - 1], feedback[-1]
+    power = measure.mean_power(table["time"], table["supply"], env["vdd"], *window)
+    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([feedback, offsets]), header="time offset")
 
     print(f"preset_band = {band}")
     print(f"preset_vint_v = {vint:.4f}")
     print(f"kv_ghz_per_v = {slope / 1e9:.4f}")
-    print(f"preset_error_pct = {(frequency / target - 1) * 100:.4f}")
+    print(f"preset_error_pct = {error * 100:.4f}")
     print(f"first_phase_error_ps = {offsets[0] * 1e12:.3f}")
     print(f"settled_phase_error_ps = {abs(settled) * 1e12:.3f}")
     print(f"settled_phase_error_signed_ps = {settled * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"loop_cpu_s = {cpu_preset + cpu_release + cpu_loop:.1f}")
+    print(f"preset_cpu_s = {cpu_preset:.1f}")
+    print(f"loop_cpu_s = {cpu_preset + start['cpu'] + cpu_loop:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and arithmetic against the specification, and
 nothing was simulated for it. Each fault below comes with the case that showed it. Cases 1 to 13 come from the
-first review and cases 14 to 18 from a second reading of the plan. A status of *covered* means that the named
+first review and cases 14 to 18 from a second reading of the plan. Cases R1 to R9 come from a review of the first
+transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. A status of *covered* means that the named
 bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
 in ``signoff/pending`` until it is.
 
@@ -130,7 +131,7 @@ in ``signoff/pending`` until it is.
      - serious
      - The monitor reads each clock against its own inversion, and each dcc output is corrected on its own.
      - ``monitor_conversion`` figure ``duty_read_error_ib_pct``, ``duty_path`` with I and Ib both at 53 %
-     - covered
+     - pending (``monitor_conversion`` does not run in CI yet)
    * - 16
      - The fb count crosses to the reference domain in binary through a two-flop synchroniser while it
        changes, so a sample at 15 to 16 can read anything from 0 to 31 and signal a false loss of lock.
@@ -153,4 +154,74 @@ in ``signoff/pending`` until it is.
      - Self-test limits are 3 deg and 1.5 %, rounded inwards to a ladder code, with bench cases just outside
        4 deg and 2 % at both extremes of the monitor's error.
      - logic bench
+     - pending
+   * - R1
+     - The closed-loop bench never reached the loop transient at tt. The early reference edge set up instead of
+       clearing dn, the search measured the preset while the bias slewed, the whole top had no operating
+       point, the phase step was placed by the ramp start, and the ``uic`` start left vdd out, so the
+       proportional pump's up half stayed off and the loop ran away.
+     - serious
+     - The detector is held clear while the counter is held (``en`` from ``rstb``). Each search run solves its
+       operating point at its own vint, with a range check. The whole top powers up from 0 V with the supplies
+       ramped. Reference edges are placed by their crossing at ``ref_pin``.
+     - ``closed_loop`` row ``lock_typical``
+     - covered
+   * - R2
+     - With the start mended the loop locked in frequency but not in phase. vring dipped at every detector
+       event, the first event cost 34 to 42 ps, the pump's dummy node took 15 to 20 ns to reach vring's mean,
+       and dn outlasted up by 12 ps. ``pfd_pump`` took the spur from net pump charge and could not see it.
+     - serious
+     - The sinks of the proportional pump are set by a replica of one up unit held at vring. Each switch has its
+       own driver gated by ``en``, and ``en`` no longer collapses the bias lines. The dummy follower is a
+       two-stage amplifier behind a 0.2 ns mean filter. The spur is taken from the ring's phase.
+     - own row ``phase_hit`` at every corner, ``reference_spur``, ``lock_typical``
+     - covered (the hit at every corner; the pulse gain is 0.15 to 0.20 against 0.25 and stays pending)
+   * - R3
+     - The lock detector's window is 12 mV at the comparator against 20 mV sigma for its input pair, and one
+       seeded run moved the window to -6.6 and -0.7 ps. ``tone_inside`` cannot fail for a linear integrator.
+     - serious
+     - Chop the sinks and the comparator on alternate windows, or use a scheme whose offset is small against
+       the window. Hold both edges within 5 ps at 3 sigma over 20 seeds, with a case that can drop ``inside``.
+     - ``lock_window`` rows over 20 seeds
+     - pending
+   * - R4
+     - At ss with vint at 0.45 V the tail and the proportional pump's up half have about 0.11 V and sit in
+       triode, so pushing rests on the replica loop and would give about 35 ps pp for 2 mV.
+     - serious
+     - Print vring and the tail's headroom at both vint ends, a replica pole of at least 50 MHz, and pushing
+       measured with a sine at both vint ends.
+     - ``loop_model``, the supply bench, ``supply_jitter``
+     - pending
+   * - R5
+     - The proportional current is 0.47 to 0.85 of the tail current at ss, so a long pulse is large-signal.
+     - moderate
+     - Phase per pulse linear within 10 % from 20 to 200 ps, up and down, at both vint ends and every corner.
+     - an own linearity row in ``loop_model``
+     - pending (``phase_hit`` prints the 20 and 50 ps figures)
+   * - R6
+     - The counter's first fb edge comes P - 2 prescaler cycles after its release, so a band-search race started
+       on a reference edge leads by about 2.2 ring cycles at N = 16.
+     - moderate
+     - The band search accounts for the release latency.
+     - logic bench at every N
+     - pending
+   * - R7
+     - The 5 % pump-match row assumed a 50 ps reset, but the reset is 59.6 ps at ss, and the spur was computed
+       at one vint only.
+     - moderate
+     - Rows for a static offset of at most 2.5 ps and a reset width of at most 50 ps, and the spur at both vint
+       ends.
+     - ``pfd_pump`` rows
+     - pending
+   * - R8
+     - ``pfd_pump`` takes K_v and K_f from single periods at different time steps, which can be 2 times off.
+     - moderate
+     - Gains from five or more settled periods at one time step.
+     - ``loop_model`` measurements
+     - pending
+   * - R9
+     - At ff, 125 C and 0.665 V the lowest frequency is 3.057 GHz, 2.2 % of margin, which no CI corner shows.
+     - minor
+     - Report it in the crossings table, and keep it as a row or list it if a fix moves it.
+     - crossings run
      - pending

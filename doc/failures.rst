@@ -35,8 +35,131 @@ CPU cost of the kit cells
   micro-ohms. At the measured rate a 60 ns loop run would take about an hour, so the closed-loop bench is kept
   out of the configuration. The counter and the detector were then rewritten with own TSPC flip-flops. A 2 ns
   run of prescaler and counter fell from 19 to 20 s of CPU to 7.3 to 7.6 s at tt, the ``divider`` bench from
-  10 to 16 minutes a corner to about 4, and the counter's operating point with rstb low now converges. The
-  whole loop has not been run with them yet.
+  10 to 16 minutes a corner to about 4, and the counter's operating point with rstb low now converges. Every
+  loop run from attempt 4 on uses them.
+
+Attempt 4: the early reference edge set up instead of clearing dn
+  The bench stopped with "v(xtop.up) is high when the pumps are enabled". fb started near 0.45 V and fell, so
+  dn was never set, and the bench's early reference edge at 1.5 ns set up, which nothing cleared before the
+  release. The detector now has an input ``en`` that holds both set stages in reset, and the top drives it
+  from the counter's release (``rstb``). The detector is therefore clear at every release by construction, and
+  the early edge is gone. Seen in ``closed_loop`` at tt, run by hand on the landed tree.
+
+Attempt 5: preset measured while the bias slewed
+  Band 16 read 4.886 GHz against 4.035 GHz once settled, 21 % high, and the correction moved vint to 0.558 V,
+  outside the usable range, unchecked. ``op`` ignores ``.ic``, so the search's operating point left vint
+  floating at 0.523 V and every run started with the bias set for it. Each search run now solves its own
+  operating point with vint held by a source at that run's value, and a preset outside 0.20 to 0.45 V stops
+  the bench. Seen in ``closed_loop`` at tt, run by hand.
+
+Attempt 6: no operating point for the whole top
+  gmin stepping, source stepping and the transient's operating point all failed for the whole top. The four
+  quad buffers behind the dcc's cross-coupled pair at mid-rail, and the integral pump with the lock detector,
+  were each enough to make it fail. The whole-top runs now start as the chip does. The supplies ramp from 0 V
+  in 200 ps with every node at 0 V except the preset vint on Cint and a 0.2 V kick on half of the ring's nodes,
+  since ngspice has no noise to start a symmetric ring. The bias settles in about 8 ns at tt, and the loop is
+  released at 11.5 ns. The search runs keep an operating point, on the top without divider, lock detector,
+  monitor, integral pump and buffers. Seen in ``closed_loop`` at tt, run by hand.
+
+Attempt 7: phase step placed by the ramp start
+  ``ref_pin`` crosses 16.4 ps after the PWL ramp starts, so the first error read 3.1 ps instead of 20 ps. The
+  release run now measures the driver's delay from ramp start to the crossing at ``ref_pin`` (16.3 ps at tt),
+  and the loop run starts each ramp that much earlier. The bench fails if the first comparison is more than
+  5 ps from the step. Seen in ``closed_loop`` at tt, run by hand.
+
+Attempt 8: the uic start left the supply out
+  The initial conditions held only ``xtop.*`` nodes, so vdd stepped from 0 to 0.7 V at the first time point and
+  kicked every node with a capacitor to vdd up by about 0.7 V. The operating point was also solved with
+  ``prop_en`` low. The proportional pump's up gate line (1.6 pF behind a one-fin switch) started at 1.40 V and
+  was still at 0.79 V after 20 reference cycles, so the up half delivered nothing and the loop ran away (19,
+  38, 45 … 559 ps over 20 cycles, ring 1.2 % slow). The power-up start of attempt 6 takes the supply with it.
+  A power-up run of the landed pump showed the same hazard in the cell itself. The up gate line stayed at
+  0.69 V and the down gate line had reached only 0.095 V after 12 ns, because 10 uA slews 1.6 pF by 6 mV a
+  nanosecond. Seen in ``closed_loop`` at tt, run by hand, and in a 12 ns power-up of the whole top at tt.
+
+Attempt 9: locked in frequency but not in phase
+  With the start mended the error went 19, 39, 51, 55, 50, 38, 22, 6, -10, -22 … -56 ps over 20 cycles, with
+  vint still moving 0.1 mV a cycle at 70 ns. The first detector event alone cost the ring 34 to 42 ps. The
+  proportional pump's dummy node sat at 0.10 V at the release and took 15 to 20 ns to reach vring's mean
+  (0.40 V), and until then each dn pulse dragged vring down to 0.25 to 0.35 V. At every event up and dn were
+  both high for about 58 ps, and dn stayed high about 12 ps longer than up. A 1.5 pF capacitor on vring, tried
+  in the bench only, made the dips shallower but longer and the hit about 10 ps larger. The pump was reworked
+  (see the proportional path below), and the own row ``phase_hit`` now holds the hit per event at zero error
+  to 0.5 ps at every corner. Seen in ``closed_loop`` at tt, run by hand.
+
+Attempt 10: cost and time step
+  A 70 ns loop run took 966 to 1,250 CPU-seconds (14 to 18 s a ns) with trap at 2.5 to 3 ps. At 3 ps the run
+  with the vring capacitor stopped with "timestep too small" at ``xtop.xpfd.ref_top``, and the per-cycle errors
+  moved by 2 to 7 ps between 3 and 2.5 ps. With the reworked pump a 4 ps limit stops with the same message at
+  ``xtop.xpfd.ref_x``, and KLU in place of the default solver took 179 s against 185 s for a 12 ns power-up,
+  so the bench stays at 3 ps. Seen in hand runs of the release deck at tt.
+
+Attempt 11: preset taken while the ring still settled
+  The error ran from 21.5 ps down to -32 ps and came back by only 1 ps a cycle, with vint falling 1 mV in
+  80 ns. The release run had measured the ring over 8 to 10 ns, while it still moved from 4.972 to 5.0035 GHz,
+  so the corrected preset ran 0.22 % fast. The release is now at 11.5 ns, the frequency is taken over the last
+  2 ns before it, and the bench fails if the two halves of that window differ by more than 0.05 %. Single
+  periods still differ by up to 0.1 % from one to the next, so each half holds five periods. Seen in
+  ``closed_loop`` at tt, run by hand.
+
+Proportional path
+-----------------
+
+Each of these was seen in development runs of ``phase_hit`` or of hand decks of the detector and pumps with
+vring held by a source.
+
+Phase hit at zero error
+  One detector event at zero phase error moved the ring by -1.69 ps at tt, and 20 ps of skew moved it by
+  -6.6 ps up and +2.95 ps down. The landed pump's dummy node lagged vring behind a 100 ns filter, so charge
+  passed between them at every switching edge, and dn outlasted up by 12 ps. The pump was reworked. The sinks
+  are now set by a replica of one up unit held at vring, so the halves match at the working vring with the
+  headroom droop included. Each switch gate has its own two-stage driver, gated by ``en``, with the same
+  number of stages from the detector output as the matching switch of ``pump_int``. The dummy follower is a
+  two-stage amplifier with a 200 uA output behind a 0.2 ns mean filter. Seen in ``phase_hit`` at tt.
+
+Crossings reversed by single-stage drivers
+  With one inverting stage in front of each switch the n-pair crossed at 0.2 to 0.3 V and ``source_n`` dipped
+  to 0.19 V, because the inversion reversed the detector's make-before-break skew. Two stages fixed it.
+  Seen at tt.
+
+Follower without headroom at ss
+  At vring = 0.55 V and ss the dummy sat 20 mV low and each event moved 11.7 fC, because the follower's input
+  pair had only 0.06 V across it. Wider low-threshold loads fixed it. Seen at ss.
+
+Replica latched off at start
+  With ``vcas`` starting high the replica and the sinks stayed off and the dummy stuck at 0.69 V. A 5 uA leg
+  from nbias now keeps a current in the level diode. Seen in a supply-ramp run at tt.
+
+Slow gate lines
+  Gate lines that start at vdd took about 8 ns to settle behind one-fin switches and up to 1.6 pF. They now
+  sit behind slvt switches of 2 to 48 fins with bypass capacitors of 100 fF and less, fed from a one-unit
+  diode with a pull-down that drains ``pref`` when it starts high. ``en`` no longer collapses them, so they do
+  not move when the pump is enabled. Seen in supply-ramp runs at tt.
+
+ss hit from a lagging dummy
+  At ss the event moved the ring by +1.1 ps because the dummy was still 28 mV below vring 2 ns after the
+  start. A 0.2 ns mean filter and a first event at 3 ns in the bench fixed it. Seen in ``phase_hit`` at ss.
+
+Reset width
+  The reset chain's stacked devices are now single 2-fin devices. ``pfd_pump`` reads a reset width of 33, 44
+  and 25 ps at tt, ss and ff (from 45 and 59.6 ps at tt and ss), and ``phase_hit`` reads 38, 50.3 and 31 ps.
+  Every switch still turns fully on. Seen in ``pfd_pump`` and ``phase_hit`` at the three corners.
+
+Shared vint source stopped phase_hit
+  At tt and ff the bench stopped with "timestep too small" at the branch of the source that sets vint for the
+  bias of both slices, 3.2 ns after the first event. Each bias now reads that source through 1 kohm. Seen in
+  ``phase_hit`` at tt and ff.
+
+Spur window past the end of the run
+  ``pfd_pump`` took 24 ring crossings after the event for the spur. At ss the ring runs at 3.09 GHz in band
+  16, so the last crossings fell after the end of the transient and the measure failed. The count now follows
+  the ring's frequency and spans one reference period. Seen in ``pfd_pump`` at ss.
+
+Proportional gain below the design (open)
+  A one-sided pulse moves the ring by 0.15 to 0.21 of its width against a designed 0.25, and up and down
+  differ by up to 34 % at ff. Most of the loss is the dummy dipping while the idle half keeps flowing into it,
+  then sharing charge when that half joins vring. A 1.5 pF dummy and a stronger follower recovered part of it.
+  Seen in ``phase_hit`` at tt, ss and ff.
 
 Ring and bias
 -------------

@@ -23,6 +23,21 @@ simulation in ngspice.
             +---------+   +-----------+
 ```
 
+## Running it
+
+The project needs the `signoff` command, the project's sign-off tool, installed on the machine, with ngspice 45
+and the ASAP7 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+On a fresh machine, from the checkout:
+
+```
+python3 -m pip install -r requirements.txt && make lock    # main job: the whole loop at tt and doc/lock_transient.png
+bash .ci/run                                               # the tests: unit tests and the whole signoff run
+```
+
+`make lock` runs the `closed_loop` bench at tt (about half an hour of one core) and plots its lock transient.
+
 ## Results
 
 All figures come from schematic simulation in ngspice (no layout exists), from one `signoff run` of this
@@ -37,13 +52,16 @@ configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 1
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| reference_spur (stretch) | ≤ −35 dBc | −53.9 dBc | ff | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.31 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −42.0 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.52 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical, power, model_agreement | | | | closed_loop | not run yet |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | LOCK_PS | tt | closed_loop | LOCK_MET |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | POWER_MW | tt | closed_loop | POWER_MET |
+| model_agreement | | | | closed_loop | not built yet (no model) |
 | every model, jitter, quadrature, monitor, lock-at-corner and logic row | | | | | not built yet |
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
@@ -51,7 +69,8 @@ found in the plan are in `doc/design_review.rst`, and every failure met on the w
 
 At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
 current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional and integral
-pump units are 63 uA and 2.6 uA (pfd_pump, tt).
+pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). A 20 ps pulse moves
+the ring by 3.3 ps up and 4.1 ps down at tt, 0.18 of its width against the designed 0.25 (phase_hit, tt).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
