@@ -42,14 +42,17 @@ def main():
     arguments = parser.parse_args()
     table = measure.read_table(arguments.run / "loop.txt")
     edges, offsets = read_offsets(arguments.run / "phase_error.txt")
-    time = table["time"]
-    ring_time, ring_mean = running_mean(time, table["v(xtop.vring)"], VRING_WINDOW)
+    # From one reference period before the first comparison to the last one. After it
+    # the reference stops and the detector holds dn.
+    keep = (table["time"] >= edges[0] - VRING_WINDOW) & (table["time"] <= edges[-1])
+    time = table["time"][keep]
+    ring_time, ring_mean = running_mean(time, table["v(xtop.vring)"][keep], VRING_WINDOW)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
     axes[0].plot(edges * 1e9, offsets * 1e12, "o-", markersize=3, linewidth=0.8)
     axes[0].axhspan(-5, 5, color="0.92")
     axes[0].set_ylabel("fb − ref (ps)")
-    axes[1].plot(time * 1e9, table["v(xtop.vint)"] * 1e3, linewidth=0.8)
+    axes[1].plot(time * 1e9, table["v(xtop.vint)"][keep] * 1e3, linewidth=0.8)
     axes[1].set_ylabel("vint (mV)")
     axes[2].plot(ring_time * 1e9, ring_mean * 1e3, linewidth=0.8)
     axes[2].set_ylabel("vring, 3.2 ns mean (mV)")

@@ -165,7 +165,7 @@ in ``signoff/pending`` until it is.
        operating point at its own vint, with a range check. The whole top powers up from 0 V with the supplies
        ramped. Reference edges are placed by their crossing at ``ref_pin``.
      - ``closed_loop`` row ``lock_typical``
-     - covered
+     - partly (the loop starts and locks in CI, the settled error misses by 0.47 ps)
    * - R2
      - With the start mended the loop locked in frequency but not in phase. vring dipped at every detector
        event, the first event cost 34 to 42 ps, the pump's dummy node took 15 to 20 ns to reach vring's mean,

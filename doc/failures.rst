@@ -8,7 +8,7 @@ Closed loop
 -----------
 
 The row ``lock_typical`` is not met yet. These are its recorded attempts, all at tt with
-``bench/closed_loop.py`` run by hand.
+``bench/closed_loop.py``.
 
 Attempt 1: no DC operating point for the whole top
   ``op`` and the transient's own operating point failed for the whole top (gmin and source stepping both
@@ -101,6 +101,16 @@ Attempt 11: preset taken while the ring still settled
   2 ns before it, and the bench fails if the two halves of that window differ by more than 0.05 %. Single
   periods still differ by up to 0.1 % from one to the next, so each half holds five periods. Seen in
   ``closed_loop`` at tt, run by hand.
+
+Attempt 12: overshoot outlasts the run
+  With the reworked pump and the settled preset the loop locks. The error reads 19.5, 16.3, 13.3, 10.8 … 0.8
+  ps over the first nine cycles, overshoots to -5.8 ps at cycle 20, and returns by about 0.05 ps a cycle. The
+  mean over cycles 15 to 24 is -5.47 ps against 5 ps. A pulse moves the ring by 0.18 of its width at tt
+  against the designed 0.25 (``phase_hit``), so the crossover sits nearer the integral zero than designed and
+  the overshoot is larger than the 2 ps of the linear model. Raising the proportional code in proportion (10
+  to 13), or a pump that keeps its full gain, is the next attempt. Supply power in lock was 2.19 mW. Seen in
+  ``closed_loop`` at tt (``signoff sim``). The same bench run by hand with 14 cycles at a 1.5 ps step moved
+  the mean of cycles 5 to 14 by 0.19 ps against the 3 ps step.
 
 Proportional path
 -----------------

@@ -59,8 +59,8 @@ configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 1
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | LOCK_PS | tt | closed_loop | LOCK_MET |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | POWER_MW | tt | closed_loop | POWER_MET |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 5.47 ps | tt | closed_loop | missed, pending |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.19 mW | tt | closed_loop | met |
 | model_agreement | | | | closed_loop | not built yet (no model) |
 | every model, jitter, quadrature, monitor, lock-at-corner and logic row | | | | | not built yet |
 
@@ -75,6 +75,16 @@ the ring by 3.3 ps up and 4.1 ps down at tt, 0.18 of its width against the desig
 ![Tuning curves at tt](doc/tuning_curves.png)
 
 The tuning curves come from the `ring_bands` run at tt (schematic), made by `make tuning`.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The lock transient comes from a `signoff sim` run of `closed_loop` at tt (schematic), made by `make lock`. The
+whole top powers up from 0 V with vint preset to 0.3352 V in band 22, the counter is released at 11.5 ns, and
+the first comparison reads 19.5 ps. The error falls by about 16 % a cycle, crosses zero after nine cycles and
+overshoots to −5.8 ps at cycle 20, from where the integral path returns it by about 0.05 ps a cycle. The mean
+over the last ten of 24 cycles is −5.47 ps, so `lock_typical` is still open. Halving the time step to 1.5 ps
+moved the mean of cycles 5 to 14 by 0.19 ps, with single cycles up to 0.46 ps apart by cycle 14 (hand run of
+the same bench with 14 cycles).
 
 ### Bench run times
 
