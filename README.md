@@ -36,7 +36,7 @@ python3 -m pip install -r requirements.txt && make lock    # main job: the whole
 bash .ci/run                                               # the tests: unit tests and the whole signoff run
 ```
 
-`make lock` runs the `closed_loop` bench at tt (about half an hour of one core) and plots its lock transient.
+`make lock` runs the `closed_loop` bench at tt (about 50 minutes of one core) and plots its lock transient.
 
 ## Results
 
@@ -84,17 +84,22 @@ the first comparison reads 19.5 ps. The error falls by about 16 % a cycle, cross
 overshoots to −5.8 ps at cycle 20, from where the integral path returns it by about 0.05 ps a cycle. The mean
 over the last ten of 24 cycles is −5.47 ps, so `lock_typical` is still open. Halving the time step to 1.5 ps
 moved the mean of cycles 5 to 14 by 0.19 ps, with single cycles up to 0.46 ps apart by cycle 14 (hand run of
-the same bench with 14 cycles).
+the same bench with 14 cycles). A hand run with the proportional code at 13 in place of 10 settled at
+−3.89 ps. It is not in CI yet, because the phase hit and spur at that code have not been run at every corner.
 
 ### Bench run times
 
-The spec check of one CI run took 576 s on 8 cores, with every bench and corner sharing the machine. The CPU
-time of single runs, from ngspice's own count where the bench prints it:
+The closed loop sets the length of a CI run, since it runs on one core for about 50 minutes while the other
+benches share the rest of the machine. The spec check of the last `.ci/run` on a clean clone took 2,713 s on 8
+cores, and the whole run 45 minutes. The CPU time of single runs, from ngspice's own count where the bench
+prints it:
 
 | bench | CPU of one run | source |
 |---|---|---|
 | ring_bands | 186 to 237 s at tt | `signoff sim` at tt while other runs shared the machine |
-| pfd_pump | 154 s at tt | `signoff sim` at tt |
 | divider | 223 s wall at tt | `signoff sim` at tt, two benches at once |
 | lock_window | 164 s at tt, 133 s at ss, 131 s at ff | `signoff sim` |
 | duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
+| phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
+| pfd_pump | 5.6 min wall at tt | `signoff sim` |
+| closed_loop | 2,962 s at tt: 290 s preset search, 266 s release run and 2,407 s loop | `signoff sim` at tt, ngspice's count |
