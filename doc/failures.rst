@@ -90,7 +90,7 @@ Attempt 9: locked in frequency but not in phase
 Attempt 10: cost and time step
   A 70 ns loop run took 966 to 1,250 CPU-seconds (14 to 18 s a ns) with trap at 2.5 to 3 ps. At 3 ps the run
   with the vring capacitor stopped with "timestep too small" at ``xtop.xpfd.ref_top``, and the per-cycle errors
-  moved by 2 to 7 ps between 3 and 2.5 ps. With the reworked pump a 4 ps limit stops with the same message at
+  moved by 2 to 7 ps between 3 and 2.5 ps. With the pump under rework a 4 ps limit stopped with the same message at
   ``xtop.xpfd.ref_x``, and KLU in place of the default solver took 179 s against 185 s for a 12 ns power-up,
   so the bench stays at 3 ps. Seen in hand runs of the release deck at tt.
 
@@ -158,7 +158,8 @@ ss hit from a lagging dummy
 
 Reset width
   The reset chain's stacked devices are now single 2-fin devices. ``pfd_pump`` reads a reset width of 33, 44
-  and 25 ps at tt, ss and ff (from 45 and 59.6 ps at tt and ss), and ``phase_hit`` reads 38, 50.3 and 31 ps.
+  and 25 ps at tt, ss and ff (from 45 and 59.6 ps at tt and ss). ``phase_hit`` reads a mean up and dn pulse
+  width of 38, 50.3 and 31 ps at zero error.
   Every switch still turns fully on. Seen in ``pfd_pump`` and ``phase_hit`` at the three corners.
 
 Shared vint source stopped phase_hit
