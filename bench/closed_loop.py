@@ -29,7 +29,7 @@ SEARCH_STOP = 4e-9
 EDGE = 15e-12
 
 # Pump codes at N = 16, from the loop calculation on the ring's measured gains.
-PROP_CODE = 10
+PROP_CODE = 13
 INT_CODE = 3
 TRIM_CODE = 16
 

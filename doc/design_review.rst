@@ -165,7 +165,7 @@ in ``signoff/pending`` until it is.
        operating point at its own vint, with a range check. The whole top powers up from 0 V with the supplies
        ramped. Reference edges are placed by their crossing at ``ref_pin``.
      - ``closed_loop`` row ``lock_typical``
-     - partly (the loop starts and locks in CI, the settled error misses by 0.47 ps)
+     - covered (the loop starts and settles at -3.89 ps in CI at tt)
    * - R2
      - With the start mended the loop locked in frequency but not in phase. vring dipped at every detector
        event, the first event cost 34 to 42 ps, the pump's dummy node took 15 to 20 ns to reach vring's mean,
@@ -175,7 +175,7 @@ in ``signoff/pending`` until it is.
        own driver gated by ``en``, and ``en`` no longer collapses the bias lines. The dummy follower is a
        two-stage amplifier behind a 0.2 ns mean filter. The spur is taken from the ring's phase.
      - own row ``phase_hit`` at every corner, ``reference_spur``, ``lock_typical``
-     - covered (the hit at every corner; the pulse gain is 0.15 to 0.20 against 0.25 and stays pending)
+     - covered (the hit at every corner; the pulse gain is 0.19 to 0.26 against 0.25 and stays pending)
    * - R3
      - The lock detector's window is 12 mV at the comparator against 20 mV sigma for its input pair, and one
        seeded run moved the window to -6.6 and -0.7 ps. ``tone_inside`` cannot fail for a linear integrator.

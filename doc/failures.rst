@@ -112,11 +112,17 @@ Attempt 12: overshoot outlasts the run
   ``closed_loop`` at tt (``signoff sim``). The same bench run by hand with 14 cycles at a 1.5 ps step moved
   the mean of cycles 5 to 14 by 0.19 ps against the 3 ps step.
 
-Attempt 13: proportional code raised to 13 (hand run, not in CI yet)
+Attempt 13: proportional code raised to 13 (hand run)
   The same bench, run by hand from a copy with the proportional code at 13 in place of 10, gave 19.5, 15.6,
   12.2, 9.4 … 0.1 ps over the first nine cycles, an overshoot to -4.06 ps at cycle 20, and a mean of -3.89 ps
-  over cycles 15 to 24, with 2.32 mW. That meets the row. The bench, ``phase_hit`` and ``pfd_pump`` still run
-  at code 10 in CI, because the hit and the spur at code 13 have not been run at every corner.
+  over cycles 15 to 24, with 2.32 mW. That met the row, but ``phase_hit`` and ``pfd_pump`` had not been run at
+  code 13.
+
+Attempt 14: code 13 in every bench (met)
+  ``closed_loop``, ``phase_hit`` and ``pfd_pump`` now run the proportional pump at code 13. The phase hit is
+  0.045, 0.299 and 0.255 ps at tt, ss and ff, the spur -41.7, -51.6 and -48.6 dBc, and the loop settles at
+  -3.89 ps with 2.32 mW, as in the hand run. Seen in ``signoff sim`` runs of the three benches at their
+  corners.
 
 Proportional path
 -----------------

@@ -52,15 +52,15 @@ configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 1
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.31 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −42.0 dBc | tt | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.30 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −41.7 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.52 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 5.47 ps | tt | closed_loop | missed, pending |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.19 mW | tt | closed_loop | met |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.89 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.32 mW | tt | closed_loop | met |
 | model_agreement | | | | closed_loop | not built yet (no model) |
 | every model, jitter, quadrature, monitor, lock-at-corner and logic row | | | | | not built yet |
 
@@ -69,8 +69,9 @@ found in the plan are in `doc/design_review.rst`, and every failure met on the w
 
 At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
 current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional and integral
-pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). A 20 ps pulse moves
-the ring by 3.3 ps up and 4.1 ps down at tt, 0.18 of its width against the designed 0.25 (phase_hit, tt).
+pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). The loop runs the
+proportional pump at code 13 and the integral pump at code 3. A 20 ps pulse then moves the ring by 4.3 ps up and
+5.1 ps down at tt, 0.235 of its width against the designed 0.25 (phase_hit, tt).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -80,12 +81,10 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 
 The lock transient comes from a `signoff sim` run of `closed_loop` at tt (schematic), made by `make lock`. The
 whole top powers up from 0 V with vint preset to 0.3352 V in band 22, the counter is released at 11.5 ns, and
-the first comparison reads 19.5 ps. The error falls by about 16 % a cycle, crosses zero after nine cycles and
-overshoots to −5.8 ps at cycle 20, from where the integral path returns it by about 0.05 ps a cycle. The mean
-over the last ten of 24 cycles is −5.47 ps, so `lock_typical` is still open. Halving the time step to 1.5 ps
-moved the mean of cycles 5 to 14 by 0.19 ps, with single cycles up to 0.46 ps apart by cycle 14 (hand run of
-the same bench with 14 cycles). A hand run with the proportional code at 13 in place of 10 settled at
-−3.89 ps. It is not in CI yet, because the phase hit and spur at that code have not been run at every corner.
+the first comparison reads 19.5 ps. The error falls by about 21 % a cycle (15.6, 12.2, 9.4 ps), which a loop
+with a crossover near 11 MHz gives, crosses zero after nine cycles and overshoots to −4.06 ps at cycle 20. From
+there the integral path returns it by about 0.05 ps a cycle. The mean over the last ten of 24 cycles is
+−3.89 ps. After the zero crossing no cycle moves the error by more than 0.92 ps.
 
 ### Bench run times
 
@@ -102,4 +101,4 @@ prints it:
 | duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
 | phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
 | pfd_pump | 5.6 min wall at tt | `signoff sim` |
-| closed_loop | 2,962 s at tt: 290 s preset search, 266 s release run and 2,407 s loop | `signoff sim` at tt, ngspice's count |
+| closed_loop | 3,019 s at tt: 309 s preset search and 2,711 s release and loop runs | `signoff sim` at tt, ngspice's count |
