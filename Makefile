@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 SIM := build/signoff/bocquad.sim
 
-.PHONY: test unit signoff lock tuning clean
+.PHONY: test unit signoff lock tuning model-params pump-table clean
 
 # CI
 test: unit signoff
@@ -24,6 +24,19 @@ signoff:
 lock:
 	signoff sim $(CONFIG) closed_loop --corner tt
 	python3 bench/plot_lock.py $(SIM).closed_loop/spec/closed_loop/tt doc/lock_transient.png
+
+# MODEL PARAMETERS
+# A bench whose rows miss still leaves its parameters, so only a missing file stops the copy.
+model-params:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
+	rm -f build/loop_model_$(CORNER)/spec/loop_model/$(CORNER)/params.txt
+	-signoff sim $(CONFIG) loop_model --corner $(CORNER) --out build/loop_model_$(CORNER)
+	@mkdir -p model/params
+	cp build/loop_model_$(CORNER)/spec/loop_model/$(CORNER)/params.txt model/params/$(CORNER).txt
+
+pump-table: model/params/tt.txt
+	@mkdir -p rtl
+	python3 bench/loop_model.py --pump-table model/params/tt.txt --output rtl/bocquad_pump_table.sv
 
 # PLOTS
 tuning:

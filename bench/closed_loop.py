@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 import measure
+from loop_model import BenchError as TableError, read_pump_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6
@@ -28,9 +29,7 @@ RUN_CYCLES = 24
 SEARCH_STOP = 4e-9
 EDGE = 15e-12
 
-# Pump codes at N = 16, from the loop calculation on the ring's measured gains.
-PROP_CODE = 13
-INT_CODE = 3
+PUMP_TABLE = ROOT / "rtl" / "bocquad_pump_table.sv"
 TRIM_CODE = 16
 
 
@@ -77,8 +76,8 @@ def top_instance(setting):
     n = setting["n"]
     ports = ["ref_pin", "0"]
     ports += [level(bit) for bit in bits(setting["band"], 5)]
-    ports += [level(bit) for bit in bits(PROP_CODE, 4)] + ["prop_en"]
-    ports += [level(bit) for bit in bits(INT_CODE, 4)] + ["0"]
+    ports += [level(bit) for bit in bits(setting["prop"], 4)] + ["prop_en"]
+    ports += [level(bit) for bit in bits(setting["int"], 4)] + ["0"]
     ports += [level(bit) for bit in bits(n // 2, 4)] + [level(n % 2), "rstb"]
     ports += [level(bit) for bit in bits(TRIM_CODE, 5)] * 2
     ports += ["0", "0", "0"] + ["0"] * 6 + ["vdd"]
@@ -206,20 +205,28 @@ def ring_frequency(env, setting, vint, step):
     return measure.frequency(table["time"], table["v(xtop.tap1)"], env["vdd"] / 2, start=SEARCH_STOP - 1.5e-9), cpu
 
 
+def pump_setting(n, band):
+    """N, band and the pump codes that the logic drives there."""
+    try:
+        prop, integral = read_pump_table(PUMP_TABLE)[n, band]
+    except TableError as error:
+        raise BenchError(str(error)) from None
+    return {"n": n, "band": band, "prop": prop, "int": integral}
+
+
 def preset(env, n, step):
     """Band by successive approximation at the middle of the vint range, then vint by interpolation."""
     target = n * REFERENCE_HZ
-    setting = {"n": n, "band": 0}
     cpu = 0.0
     band = 0
     for position in reversed(range(5)):
         trial = band | (1 << position)
-        frequency, used = ring_frequency(env, dict(setting, band=trial), VINT_MID, step)
+        frequency, used = ring_frequency(env, pump_setting(n, trial), VINT_MID, step)
         cpu += used
         if frequency <= target:
             band = trial
-    low, used_low = ring_frequency(env, dict(setting, band=band), VINT_MID - VINT_SPAN, step)
-    high, used_high = ring_frequency(env, dict(setting, band=band), VINT_MID + VINT_SPAN, step)
+    low, used_low = ring_frequency(env, pump_setting(n, band), VINT_MID - VINT_SPAN, step)
+    high, used_high = ring_frequency(env, pump_setting(n, band), VINT_MID + VINT_SPAN, step)
     cpu += used_low + used_high
     slope = (high - low) / (2 * VINT_SPAN)
     if slope <= 0:
@@ -313,7 +320,8 @@ def main():
     target = n * REFERENCE_HZ
 
     band, vint, slope, cpu_preset = preset(env, n, arguments.step)
-    setting = {"n": n, "band": band}
+    setting = pump_setting(n, band)
+    prop, integral = setting["prop"], setting["int"]
 
     # A frequency error of 0.1 % drifts the phase by 3 ps a cycle, which the integral
     # path would take longer than the run to pull out, so vint is corrected from the
@@ -341,6 +349,8 @@ def main():
     np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([feedback, offsets]), header="time offset")
 
     print(f"preset_band = {band}")
+    print(f"prop_code = {prop}")
+    print(f"int_code = {integral}")
     print(f"preset_vint_v = {vint:.4f}")
     print(f"kv_ghz_per_v = {slope / 1e9:.4f}")
     print(f"preset_error_pct = {error * 100:.4f}")

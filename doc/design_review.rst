@@ -26,23 +26,23 @@ in ``signoff/pending`` until it is.
      - Crossover 12.5 MHz with a zero six times lower (18 MHz, 68 deg). K_P/N held to x0.8 to x1.25 and
        K_I/K_P to x0.64 to x1.56. Both poles and the sample delay are in the loop equation.
      - ``loop_model`` rows at every corner and N
-     - pending
+     - partly (bandwidth_high and phase_margin met at every corner, bandwidth_low misses at ss)
    * - 2
      - A lock window on the detector's pulse width cannot bound the phase error, because the pulses carry a
        reset width that spreads by more than 5 ps over corners. A per-cycle window also trips on ordinary jitter.
      - serious
      - ``lock_detect`` integrates the phase error over 64 cycles and compares it with a window. Lock needs two
        windows inside, loss of lock four windows outside or a count off by two.
-     - ``lock_window`` rows ``lock_window_high`` and ``lock_window_low``, logic bench
-     - partly (cell covered without mismatch, logic pending)
+     - ``lock_window`` rows ``lock_window_high`` and ``lock_window_low``, ``logic_bench`` cases ``phase_hit_50ps``, ``supply_tone_*`` and ``reference_step_*``
+     - partly (cell covered without mismatch, the 1 % reference step case misses)
    * - 3
      - Counting fb for 32 cycles resolves 3.1 %, coarser than the 6 % top band step, so the search could pick a
        band 9 % away and hunt without end. An end band set cal_fail although 5.0 GHz was reachable.
      - serious
      - The trial compares the arrival of the 32nd fb and reference edges, so the sign is exact. The fine range
        is at least 9 % either side. ``vlow`` and ``vhigh`` move the band by one after the hand-over.
-     - ``ring_bands`` (own row ``fine_range``), logic bench
-     - partly (ring covered, logic pending)
+     - ``ring_bands`` (own row ``fine_range``), ``logic_bench`` cases ``cold_start_*``, ``band_edge_*`` and ``cal_unreachable``
+     - covered
    * - 4
      - With vint near a rail one half of ``pump_int`` has about 0.1 V across it, and a 10 to 20 % mismatch at
        40 ps of reset gives 4 to 8 ps of static phase error. The range was measured at those ends.
@@ -114,8 +114,8 @@ in ``signoff/pending`` until it is.
        hardly depends on N.
      - moderate
      - Pump codes come from a table indexed by N and band, built from the measured K_f and K_v.
-     - ``loop_model`` rows at every N
-     - pending
+     - ``loop_model`` rows at every N, with the generated table in ``rtl/bocquad_pump_table.sv``
+     - partly (the table is built from tt, and bandwidth_low misses at ss)
    * - 14
      - An XOR of up and dn averages the magnitude of the phase error, so a permitted 2 mV supply tone near
        5 MHz (about 6 ps of amplitude) plus the allowed static error reads outside the lock window in every
@@ -123,8 +123,8 @@ in ``signoff/pending`` until it is.
      - serious
      - ``lock_detect`` integrates up minus dn with its sign and compares it with a two-sided window. Cycle slips
        are left to the count check.
-     - ``lock_window`` figure ``tone_inside``, and a model case with the worst supply tone
-     - partly (cell covered, model case pending)
+     - ``lock_window`` figure ``tone_inside``, ``logic_bench`` cases ``supply_tone_*``
+     - covered
    * - 15
      - Duty read as the average of I against that of Ib cannot see a duty error that both share, so a part with
        I and Ib at 53 % reads 50 % and passes self-test.
@@ -137,24 +137,24 @@ in ``signoff/pending`` until it is.
        changes, so a sample at 15 to 16 can read anything from 0 to 31 and signal a false loss of lock.
      - serious
      - The count is registered in Gray code in the fb domain before the synchroniser and decoded after it.
-     - logic bench
-     - pending
+     - ``rtl/bocquad_fb_counter.sv``, ``logic_bench`` cold starts at every N
+     - covered
    * - 17
      - A band step of 6 % and a fine range of 9 % leave 3 % for temperature drift after lock, which was never
        measured. A band hop while locked moves the output phase by about 0.6 ns.
      - serious
      - Drift in a fixed band is measured from -40 to 125 C, the fine range must cover one band step plus that
        drift on each side, and hops are blocked while locked.
-     - a drift run of ``ring_bands`` from -40 to 125 C, logic bench
-     - pending
+     - a drift run of ``ring_bands`` from -40 to 125 C, ``logic_bench`` case ``write_while_locked`` and the lock rules
+     - partly (hops blocked while locked, the drift is not measured)
    * - 18
      - Self-test limits equal to the specification's 4 deg and 2 % pass a part at 4.8 deg whose monitor reads
        0.9 deg low.
      - serious
      - Self-test limits are 3 deg and 1.5 %, rounded inwards to a ladder code, with bench cases just outside
        4 deg and 2 % at both extremes of the monitor's error.
-     - logic bench
-     - pending
+     - ``logic_bench`` cases ``selftest_*``
+     - covered
    * - R1
      - The closed-loop bench never reached the loop transient at tt. The early reference edge set up instead of
        clearing dn, the search measured the preset while the bias slewed, the whole top had no operating
@@ -165,7 +165,7 @@ in ``signoff/pending`` until it is.
        operating point at its own vint, with a range check. The whole top powers up from 0 V with the supplies
        ramped. Reference edges are placed by their crossing at ``ref_pin``.
      - ``closed_loop`` row ``lock_typical``
-     - covered (the loop starts and settles at -3.89 ps in CI at tt)
+     - covered (the loop starts and settles at -3.16 ps at tt)
    * - R2
      - With the start mended the loop locked in frequency but not in phase. vring dipped at every detector
        event, the first event cost 34 to 42 ps, the pump's dummy node took 15 to 20 ns to reach vring's mean,
@@ -191,20 +191,20 @@ in ``signoff/pending`` until it is.
      - Print vring and the tail's headroom at both vint ends, a replica pole of at least 50 MHz, and pushing
        measured with a sine at both vint ends.
      - ``loop_model``, the supply bench, ``supply_jitter``
-     - pending
+     - partly (``loop_model`` prints vring and the headroom at both ends and holds the replica pole, the pushing sweep is pending)
    * - R5
      - The proportional current is 0.47 to 0.85 of the tail current at ss, so a long pulse is large-signal.
      - moderate
      - Phase per pulse linear within 10 % from 20 to 200 ps, up and down, at both vint ends and every corner.
-     - an own linearity row in ``loop_model``
-     - pending (``phase_hit`` prints the 20 and 50 ps figures)
+     - own row ``prop_linearity`` in ``loop_model``
+     - open (the row misses by 44, 66 and 36 % at tt, ss and ff)
    * - R6
      - The counter's first fb edge comes P - 2 prescaler cycles after its release, so a band-search race started
        on a reference edge leads by about 2.2 ring cycles at N = 16.
      - moderate
      - The band search accounts for the release latency.
-     - logic bench at every N
-     - pending
+     - ``logic_bench`` cold starts at every N, threshold table in the README
+     - covered
    * - R7
      - The 5 % pump-match row assumed a 50 ps reset, but the reset is 59.6 ps at ss, and the spur was computed
        at one vint only.
@@ -218,7 +218,7 @@ in ``signoff/pending`` until it is.
      - moderate
      - Gains from five or more settled periods at one time step.
      - ``loop_model`` measurements
-     - pending
+     - covered (``loop_model`` takes every gain from settled periods at one step)
    * - R9
      - At ff, 125 C and 0.665 V the lowest frequency is 3.057 GHz, 2.2 % of margin, which no CI corner shows.
      - minor

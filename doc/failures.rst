@@ -7,8 +7,7 @@ corner. Attempts at a row that is still missed are numbered, so that three recor
 Closed loop
 -----------
 
-The row ``lock_typical`` is not met yet. These are its recorded attempts, all at tt with
-``bench/closed_loop.py``.
+The row ``lock_typical`` took fifteen attempts, all at tt with ``bench/closed_loop.py``.
 
 Attempt 1: no DC operating point for the whole top
   ``op`` and the transient's own operating point failed for the whole top (gmin and source stepping both
@@ -123,6 +122,47 @@ Attempt 14: code 13 in every bench (met)
   0.045, 0.299 and 0.255 ps at tt, ss and ff, the spur -41.7, -51.6 and -48.6 dBc, and the loop settles at
   -3.89 ps with 2.32 mW, as in the hand run. Seen in ``signoff sim`` runs of the three benches at their
   corners.
+
+Attempt 15: codes from the pump table (met)
+  The bench now takes the pump codes that the logic's table gives at N = 16 in its band, 15 and 3 in band 22.
+  The error reads 19.5, 15.1, 11.5, 8.5 … -0.2 ps over the first nine cycles, overshoots to -3.23 ps at cycle
+  19, and the mean over cycles 15 to 24 is -3.16 ps, with 2.41 mW. The phase hit at code 15 is 0.081, 0.292
+  and 0.237 ps at tt, ss and ff, and the spur -41.5, -51.3 and -47.5 dBc. Seen in ``signoff sim`` runs of
+  ``closed_loop`` at tt and of ``phase_hit`` and ``pfd_pump`` at their corners.
+
+Time step halved at code 13 (open)
+  The same bench run by hand at a 1.5 ps step read -4.63 ps against -3.89 ps at 3 ps. The preset search
+  itself moved vint from 0.3352 to 0.3346 V. The two runs part by 0.1 ps within five cycles and by 0.74 ps at
+  cycle 20, so the time step still moves the settled error by more than 0.5 ps, although both runs meet the
+  row. A run at 0.75 ps takes about three hours of one core. Seen in a hand run of ``closed_loop`` at tt.
+
+Loop rows of the model
+----------------------
+
+Bandwidth at ss, attempt 1 at ``bandwidth_low``
+  The least closed-loop bandwidth reads 10.25 MHz at ss against 12 MHz (13.30 at tt, 12.94 at ff). The pump
+  table is built at tt and indexed by band, and the band that reaches a given N moves by about ten bands
+  between corners. The proportional fraction g falls from 0.35 at vint 0.20 V to 0.08 at 0.45 V at ss,
+  because the pump's unit current is fixed while the tail current grows with vint. N = 10 at ss lands in band
+  15, where the tt table gives codes 9 and 2, and the crossover is 7.3 MHz. A pump whose current follows the
+  tail's is the next attempt. Seen in ``loop_model`` at the three corners (``signoff sim``).
+
+Linearity of the proportional path, attempt 1 at ``prop_linearity``
+  From 20 to 200 ps the phase moved per pulse grows by 44, 66 and 36 % at tt, ss and ff. At vint 0.20 V the
+  pump carries about as much current as the tail, so a long dn pulse nearly stalls the ring (g from 0.36 to
+  0.52 at tt). At ss and vint 0.45 V the up half gives only 0.08 of the width against 0.22 for dn, with 0.22 V
+  between vdd and vring. Seen in ``loop_model`` at the three corners.
+
+vint outside its range while locked
+  A 25 % reference step left the loop locked while vint ran past 0.45 V, and the model's range assertion fired
+  3,815 times, because vlow and vhigh were ignored while locked and only three windows fell outside. Lock is
+  now also lost when vlow or vhigh holds for four cycles, which restarts the search in another band. Seen in
+  ``logic_bench`` case ``reference_step_25pct``.
+
+A 1 % reference step does not set lost (open)
+  The loop tracks a 1 % step with a peak error of 89 to 111 ps, and at most two 64-cycle windows read outside,
+  so neither loss rule fires and the case misses. The case asks for a loss that the reviewed loss rules
+  (a count off by two, four windows outside) exclude for a step the loop can follow. Seen in ``logic_bench``.
 
 Proportional path
 -----------------

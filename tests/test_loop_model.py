@@ -1,0 +1,432 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+import loop_model as lm
+
+loop = lm.loop
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+NS = 1e-9
+
+
+def sine_table(frequency, stop, step=1 * PS, phase=0.0):
+    time = np.arange(0.0, stop, step)
+    table = {"time": time}
+    for k, name in enumerate(lm.DIFFERENCES):
+        table[name] = np.sin(2 * math.pi * frequency * time + phase - k * math.pi / 4)
+    return table
+
+
+def synthetic_params(gain=0.2, kf_scale=None):
+    """A full parameter set with linear tuning curves and a 3.5 % band step."""
+    params = {"corner": "tt", "f_ref_hz": lm.REFERENCE_HZ, "prop_code_measured": 13.0}
+    params.update({f"vint_{end}_v": value for end, value in lm.VINT.items()})
+    params.update(lm.DESIGN)
+    for band in range(lm.BANDS):
+        centre = 3.0e9 * 1.035 ** band
+        for end, vint in lm.VINT.items():
+            params[f"ring_freq_hz_{band}_{end}"] = centre * (1 + 0.8 * (vint - 0.325))
+    for side in ("up", "dn"):
+        for width in lm.WIDTHS_PS:
+            for end in ("low", "high"):
+                params[f"prop_gain_{side}_{width}_{end}"] = gain
+        for end in lm.VINT:
+            params[f"int_{side}_a_{end}"] = 2.5e-6
+    params.update({"vmid_v": 0.325, "cint_f": 4e-12, "replica_pole_hz": 60e6, "vring_pole_hz": 1e9,
+                   "reset_width_s": 33e-12, "kvdd_per_v": 0.1})
+    for n in lm.N_VALUES:
+        params[f"kf_hz_per_a_{n}"] = (kf_scale or {}).get(n, 1.0) * 2e12 * n / 16
+    return params
+
+
+# SPICE TEXT
+
+def test_spice_number():
+    assert lm.spice_number("4p") == pytest.approx(4e-12)
+    assert lm.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert lm.spice_number("2K") == pytest.approx(2e3)
+    assert lm.spice_number("3e-3") == pytest.approx(3e-3)
+    with pytest.raises(lm.BenchError):
+        lm.spice_number("cap_scale")
+
+
+def test_cint_from_netlist_and_header():
+    header = lm.header_params((CASES / "loop_model_header.spice").read_text())
+    assert header["cap_scale"] == pytest.approx(1.2)
+    assert header["vdd"] == pytest.approx(0.665)
+    netlist = (CASES / "loop_model_netlist.sp").read_text()
+    assert lm.subcircuit_value(netlist, "pump_int", "Cint", header) == pytest.approx(4.8e-12)
+    assert lm.subcircuit_value(netlist, "other", "Cint", header) == pytest.approx(10.8e-12)
+
+
+def test_cint_missing_or_unset():
+    netlist = (CASES / "loop_model_netlist.sp").read_text()
+    with pytest.raises(lm.BenchError):
+        lm.subcircuit_value(netlist, "pump_int", "Cint", {})
+    with pytest.raises(lm.BenchError):
+        lm.subcircuit_value(netlist, "pump_int", "Cbig", {"cap_scale": 1.0})
+    with pytest.raises(lm.BenchError):
+        lm.subcircuit_value(netlist + netlist, "pump_int", "Cint", {"cap_scale": 1.0})
+    with pytest.raises(lm.BenchError):
+        lm.evaluate("{4p*}", {})
+
+
+def test_evaluate_divides():
+    assert lm.evaluate("{24.5e3*res_scale/2}", {"res_scale": 1.2}) == pytest.approx(14.7e3)
+
+
+# LOGS
+
+def test_check_log():
+    assert lm.check_log("a", "x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
+    text = "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2.5\n"
+    assert lm.check_log("a", text) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("text", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nTotal analysis time (seconds) = 3\n",
+    "simulation aborted\nTotal analysis time (seconds) = 3\n",
+    "no timing line here\n",
+])
+def test_check_log_fails(text):
+    with pytest.raises(lm.BenchError):
+        lm.check_log("a", text)
+
+
+def test_echoed():
+    text = "Doing analysis\nint_up_a_low = 2.6468E-06\nvmid_v = 0.32492\n"
+    values = lm.echoed(text, ["int_up_a_low", "vmid_v"])
+    assert values == {"int_up_a_low": pytest.approx(2.6468e-6), "vmid_v": pytest.approx(0.32492)}
+
+
+@pytest.mark.parametrize("text", ["vmid_v = 0.3\n", "vmid_v = 0.3\nvmid_v = 0.3\nx = 1\n",
+                                  "vmid_v = abc\nx = 1\n", "vmid_v = nan\nx = 1\n"])
+def test_echoed_fails(text):
+    with pytest.raises(lm.BenchError):
+        lm.echoed(text, ["vmid_v", "x"])
+
+
+# RING MEASUREMENTS
+
+def test_slot_frequency_known_answer():
+    table = sine_table(4.8e9, 3 * NS)
+    series = lm.crossing_series(table)
+    frequency, drift = lm.slot_frequency(series, 0.5 * NS, 3 * NS)
+    assert frequency == pytest.approx(4.8e9, rel=1e-5)
+    assert drift < 1e-4
+
+
+def test_slot_frequency_too_short():
+    series = lm.crossing_series(sine_table(4.8e9, 3 * NS))
+    with pytest.raises(lm.BenchError):
+        lm.slot_frequency(series, 0.5 * NS, 1.4 * NS)
+
+
+def test_band_schedule_covers_every_band_once():
+    slots = lm.band_schedule(0.2, "ss")
+    assert sorted(code for *_, code in slots) == list(range(lm.BANDS))
+    for (start, settle, stop, _), following in zip(slots, slots[1:]):
+        assert start < settle < stop == following[0]
+    codes = [code for *_, code in slots]
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def test_period_means_known_answer():
+    time = np.linspace(0, 10 * NS, 10001)
+    middle, means = lm.period_means(time, 2 * time / NS, np.array([1, 3, 4]) * NS)
+    assert middle == pytest.approx(np.array([2, 3.5]) * NS)
+    assert means == pytest.approx([4.0, 7.0])
+
+
+def test_window_frequency_known_answer():
+    frequency, edges = lm.window_frequency(sine_table(5.2e9, 3 * NS))
+    assert frequency == pytest.approx(5.2e9, rel=1e-5)
+    assert edges[0] >= lm.START and edges.size == lm.PERIODS + 1
+    with pytest.raises(lm.BenchError):
+        lm.window_frequency(sine_table(5.2e9, 2 * NS))
+
+
+def test_step_difference_removes_the_reference():
+    reference = sine_table(5e9, 6 * NS)
+    stepped = sine_table(5e9, 6 * NS)
+    drift = 0.4 + 0.01 * reference["time"] / NS
+    reference["v(vring)"] = drift
+    stepped["v(vring)"] = drift + np.where(reference["time"] > 2 * NS, 3e-3, 0.0)
+    time, difference = lm.step_difference(stepped, reference, "v(vring)")
+    assert time[0] > lm.START
+    assert difference[time < 1.9 * NS] == pytest.approx(0.0, abs=1e-9)
+    assert difference[time > 2.2 * NS] == pytest.approx(3e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.4 * NS, 2.0 * NS])
+def test_step_time_constant(tau):
+    time = np.arange(0, 10 * NS, 0.2 * NS)
+    value = np.where(time > 2 * NS, -3e-3 * (1 - np.exp(-(time - 2 * NS) / tau)), 0.0)
+    value = value + 2e-5 * np.sin(2 * math.pi * time / (0.37 * NS))
+    assert lm.step_time_constant(time, value, 2 * NS) == pytest.approx(tau, rel=0.05)
+
+
+def test_step_time_constant_fails_without_step():
+    time = np.arange(0, 10 * NS, 0.2 * NS)
+    with pytest.raises(lm.BenchError):
+        lm.step_time_constant(time, np.zeros_like(time), 2 * NS)
+    with pytest.raises(lm.BenchError):
+        lm.step_time_constant(time, time, 9.9 * NS)
+
+
+# PROPORTIONAL PULSES
+
+def shifted_crossings(period, stop, times, shifts, offset=0.0):
+    crossings = offset + period * np.arange(int(stop / period))
+    for time, shift in zip(times, shifts):
+        crossings = np.where(crossings > time, crossings + shift, crossings)
+    return crossings
+
+
+def test_phase_shifts_known_answer():
+    times = np.array([2.0, 3.6, 5.2]) * NS
+    shifts = np.array([-3.3, 4.1, 0.05]) * PS
+    rises = shifted_crossings(200 * PS, 7 * NS, times, shifts)
+    falls = shifted_crossings(200 * PS, 7 * NS, times, shifts, offset=93 * PS)
+    found, residual = lm.phase_shifts(rises, falls, times, 0.8 * NS, 1.2 * NS)
+    assert found == pytest.approx(shifts, abs=1e-15)
+    assert residual < 1e-15
+
+
+def test_phase_shifts_needs_crossings_between_events():
+    times = np.array([2.0, 2.5]) * NS
+    rises = shifted_crossings(200 * PS, 4 * NS, times, [0, 0])
+    with pytest.raises(lm.BenchError):
+        lm.phase_shifts(rises, rises + 90 * PS, times, 0.8 * NS, 1.2 * NS)
+
+
+def pulse(time, rise, fall, edge=5 * PS):
+    return 0.7 * np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((fall - time) / edge + 0.5, 0, 1)
+
+
+@pytest.mark.parametrize("first, second", [("up", "dn"), ("dn", "up")])
+def test_pulse_overlap_both_orders(first, second):
+    time = np.arange(0, 2 * NS, 0.5 * PS)
+    waves = {first: pulse(time, 1.00 * NS, 1.05 * NS), second: pulse(time, 1.01 * NS, 1.062 * NS)}
+    overlap = lm.pulse_overlap(time, waves["up"], waves["dn"], 0.35, 0.9 * NS, 1.5 * NS)
+    assert overlap == pytest.approx(40 * PS, abs=0.01 * PS)
+
+
+def test_pulse_overlap_fails():
+    time = np.arange(0, 2 * NS, 0.5 * PS)
+    up = pulse(time, 1.00 * NS, 1.05 * NS)
+    with pytest.raises(lm.BenchError):
+        lm.pulse_overlap(time, up, pulse(time, 1.06 * NS, 1.1 * NS), 0.35, 0.9 * NS, 1.5 * NS)
+    with pytest.raises(lm.BenchError):
+        lm.pulse_overlap(time, up, np.zeros_like(time), 0.35, 0.9 * NS, 1.5 * NS)
+
+
+def test_clock_skews_sign():
+    starts = lm.event_times()
+    time = np.arange(0, starts[-1] + 2 * NS, 1 * PS)
+    ref = sum(pulse(time, start, start + 0.5 * NS) for start in starts)
+    fb = sum(pulse(time, start + 30 * PS, start + 0.5 * NS) for start in starts)
+    assert lm.clock_skews(time, ref, fb, 0.35) == pytest.approx(np.full(len(starts), 30 * PS), abs=0.01 * PS)
+    with pytest.raises(lm.BenchError):
+        lm.clock_skews(time, ref, np.zeros_like(time), 0.35)
+
+
+def gains(**changes):
+    values = {f"prop_gain_{side}_{width}_{end}": 0.2 for side in ("up", "dn") for width in lm.WIDTHS_PS
+              for end in ("low", "high")}
+    values.update(changes)
+    return values
+
+
+def test_linearity_picks_the_worst_in_either_order():
+    assert lm.linearity_pct(gains()) == pytest.approx(0.0)
+    one = gains(prop_gain_up_50_high=0.224, prop_gain_dn_200_low=0.19)
+    other = gains(prop_gain_up_50_high=0.19, prop_gain_dn_200_low=0.224)
+    assert lm.linearity_pct(one) == pytest.approx(12.0)
+    assert lm.linearity_pct(other) == pytest.approx(12.0)
+    assert lm.linearity_pct(gains(prop_gain_dn_20_low=0.1)) == pytest.approx(100.0)
+
+
+def test_linearity_fails_on_a_wrong_sign_or_missing_key():
+    with pytest.raises(lm.BenchError):
+        lm.linearity_pct(gains(prop_gain_up_20_low=-0.2))
+    values = gains()
+    del values["prop_gain_dn_100_high"]
+    with pytest.raises(KeyError):
+        lm.linearity_pct(values)
+
+
+# RING TABLE USE
+
+def test_lock_vint_and_gain():
+    params = synthetic_params()
+    band = 10
+    centre = 3.0e9 * 1.035 ** band
+    assert lm.lock_vint(params, band, centre) == pytest.approx(0.325)
+    assert lm.lock_vint(params, band, centre * 1.05) == pytest.approx(0.325 + 0.05 / 0.8)
+    assert lm.lock_vint(params, band, centre * 1.2) is None
+    assert lm.ring_gain(params, band, 0.3) == pytest.approx(0.8 * centre)
+
+
+def test_lock_point_takes_the_vint_nearest_the_middle():
+    params = synthetic_params()
+    target = 16 * lm.REFERENCE_HZ
+    band, vint = lm.lock_point(params, 16)
+    candidates = [abs(lm.lock_vint(params, b, target) - 0.325) for b in range(lm.BANDS)
+                  if lm.lock_vint(params, b, target) is not None]
+    assert len(candidates) > 1
+    assert abs(vint - 0.325) == pytest.approx(min(candidates))
+    assert 3.0e9 * 1.035 ** band * (1 + 0.8 * (vint - 0.325)) == pytest.approx(target)
+
+
+def test_lock_point_fails_out_of_range():
+    params = synthetic_params()
+    for band in range(lm.BANDS):
+        for end in lm.VINT:
+            params[f"ring_freq_hz_{band}_{end}"] *= 0.5
+    with pytest.raises(lm.BenchError):
+        lm.lock_point(params, 16)
+
+
+# LOOP
+
+def test_proportional_fraction_interpolates_the_reciprocal():
+    params = synthetic_params()
+    for side in ("up", "dn"):
+        params[f"prop_gain_{side}_20_low"] = 0.4
+        params[f"prop_gain_{side}_20_high"] = 0.2
+    params["prop_gain_dn_20_high"] = 0.3
+    params["prop_gain_up_20_high"] = 0.1
+    assert lm.proportional_fraction(params, 0.2) == pytest.approx(0.4)
+    assert lm.proportional_fraction(params, 0.45) == pytest.approx(0.2)
+    assert lm.proportional_fraction(params, 0.325) == pytest.approx(1 / 3.75)
+    params["prop_gain_dn_20_low"] = -0.5
+    with pytest.raises(lm.BenchError):
+        lm.proportional_fraction(params, 0.3)
+
+
+def test_gains_need_the_ring_gain_at_every_n():
+    params = synthetic_params()
+    del params["kf_hz_per_a_13"]
+    with pytest.raises(lm.BenchError):
+        lm.Gains(params)
+
+
+def test_step_decay_matches_the_proportional_fraction():
+    # Each pulse moves the ring by g of its width, so a step falls by about g a cycle.
+    fast = lm.step_decay_pct(lm.Gains(synthetic_params(gain=0.2)), codes=(13, 1))
+    slow = lm.step_decay_pct(lm.Gains(synthetic_params(gain=0.1)), codes=(13, 1))
+    assert 17 < fast < 27
+    assert 8 < slow < 14
+
+
+def test_pump_codes_hit_the_crossover():
+    gains_ = lm.Gains(synthetic_params(gain=0.2))
+    codes = lm.pump_codes(gains_)
+    assert set(codes) == {(n, band) for n in lm.N_VALUES for band in range(lm.BANDS)}
+    for n in lm.N_VALUES:
+        band, _ = gains_.lock[n]
+        prop, integral = codes[n, band]
+        # A fraction of 0.2 at code 13 needs about code 16 for 12.5 MHz, clipped to 15.
+        assert prop == 15
+        p = gains_.loop_params(n, band, prop, integral)
+        assert loop.crossover_hz(p) == pytest.approx(12.5e6 * 15 / 16.3, rel=0.08)
+
+
+def test_pump_codes_follow_the_ring_gain():
+    base = lm.pump_codes(lm.Gains(synthetic_params(gain=0.3)))
+    scaled = lm.pump_codes(lm.Gains(synthetic_params(gain=0.3, kf_scale={10: 2.0})))
+    band = lm.Gains(synthetic_params(gain=0.3)).lock[10][0]
+    assert base[10, band][0] in (11, 12)
+    assert abs(scaled[10, band][0] - base[10, band][0] / 2) <= 1
+    assert scaled[16, band] == base[16, band]
+
+
+def test_loop_figures_need_every_code():
+    gains_ = lm.Gains(synthetic_params(gain=0.2))
+    codes = lm.pump_codes(gains_)
+    points = lm.loop_figures(gains_, codes)
+    assert {point["n"] for point in points} == set(lm.N_VALUES)
+    assert all(point["bw"] > point["fc"] for point in points)
+    band = gains_.lock[12][0]
+    del codes[12, band]
+    with pytest.raises(lm.BenchError):
+        lm.loop_figures(gains_, codes)
+
+
+# PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    params = synthetic_params()
+    path = tmp_path / "tt.txt"
+    path.write_text(lm.format_params(params, "tt"))
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# generated by make model-params CORNER=tt (bench/loop_model.py); do not edit"
+    assert lines[lines.index("lock_window_s 3.3e-12") - 1] == "# design value, not measured"
+    again = lm.read_params(path)
+    assert again["corner"] == "tt"
+    for key, value in params.items():
+        if key != "corner":
+            assert again[key] == pytest.approx(value, rel=1e-5)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("cint_f 4e-12", "cint_f 4e-12 F"),
+    lambda text: text.replace("cint_f 4e-12", "cint_f four"),
+    lambda text: text.replace("cint_f 4e-12\n", ""),
+    lambda text: text.replace("cint_f 4e-12", "cint_f nan"),
+    lambda text: text.replace("CORNER=tt", "CORNER=ss"),
+    lambda text: text + "vmid_v 0.3\n",
+    lambda text: "",
+])
+def test_params_garbled(tmp_path, change):
+    path = tmp_path / "tt.txt"
+    path.write_text(change(lm.format_params(synthetic_params(), "tt")))
+    with pytest.raises(lm.BenchError):
+        lm.read_params(path)
+
+
+def test_params_missing_file(tmp_path):
+    with pytest.raises(lm.BenchError):
+        lm.read_params(tmp_path / "none.txt")
+
+
+# PUMP TABLE FILE
+
+def table_codes():
+    return {(n, band): (1 + (n + band) % 15, 1 + (n * band) % 15) for n in lm.N_VALUES for band in range(lm.BANDS)}
+
+
+def test_pump_table_round_trip(tmp_path):
+    path = tmp_path / "table.sv"
+    path.write_text(lm.format_pump_table(table_codes(), "model/params/tt.txt"))
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("// Generated by make pump-table")
+    assert "module bocquad_pump_table" in text
+    assert lm.read_pump_table(path) == table_codes()
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("{5'd12, 5'd7}: begin", "{5'd12, 5'd7}: begun"),
+    lambda text: "\n".join(line for line in text.splitlines() if "{5'd12, 5'd7}" not in line),
+    lambda text: text.replace("{5'd12, 5'd7}", "{5'd12, 5'd8}"),
+    lambda text: text.replace("// Generated", "// Written by hand"),
+])
+def test_pump_table_garbled(tmp_path, change):
+    path = tmp_path / "table.sv"
+    path.write_text(change(lm.format_pump_table(table_codes(), "model/params/tt.txt")))
+    with pytest.raises(lm.BenchError):
+        lm.read_pump_table(path)
+
+
+def test_pump_table_code_out_of_range(tmp_path):
+    codes = table_codes()
+    codes[14, 3] = (0, 3)
+    path = tmp_path / "table.sv"
+    path.write_text(lm.format_pump_table(codes, "model/params/tt.txt"))
+    with pytest.raises(lm.BenchError):
+        lm.read_pump_table(path)
+

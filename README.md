@@ -26,8 +26,9 @@ simulation in ngspice.
 ## Running it
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the machine, with ngspice 45
-and the ASAP7 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+and the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog 13, Verilator 5 and Yosys for the logic. The last line
+of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
 
 On a fresh machine, from the checkout:
 
@@ -40,9 +41,11 @@ bash .ci/run                                               # the tests: unit tes
 
 ## Results
 
-All figures come from schematic simulation in ngspice (no layout exists), from one `signoff run` of this
-configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and
-−40 °C). "Worst" is the worst of the three corners.
+The transistor figures come from schematic simulation in ngspice (no layout exists), at the three corners (tt
+at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and −40 °C). Rows marked "model" come from the
+real-number model with parameters that `loop_model` measured on the schematic at that corner. The loop_model
+rows come from `signoff sim` runs at each corner with the committed pump table, the logic rows from hand runs
+of their benches, and the others from the last `signoff run`. "Worst" is the worst of the three corners.
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
@@ -52,26 +55,35 @@ configuration at the three corners (tt at 0.70 V and 25 °C, ss at 0.665 V and 1
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.30 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −41.7 dBc | tt | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.29 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −41.5 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.52 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.89 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.32 mW | tt | closed_loop | met |
-| model_agreement | | | | closed_loop | not built yet (no model) |
-| every model, jitter, quadrature, monitor, lock-at-corner and logic row | | | | | not built yet |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.16 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 10.25 MHz | ss | loop_model | missed, pending |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 26.96 MHz | ff | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 57.8° | ff | loop_model | met |
+| lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | tt, ss | loop_model | met |
+| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.78 ps | ss | loop_model | met |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 66.4 % | ss | loop_model | missed, pending |
+| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 261 MHz | ss | loop_model | met |
+| logic_bench: failed cases of the logic around the model | 0 | 1 | | logic_bench | missed, pending |
+| logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
+| model_agreement, jitter, supply_jitter | | | | | not built yet |
+| every quadrature, monitor, lock-at-corner and logic-flow row | | | | | not built yet |
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
 At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
 current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional and integral
-pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). The loop runs the
-proportional pump at code 13 and the integral pump at code 3. A 20 ps pulse then moves the ring by 4.3 ps up and
-5.1 ps down at tt, 0.235 of its width against the designed 0.25 (phase_hit, tt).
+pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). At N = 16 in band 22
+the pump table gives the proportional pump code 15 and the integral pump code 3. A 20 ps pulse then moves the
+ring by 4.9 ps up and 5.8 ps down at tt, 0.27 of its width against the designed 0.25 (phase_hit, tt).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -80,18 +92,22 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock transient comes from a `signoff sim` run of `closed_loop` at tt (schematic), made by `make lock`. The
-whole top powers up from 0 V with vint preset to 0.3352 V in band 22, the counter is released at 11.5 ns, and
-the first comparison reads 19.5 ps. The error falls by about 21 % a cycle (15.6, 12.2, 9.4 ps), which a loop
-with a crossover near 11 MHz gives, crosses zero after nine cycles and overshoots to −4.06 ps at cycle 20. From
-there the integral path returns it by about 0.05 ps a cycle. The mean over the last ten of 24 cycles is
-−3.89 ps. After the zero crossing no cycle moves the error by more than 0.92 ps.
+whole top powers up from 0 V with vint preset to 0.3351 V in band 22 and the pump codes of the table, the counter
+is released at 11.5 ns, and the first comparison reads 19.5 ps. The error falls by 23 to 25 % a cycle (15.1,
+11.5, 8.5 ps), which a loop with a crossover near 12.5 MHz gives, crosses zero after eight cycles and overshoots
+to −3.23 ps at cycle 19. From there the integral path returns it by about 0.03 ps a cycle. The mean over the
+last ten of 24 cycles is −3.16 ps. After the zero crossing no cycle moves the error by more than 0.8 ps.
+
+Halving the time step once, at proportional code 13, moved the settled error from −3.89 to −4.63 ps (hand run of
+the same bench at 1.5 ps). That is more than the 0.5 ps that would show the figure converged, so the step is
+listed as open in `signoff/pending`.
 
 ### Bench run times
 
 The closed loop sets the length of a CI run, since it runs on one core for about 50 minutes while the other
-benches share the rest of the machine. The spec check of the last `.ci/run` on a clean clone took 2,713 s on 8
-cores, and the whole run 45 minutes. The CPU time of single runs, from ngspice's own count where the bench
-prints it:
+benches share the rest of the machine. The last landed CI run, before `loop_model` and the logic benches were
+added, took 2,457 s on 8 cores. The new benches add about 65 CPU-minutes, which run beside the closed loop. The
+CPU time of single runs, from ngspice's own count where the bench prints it:
 
 | bench | CPU of one run | source |
 |---|---|---|
@@ -101,4 +117,281 @@ prints it:
 | duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
 | phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
 | pfd_pump | 5.6 min wall at tt | `signoff sim` |
-| closed_loop | 3,019 s at tt: 309 s preset search and 2,711 s release and loop runs | `signoff sim` at tt, ngspice's count |
+| closed_loop | 3,077 s at tt: 329 s preset search and 2,748 s release and loop runs | `signoff sim` at tt, ngspice's count |
+| loop_model | 1,155 s at tt, 1,160 s at ss, 1,467 s at ff, three ngspice runs at a time | `signoff sim`, ngspice's count |
+| logic_bench | 40 s, Verilator build included | hand run |
+| logic_reset | about 5 s | hand run |
+
+## Loop model
+
+`bench/loop_model.py` measures every block that the loop equation and the model need through the corner's
+netlist, writes the corner's parameter file, and evaluates the loop at every N from 10 to 16 for every band
+whose usable vint range reaches N times f_ref, at the vint that gives it. It then runs the model's cold starts at
+every N. `make model-params CORNER=...` copies the parameter file to `model/params/`, and `make pump-table`
+builds `rtl/bocquad_pump_table.sv` from the tt file. Both are committed as generated files.
+
+- Ring frequency in every band at vint = 0.20, 0.325 and 0.45 V, from five or more settled periods at one time
+  step, with the taps loaded as in the top.
+- K_f at each N's lock point, from a small current step into vring.
+- The phase moved by the ring per proportional pulse of 20, 50, 100 and 200 ps, up and down, at both vint ends,
+  as a fraction g of the pulse width. The loop takes K_P = g · f_ring, scaled by K_f/f to each N.
+- The integral pump's unit currents at three vint values, Cint, the replica and vring poles, the detector's
+  reset width and the ring's supply pushing at vint = 0.325 V.
+
+| figure (`signoff sim`, schematic, then model) | tt | ss | ff |
+|---|---|---|---|
+| closed-loop bandwidth over N, MHz | 13.30 to 17.57 | 10.25 to 16.26 | 12.94 to 26.96 |
+| crossover over N, MHz | 9.96 to 12.97 | 7.46 to 12.83 | 8.85 to 18.69 |
+| least phase margin | 71.0° | 60.1° | 57.8° |
+| lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.499 µs |
+| phase error at the lock flag, worst over N (model) | 0.23 ps | 1.78 ps | 1.03 ps |
+| g for 20 ps up and dn at vint 0.20 V | 0.332, 0.363 | 0.345, 0.402 | 0.267, 0.365 |
+| g for 20 ps up and dn at vint 0.45 V | 0.167, 0.167 | 0.081, 0.215 | 0.133, 0.138 |
+| prop_linearity_pct | 44.0 | 66.4 | 36.1 |
+| replica and vring poles, MHz | 626, 1473 | 261, 1024 | 1510, 2521 |
+| reset width, ps | 35.2 | 46.5 | 28.3 |
+| supply pushing at 5 GHz, per volt | 0.033 | 0.021 | 0.038 |
+| vring at vint 0.20 and 0.45 V, V | 0.334, 0.420 | 0.326, 0.445 | 0.340, 0.416 |
+| vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.280 | 0.339, 0.220 | 0.395, 0.319 |
+| CPU, s | 1155 | 1160 | 1467 |
+
+The pump's unit current is fixed while the tail current grows with vint, so g halves across the vint range and
+the bandwidth follows it. At ss the table, built at tt and indexed by band, puts N = 10 in band 15 at codes 9
+and 2, which gives a 7.3 MHz crossover. Both the bandwidth and the linearity rows stay open until the pump
+follows the tail current.
+
+As a check of K_P = g · f_ring, the loop equation at N = 16, tt, codes 13 and 3 decays a 20 ps step by 21.4,
+24.2 and 26.1 % in its first three cycles, and the transistor loop at the same codes by 20.4, 21.7 and 23.0 %.
+
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `bocquad_logic` as its top. Everything
+runs on the 312.5 MHz reference clock except a 7-bit counter of fb edges, which counts in the fb domain and is
+registered there in Gray code before a two-flop synchroniser takes it into the reference domain, so a sample is
+off by one count at most. The counter is cleared while `counter_rstb` is low. `reset_n` is asserted
+asynchronously and released through two flops, and every flop has a reset, so every output is known from reset
+on (`pd`, `lock_pd`, `monitor_pd` and `hold` are high, the counter is held and the pumps are off).
+
+`inside` is a SystemVerilog keyword, so the top declares that port as the escaped identifier `\inside `. An
+instance connects it as `.\inside (signal)`, with a space before the parenthesis. Verilator's model still calls
+it `inside`.
+
+### Registers
+
+Registers are 16 bits wide and read back combinationally. Fields marked "in use" show what drives the analog
+blocks now. Codes written during a calibration or while locked take effect at the next CTRL.start, which takes
+DIV, the forced codes and the three overrides.
+
+| address | name | fields | reset | access |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] start, [2] band override, [3] trim override, [4] pump override, [5] self-test start | 0x0000 | RW, [1] and [5] write 1 and read 0 |
+| 1 | DIV | [4:0] N, 10 to 16 | 0x0010 | RW |
+| 2 | BAND | [4:0] forced band, [12:8] band in use | 0x1010 | RW, [12:8] RO |
+| 3 | PUMP | [3:0] forced proportional code, [7:4] forced integral code, [11:8] and [15:12] the same codes in use | 0x3D3D | RW, [15:8] RO |
+| 4 | TRIM_I | [4:0] forced trim, [12:8] trim in use | 0x1010 | RW, [12:8] RO |
+| 5 | TRIM_Q | [4:0] forced trim, [12:8] trim in use | 0x1010 | RW, [12:8] RO |
+| 6 | STATUS | [0] locked, [1] lost, [2] cal_fail, [3] selftest_pass, [4] selftest_fail, [5] err, [6] busy | 0x0000 | RO, [1] and [5] sticky and cleared by writing 1 |
+| 7 | MON_QUAD | [15:0] last quadrature reading | 0x0000 | RO |
+| 8 | MON_DUTY_I | [7:0] last duty reading of I, [15:8] of Ib | 0x0000 | RO |
+| 9 | MON_DUTY_Q | [15:0] last duty reading of Q | 0x0000 | RO |
+
+A DIV write outside 10 to 16 (upper bits included) is refused, N stays, and STATUS.err is set. The outputs
+`div_p` and `swallow` are N / 2 and N mod 2. Without the pump override the codes come from `bocquad_pump_table`,
+indexed by N and band. Monitor readings are signed, in half ladder codes (MON_QUAD and MON_DUTY_Q are sign
+extended). One count is 0.09375° of quadrature error or 0.0521 % of duty, since a ladder code is vdd/480 and the
+readings scale with vdd (7.8 mV a degree, 7 mV per 0.5 %).
+
+### Sequence
+
+CTRL.start with CTRL.enable set begins a calibration from any state, and clearing enable returns to idle with
+everything powered down. The steps are counted in reference cycles (3.2 ns):
+
+- Bias settling, 128 cycles (410 ns). `pd` and `lock_pd` fall, vint stays parked at vmid and the counter is held.
+- Band search, five trials of 42 cycles each (210 cycles). A trial sets the band, waits 8 cycles, releases the
+  counter and decides from the fb count 34 cycles later. The band override skips it.
+- Hand-over, 8 cycles with the counter and detector held on the final band. Then `hold` falls, `prop_en` rises
+  and the counter is released on a rising reference edge, and the first lock window starts one cycle later.
+- Loop settling and lock. `lock_clear` is high for the first cycle of every 64-cycle window, and `inside` is
+  sampled on the edge that starts the next window. If vhigh (or vlow) has been high for the last 4 cycles of a
+  window, the band moves up (or down) by one with the loop closed. If the band is already 31 (or 0), or forced,
+  cal_fail is set and the sequence stops there with the loop running. Lock is declared after two consecutive
+  windows inside.
+- Duty trim, unless trim override is set. The trim of I and then of Q starts from 16 at a new calibration and
+  steps by one code towards 50 % after each duty reading, until the reading changes sign or the code reaches an
+  end. The better of the last two codes is kept. A higher code lengthens the high time.
+- Self-test: readings of quadrature and of the duty of I, Q and Ib. Each reading is a successive approximation
+  of `monitor_dac` with `monitor_swap` low and then high, 128 cycles after every change of `monitor_sel` or
+  `monitor_swap` and 3 cycles after every change of `monitor_dac`, and `dec` is taken on the third edge. Its
+  value is the sum of the two codes less 62, since the ladder's zero lies between codes 31 and 32. A part is
+  flagged when a reading is at least 3° (16 codes) or 1.5 % (14.4 codes, rounded inwards to 14), so one beyond
+  4° or 2 % fails even at ±1° or ±0.5 % of monitor error.
+- Locked: `busy` falls. CTRL.self-test start repeats the self-test in this state and is ignored in others.
+
+While locked the band never moves. Lock is lost when the fb count over a 32-cycle window differs from 32 by two
+or more, when `inside` is low for four consecutive windows, or when vlow or vhigh has been high for four cycles.
+The comparators sit inside the usable vint range, so the last rule restarts the search before vint leaves it.
+Each sets the sticky lost bit and restarts the band search (or, with the band override, the hand-over).
+
+From band-search start, the lock flag rises 350 cycles (1.12 µs) later if `inside` holds in the first two
+windows. Each later window adds 64 cycles (205 ns), so the loop must be inside from its second window (1.32 µs)
+to meet the 1.5 µs target, and from its fourth (1.73 µs) to meet the specification's 2 µs.
+
+### Band-search latency
+
+A trial releases the counter and compares the fb count with 32 on the 32nd rising reference edge after the
+release. A count of 32 means that the 32nd fb edge came first and the ring is fast, so that band bit is cleared.
+The counter samples the release on a prescaler edge, which comes 0 to 2 ring cycles (1 on average) later, and
+its first fb edge follows 2(P − 2) = N − S − 4 ring cycles after that instead of N. At exactly N times f_ref the
+32nd fb edge therefore leads the 32nd reference edge by S + 3 ring cycles on average, and the race's threshold
+sits (S + 3)/(32N) below N times f_ref.
+
+The reference edges fix the race's length in whole periods, so the only finer step available to the logic is
+a release on the falling reference edge, which shortens the race to 31.5 periods and moves the threshold by
+N/2 ring cycles. The search uses the falling edge at the N where that leaves the smaller error:
+
+| N | release edge | threshold against N f_ref | with the rising edge only |
+|---|---|---|---|
+| 10 | falling | +0.63 % | −0.94 % |
+| 11 | falling | +0.43 % | −1.14 % |
+| 12 | rising | −0.78 % | −0.78 % |
+| 13 | falling | +0.61 % | −0.96 % |
+| 14 | rising | −0.67 % | −0.67 % |
+| 15 | falling | +0.74 % | −0.83 % |
+| 16 | rising | −0.59 % | −0.59 % |
+
+The prescaler's phase at the release adds ±1/(32N) (±0.31 % at N = 10, ±0.20 % at N = 16). A reference duty of
+45 to 55 % moves the falling-edge rows by ±0.16 %, and the release flop's and counter's own delays of a few tens
+of picoseconds move every row by less than 0.05 %. A behavioural divider in `tests/cases/logic_smoke_tb.sv`, with
+every band at one frequency swept in 0.1 % steps, placed the point where half the trials read fast within 0.1 %
+of the table at every N. The chosen band is the highest one whose ring runs below the threshold with vint
+parked, so it lies within one band step of N times f_ref.
+
+### Timing
+
+- `clock` at 3.2 ns. The release flop of the search runs on the falling edge, so its input path has half a period.
+- `fb` up to 1 GHz (N = 10 with the ring at 9 GHz) clocks the Gray counter alone. Paths from it into the reference
+  domain end in the synchroniser and are asynchronous.
+- `counter_rstb` is also the asynchronous clear of the fb counter. Its release needs no synchroniser, because the
+  divider holds fb low for P − 2 prescaler edges after it samples the release.
+
+### Checks
+
+| check | command | result |
+|---|---|---|
+| reset test (bench `logic_reset`) | `python3 bench/logic_reset.py` | unknown_outputs = 0 over 20,000 cycles, seed 7, about 5 s |
+| sequence with a behavioural divider and monitor | `python3 -m pytest tests/test_logic_sequence.py` | lock at every N, trims, self-test, loss and relock, hops, cal_fail, race threshold |
+| lint | `verilator --lint-only -Wall --top-module bocquad_logic rtl/*.sv` | no warnings |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top bocquad_logic; synth -top bocquad_logic"` | 1594 cells with the generated pump table, no latches |
+
+The reset test drives random inputs from a fixed seed after reset and counts every output bit that is ever X or Z,
+sampled once a clock. Writes are rare and mostly start a calibration, so the run reaches lock, trim, self-test,
+loss of lock and cal_fail. It works in `$SIGNOFF_DIR` if that is set and in a temporary folder otherwise, and it
+exits non-zero when Icarus fails or prints no count.
+
+## Model
+
+The model in `model/` is real-number SystemVerilog (time unit 1 ps, precision 1 fs) that stands in for the analog
+blocks around the logic. `bocquad_analog` has the logic's analog-facing ports, the reference clock (`ref_clock`,
+since `ref` is a keyword) and a supply ripple input (`vdd_ripple_v`, volts). It reads every block figure at run
+time from the parameter file named by `+params=` and stops with an error when a key is missing, unknown or not a
+number. It runs in Icarus 13 (`-g2012`) and in Verilator 5 (`--binary --timing`), and both draw the same noise.
+
+| file | contents |
+|---|---|
+| `bocquad_model_params.sv` | package that reads the parameter file and holds the tables |
+| `bocquad_analog.sv` | ring, bias, detector, both pumps, prescaler and counter |
+| `bocquad_model_lock_detect.sv` | lock window and the vint comparators |
+| `bocquad_model_monitor.sv` | dcc trims, monitor averagers, ladder and comparator |
+| `bocquad_model_checks.sv` | assertions on the logic and the model together |
+
+### Equations
+
+The ring's phase θ (cycles) is integrated in fixed steps of 10 ps. Each step uses
+
+    f = s · f_B(v_rep) · (1 + K_vdd · Δv_dd)
+    dv_rep/dt = 2π f_rep (v_int − v_rep)
+
+where f_B is the band's row of the table, piecewise linear through vint low, mid and high and extended with the
+end slopes (held 0.15 V beyond the usable range), f_rep is the replica pole and s is a ring scale that the bench
+sets for the band cases. Period jitter adds a Gaussian term of 0.1 ps rms per ring period, and the reference
+edges reach the detector with 0.2 ps rms. Both come from one xorshift generator with a fixed seed (parameter
+`SEED`).
+
+The detector is tri-state and is held clear while `counter_rstb` is low. An event closes when its second edge
+arrives, with the phase error e = t_fb − t_ref. The integral pump then moves vint by
+
+    Δv_int = code_I · (I_up(v_int) · w_up − I_dn(v_int) · w_dn) / C_int
+    w_up = max(e, 0) + t_reset        w_dn = max(−e, 0) + t_reset
+
+with I_up and I_dn interpolated in vint, so the static phase error of a mismatched pump comes out by itself. While
+`hold` is high vint sits at vmid. The proportional pump moves the ring's timing by
+
+    Δt = g(|e|, v_int) · |e| · code_P / code_measured
+
+toward a smaller error, where g is the measured fraction for an up or a down pulse, linear in width between 20,
+50, 100 and 200 ps (held beyond), and linear in vint between the two measured ends. The move reaches the ring
+through the vring pole.
+
+The counter samples `counter_rstb` on the next prescaler edge (every second ring cycle), gives its first fb edge
+P − 2 prescaler edges later, and then one every N = 2P + S ring cycles. fb edges are placed by interpolating θ
+inside the step.
+
+The lock detector sums e over the window since the last `lock_clear` and compares the sum divided by 64 with the
+lock window, on the falling reference edge, so the logic reads `inside` at the edge that starts the next window.
+`vlow` and `vhigh` compare vint with their thresholds. All three are low while `lock_pd` is high.
+
+The dcc moves each duty by (trim − 16) times the trim step, held to the trim range. The monitor's averager is a
+single pole of 22 ns that follows one reading a reference cycle: 7.8 mV a degree of quadrature error and 14 mV a
+percent of duty (sel 11 reads Ib, the complement of I). Swap inverts the averaged signal and crosses the comparator,
+so it cancels a 4 mV comparator offset and a 1 mV input skew, and the averager settles again after every change.
+What swap does not cancel is the monitor error from the parameter file (`+monitor_error_deg` and
+`+monitor_error_pct` override it), applied so that a positive error reads a larger magnitude. The ladder steps by
+vdd/480 with its zero between codes 31 and 32, and `dec` is decided on the falling edge.
+
+### Assertions
+
+`bocquad_model_checks` counts and prints every failure of these rules, sampled on each rising clock edge:
+
+- the lock flag never rises while the last phase error is 5 ps or more;
+- the band never changes while locked;
+- vint stays within its usable range while locked;
+- no code input of the model is unknown after reset.
+
+A unit testbench (`tests/cases/model_checks_tb.sv`, run by `tests/test_model_checks.py`) breaks each rule once.
+
+### logic_bench
+
+`bench/logic_bench.py` compiles `rtl/`, the model and `tests/cases/logic_bench_tb.sv` once with Verilator (or
+Icarus with `--simulator icarus`) and runs every case as its own simulation with its own plusargs, two at a time.
+Each run prints its observations, and the script judges them. It prints `failures = N`, one line per case with
+`pass` or `miss` and the reason, and for each corner the worst lock time and lock phase error over N. A failed case
+stays listed as a miss. The script exits non-zero only when something cannot run: a failed compile, a missing
+parameter file, a simulator that stops, or output it cannot parse. `lock_figures(params_file)` runs the cold
+starts at every N with one parameter file and returns the worst lock time (µs, band-search start to lock flag)
+and the worst phase error at the flag (ps), for `loop_model`.
+
+The band search starts at the first counter release while vint is parked. A cold start must lock within 2 µs
+with under 5 ps of error at the flag, stay locked without `lost`, and leave the ring within 0.2 % of N f_ref.
+
+| case | what it checks |
+|---|---|
+| cold_start_C_nN | cold start to lock at every N from 10 to 16 with the parameters of corner C (tt, ss, ff) |
+| band_edge_top | N = 16 reachable only in band 31 with vint near 0.40 V: locks in band 31 without cal_fail |
+| band_edge_bottom | N = 10 reachable only in band 0 with vint near 0.25 V: locks in band 0 without cal_fail |
+| cal_unreachable | every ring frequency scaled so that no band reaches 5 GHz: cal_fail is set and the lock flag never rises |
+| phase_hit_50ps | a 50 ps reference phase hit in lock does not drop lock or set lost |
+| reference_step_1pct | a 1 % reference frequency step in lock sets lost and locks again |
+| reference_step_25pct | a 25 % step, beyond the band's fine range, sets lost and locks again in another band |
+| supply_tone_F | a 2 mV supply sine at 1, 3, 4, 5, 6 and 20 MHz: locks and holds lock |
+| divide_ratio_9, divide_ratio_17 | DIV written with 9 or 17 in lock sets err, and N and lock are unchanged |
+| write_while_locked | DIV = 12 written in lock changes nothing until the next start, which locks at N = 12 |
+| duty_trim_i47_q53, duty_trim_i53_q47 | the trim brings both duties within 1 % of 50 % |
+| selftest_quad_* | quadrature 3.8° with −1° of monitor error and 1.8° with +1° pass, 4.1° fails at both errors |
+| selftest_duty_* | duty of I with trims held: 51.9 % with −0.5 % and 50.9 % with +0.5 % pass, 52.1 % fails at both errors |
+
+A part just inside 4° or 2 % can only pass when the monitor errs towards zero, because the flag sits at 3° and
+1.5 % so that a part outside the limits fails even when the monitor reads 1° or 0.5 % low. The self-test cases
+therefore pass the largest truth that must pass at each monitor error, and fail one just outside the limit.
+
+The whole bench takes about 40 CPU-seconds with Verilator, its build included. In Icarus a cold start takes
+about 15 CPU-seconds and a trim or self-test case about a minute.
