@@ -153,6 +153,27 @@ Linearity of the proportional path, attempt 1 at ``prop_linearity``
   0.52 at tt). At ss and vint 0.45 V the up half gives only 0.08 of the width against 0.22 for dn, with 0.22 V
   between vdd and vring. Seen in ``loop_model`` at the three corners.
 
+Pump on the tail current, attempt 2 at ``bandwidth_low`` and ``prop_linearity`` (trial, not kept)
+  The pump's up reference was taken from a copy of the ring's tail (3 x 52 fins against 3 x 1152) mirrored
+  into ``pref``, and the steering switches were halved to 160 fins. The pump then carries 0.54 to 0.60 of the
+  tail at every corner and vint. The phase hit stayed within its row (0.054, 0.164 and 0.348 ps at tt, ss and
+  ff), and pump_match and the spur held at tt and ss.
+
+  - Linearity from 20 to 200 ps fell to 17.4, 13.7 and 13.3 % at tt, ss and ff. Most of what is left is charge
+    at the switching edges. A 20 ps up pulse delivered 5.6 of a nominal 10.8 fC at tt and vint 0.20 V, of which
+    1.75 fC went to gate feedthrough and 1.1 fC to sharing with the dummy.
+  - g at vint 0.20 V was 1.09 to 1.26 times g at 0.45 V at tt, but 1.38 to 1.58 times at ss, where the ring's
+    own gain falls at the high end.
+  - With the table built for the fixed pump, the bandwidth ran 14.6 to 23.4 MHz at tt, 11.6 to 16.8 MHz at ss
+    and 21.3 to 38.4 MHz at ff. The tail current, and now the pump with it, spreads over the corners, where the
+    constant-gm reference held the fixed pump flat, so no single table fits 12 to 30 MHz at every corner.
+  - The pump's gate lines settle with vtail, 10.1 ns after a supply ramp at tt and 12.5 ns at ss.
+
+  The trial was not kept. The next attempt should hold the pump to the tail's current over vint but not over
+  the corners, for example a reference that mixes a tail copy with the constant-gm current. Seen in
+  ``signoff sim`` runs of ``phase_hit`` at the three corners, ``pfd_pump`` at tt and ss and ``loop_model``
+  at the three corners, and in hand runs of a pulse-width copy of ``phase_hit``.
+
 vint outside its range while locked
   A 25 % reference step left the loop locked while vint ran past 0.45 V, and the model's range assertion fired
   3,815 times, because vlow and vhigh were ignored while locked and only three windows fell outside. Lock is

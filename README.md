@@ -43,9 +43,8 @@ bash .ci/run                                               # the tests: unit tes
 
 The transistor figures come from schematic simulation in ngspice (no layout exists), at the three corners (tt
 at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and −40 °C). Rows marked "model" come from the
-real-number model with parameters that `loop_model` measured on the schematic at that corner. The loop_model
-rows come from `signoff sim` runs at each corner with the committed pump table, the logic rows from hand runs
-of their benches, and the others from the last `signoff run`. "Worst" is the worst of the three corners.
+real-number model with parameters that `loop_model` measured on the schematic at that corner. Every figure in
+the table comes from the last `.ci/run` on a clean clone, and "worst" is the worst of the three corners.
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
@@ -105,9 +104,9 @@ listed as open in `signoff/pending`.
 ### Bench run times
 
 The closed loop sets the length of a CI run, since it runs on one core for about 50 minutes while the other
-benches share the rest of the machine. The last landed CI run, before `loop_model` and the logic benches were
-added, took 2,457 s on 8 cores. The new benches add about 65 CPU-minutes, which run beside the closed loop. The
-CPU time of single runs, from ngspice's own count where the bench prints it:
+benches share the rest of the machine. The last `.ci/run` on a clean clone took 58 minutes on 8 cores, 2,930 s
+of it in the spec check, and 160 CPU-minutes in all, while three hand runs of `loop_model` shared the machine.
+The CPU time of single runs, from ngspice's own count where the bench prints it:
 
 | bench | CPU of one run | source |
 |---|---|---|
