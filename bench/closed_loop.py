@@ -4,13 +4,12 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 import measure
-from loop_model import BenchError as TableError, read_pump_table
+from loop_model import BenchError, environment, read_pump_table, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6
@@ -31,27 +30,6 @@ EDGE = 15e-12
 
 PUMP_TABLE = ROOT / "rtl" / "bocquad_pump_table.sv"
 TRIM_CODE = 16
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not pathlib.Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return {
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-    }
 
 
 def divide_ratio():
@@ -153,22 +131,6 @@ def release_source():
 
 # RUNS
 
-def run(env, name, text):
-    folder = env["folder"]
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"timestep too small|simulation aborted|Error:|error on line", output, re.IGNORECASE):
-        raise BenchError(f"ngspice failed in {name}, see {log}")
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output)
-    if not cpu:
-        raise BenchError(f"{name} printed no analysis time, so its run did not finish")
-    return float(cpu[-1])
-
-
 # Instances left out of the band search. They do not load the ring, and leaving
 # them out makes each search run cheaper. The buffers also take
 # away the operating point, and the divider's dynamic nodes have none.
@@ -207,10 +169,7 @@ def ring_frequency(env, setting, vint, step):
 
 def pump_setting(n, band):
     """N, band and the pump codes that the logic drives there."""
-    try:
-        prop, integral = read_pump_table(PUMP_TABLE)[n, band]
-    except TableError as error:
-        raise BenchError(str(error)) from None
+    prop, integral = read_pump_table(PUMP_TABLE)[n, band]
     return {"n": n, "band": band, "prop": prop, "int": integral}
 
 
@@ -359,7 +318,7 @@ def main():
     print(f"settled_phase_error_signed_ps = {settled * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"preset_cpu_s = {cpu_preset:.1f}")
-    print(f"loop_cpu_s = {cpu_preset + start['cpu'] + cpu_loop:.1f}")
+    print(f"cpu_total_s = {cpu_preset + start['cpu'] + cpu_loop:.1f}")
 
 
 if __name__ == "__main__":

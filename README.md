@@ -116,7 +116,7 @@ The CPU time of single runs, from ngspice's own count where the bench prints it:
 | duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
 | phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
 | pfd_pump | 5.6 min wall at tt | `signoff sim` |
-| closed_loop | 3,077 s at tt: 329 s preset search and 2,748 s release and loop runs | `signoff sim` at tt, ngspice's count |
+| closed_loop | 2,748 s at tt: 329 s preset search and 2,419 s release and loop runs | `signoff sim` at tt, ngspice's count |
 | loop_model | 1,155 s at tt, 1,160 s at ss, 1,467 s at ff, three ngspice runs at a time | `signoff sim`, ngspice's count |
 | logic_bench | 40 s, Verilator build included | hand run |
 | logic_reset | about 5 s | hand run |
