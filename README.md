@@ -137,6 +137,9 @@ builds `rtl/bocquad_pump_table.sv` from the tt file. Both are committed as gener
 - The integral pump's unit currents at three vint values, Cint, the replica and vring poles, the detector's
   reset width and the ring's supply pushing at vint = 0.325 V.
 
+The lock window, the vlow and vhigh thresholds, the monitor offsets and the dcc step and range are not measured
+by `loop_model`. They enter the parameter files as design values, marked as such, and are listed as open.
+
 | figure (`signoff sim`, schematic, then model) | tt | ss | ff |
 |---|---|---|---|
 | closed-loop bandwidth over N, MHz | 13.30 to 17.57 | 10.25 to 16.26 | 12.94 to 26.96 |
