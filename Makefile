@@ -34,9 +34,9 @@ model-params:
 	@mkdir -p model/params
 	cp build/loop_model_$(CORNER)/spec/loop_model/$(CORNER)/params.txt model/params/$(CORNER).txt
 
-pump-table: model/params/tt.txt
+pump-table: model/params/tt.txt model/params/ss.txt model/params/ff.txt
 	@mkdir -p rtl
-	python3 bench/loop_model.py --pump-table model/params/tt.txt --output rtl/bocquad_pump_table.sv
+	python3 bench/loop_model.py --pump-table model/params/tt.txt model/params/ss.txt model/params/ff.txt --output rtl/bocquad_pump_table.sv
 
 # PLOTS
 tuning:

@@ -48,7 +48,7 @@ CLOCK_HIGH = 0.6e-9
 EDGE = 15e-12
 
 # Loop and table
-CROSSOVER_HZ = 12.5e6
+CROSSOVER_HZ = 14e6
 ZERO_RATIO = 6.0
 CODE_RANGE = (1, 15)
 CHECK_CODES = (13, 3)
@@ -79,7 +79,7 @@ def contract_keys():
     keys = ["corner", "f_ref_hz", "vint_low_v", "vint_mid_v", "vint_high_v", "vmid_v"]
     keys += [f"ring_freq_hz_{band}_{end}" for band in range(BANDS) for end in VINT]
     keys += [f"prop_gain_{side}_{width}_{end}" for side in ("up", "dn") for width in WIDTHS_PS for end in ("low", "high")]
-    keys += ["prop_code_measured"]
+    keys += ["prop_code_measured"] + [f"prop_scale_{n}" for n in N_VALUES]
     keys += [f"int_{side}_a_{end}" for side in ("up", "dn") for end in VINT]
     keys += ["cint_f", "replica_pole_hz", "vring_pole_hz", "reset_width_s", "kvdd_per_v"]
     keys += list(DESIGN)
@@ -323,7 +323,7 @@ def oscillator(vdd, vint, band=None, schedule=None, inject="0", supply=None, pum
     ]
     if pump:
         code = " ".join("vdd" if bit else "0" for bit in bits(PROP_CODE, 4))
-        lines += ["xprop 0 vdd 0 vdd nbias pbias " + code + " vdd vring vdd 0 pump_prop"]
+        lines += ["xprop 0 vdd 0 vdd nbias pbias vtail " + code + " vdd vring vdd 0 pump_prop"]
     return lines + ["", "* START", *RING_START]
 
 
@@ -610,7 +610,7 @@ def prop_deck(env, end, band):
         "",
         "* DETECTOR AND PROPORTIONAL PUMP",
         "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
-        f"xprop up upb dn dnb nbias pbias {code} vdd vring vdd 0 pump_prop",
+        f"xprop up upb dn dnb nbias pbias vtail {code} vdd vring vdd 0 pump_prop",
         "",
         "* CLOCK DRIVERS",
         *clock_source("ref", [max(-skew, 0.0) for skew in skews], vdd),
@@ -823,17 +823,30 @@ class Gains:
                 "f_rep": self.params["replica_pole_hz"]}
 
 
-def pump_codes(gains):
-    """(prop, int) code for every N and band, crossover near CROSSOVER_HZ at w_c/w_z = ZERO_RATIO."""
+def pump_codes(*corners):
+    """(prop, int) code for every N and band, crossover near CROSSOVER_HZ at w_c/w_z = ZERO_RATIO.
+
+    Each entry takes the geometric mean of the codes that the corners reaching N
+    in that band need, since the band that reaches an N moves by about ten between
+    corners. An entry that no corner reaches takes the first corner's codes.
+    """
     low, high = CODE_RANGE
     codes = {}
     for n in N_VALUES:
         for band in range(BANDS):
-            _, k_p, k_i = gains.at(n, band)
-            prop, integral = loop.pump_currents(k_p, k_i, 1.0, n, CROSSOVER_HZ, ZERO_RATIO,
-                                                gains.params["vring_pole_hz"], gains.params["replica_pole_hz"])
+            reaching = [gains for gains in corners
+                        if lock_vint(gains.params, band, n * gains.params["f_ref_hz"]) is not None]
+            props, ratios = [], []
+            for gains in reaching or corners[:1]:
+                _, k_p, k_i = gains.at(n, band)
+                prop, integral = loop.pump_currents(k_p, k_i, 1.0, n, CROSSOVER_HZ, ZERO_RATIO,
+                                                    gains.params["vring_pole_hz"], gains.params["replica_pole_hz"])
+                props.append(prop)
+                ratios.append(integral / prop)
+            prop = math.exp(np.mean(np.log(props)))
+            ratio = math.exp(np.mean(np.log(ratios)))
             chosen = min(max(int(round(prop)), low), high)
-            codes[n, band] = (chosen, min(max(int(round(integral * chosen / prop)), low), high))
+            codes[n, band] = (chosen, min(max(int(round(ratio * chosen)), low), high))
     return codes
 
 
@@ -1057,20 +1070,22 @@ def report(env, params, side, cpu):
 
 def main():
     parser = argparse.ArgumentParser(description="block measurements behind the loop model, the loop figures and the pump table")
-    parser.add_argument("--pump-table", metavar="PARAMS", help="write the pump table from this parameter file and stop")
+    parser.add_argument("--pump-table", metavar="PARAMS", nargs="+",
+                        help="write the pump table from these parameter files, tt first, and stop")
     parser.add_argument("--output", default=str(ROOT / "rtl" / "bocquad_pump_table.sv"), help="pump table file")
     arguments = parser.parse_args()
 
     if arguments.pump_table:
-        params = read_params(arguments.pump_table)
-        source = os.path.relpath(pathlib.Path(arguments.pump_table).resolve(), ROOT)
-        codes = pump_codes(Gains(params))
-        pathlib.Path(arguments.output).write_text(format_pump_table(codes, source))
+        corners = [Gains(read_params(path)) for path in arguments.pump_table]
+        sources = [os.path.relpath(pathlib.Path(path).resolve(), ROOT) for path in arguments.pump_table]
+        codes = pump_codes(*corners)
+        pathlib.Path(arguments.output).write_text(format_pump_table(codes, ", ".join(sources)))
         return
 
     env = environment()
     cpu = {}
     params, side = measure_blocks(env, cpu)
+    params.update({f"prop_scale_{n}": scale for n, scale in Gains(params).scale.items()})
     params_path = env["folder"] / "params.txt"
     params_path.write_text(format_params(params, env["corner"]))
     report(env, params, side, cpu)

@@ -1,4 +1,4 @@
-.subckt pump_prop up upb dn dnb nbias pbias code3 code2 code1 code0 en vring vdd vss
+.subckt pump_prop up upb dn dnb nbias pbias vtail code3 code2 code1 code0 en vring vdd vss
 * CONTROL COMPLEMENTS
 Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1
@@ -12,25 +12,34 @@ Ncode0b_n code0b code0 vss vss nmos_lvt l=20n nfin=1
 Ncode0b_p code0b code0 vdd vdd pmos_lvt l=20n nfin=1
 
 * UP REFERENCE
-* pbias is not used here. nbias settles first after a supply ramp.
-Nref_sink1 pref nbias ref_sink vss nmos_lvt l=20n nfin=12 $ six times the 10 uA bias stack
-Nref_sink2 ref_sink nbias vss vss nmos_lvt l=20n nfin=12
+* A copy of the ring tail sets the up unit, so the pump stays a fixed fraction of
+* the tail current over vint and corner. Only the copy's gates sit on vtail, to
+* keep the switching edges off the ring's bias. pbias is not used here.
+Ncopy_1 copy_1 vtail vdd vdd pmos_lvt l=20n nfin=52 $ 1/22 of the ring tail, one unit at vint = 0.325 V
+Ncopy_2 copy_2 vtail copy_1 vdd pmos_lvt l=20n nfin=52
+Ncopy_3 copy_n vtail copy_2 vdd pmos_lvt l=20n nfin=52
+Ncopy_n1 copy_n copy_n copy_s vss nmos_lvt l=20n nfin=12 $ drain near vring, as the tail's
+Ncopy_n2 copy_s copy_n vss vss nmos_lvt l=20n nfin=12
+Nref_sink1 pref copy_n ref_sink vss nmos_lvt l=20n nfin=12 $ 1:1 with the copy
+Nref_sink2 ref_sink copy_n vss vss nmos_lvt l=20n nfin=12
 Ndiode_p1 pref pref diode_p vdd pmos_lvt l=20n nfin=240 $ one up unit, low impedance for the gate lines
 Ndiode_p2 diode_p pref vdd vdd pmos_lvt l=20n nfin=120
 
 * PULL-DOWN AT START
-* The diode pulls pref up hard but down only with its 60 uA sink. When pref
-* starts high the tenth-size copy carries less than the 2.5 uA sink, sense falls
-* and Npull drains the gate lines. Near the working point Npull is off.
+* The diode pulls pref up hard but down only with the reference sink. When pref
+* starts high the tenth-size copy carries less than a 1/24 sink from the same
+* reference, sense falls and Npull drains the gate lines. Near the working point
+* Npull is off. The sense sink follows the reference, so with the tail off
+* (vtail at vdd) the pull-down stays off as well and the up half stays off.
 Nsense_p1 sense pref sense_p vdd pmos_lvt l=20n nfin=24 $ a tenth of the diode
 Nsense_p2 sense_p pref vdd vdd pmos_lvt l=20n nfin=12
-Nsense_n1 sense nbias sense_n1 vss nmos_lvt l=20n nfin=1 $ four high, about 2.5 uA
-Nsense_n2 sense_n1 nbias sense_n2 vss nmos_lvt l=20n nfin=1
-Nsense_n3 sense_n2 nbias sense_n3 vss nmos_lvt l=20n nfin=1
-Nsense_n4 sense_n3 nbias vss vss nmos_lvt l=20n nfin=1
+Nsense_n1 sense copy_n sense_n1 vss nmos_lvt l=20n nfin=1 $ four high, 1/24 of the reference
+Nsense_n2 sense_n1 copy_n sense_n2 vss nmos_lvt l=20n nfin=1
+Nsense_n3 sense_n2 copy_n sense_n3 vss nmos_lvt l=20n nfin=1
+Nsense_n4 sense_n3 copy_n vss vss nmos_lvt l=20n nfin=1
 Npull_gate_p pull_gate sense vdd vdd pmos_lvt l=20n nfin=1
 Npull_gate_n pull_gate sense vss vss nmos_lvt l=20n nfin=1
-Npull pref pull_gate vss vss nmos_lvt l=20n nfin=4 $ many times the 60 uA sink
+Npull pref pull_gate vss vss nmos_lvt l=20n nfin=4 $ many times the reference sink
 
 * REPLICA
 * One up unit and its switch run into rep_d, which the cascode holds at vring,
@@ -86,10 +95,10 @@ Cbypass_n1 gate_n1 vss {25f*cap_scale}
 Cbypass_n0 gate_n0 vss {12.5f*cap_scale}
 
 * UP SOURCES
-* A unit (60 uA) is a pair in series, the lower device at 0.5 uA per fin and the
-* top one twice as wide. At vring = 0.55 V and ss only about 0.11 V is left
-* across the source and its switch, and the replica carries the same droop to
-* the sinks.
+* A unit (about 60 uA at vint = 0.325 V) is a pair in series, the lower device
+* at 0.5 uA per fin and the top one twice as wide. At vring = 0.55 V and ss only
+* about 0.11 V is left across the source and its switch, and the replica carries
+* the same droop to the sinks.
 Nup3_1 source_p gate_p3 up3_1 vdd pmos_lvt l=20n nfin=1920 $ eight units
 Nup3_2 up3_1 gate_p3 vdd vdd pmos_lvt l=20n nfin=960
 Nup2_1 source_p gate_p2 up2_1 vdd pmos_lvt l=20n nfin=960 $ four units
@@ -133,7 +142,7 @@ Ndn_off_p1 dn_off_p enb vdd vdd pmos_lvt l=20n nfin=6 $ sizes on this side trim 
 Ndn_off_p2 dn_off dnb dn_off_p vdd pmos_lvt l=20n nfin=6
 Ndn_off_n1 dn_off dnb vss vss nmos_lvt l=20n nfin=8
 Ndn_off_n2 dn_off enb vss vss nmos_lvt l=20n nfin=2
-Nring_p_n ring_p up_on vss vss nmos_lvt l=20n nfin=32 $ 320-fin switch gate
+Nring_p_n ring_p up_on vss vss nmos_lvt l=20n nfin=32 $ 160-fin switch gate
 Nring_p_p ring_p up_on vdd vdd pmos_lvt l=20n nfin=12
 Ndummy_p_n dummy_p up_off vss vss nmos_lvt l=20n nfin=32
 Ndummy_p_p dummy_p up_off vdd vdd pmos_lvt l=20n nfin=12
@@ -143,10 +152,13 @@ Ndummy_n_p dummy_n dn_off vdd vdd pmos_lvt l=20n nfin=32
 Ndummy_n_n dummy_n dn_off vss vss nmos_lvt l=20n nfin=12
 
 * STEERING
-Nsteer_up vring ring_p source_p vdd pmos_slvt l=20n nfin=320 $ 15 mV drop at vring = 0.55 V, ss, code 8
-Nsteer_up_dummy dummy dummy_p source_p vdd pmos_slvt l=20n nfin=320 $ twin of the output switch
-Nsteer_dn vring ring_n source_n vss nmos_slvt l=20n nfin=320 $ same gate load as the up pair
-Nsteer_dn_dummy dummy dummy_n source_n vss nmos_slvt l=20n nfin=320
+* The switches are kept small because their edge charge, not the current, sets
+* the gain of short pulses. 320 fins made a 20 ps pulse move the ring by a
+* quarter less per picosecond than a 200 ps one.
+Nsteer_up vring ring_p source_p vdd pmos_slvt l=20n nfin=160 $ up current 13 % lower at vring = 0.55 V than at 0.45 V, ss, code 8
+Nsteer_up_dummy dummy dummy_p source_p vdd pmos_slvt l=20n nfin=160 $ twin of the output switch
+Nsteer_dn vring ring_n source_n vss nmos_slvt l=20n nfin=160 $ same gate load as the up pair
+Nsteer_dn_dummy dummy dummy_n source_n vss nmos_slvt l=20n nfin=160
 
 * DUMMY FOLLOWER
 * The idle currents land on the dummy node, which is held at the mean of vring.
@@ -177,6 +189,10 @@ Cw_code3b code3b vss {cwire}
 Cw_code2b code2b vss {cwire}
 Cw_code1b code1b vss {cwire}
 Cw_code0b code0b vss {cwire}
+Cw_copy_1 copy_1 vss {cwire}
+Cw_copy_2 copy_2 vss {cwire}
+Cw_copy_n copy_n vss {cwire}
+Cw_copy_s copy_s vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_ref_sink ref_sink vss {cwire}
 Cw_diode_p diode_p vss {cwire}

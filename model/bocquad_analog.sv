@@ -125,7 +125,8 @@ module bocquad_analog #(
 
     width = error_s < 0.0 ? -error_s : error_s;
     if (prop_en && width > 0.0) begin
-      move = prop_gain(error_s > 0.0, width, vint) * width * prop_code / prop_code_measured;
+      move = prop_gain(error_s > 0.0, width, vint) * prop_scale_at(2 * div_p + swallow)
+             * width * prop_code / prop_code_measured;
       prop_pending += (error_s > 0.0 ? move : -move) * ring_freq_hz;
     end
   endfunction

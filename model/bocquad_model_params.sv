@@ -6,6 +6,8 @@ package bocquad_model_params;
   localparam real UNSET = -1.0e300;
   localparam int BANDS = 32;
   localparam int WIDTHS = 4;
+  localparam int N_LOW = 10;
+  localparam int N_HIGH = 16;
 
   // VINT POINTS: 0 low, 1 mid, 2 high
   string corner = "";
@@ -19,6 +21,7 @@ package bocquad_model_params;
   real   prop_gain_up [0:WIDTHS-1][0:1];
   real   prop_gain_dn [0:WIDTHS-1][0:1];
   real   prop_code_measured = UNSET;
+  real   prop_scale [N_LOW:N_HIGH];  // g at each N's lock point over g in the 5 GHz band
 
   // INTEGRAL PUMP AND BIAS
   real   int_up_a [0:2] = '{UNSET, UNSET, UNSET};
@@ -125,6 +128,12 @@ package bocquad_model_params;
       if (width < 0 || index == 1 || index < 0) return 0;
       if (has_prefix(key, "prop_gain_up_")) prop_gain_up[width][index / 2] = value;
       else prop_gain_dn[width][index / 2] = value;
+    end else if (has_prefix(key, "prop_scale_")) begin
+      name = tail(key, "prop_scale_");
+      if (!is_digits(name)) return 0;
+      number = name.atoi();
+      if (number < N_LOW || number > N_HIGH) return 0;
+      prop_scale[number] = value;
     end else if (has_prefix(key, "int_up_a_")) begin
       index = end_index(tail(key, "int_up_a_"));
       if (index < 0) return 0;
@@ -164,6 +173,8 @@ package bocquad_model_params;
                                                              prop_width_s[w] * 1e12, k ? "high" : "low"));
       end
     missing += count_unset(prop_code_measured, "prop_code_measured");
+    for (int n = N_LOW; n <= N_HIGH; n++)
+      missing += count_unset(prop_scale[n], $sformatf("prop_scale_%0d", n));
     for (int k = 0; k < 3; k++) begin
       missing += count_unset(int_up_a[k], {"int_up_a_", k == 0 ? "low" : k == 1 ? "mid" : "high"});
       missing += count_unset(int_dn_a[k], {"int_dn_a_", k == 0 ? "low" : k == 1 ? "mid" : "high"});
@@ -199,6 +210,7 @@ package bocquad_model_params;
         prop_gain_up[w][k] = UNSET;
         prop_gain_dn[w][k] = UNSET;
       end
+    for (int n = N_LOW; n <= N_HIGH; n++) prop_scale[n] = UNSET;
 
     handle = $fopen(path, "r");
     if (handle == 0) begin
@@ -271,6 +283,11 @@ package bocquad_model_params;
 
   // Fraction of the pulse width, linear in width between the table points and
   // held at the ends, then linear in vint between the two measured ends.
+  // N outside 10 to 16 never reaches the divider, so the nearest scale stands in.
+  function automatic real prop_scale_at(input int n);
+    return prop_scale[n < N_LOW ? N_LOW : n > N_HIGH ? N_HIGH : n];
+  endfunction
+
   function automatic real prop_gain(input bit up, input real width_s, input real vint);
     real at_end [0:1];
     real w, fraction, position;

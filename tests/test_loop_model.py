@@ -39,6 +39,7 @@ def synthetic_params(gain=0.2, kf_scale=None):
                    "reset_width_s": 33e-12, "kvdd_per_v": 0.1})
     for n in lm.N_VALUES:
         params[f"kf_hz_per_a_{n}"] = (kf_scale or {}).get(n, 1.0) * 2e12 * n / 16
+        params[f"prop_scale_{n}"] = 1.0
     return params
 
 
@@ -324,16 +325,27 @@ def test_step_decay_matches_the_proportional_fraction():
 
 
 def test_pump_codes_hit_the_crossover():
-    gains_ = lm.Gains(synthetic_params(gain=0.2))
+    gains_ = lm.Gains(synthetic_params(gain=0.3))
     codes = lm.pump_codes(gains_)
     assert set(codes) == {(n, band) for n in lm.N_VALUES for band in range(lm.BANDS)}
     for n in lm.N_VALUES:
         band, _ = gains_.lock[n]
         prop, integral = codes[n, band]
-        # A fraction of 0.2 at code 13 needs about code 16 for 12.5 MHz, clipped to 15.
-        assert prop == 15
+        assert 8 <= prop <= 14
         p = gains_.loop_params(n, band, prop, integral)
-        assert loop.crossover_hz(p) == pytest.approx(12.5e6 * 15 / 16.3, rel=0.08)
+        # Rounding to a whole code moves the crossover by up to 1/16.
+        assert loop.crossover_hz(p) == pytest.approx(lm.CROSSOVER_HZ, rel=0.08)
+
+
+def test_pump_codes_clip_at_the_top_code():
+    # A fraction of 0.15 at code 13 needs more than code 15.
+    gains_ = lm.Gains(synthetic_params(gain=0.15))
+    codes = lm.pump_codes(gains_)
+    for n in lm.N_VALUES:
+        band, _ = gains_.lock[n]
+        assert codes[n, band][0] == 15
+        p = gains_.loop_params(n, band, *codes[n, band])
+        assert loop.crossover_hz(p) < 0.95 * lm.CROSSOVER_HZ
 
 
 def test_pump_codes_follow_the_ring_gain():
@@ -343,6 +355,46 @@ def test_pump_codes_follow_the_ring_gain():
     assert base[10, band][0] in (11, 12)
     assert abs(scaled[10, band][0] - base[10, band][0] / 2) <= 1
     assert scaled[16, band] == base[16, band]
+
+
+def shifted_params(gain, bands):
+    """synthetic_params with every band's tuning curve moved down by `bands` band steps."""
+    params = synthetic_params(gain=gain)
+    for band in range(lm.BANDS):
+        for end in lm.VINT:
+            params[f"ring_freq_hz_{band}_{end}"] /= 1.035 ** bands
+    return params
+
+
+def test_pump_codes_take_each_band_from_the_corners_that_reach_it():
+    slow = lm.Gains(shifted_params(0.3, 3))
+    fast = lm.Gains(synthetic_params(gain=0.45))
+    merged = lm.pump_codes(fast, slow)
+    alone = {"fast": lm.pump_codes(fast), "slow": lm.pump_codes(slow)}
+    seen = set()
+    for n in lm.N_VALUES:
+        target = n * lm.REFERENCE_HZ
+        for band in range(lm.BANDS):
+            reach = [name for name, gains in (("fast", fast), ("slow", slow))
+                     if lm.lock_vint(gains.params, band, target) is not None]
+            seen.add(tuple(reach))
+            if reach == ["fast"]:
+                assert merged[n, band] == alone["fast"][n, band]
+            elif reach == ["slow"]:
+                assert merged[n, band] == alone["slow"][n, band]
+            elif not reach:
+                assert merged[n, band] == alone["fast"][n, band]
+    assert seen == {(), ("fast",), ("slow",), ("fast", "slow")}
+
+    # Where both reach, the code lies between the two, whichever order they come in.
+    shared = [band for band in range(lm.BANDS)
+              if all(lm.lock_vint(g.params, band, 12 * lm.REFERENCE_HZ) is not None for g in (fast, slow))]
+    assert shared
+    for band in shared:
+        low, high = sorted((alone["fast"][12, band][0], alone["slow"][12, band][0]))
+        assert high - low >= 3
+        assert low < merged[12, band][0] < high
+        assert lm.pump_codes(slow, fast)[12, band][0] == merged[12, band][0]
 
 
 def test_loop_figures_need_every_code():

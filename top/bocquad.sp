@@ -11,7 +11,7 @@
 
 * DETECTOR AND PUMPS
 xpfd ref fb rstb up upb dn dnb vdd vss pfd
-xpump_prop up upb dn dnb nbias pbias prop3 prop2 prop1 prop0 prop_en vring vdd vss pump_prop
+xpump_prop up upb dn dnb nbias pbias vtail prop3 prop2 prop1 prop0 prop_en vring vdd vss pump_prop
 xpump_int up upb dn dnb nbias pbias int3 int2 int1 int0 hold vmid vint vdd vss pump_int
 
 * OSCILLATOR

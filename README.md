@@ -127,7 +127,12 @@ The CPU time of single runs, from ngspice's own count where the bench prints it:
 netlist, writes the corner's parameter file, and evaluates the loop at every N from 10 to 16 for every band
 whose usable vint range reaches N times f_ref, at the vint that gives it. It then runs the model's cold starts at
 every N. `make model-params CORNER=...` copies the parameter file to `model/params/`, and `make pump-table`
-builds `rtl/bocquad_pump_table.sv` from the tt file. Both are committed as generated files.
+builds `rtl/bocquad_pump_table.sv` from the tt, ss and ff files. Both are committed as generated files.
+
+The table aims every entry at a 14 MHz crossover with the zero six times lower. The band that reaches a given N
+moves by about ten bands between corners, so each (N, band) entry takes the geometric mean of the codes that the
+corners reaching N in that band need, and an entry that no corner reaches takes the tt codes. A run of
+`loop_model` evaluates the loop with the committed table, the one the logic holds, and does not build its own.
 
 - Ring frequency in every band at vint = 0.20, 0.325 and 0.45 V, from five or more settled periods at one time
   step, with the taps loaded as in the top.
@@ -328,11 +333,12 @@ arrives, with the phase error e = t_fb − t_ref. The integral pump then moves v
 with I_up and I_dn interpolated in vint, so the static phase error of a mismatched pump comes out by itself. While
 `hold` is high vint sits at vmid. The proportional pump moves the ring's timing by
 
-    Δt = g(|e|, v_int) · |e| · code_P / code_measured
+    Δt = g(|e|, v_int) · s_N · |e| · code_P / code_measured
 
-toward a smaller error, where g is the measured fraction for an up or a down pulse, linear in width between 20,
-50, 100 and 200 ps (held beyond), and linear in vint between the two measured ends. The move reaches the ring
-through the vring pole.
+toward a smaller error, where g is the measured fraction for an up or a down pulse in the 5 GHz band, linear in
+width between 20, 50, 100 and 200 ps (held beyond), and linear in vint between the two measured ends. s_N
+(`prop_scale_N` in the parameter file) carries g to the lock point of N: it is K_f/f there over K_f/f at N = 16,
+with the vint dependence that g already holds divided out. The move reaches the ring through the vring pole.
 
 The counter samples `counter_rstb` on the next prescaler edge (every second ring cycle), gives its first fb edge
 P − 2 prescaler edges later, and then one every N = 2P + S ring cycles. fb edges are placed by interpolating θ
