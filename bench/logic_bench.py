@@ -204,8 +204,9 @@ def judge_relock(n):
     def judge(obs):
         reasons = []
         if obs["lost"] != 1:
+            outside = int(obs["windows_outside_after_event"])
             reasons.append(f"lost not set: peak error {obs['peak_error_after_event_s'] * 1e12:.0f} ps, "
-                           f"at most {int(obs['windows_outside_after_event'])} windows outside in a row")
+                           f"at most {outside} window{'' if outside == 1 else 's'} outside in a row")
         if obs["relock_time_s"] < 0:
             reasons.append("no lock after the step")
         if obs["locked"] != 1:

@@ -122,34 +122,37 @@ Ndn0_2 dn0_1 gate_n0 vss vss nmos_lvt l=20n nfin=30
 * SWITCH DRIVERS
 * Each switch gate is two stages from the detector output that drives the same
 * switch in pump_int, so both pumps see the detector's skew the same way round.
-* The first stages rise (p side) or fall (n side) fast into the strong side of
-* the final inverters, which puts the ring_p/dummy_p crossing near ground and
-* the ring_n/dummy_n crossing near vdd: each pair makes before it breaks. A low
-* en holds both ring switches off and both dummy switches on.
-Nup_on_p1 up_on_p enb vdd vdd pmos_lvt l=20n nfin=16 $ strong rise, ring_p falls early
-Nup_on_p2 up_on upb up_on_p vdd pmos_lvt l=20n nfin=16
+* A low en holds both ring switches off and both dummy switches on.
+* Each steering pair makes before it breaks, by about 8 ps at tt. While both
+* switches of a pair conduct, the dummy is tied to vring, which the leading edge
+* has kicked away from it, so part of a short pulse flows back: a 15 ps overlap
+* took about 1.2 fC from every skewed event. With no overlap short pulses gained
+* 2 to 3 ps instead, because the lagging pulse of a skewed event leaves the
+* detector about 4 ps shorter than those of a zero-error event.
+Nup_on_p1 up_on_p enb vdd vdd pmos_lvt l=20n nfin=12 $ ring_p falls first
+Nup_on_p2 up_on upb up_on_p vdd pmos_lvt l=20n nfin=12
 Nup_on_n1 up_on upb vss vss nmos_lvt l=20n nfin=4
 Nup_on_n2 up_on enb vss vss nmos_lvt l=20n nfin=2
-Nup_off_p1 up_off up vdd vdd pmos_lvt l=20n nfin=8 $ weak fall, dummy_p rises late
+Nup_off_p1 up_off up vdd vdd pmos_lvt l=20n nfin=5 $ this stage trims the phase hit at zero error
 Nup_off_p2 up_off en vdd vdd pmos_lvt l=20n nfin=2
-Nup_off_n1 up_off up up_off_n vss nmos_lvt l=20n nfin=6
-Nup_off_n2 up_off_n en vss vss nmos_lvt l=20n nfin=6
-Ndn_on_n1 dn_on dn dn_on_n vss nmos_lvt l=20n nfin=16 $ mirror of the up side
-Ndn_on_n2 dn_on_n en vss vss nmos_lvt l=20n nfin=16
+Nup_off_n1 up_off up up_off_n vss nmos_lvt l=20n nfin=8
+Nup_off_n2 up_off_n en vss vss nmos_lvt l=20n nfin=8
+Ndn_on_n1 dn_on dn dn_on_n vss nmos_lvt l=20n nfin=14 $ mirror of the up side
+Ndn_on_n2 dn_on_n en vss vss nmos_lvt l=20n nfin=14
 Ndn_on_p1 dn_on dn vdd vdd pmos_lvt l=20n nfin=4
 Ndn_on_p2 dn_on en vdd vdd pmos_lvt l=20n nfin=2
-Ndn_off_p1 dn_off_p enb vdd vdd pmos_lvt l=20n nfin=6 $ sizes on this side trim the dn window to the up one
-Ndn_off_p2 dn_off dnb dn_off_p vdd pmos_lvt l=20n nfin=6
-Ndn_off_n1 dn_off dnb vss vss nmos_lvt l=20n nfin=8
+Ndn_off_p1 dn_off_p enb vdd vdd pmos_lvt l=20n nfin=7 $ sizes on this side set the dn overlap
+Ndn_off_p2 dn_off dnb dn_off_p vdd pmos_lvt l=20n nfin=7
+Ndn_off_n1 dn_off dnb vss vss nmos_lvt l=20n nfin=7
 Ndn_off_n2 dn_off enb vss vss nmos_lvt l=20n nfin=2
 Nring_p_n ring_p up_on vss vss nmos_lvt l=20n nfin=32 $ 160-fin switch gate
-Nring_p_p ring_p up_on vdd vdd pmos_lvt l=20n nfin=12
+Nring_p_p ring_p up_on vdd vdd pmos_lvt l=20n nfin=20
 Ndummy_p_n dummy_p up_off vss vss nmos_lvt l=20n nfin=32
-Ndummy_p_p dummy_p up_off vdd vdd pmos_lvt l=20n nfin=12
+Ndummy_p_p dummy_p up_off vdd vdd pmos_lvt l=20n nfin=20
 Nring_n_p ring_n dn_on vdd vdd pmos_lvt l=20n nfin=32
-Nring_n_n ring_n dn_on vss vss nmos_lvt l=20n nfin=12
+Nring_n_n ring_n dn_on vss vss nmos_lvt l=20n nfin=16
 Ndummy_n_p dummy_n dn_off vdd vdd pmos_lvt l=20n nfin=32
-Ndummy_n_n dummy_n dn_off vss vss nmos_lvt l=20n nfin=12
+Ndummy_n_n dummy_n dn_off vss vss nmos_lvt l=20n nfin=16
 
 * STEERING
 * The switches are kept small because their edge charge, not the current, sets

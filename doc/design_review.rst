@@ -23,10 +23,11 @@ in ``signoff/pending`` until it is.
        times higher. With the allowed gain spread and Cint and the replica gm both 20 % low, the bandwidth
        reached 30.3 MHz. The replica pole was left out.
      - serious
-     - Crossover 12.5 MHz with a zero six times lower (18 MHz, 68 deg). K_P/N held to x0.8 to x1.25 and
-       K_I/K_P to x0.64 to x1.56. Both poles and the sample delay are in the loop equation.
+     - Crossover 12.5 MHz with a zero six times lower (18 MHz, 68 deg), later raised to 14 MHz to centre the
+       corners between 12 and 30 MHz. K_P/N held to x0.8 to x1.25 and K_I/K_P to x0.64 to x1.56. Both poles and
+       the sample delay are in the loop equation.
      - ``loop_model`` rows at every corner and N
-     - partly (bandwidth_high and phase_margin met at every corner, bandwidth_low misses at ss)
+     - covered at tt, ss and ff
    * - 2
      - A lock window on the detector's pulse width cannot bound the phase error, because the pulses carry a
        reset width that spreads by more than 5 ps over corners. A per-cycle window also trips on ordinary jitter.
@@ -113,9 +114,10 @@ in ``signoff/pending`` until it is.
      - Pump codes proportional to N spread the bandwidth by x1.6, because K_f rises with frequency and K_P/N
        hardly depends on N.
      - moderate
-     - Pump codes come from a table indexed by N and band, built from the measured K_f and K_v.
+     - Pump codes come from a table indexed by N and band, built from the K_f and K_v measured at tt, ss
+       and ff. Each entry takes the codes of the corners whose band reaches N there.
      - ``loop_model`` rows at every N, with the generated table in ``rtl/bocquad_pump_table.sv``
-     - partly (the table is built from tt, and bandwidth_low misses at ss)
+     - covered at tt, ss and ff
    * - 14
      - An XOR of up and dn averages the magnitude of the phase error, so a permitted 2 mV supply tone near
        5 MHz (about 6 ps of amplitude) plus the allowed static error reads outside the lock window in every
@@ -197,7 +199,7 @@ in ``signoff/pending`` until it is.
      - moderate
      - Phase per pulse linear within 10 % from 20 to 200 ps, up and down, at both vint ends and every corner.
      - own row ``prop_linearity`` in ``loop_model``
-     - open (the row misses by 44, 66 and 36 % at tt, ss and ff)
+     - open (17.4, 13.7 and 13.3 % at tt, ss and ff with the pump on the tail current, and the ring alone reads 21 % at ss with ideal current pulses)
    * - R6
      - The counter's first fb edge comes P - 2 prescaler cycles after its release, so a band-search race started
        on a reference edge leads by about 2.2 ring cycles at N = 16.

@@ -174,6 +174,37 @@ Pump on the tail current, attempt 2 at ``bandwidth_low`` and ``prop_linearity`` 
   ``signoff sim`` runs of ``phase_hit`` at the three corners, ``pfd_pump`` at tt and ss and ``loop_model``
   at the three corners, and in hand runs of a pulse-width copy of ``phase_hit``.
 
+Pump on the tail current and a table from every corner, attempt 3 at ``bandwidth_low`` (met)
+  The pump of attempt 2 was kept, and the table is now built from the tt, ss and ff parameter files. Each
+  (N, band) entry takes the geometric mean of the codes that the corners reaching N in that band need, aimed at
+  a 14 MHz crossover in place of 12.5 MHz. The band that reaches an N tells the corners apart, so the spread of
+  the tail current over corners no longer reaches the bandwidth. The bandwidth reads 14.7 to 22.9 MHz at tt,
+  15.2 to 19.9 MHz at ss and 17.9 to 24.3 MHz at ff, with at least 67.4 degrees of margin. The table gives codes
+  14 and 3 at N = 16 in band 22, and at those codes the whole loop settles at -2.30 ps with 2.44 mW, the phase hit
+  is 0.054, 0.234 and 0.353 ps at tt, ss and ff, and a 20 ps pulse moves the ring by 0.301, 0.301 and 0.294 of
+  its width. Seen in ``loop_model`` (``make model-params``) at the three corners, and in ``signoff sim`` runs of
+  ``closed_loop`` at tt and of ``phase_hit`` and ``pfd_pump`` at their corners.
+
+Linearity, attempt 3 at ``prop_linearity`` (open)
+  With the pump on the tail current the row read 17.4, 13.7 and 13.3 % at tt, ss and ff. Hand runs of
+  loop_model's two pulse decks split the rest between pump and ring.
+
+  - At tt and vint 0.20 V a dn pulse delivered about 1.2 fC less than its nominal charge at every width, which
+    gives 11 of the 17 %. The charge was lost in the 14 to 16 ps in which both switches of a steering pair
+    conduct, while the leading switch's edge has already moved vring 10 to 40 mV away from the dummy node.
+  - With the pump idle and trapezoidal current pulses of the measured size pushed into vring, the ring alone
+    reads 9.0 % at tt and 21.2 % at ss. At ss and vint 0.45 V a 200 ps up pulse moves it 21 % more per
+    picosecond than a 20 ps one, and a dn pulse 11 % less, and the curvature changes sign between corners. So
+    no pump that pushes vring meets 10 % at ss.
+  - Five changes were tried. Break before make (22.9 % at tt), 2 pF on vring (24.6 % at ss), balanced drivers
+    (18.2 % at ss) and half-size feedthrough-cancelling devices (13.1 % at ss) did worse than driver sizes that
+    halve the overlap to about 8 ps, which were kept. Those first moved the phase hit at ss to 0.66 ps, and the
+    up dummy's first stage now trims it back.
+
+  The row reads 6.9, 13.3 and 7.8 % at tt, ss and ff with the kept drivers, and stays open at ss, where the
+  dn pulses at vint 0.45 V are what is left. Seen in ``loop_model`` at the three corners and in hand runs of
+  its pulse decks with each pump variant.
+
 vint outside its range while locked
   A 25 % reference step left the loop locked while vint ran past 0.45 V, and the model's range assertion fired
   3,815 times, because vlow and vhigh were ignored while locked and only three windows fell outside. Lock is
