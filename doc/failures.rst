@@ -175,15 +175,15 @@ Pump on the tail current, attempt 2 at ``bandwidth_low`` and ``prop_linearity`` 
   at the three corners, and in hand runs of a pulse-width copy of ``phase_hit``.
 
 Pump on the tail current and a table from every corner, attempt 3 at ``bandwidth_low`` (met)
-  The pump of attempt 2 was kept, and the table is now built from the tt, ss and ff parameter files. Each
-  (N, band) entry takes the geometric mean of the codes that the corners reaching N in that band need, aimed at
-  a 14 MHz crossover in place of 12.5 MHz. The band that reaches an N tells the corners apart, so the spread of
-  the tail current over corners no longer reaches the bandwidth. The bandwidth reads 14.7 to 22.9 MHz at tt,
-  15.2 to 19.9 MHz at ss and 17.9 to 24.3 MHz at ff, with at least 67.4 degrees of margin. The table gives codes
-  14 and 3 at N = 16 in band 22, and at those codes the whole loop settles at -2.30 ps with 2.44 mW, the phase hit
-  is 0.054, 0.234 and 0.353 ps at tt, ss and ff, and a 20 ps pulse moves the ring by 0.301, 0.301 and 0.294 of
-  its width. Seen in ``loop_model`` (``make model-params``) at the three corners, and in ``signoff sim`` runs of
-  ``closed_loop`` at tt and of ``phase_hit`` and ``pfd_pump`` at their corners.
+  The pump of attempt 2 was kept, with the driver sizes of the linearity attempt below, and the table is now
+  built from the tt, ss and ff parameter files. Each (N, band) entry takes the geometric mean of the codes that
+  the corners reaching N in that band need, aimed at a 14 MHz crossover in place of 12.5 MHz. The band that
+  reaches an N tells the corners apart, so the spread of the tail current over corners no longer reaches the
+  bandwidth. The bandwidth reads 14.7 to 23.9 MHz at tt, 15.0 to 20.2 MHz at ss and 17.8 to 24.1 MHz at ff,
+  with at least 66.8 degrees of margin. The table gives codes 12 and 3 at N = 16 in band 22, and at those codes
+  the whole loop settles at -2.68 ps with 2.35 mW, the phase hit is 0.145, 0.075 and 0.19 ps at tt, ss and ff,
+  and a 20 ps pulse moves the ring by 0.287, 0.287 and 0.283 of its width. Seen in ``.ci/run`` (``loop_model``
+  at the three corners, ``closed_loop`` at tt, ``phase_hit`` and ``pfd_pump`` at the three corners).
 
 Linearity, attempt 3 at ``prop_linearity`` (open)
   With the pump on the tail current the row read 17.4, 13.7 and 13.3 % at tt, ss and ff. Hand runs of
@@ -212,9 +212,11 @@ vint outside its range while locked
   ``logic_bench`` case ``reference_step_25pct``.
 
 A 1 % reference step does not set lost (open)
-  The loop tracks a 1 % step with a peak error of 89 to 111 ps, and at most two 64-cycle windows read outside,
+  The loop tracks a 1 % step with a peak error of about 100 ps, and at most one 64-cycle window reads outside,
   so neither loss rule fires and the case misses. The case asks for a loss that the reviewed loss rules
-  (a count off by two, four windows outside) exclude for a step the loop can follow. Seen in ``logic_bench``.
+  (a count off by two, four windows outside) exclude for a step the loop can follow. We keep the rules: the
+  loop follows the step without slipping a cycle, the ring stays at N times the new reference, and a band
+  search there would stop the clock for nothing. The case stays in as a listed miss. Seen in ``logic_bench``.
 
 Proportional path
 -----------------

@@ -4,7 +4,7 @@ bocquad is a dual-path integer-N ring PLL on the ASAP7 predictive kit. It makes 
 Qb) for the cross-quadrature 2:1 multiplexer of a serial-link transmitter, from 3.125 to 5.0 GHz in 312.5 MHz
 steps (N = 10 to 16) off a 312.5 MHz reference, at 0.7 V ± 5 % from −40 to 125 °C. The loop has separate
 proportional and integral charge pumps and no loop-filter resistor. The proportional pump pushes current pulses
-straight into the ring's supply node, and the integral pump charges Cint, whose voltage sets the ring's tail
+straight into the ring's supply node, with a unit current copied from the ring's tail, and the integral pump charges Cint, whose voltage sets the ring's tail
 current through a replica bias loop. This is a pre-layout design, and every figure below comes from schematic
 simulation in ngspice.
 
@@ -54,22 +54,22 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.29 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −41.5 dBc | tt | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error | ≤ 0.5 ps | 0.19 ps | ff | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.8 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.52 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.4 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.16 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
-| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 10.25 MHz | ss | loop_model | missed, pending |
-| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 26.96 MHz | ff | loop_model | met |
-| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 57.8° | ff | loop_model | met |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 2.68 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.35 mW | tt | closed_loop | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 14.68 MHz | tt | loop_model | met |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 24.12 MHz | ff | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 66.8° | ff | loop_model | met |
 | lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | tt, ss | loop_model | met |
-| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.78 ps | ss | loop_model | met |
-| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 66.4 % | ss | loop_model | missed, pending |
-| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 261 MHz | ss | loop_model | met |
+| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.53 ps | ss | loop_model | met |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 13.3 % | ss | loop_model | missed, pending |
+| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 256 MHz | ss | loop_model | met |
 | logic_bench: failed cases of the logic around the model | 0 | 1 | | logic_bench | missed, pending |
 | logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
 | model_agreement, jitter, supply_jitter | | | | | not built yet |
@@ -79,10 +79,11 @@ The list of what is not met or not built yet is `signoff/pending`, and CI prints
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
 At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
-current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional and integral
-pump units are 61.5 uA and 2.6 uA, and the detector's reset width is 33 ps (pfd_pump, tt). At N = 16 in band 22
-the pump table gives the proportional pump code 15 and the integral pump code 3. A 20 ps pulse then moves the
-ring by 4.9 ps up and 5.8 ps down at tt, 0.27 of its width against the designed 0.25 (phase_hit, tt).
+current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional pump's unit is a
+copy of 1/22 of the tail current, 62.0 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
+detector's reset width is 33 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
+code 12 and the integral pump code 3. A 20 ps pulse then moves the ring by 5.3 ps up and 6.2 ps down at tt, 0.287
+of its width, and 0.287 and 0.283 at ss and ff (phase_hit).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -90,36 +91,48 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient comes from a `signoff sim` run of `closed_loop` at tt (schematic), made by `make lock`. The
-whole top powers up from 0 V with vint preset to 0.3351 V in band 22 and the pump codes of the table, the counter
-is released at 11.5 ns, and the first comparison reads 19.5 ps. The error falls by 23 to 25 % a cycle (15.1,
-11.5, 8.5 ps), which a loop with a crossover near 12.5 MHz gives, crosses zero after eight cycles and overshoots
-to −3.23 ps at cycle 19. From there the integral path returns it by about 0.03 ps a cycle. The mean over the
-last ten of 24 cycles is −3.16 ps. After the zero crossing no cycle moves the error by more than 0.8 ps.
+The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt (schematic), plotted by
+`bench/plot_lock.py` as `make lock` does. The whole top powers up from 0 V with vint preset to 0.3352 V in band 22
+and the pump codes of the table (12 and 3), the counter is released at 11.5 ns, and the first comparison reads
+19.5 ps. The error falls by 26 to 31 % a cycle (14.4, 10.2, 7.0 ps), crosses zero after eight cycles and settles
+to −2.76 ps at cycle 16. From there the integral path returns it by about 0.05 ps a cycle. The mean over the last
+ten of 24 cycles is −2.68 ps, and the top draws 2.35 mW.
 
-Halving the time step once, at proportional code 13, moved the settled error from −3.89 to −4.63 ps (hand run of
-the same bench at 1.5 ps). That is more than the 0.5 ps that would show the figure converged, so the step is
+Halving the time step once, with the earlier fixed pump at proportional code 13, moved the settled error from
+−3.89 to −4.63 ps (hand run of the same bench at 1.5 ps). It was not repeated with the present pump. That is more than the 0.5 ps that would show the figure converged, so the step is
 listed as open in `signoff/pending`.
 
 ### Bench run times
 
-The closed loop sets the length of a CI run, since it runs on one core for about 50 minutes while the other
-benches share the rest of the machine. The last `.ci/run` on a clean clone took 58 minutes on 8 cores, 2,930 s
-of it in the spec check, and 160 CPU-minutes in all, while three hand runs of `loop_model` shared the machine.
-The CPU time of single runs, from ngspice's own count where the bench prints it:
+The closed loop sets the length of a CI run, since it runs on one core for about 45 minutes while the other
+benches share the rest of the machine. The last `.ci/run` on a clean clone took 62 minutes on 8 cores, 3,147 s of
+it in the spec check and 562 s in the faults check, and 246 CPU-minutes in all (the `times` line at its end). That
+is over the three core-hours that CI aims at. Most of the rise comes from the fault `prop_unit_halved`, which
+runs `loop_model` again at the three corners, about 65 CPU-minutes. The CPU time of single runs, from ngspice's
+own count where the bench prints it:
 
 | bench | CPU of one run | source |
 |---|---|---|
 | ring_bands | 186 to 237 s at tt | `signoff sim` at tt while other runs shared the machine |
 | divider | 223 s wall at tt | `signoff sim` at tt, two benches at once |
 | lock_window | 164 s at tt, 133 s at ss, 131 s at ff | `signoff sim` |
-| duty_path | 177 s at tt, 161 s at ss, 228 s at ff | CI run |
+| duty_path | 133 s at tt, 121 s at ss, 183 s at ff | `.ci/run` |
 | phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
 | pfd_pump | 5.6 min wall at tt | `signoff sim` |
-| closed_loop | 2,748 s at tt: 329 s preset search and 2,419 s release and loop runs | `signoff sim` at tt, ngspice's count |
-| loop_model | 1,155 s at tt, 1,160 s at ss, 1,467 s at ff, three ngspice runs at a time | `signoff sim`, ngspice's count |
+| closed_loop | 2,583 s at tt: 331 s preset search and 2,253 s release and loop runs | `.ci/run`, ngspice's count |
+| loop_model | 1,310 s at tt, 1,370 s at ss, 1,391 s at ff, three ngspice runs at a time, and 1,984 to 2,048 s in `.ci/run` on the busy machine | `signoff sim` with the pump's earlier driver sizes, ngspice's count |
 | logic_bench | 40 s, Verilator build included | hand run |
 | logic_reset | about 5 s | hand run |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. Its first lines say that
+it is a deliberate test bug, and the check named must fail on the copy.
+
+| fault | what the patch plants | caught by |
+|---|---|---|
+| band_search_reversed | the band search keeps a band bit when the ring is slow instead of fast | `logic_bench` cold starts at tt, through `--fail-on-miss` |
+| prop_unit_halved | the proportional pump's up reference diode drawn with twice the fins of one unit, so every unit and every sink carries half its current | row bandwidth_low of `loop_model` |
 
 ## Loop model
 
@@ -145,30 +158,34 @@ corners reaching N in that band need, and an entry that no corner reaches takes 
 The lock window, the vlow and vhigh thresholds, the monitor offsets and the dcc step and range are not measured
 by `loop_model`. They enter the parameter files as design values, marked as such, and are listed as open.
 
-| figure (`signoff sim`, schematic, then model) | tt | ss | ff |
+| figure (`.ci/run`, schematic, then model) | tt | ss | ff |
 |---|---|---|---|
-| closed-loop bandwidth over N, MHz | 13.30 to 17.57 | 10.25 to 16.26 | 12.94 to 26.96 |
-| crossover over N, MHz | 9.96 to 12.97 | 7.46 to 12.83 | 8.85 to 18.69 |
-| least phase margin | 71.0° | 60.1° | 57.8° |
+| closed-loop bandwidth over N, MHz | 14.68 to 23.92 | 14.98 to 20.17 | 17.77 to 24.12 |
+| crossover over N, MHz | 11.00 to 17.09 | 10.96 to 14.54 | 13.33 to 16.84 |
+| least phase margin | 70.6° | 67.4° | 66.8° |
 | lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.499 µs |
-| phase error at the lock flag, worst over N (model) | 0.23 ps | 1.78 ps | 1.03 ps |
-| g for 20 ps up and dn at vint 0.20 V | 0.332, 0.363 | 0.345, 0.402 | 0.267, 0.365 |
-| g for 20 ps up and dn at vint 0.45 V | 0.167, 0.167 | 0.081, 0.215 | 0.133, 0.138 |
-| prop_linearity_pct | 44.0 | 66.4 | 36.1 |
-| replica and vring poles, MHz | 626, 1473 | 261, 1024 | 1510, 2521 |
-| reset width, ps | 35.2 | 46.5 | 28.3 |
-| supply pushing at 5 GHz, per volt | 0.033 | 0.021 | 0.038 |
-| vring at vint 0.20 and 0.45 V, V | 0.334, 0.420 | 0.326, 0.445 | 0.340, 0.416 |
+| phase error at the lock flag, worst over N (model) | 0.90 ps | 1.53 ps | 0.96 ps |
+| g for 20 ps up and dn at vint 0.20 V | 0.306, 0.370 | 0.267, 0.375 | 0.301, 0.392 |
+| g for 20 ps up and dn at vint 0.45 V | 0.269, 0.320 | 0.158, 0.309 | 0.265, 0.325 |
+| prop_linearity_pct | 6.9 | 13.3 | 7.8 |
+| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.51, −0.11 | −0.07, −0.73 | −0.10, −0.05 |
+| replica and vring poles, MHz | 619, 1455 | 256, 1026 | 1490, 2488 |
+| reset width, ps | 35.6 | 47.0 | 28.8 |
+| supply pushing at 5 GHz, per volt | 0.034 | 0.024 | 0.039 |
+| vring at vint 0.20 and 0.45 V, V | 0.335, 0.420 | 0.326, 0.445 | 0.340, 0.416 |
 | vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.280 | 0.339, 0.220 | 0.395, 0.319 |
-| CPU, s | 1155 | 1160 | 1467 |
+| CPU, s (ngspice's count, machine shared with the rest of CI) | 1984 | 2001 | 2048 |
 
-The pump's unit current is fixed while the tail current grows with vint, so g halves across the vint range and
-the bandwidth follows it. At ss the table, built at tt and indexed by band, puts N = 10 in band 15 at codes 9
-and 2, which gives a 7.3 MHz crossover. Both the bandwidth and the linearity rows stay open until the pump
-follows the tail current.
+The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
+then changes by 1.14 to 1.16 at tt and 1.2 to 1.7 at ss across the vint range, against about 2 at tt and up to
+4.3 at ss with the earlier fixed unit. The tail current spreads over the corners, and the pump with it, but the
+table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 14.7 to
+24.1 MHz at every corner. The linearity row stays open at ss, where a dn pulse at vint 0.45 V moves the ring 13 %
+less per picosecond at 200 ps than at 20 ps. In a hand run of the two pulse decks with the pump idle and ideal
+current pulses pushed into vring, the ring alone read 21 % there, so no pump that pushes vring meets 10 % at ss.
 
-As a check of K_P = g · f_ring, the loop equation at N = 16, tt, codes 13 and 3 decays a 20 ps step by 21.4,
-24.2 and 26.1 % in its first three cycles, and the transistor loop at the same codes by 20.4, 21.7 and 23.0 %.
+`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.9, 32.0
+and 41.3 % a cycle over the first five cycles at tt, ss and ff.
 
 ## Logic
 
