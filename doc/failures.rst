@@ -198,8 +198,8 @@ Linearity, attempt 3 at ``prop_linearity`` (open)
     no pump that pushes vring meets 10 % at ss.
   - Five changes were tried. Break before make (22.9 % at tt), 2 pF on vring (24.6 % at ss), balanced drivers
     (18.2 % at ss) and half-size feedthrough-cancelling devices (13.1 % at ss) did worse than driver sizes that
-    halve the overlap to about 8 ps, which were kept. Those first moved the phase hit at ss to 0.66 ps, and the
-    up dummy's first stage now trims it back.
+    halve the overlap to about 8 ps, which were kept. Those first moved the phase hit at ss to 0.66 ps (hand
+    run of ``phase_hit`` at code 15), and the up dummy's first stage now trims it back.
 
   The row reads 6.9, 13.3 and 7.8 % at tt, ss and ff with the kept drivers, and stays open at ss, where the
   dn pulses at vint 0.45 V are what is left. Seen in ``loop_model`` at the three corners and in hand runs of

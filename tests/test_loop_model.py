@@ -482,3 +482,35 @@ def test_pump_table_code_out_of_range(tmp_path):
     with pytest.raises(lm.BenchError):
         lm.read_pump_table(path)
 
+
+
+# BENCH CODES
+
+def deck_code(path, instance):
+    """Proportional code wired on `instance` of pump_prop in a deck."""
+    for line in (lm.ROOT / path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == instance and fields[-1] == "pump_prop":
+            bits = fields[8:12]
+            high = {"phase_hit.sp": "vdd", "pfd_pump.sp": "high"}[pathlib.Path(path).name]
+            return sum(1 << (3 - k) for k, bit in enumerate(bits) if bit == high)
+    raise AssertionError(f"{instance} not found in {path}")
+
+
+def test_benches_run_the_tables_code_at_the_five_ghz_lock_point():
+    # phase_hit and pfd_pump wire the code by hand, so they must follow the table.
+    gains_ = lm.Gains(lm.read_params(lm.ROOT / "model" / "params" / "tt.txt"))
+    band = gains_.lock[16][0]
+    prop, _ = lm.read_pump_table(lm.ROOT / "rtl" / "bocquad_pump_table.sv")[16, band]
+    assert deck_code("bench/phase_hit.sp", "Xprop") == prop
+    assert deck_code("bench/pfd_pump.sp", "Xprop") == prop
+
+
+def test_deck_code_reads_the_bits_in_order(tmp_path, monkeypatch):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "phase_hit.sp").write_text("Xprop up upb dn dnb nbias pbias vtail vdd vss vss vdd vdd vring vdd vss pump_prop\n")
+    monkeypatch.setattr(lm, "ROOT", tmp_path)
+    assert deck_code("bench/phase_hit.sp", "Xprop") == 9
+    with pytest.raises(AssertionError):
+        deck_code("bench/phase_hit.sp", "Xother")
