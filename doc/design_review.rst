@@ -199,7 +199,7 @@ in ``signoff/pending`` until it is.
      - moderate
      - Phase per pulse linear within 10 % from 20 to 200 ps, up and down, at both vint ends and every corner.
      - own row ``prop_linearity`` in ``loop_model``
-     - open (17.4, 13.7 and 13.3 % at tt, ss and ff with the pump on the tail current, and the ring alone reads 21 % at ss with ideal current pulses)
+     - open after three attempts (6.9, 13.3 and 7.8 % at tt, ss and ff, and the ring alone read 21 % at ss with ideal current pulses in a hand run)
    * - R6
      - The counter's first fb edge comes P - 2 prescaler cycles after its release, so a band-search race started
        on a reference edge leads by about 2.2 ring cycles at N = 16.

@@ -281,13 +281,13 @@ package bocquad_model_params;
     return across_vint(int_dn_a[0], int_dn_a[1], int_dn_a[2], v);
   endfunction
 
-  // Fraction of the pulse width, linear in width between the table points and
-  // held at the ends, then linear in vint between the two measured ends.
   // N outside 10 to 16 never reaches the divider, so the nearest scale stands in.
   function automatic real prop_scale_at(input int n);
     return prop_scale[n < N_LOW ? N_LOW : n > N_HIGH ? N_HIGH : n];
   endfunction
 
+  // Fraction of the pulse width, linear in width between the table points and
+  // held at the ends, then linear in vint between the two measured ends.
   function automatic real prop_gain(input bit up, input real width_s, input real vint);
     real at_end [0:1];
     real w, fraction, position;
