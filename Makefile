@@ -21,9 +21,15 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN) '
 
 # MAIN JOB
+# OUT gives the run its own folder. Only tt writes the committed plot unless PLOT names another file.
+LOCK_OUT = $(if $(OUT),$(OUT),$(SIM).closed_loop)
+LOCK_RUN = $(LOCK_OUT)/spec/closed_loop/$(CORNER)
+PLOT ?= $(if $(filter tt,$(CORNER)),doc/lock_transient.png,$(LOCK_RUN)/lock_transient.png)
+
 lock:
-	signoff sim $(CONFIG) closed_loop --corner tt
-	python3 bench/plot_lock.py $(SIM).closed_loop/spec/closed_loop/tt doc/lock_transient.png
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) closed_loop --corner $(CORNER) $(if $(OUT),--out $(OUT)); status=$$?; \
+	python3 bench/plot_lock.py $(LOCK_RUN) $(PLOT) && exit $$status
 
 # MODEL PARAMETERS
 # A bench whose rows miss still leaves its parameters, so only a missing file stops the copy.

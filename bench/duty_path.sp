@@ -157,10 +157,11 @@ while point < 25
   alter vtrim_q0 dc = supply*(code_q - 2*floor(code_q/2))
 
   * RUN
-  * One cycle settles the slow nodes, and the second is measured.
+  * One cycle settles the slow nodes, and the second is measured. Steps are
+  * held to 2 ps, 100 a cycle at 5 GHz.
   let settle = period
   let stop = 3*period + 150e-12
-  tran 1p $&stop
+  tran 1p $&stop 0 2p
 
   * EDGES
   meas tran rise_in when v(i)=$&half rise=1 td=$&settle

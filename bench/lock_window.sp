@@ -2,13 +2,13 @@ lock_window: lock_detect window in ps, tone rejection and vint flags
 
 .include ../cells/lock_detect.sp
 
-* Each window is compressed to 16 cycles. The pulses are 4 times as wide (a
-* common 160 ps instead of 40 ps) and carry 4 times the error, so the
+* Each window is compressed to 8 cycles. The pulses are 8 times as wide (a
+* common 320 ps instead of 40 ps) and carry 8 times the error, so the
 * integrators end with the same charges as after 64 cycles at the listed
 * error. All figures are given as the mean error of a 64-cycle window.
 .param tref=3.2n
 .param tclk=1.7n
-.param cycles=16
+.param cycles=8
 .param scale={64/cycles}
 .param tpulse={40p*scale}
 .param tpfd=80p
@@ -101,7 +101,7 @@ Cload_dn load_dn 0 1f
 set noaskquit
 let tref = 3.2e-9
 let tclk = 1.7e-9
-let cycles = 16
+let cycles = 8
 let t_sample = tclk + cycles*tref
 let t_decide = tclk + (cycles - 0.5)*tref - 20e-12
 let t_stop = t_sample + 20e-12
@@ -114,7 +114,7 @@ let t_stop_pd = t_sample + 3e-9
 * A 64-cycle window then costs about 150 s, hence the compressed windows.
 
 * ERROR SWEEP
-* Each run also steps vint across one flag threshold, 2 mV a cycle.
+* Each run also steps vint across one flag threshold, 4 mV a cycle.
 let errors = vector(2)
 let errors[0] = -4.5
 let errors[1] = 4.5
@@ -130,7 +130,7 @@ let limits[0] = 0
 let limits[1] = 1
 let limits[2] = 0
 let limits[3] = 1
-alterparam vint_step=2e-3
+alterparam vint_step=4e-3
 let point = 0
 while point lt 2
   let error_run = errors[point]*1e-12

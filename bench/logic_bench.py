@@ -21,12 +21,14 @@ LOCK_TIME_LIMIT_S = 2e-6
 LOCK_ERROR_LIMIT_S = 5e-12
 TRIMMED_DUTY_PCT = 1.0
 SUPPLY_TONE_MHZ = (1.0, 3.0, 4.0, 5.0, 6.0, 20.0)
+FOLLOW_WINDOWS = 3  # a fourth window outside in a row would end lock
 JOBS = 2
 
 # Observations that every run of the testbench prints.
 REQUIRED = ("model_errors", "lock_rises", "lock_falls", "falls_after_event", "lock_time_s",
             "lock_error_s", "relock_time_s", "windows_outside_after_event",
-            "peak_error_after_event_s", "locked", "lost", "cal_fail", "busy", "err",
+            "peak_error_after_event_s", "last_window_outside_after_event", "windows_after_event",
+            "slipped_cycles_after_event", "locked", "lost", "cal_fail", "busy", "err",
             "selftest_pass", "selftest_fail", "band", "div_p", "swallow", "reference_hz",
             "ring_freq_hz", "vint_v", "duty_i_pct", "duty_q_pct")
 
@@ -130,6 +132,7 @@ class Case:
     plusargs: dict
     judge: object
     what: str
+    listed: str = ""  # why a known miss stays, which keeps it out of failures
 
 
 def near(value, target, tolerance):
@@ -217,6 +220,31 @@ def judge_relock(n):
     return judge
 
 
+def judge_follows(n, windows):
+    """A reference step that the loop must follow in lock.
+
+    While locked the flag falls only with a loss rule, which also sets lost and
+    restarts the band search, so the flag must never drop. inside must be back
+    within the given number of windows and stay, short of the four windows
+    outside that would end lock.
+    """
+    def judge(obs):
+        reasons = lock_misses(obs, n)
+        if obs["lost"] != 0:
+            reasons.append("lost set")
+        if obs["falls_after_event"] != 0:
+            reasons.append("lock flag dropped after the step")
+        if obs["slipped_cycles_after_event"] != 0:
+            reasons.append(f"{int(obs['slipped_cycles_after_event'])} cycles slipped")
+        last = int(obs["last_window_outside_after_event"])
+        if last > windows:
+            reasons.append(f"window {last} after the step ended outside")
+        if obs["windows_after_event"] <= windows:
+            reasons.append(f"only {int(obs['windows_after_event'])} windows run after the step")
+        return reasons
+    return judge
+
+
 def judge_refused(n):
     def judge(obs):
         reasons = judge_holds(n)(obs)
@@ -297,7 +325,16 @@ def cases(params_for):
                        "50 ps reference phase hit in lock must not drop lock"))
     listed.append(Case("reference_step_1pct", "tt",
                        {"scenario": "frequency_step", "n": 16, "step_pct": 1.0}, judge_relock(16),
-                       "1 % reference frequency step in lock sets lost and locks again"))
+                       "1 % reference frequency step in lock sets lost and locks again",
+                       listed="the loop follows a 1 % step without a slipped cycle, so neither loss "
+                              "rule (a count off by two in 32 cycles, four windows outside) fires, "
+                              "and the rules stay"))
+    listed.append(Case("reference_follow_1pct", "tt",
+                       {"scenario": "frequency_step", "n": 16, "step_pct": 1.0},
+                       judge_follows(16, FOLLOW_WINDOWS),
+                       f"1 % reference frequency step in lock is followed without lost or a "
+                       f"slipped cycle, the lock flag never drops and inside is back within "
+                       f"{FOLLOW_WINDOWS} windows"))
     listed.append(Case("reference_step_25pct", "tt",
                        {"scenario": "frequency_step", "n": 16, "step_pct": 25.0}, judge_relock(16),
                        "25 % reference frequency step, beyond the band's fine range, sets lost and "
@@ -462,11 +499,21 @@ def lock_figures(params_path, folder=None, simulator="verilator", jobs=JOBS):
 # REPORT
 
 def report(results):
-    failures = sum(1 for _, _, reasons in results if reasons)
+    """Print every case and the lock figures, return the misses that are not listed."""
+    failures = sum(1 for case, _, reasons in results if reasons and not case.listed)
+    listed_misses = sum(1 for case, _, reasons in results if reasons and case.listed)
+    listed_passes = sum(1 for case, _, reasons in results if not reasons and case.listed)
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_misses}")
+    print(f"listed_passes = {listed_passes}")
     for case, obs, reasons in results:
         note = "; ".join(reasons) if reasons else case.what
-        print(f"{case.name}: {'miss' if reasons else 'pass'} ({note})")
+        if case.listed and reasons:
+            print(f"{case.name}: listed miss ({note}; listed because {case.listed})")
+        elif case.listed:
+            print(f"{case.name}: pass, but listed as a miss ({note}; listed because {case.listed})")
+        else:
+            print(f"{case.name}: {'miss' if reasons else 'pass'} ({note})")
     for corner in CORNERS:
         cold = [item for item in results
                 if item[0].corner == corner and item[0].name.startswith("cold_start_")]
@@ -508,7 +555,7 @@ def main(argv=None):
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     if args.fail_on_miss and failures:
-        missed = [case.name for case, _, reasons in results if reasons]
+        missed = [case.name for case, _, reasons in results if reasons and not case.listed]
         print(f"missed cases: {', '.join(missed)}")
         return 1
     return 0

@@ -22,19 +22,30 @@ VINT = {"low": 0.20, "mid": 0.325, "high": 0.45}
 STEP = "3p"
 WORKERS = 3
 PERIODS = 5
+CORNERS = ("tt", "ss", "ff")
+
+# Band table
+# The other bands come from a fit of the ring's period, linear in the band
+# capacitance and so in the code. On the 32-band sweeps of every corner the fit
+# through these bands missed them by at most 0.69 % and any band by 0.86 %, while
+# a constant ratio a band missed them by 4.3 % or more, so the bound sits between.
+MEASURED_BANDS = (0, 8, 16, 24, 31)
+BAND_FIT_LIMIT_PCT = 1.5
 
 # Ring gain runs
 INJECT = 40e-6
 VINT_STEP = 5e-3
 VDD_STEP = 10e-3
 START = 1.2e-9
-STEP_TIME = 2.0e-9
+VINT_STEP_TIME = 2.0e-9
 REPLICA_WINDOW = 3.0e-9
+VRING_STEP_TIME = 2.6e-9  # after the pushing window
 VRING_WINDOW = 2.0e-9
 
 # Proportional pulses
 # The ring's period still moves 1.2 ns after a pulse, through vring, the pump's
-# dummy follower and the replica loop, so events are 2.4 ns apart.
+# dummy follower and the replica loop, so events are 2.4 ns apart. At 2.1 ns
+# the shifts at vint 0.20 V moved by up to 0.6 ps against the phase hit.
 PROP_CODE = 13
 PROP_STEP = "2p"  # 3 ps ended in a step collapse at ff
 WIDTHS_PS = (20, 50, 100, 200)
@@ -259,18 +270,22 @@ RING_START = [
 ]
 
 DIFFERENCES = [f"v(xring.n{k})-v(xring.n{k + 4})" for k in range(4)]
+RING_NODES = [f"v(xring.n{k})" for k in range(8)]
 
 
 def bits(value, width):
     return [(value >> position) & 1 for position in reversed(range(width))]
 
 
-def deck(env, title, body, control):
+def deck(env, title, body, control, klu=True):
+    # ngspice starts with Sparse 1.3 here. KLU runs these decks about a quarter
+    # faster to the same waveforms, but .noise fails with it, so a noise deck
+    # passes klu=False.
     lines = [
         f"bocquad loop_model {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        ".options method=trap rshunt=1e10",
+        ".options method=trap rshunt=1e10" + (" klu" if klu else ""),
         "",
         *TAPLOAD,
         "",
@@ -329,10 +344,6 @@ def oscillator(vdd, vint, band=None, schedule=None, inject="0", supply=None, pum
 
 # BAND TABLE
 
-def gray(count):
-    return [k ^ (k >> 1) for k in range(count)]
-
-
 def period_guess(band, vint, corner):
     """A period no shorter than the ring's, from the tuning curves at tt, in s."""
     share = (vint - VINT["low"]) / (VINT["high"] - VINT["low"])
@@ -342,12 +353,12 @@ def period_guess(band, vint, corner):
     return margin * (base - band * slope)
 
 
-def band_schedule(vint, corner):
-    """Slots (start, settle, stop, band) for one sweep through every band in Gray order."""
+def band_schedule(vint, corner, bands=MEASURED_BANDS):
+    """Slots (start, settle, stop, band) for one sweep through the given bands."""
     slots = []
     time = 0.0
     previous = None
-    for code in gray(BANDS):
+    for code in bands:
         period = period_guess(code, vint, corner)
         settle = 1.0e-9 if previous is None else 0.15 * period + 30e-12 + 0.4e-9 * abs(code - previous) / 16
         stop = time + settle + (PERIODS + 0.4) * period
@@ -359,7 +370,8 @@ def band_schedule(vint, corner):
 
 def band_deck(env, end, slots):
     body = oscillator(env["vdd"], f"{VINT[end]:.6g}", schedule=[(start, code) for start, _, _, code in slots])
-    control = [f"tran {STEP} {slots[-1][2]:.6e} 0 {STEP}", f"wrdata bands_{end}.txt " + " ".join(DIFFERENCES)]
+    control = [f"save {' '.join(RING_NODES)}", f"tran {STEP} {slots[-1][2]:.6e} 0 {STEP}",
+               f"wrdata bands_{end}.txt " + " ".join(DIFFERENCES)]
     return deck(env, f"bands at vint {end}", body, control)
 
 
@@ -393,15 +405,38 @@ def band_table(env):
 
 
 def read_bands(env, slots):
-    table = {}
+    """Measured frequencies by (band, end) and the worst drift within a slot."""
+    measured = {}
     drift = 0.0
     for end in VINT:
         series = crossing_series(measure.read_table(env["folder"] / f"bands_{end}.txt"))
         for _, settle, stop, code in slots[end]:
-            frequency, change = slot_frequency(series, settle, stop)
-            table[f"ring_freq_hz_{code}_{end}"] = frequency
+            measured[code, end], change = slot_frequency(series, settle, stop)
             drift = max(drift, change)
-    return table, drift
+    return measured, drift
+
+
+def band_fit(measured):
+    """Every band's frequency from the measured ones, with the period linear in the code.
+
+    measured maps (band, end) to Hz. Returns the ring_freq_hz keys of every band and
+    the worst miss of the fit on a measured band, in %.
+    """
+    table = {}
+    worst = 0.0
+    for end in VINT:
+        codes = sorted(band for band, side in measured if side == end)
+        if len(codes) < 3:
+            raise BenchError(f"{len(codes)} bands measured at vint {end}, the fit needs three or more")
+        frequencies = np.array([measured[code, end] for code in codes])
+        slope, offset = np.polyfit(codes, 1 / frequencies, 1)
+        periods = offset + slope * np.arange(BANDS)
+        if slope >= 0 or np.any(periods <= 0):
+            raise BenchError(f"the measured bands at vint {end} do not speed up steadily with the code")
+        fitted = 1 / periods
+        worst = max(worst, 100 * float(np.max(np.abs(fitted[codes] / frequencies - 1))))
+        table.update({f"ring_freq_hz_{band}_{end}": float(fitted[band]) for band in range(BANDS)})
+    return table, worst
 
 
 # RING TABLE USE
@@ -453,32 +488,43 @@ def lock_point(params, n):
 
 # RING GAINS AT THE LOCK POINTS
 
-def gain_decks(env, points, five_ghz_band, five_ghz_mid):
+def gain_targets(points):
+    """The N whose K_f is measured: 16 and those locking at the lowest and highest vint."""
+    others = sorted((vint, n) for n, (_, vint) in points.items() if n != 16)
+    return sorted({16, others[0][1], others[-1][1]})
+
+
+def gain_decks(env, points, five_ghz_band):
     vdd = env["vdd"]
     jobs = []
     # K_f pairs, vring driven by the bias alone as in the band table
-    for n, (band, vint) in points.items():
+    for n in gain_targets(points):
+        band, vint = points[n]
         stop = START + (PERIODS + 1.5) / (n * REFERENCE_HZ)
         for index, inject in enumerate(("0", f"{INJECT:.6g}")):
             body = oscillator(vdd, f"{vint:.6f}", band=band, inject=inject)
-            control = [f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata gain_{n}_{index}.txt {DIFFERENCES[0]} v(vring)"]
+            control = [f"save {' '.join(RING_NODES[::4])} v(vring)", f"tran {STEP} {stop:.6e} 0 {STEP}",
+                       f"wrdata gain_{n}_{index}.txt {DIFFERENCES[0]} v(vring)"]
             jobs.append((f"gain_{n}_{index}", deck(env, f"ring gain at N = {n}", body, control)))
 
-    # Replica and vring poles and supply pushing, 5 GHz band at mid vint
-    mid = f"{VINT['mid']:.6g}"
-    step = f"pwl(0 {VINT['mid']:.6g} {STEP_TIME:.6e} {VINT['mid']:.6g} {STEP_TIME + 10e-12:.6e} {VINT['mid'] + VINT_STEP:.6g})"
-    current = f"pwl(0 0 {STEP_TIME:.6e} 0 {STEP_TIME + 10e-12:.6e} {INJECT:.6g})"
-    long_stop = STEP_TIME + REPLICA_WINDOW
+    # Poles and supply pushing, 5 GHz band at mid vint
+    # The vring step runs 10 mV above the nominal supply, so its first periods
+    # give the pushing. Both steps are taken against a quiet reference, because a
+    # step that came first in the other run still moved the tail current.
+    mid = VINT["mid"]
+    vint_step = pwl([(0, mid), (VINT_STEP_TIME, mid), (VINT_STEP_TIME + 10e-12, mid + VINT_STEP)])
+    current = pwl([(0, 0), (VRING_STEP_TIME, 0), (VRING_STEP_TIME + 10e-12, INJECT)])
     signals = f"{DIFFERENCES[0]} v(vring) v(vtail) @n.xring.nmt3[ids]"
     cases = [
-        ("supply_ref", dict(vint=mid), long_stop),
-        ("supply_vint", dict(vint=step), long_stop),
-        ("supply_vring", dict(vint=mid, inject=current), STEP_TIME + VRING_WINDOW),
-        ("supply_vdd", dict(vint=mid, supply=f"{vdd + VDD_STEP:.6g}"), START + (PERIODS + 1.5) / (five_ghz_mid * 0.97)),
+        ("supply_ref", dict(vint=f"{mid:.6g}"), VINT_STEP_TIME + REPLICA_WINDOW),
+        ("supply_vint", dict(vint=vint_step), VINT_STEP_TIME + REPLICA_WINDOW),
+        ("supply_vring", dict(vint=f"{mid:.6g}", inject=current, supply=f"{vdd + VDD_STEP:.6g}"),
+         VRING_STEP_TIME + VRING_WINDOW),
     ]
     for name, options, stop in cases:
         body = oscillator(vdd, band=five_ghz_band, pump=True, **options)
-        control = ["save all @n.xring.nmt3[ids]", f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.txt {signals}"]
+        control = [f"save {' '.join(RING_NODES[::4])} v(vring) v(vtail) @n.xring.nmt3[ids]",
+                   f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.txt {signals}"]
         jobs.append((name, deck(env, name.replace("_", " "), body, control)))
     return jobs
 
@@ -548,27 +594,42 @@ def step_difference(stepped, reference, signal):
 def read_gains(env, points):
     folder = env["folder"]
     result = {}
-    for n in points:
+    for n in gain_targets(points):
         plain = measure.read_table(folder / f"gain_{n}_0.txt")
         pushed = measure.read_table(folder / f"gain_{n}_1.txt")
         f_plain, _ = window_frequency(plain)
         f_pushed, _ = window_frequency(pushed)
-        result[f"kf_hz_per_a_{n}"] = (f_pushed - f_plain) / INJECT
+        result[f"kf_measured_{n}"] = (f_pushed - f_plain) / INJECT
         result[f"lock_freq_hz_{n}"] = f_plain
 
     reference = measure.read_table(folder / "supply_ref.txt")
     stepped = measure.read_table(folder / "supply_vint.txt")
     time, tail = step_difference(stepped, reference, "@n.xring.nmt3[ids]")
-    result["replica_pole_hz"] = 1 / (2 * math.pi * step_time_constant(time, tail, STEP_TIME))
+    result["replica_pole_hz"] = 1 / (2 * math.pi * step_time_constant(time, tail, VINT_STEP_TIME))
+
     pushed = measure.read_table(folder / "supply_vring.txt")
     time, vring = step_difference(pushed, reference, "v(vring)")
-    result["vring_pole_hz"] = 1 / (2 * math.pi * step_time_constant(time, vring, STEP_TIME))
-
-    supply = measure.read_table(folder / "supply_vdd.txt")
-    f_ref, _ = window_frequency(reference)
-    f_supply, _ = window_frequency(supply)
+    result["vring_pole_hz"] = 1 / (2 * math.pi * step_time_constant(time, vring, VRING_STEP_TIME))
+    f_ref, edges = window_frequency(reference)
+    f_supply, edges_supply = window_frequency(pushed)
+    if max(edges[-1], edges_supply[-1]) > VRING_STEP_TIME:
+        raise BenchError("the supply pushing window runs into the vring step")
     result["kvdd_per_v"] = (f_supply / f_ref - 1) / VDD_STEP
     return result
+
+
+def ring_gains(params, points, measured):
+    """K_f at the lock point of every N, from those measured at a few.
+
+    K_f is K_v over the tail's gain from vint, which depends on vint alone, so the
+    measured ratio K_f/K_v is interpolated in vint (held beyond the measured points)
+    and applied to every N's K_v from the band table.
+    """
+    ratios = sorted((points[n][1], kf / ring_gain(params, *points[n])) for n, kf in measured.items())
+    vints = [vint for vint, _ in ratios]
+    values = [ratio for _, ratio in ratios]
+    return {f"kf_hz_per_a_{n}": ring_gain(params, band, vint) * float(np.interp(vint, vints, values))
+            for n, (band, vint) in points.items()}
 
 
 # PROPORTIONAL PULSES
@@ -620,6 +681,7 @@ def prop_deck(env, end, band):
     ]
     stop = event_times()[-1] + EVENT_SPACING
     control = [
+        f"save {' '.join(RING_NODES[::4])} v(ref) v(fb) v(up) v(dn) v(vring)",
         f"tran {PROP_STEP} {stop:.6e} 0 {PROP_STEP}",
         f"wrdata prop_{end}.txt {DIFFERENCES[0]} v(ref) v(fb) v(up) v(dn) v(vring)",
     ]
@@ -882,14 +944,18 @@ def step_decay_pct(gains, n=16, codes=CHECK_CODES, cycles=5):
 
 def format_params(params, corner):
     lines = [PARAMS_FIRST_LINE.format(corner=corner)]
+    bands = ", ".join(str(band) for band in MEASURED_BANDS[:-1]) + f" and {MEASURED_BANDS[-1]}"
     for key in contract_keys():
         if key in DESIGN:
             lines.append("# design value, not measured")
+        if key == "ring_freq_hz_0_low":
+            lines.append(f"# ring frequency: bands {bands} measured at each vint, the others from a fit of the period linear in the band code")
         value = params[key]
         lines.append(f"{key} {value}" if isinstance(value, str) else f"{key} {value:.6g}")
 
     # The model takes no other keys, so the ring gains that make pump-table needs ride in comments.
-    lines.append("# ring gain into vring at the lock point of each N in Hz/A, read by make pump-table")
+    lines.append("# ring gain into vring at the lock point of each N in Hz/A, read by make pump-table; measured at N = 16")
+    lines.append("# and at the lowest and highest lock vint, the others from K_v and the measured K_f/K_v in vint")
     lines += [f"# {key} {params[key]:.6g}" for key in gain_keys()]
     return "\n".join(lines) + "\n"
 
@@ -928,6 +994,57 @@ def read_params(path):
     if not lines or lines[0] != PARAMS_FIRST_LINE.format(corner=params["corner"]):
         raise BenchError(f"{path}: the first line is not the generated-file line for corner {params['corner']}")
     return params
+
+
+def committed_params_path(corner):
+    return ROOT / "model" / "params" / f"{corner}.txt"
+
+
+def measured_keys():
+    """Every key of the parameter file that a run measures or derives."""
+    return [key for key in contract_keys() + gain_keys() if key != "corner" and key not in DESIGN]
+
+
+def params_change(fresh, committed):
+    """Relative change of every measured key from the committed parameters, in %, by key."""
+    if fresh["corner"] != committed["corner"]:
+        raise BenchError(f"comparing corner {fresh['corner']} with committed parameters of {committed['corner']}")
+    changes = {}
+    for key in measured_keys():
+        if key not in fresh or key not in committed:
+            raise BenchError(f"{key} is missing from the {'fresh' if key not in fresh else 'committed'} parameters")
+        new, old = fresh[key], committed[key]
+        if new == old:
+            changes[key] = 0.0
+        elif old == 0:
+            changes[key] = math.inf
+        else:
+            changes[key] = 100 * abs(new - old) / abs(old)
+    return changes
+
+
+def pump_table_changes(fresh, table, paths):
+    """(N, band) entries of the table that differ from one built with fresh parameters.
+
+    paths maps each corner to its committed file, in the order make pump-table
+    takes them. The fresh parameters replace the file of their own corner.
+    """
+    if fresh["corner"] not in paths:
+        raise BenchError(f"corner {fresh['corner']} has no place in the pump table")
+    corners = [Gains(fresh if corner == fresh["corner"] else read_params(path)) for corner, path in paths.items()]
+    codes = pump_codes(*corners)
+    return {key: (table[key], codes[key]) for key in sorted(table) if codes[key] != table[key]}
+
+
+def write_changes(path, fresh, committed, changes, codes):
+    worst = max(changes, key=changes.get)
+    first = f"largest change: {worst}, {changes[worst]:.4g} %" if changes[worst] else "largest change: none"
+    lines = [first, "", "key committed fresh change_pct"]
+    for key in sorted(changes, key=lambda name: (-changes[name], name)):
+        lines.append(f"{key} {committed[key]:.6g} {fresh[key]:.6g} {changes[key]:.4g}")
+    lines += ["", "pump table entries that change: n band committed_prop committed_int fresh_prop fresh_int"]
+    lines += [f"{n} {band} {old[0]} {old[1]} {new[0]} {new[1]}" for (n, band), (old, new) in codes.items()]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 # PUMP TABLE FILE
@@ -1011,7 +1128,11 @@ def measure_blocks(env, cpu):
 
     slots, jobs = band_table(env)
     run_all(env, jobs + [("pump", pump_deck(env))], cpu)
-    table, drift = read_bands(env, slots)
+    measured, drift = read_bands(env, slots)
+    table, residual = band_fit(measured)
+    print(f"band_fit_residual_pct = {residual:.3f}")
+    if residual > BAND_FIT_LIMIT_PCT:
+        raise BenchError(f"the band fit misses a measured band by {residual:.2f} %, over {BAND_FIT_LIMIT_PCT} %")
     params.update(table)
     pump_log = (env["folder"] / "pump.log").read_text(errors="replace")
     names = ["vmid_v"] + [f"int_{side}_a_{end}" for side in ("up", "dn") for end in VINT]
@@ -1020,8 +1141,7 @@ def measure_blocks(env, cpu):
     points = {n: lock_point(params, n) for n in N_VALUES}
     five_ghz_band = points[16][0]
     jobs = [(f"prop_{end}", prop_deck(env, end, five_ghz_band)) for end in ("low", "high")]
-    five_ghz_mid = params[f"ring_freq_hz_{five_ghz_band}_mid"]
-    run_all(env, jobs + gain_decks(env, points, five_ghz_band, five_ghz_mid), cpu)
+    run_all(env, jobs + gain_decks(env, points, five_ghz_band), cpu)
     side = {"drift": drift, "points": points, "five_ghz_band": five_ghz_band}
     side.update(read_gains(env, points))
     for end in ("low", "high"):
@@ -1029,8 +1149,9 @@ def measure_blocks(env, cpu):
         params.update(gains)
         side[end] = extra
     params["reset_width_s"] = 0.5 * (side["low"]["overlap"] + side["high"]["overlap"])
-    for key in ["replica_pole_hz", "vring_pole_hz", "kvdd_per_v"] + gain_keys():
+    for key in ["replica_pole_hz", "vring_pole_hz", "kvdd_per_v"]:
         params[key] = side[key]
+    params.update(ring_gains(params, points, {n: side[f"kf_measured_{n}"] for n in gain_targets(points)}))
     return params, side
 
 
@@ -1041,7 +1162,8 @@ def report(env, params, side, cpu):
         print(f"lock_vint_n{n}_v = {vint:.4f}")
         print(f"kv_ghz_per_v_n{n} = {ring_gain(params, band, vint) / 1e9:.4f}")
         print(f"kf_ghz_per_ma_n{n} = {params[f'kf_hz_per_a_{n}'] / 1e12:.4f}")
-        print(f"lock_freq_error_pct_n{n} = {100 * (side[f'lock_freq_hz_{n}'] / (n * REFERENCE_HZ) - 1):.4f}")
+        if f"lock_freq_hz_{n}" in side:
+            print(f"lock_freq_error_pct_n{n} = {100 * (side[f'lock_freq_hz_{n}'] / (n * REFERENCE_HZ) - 1):.4f}")
     for width in WIDTHS_PS:
         for end in ("low", "high"):
             for name in ("up", "dn"):
@@ -1109,6 +1231,16 @@ def main():
     lock_time, lock_error = model_lock(params_path)
     print(f"lock_time_us = {lock_time:.4f}")
     print(f"lock_phase_error_ps = {lock_error:.4f}")
+
+    # FRESH AGAINST COMMITTED
+    fresh = read_params(params_path)
+    committed = read_params(committed_params_path(env["corner"]))
+    changes = params_change(fresh, committed)
+    paths = {corner: committed_params_path(corner) for corner in CORNERS}
+    codes = pump_table_changes(fresh, read_pump_table(arguments.output), paths)
+    write_changes(env["folder"] / "params_change.txt", fresh, committed, changes, codes)
+    print(f"params_change_max_pct = {max(changes.values()):.4f}")
+    print(f"pump_codes_changed = {len(codes)}")
 
     groups = {"bands": 0.0, "pump": 0.0, "gain": 0.0, "supply": 0.0, "prop": 0.0}
     for name, seconds in cpu.items():

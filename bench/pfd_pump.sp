@@ -19,7 +19,7 @@ vdd vdd 0 {vdd}
 vbias_vint bias_vint 0 0.325
 Xbias bias_vint low vtail nbias pbias vmid vdd 0 bias
 Xring vtail vring high low low low low p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-iinject 0 vring 0
+iinject 0 vring pwl(0 0 1p 0)
 
 .subckt tapload in vdd vss
 Nfirst_p mid in vdd vdd pmos_lvt l=20n nfin=2
@@ -96,7 +96,7 @@ vring_force ring_force ring_scaled 0.19
 
 * The shunt gives the nodes of the idle halves a DC path. Without it the
 * operating point does not converge at ff.
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 
 .control
 
@@ -131,7 +131,9 @@ set int_unit = "$&int_unit_ua"
 * Two short runs, one with vint 12.5 mV up and one with 20 uA injected into
 * vring, against the start of the pulse run. All three share the clocks and one
 * ring period from 0.2 ns, before the measured edge, so the start-up of the ring
-* cancels in the differences.
+* cancels in the differences. The current steps in 1 ps after the start,
+* because with it at DC the operating point took 3.5 times as many
+* iterations.
 foreach run 1 2
   reset
   alter vstatic_up dc = 0
@@ -140,7 +142,7 @@ foreach run 1 2
   if $run = 1
     alter vbias_vint dc = 0.3375
   else
-    alter iinject dc = 20e-6
+    alter @iinject[pwl] = [ 0 0 1p 20e-6 ]
   end
   tran 1p 0.85n 0 3p
   let ring_diff = v(xring.n0) - v(xring.n4)
@@ -158,7 +160,7 @@ reset
 alter vstatic_up dc = 0
 alter vstatic_upb dc = $&supply
 alter vstatic_dnb dc = $&supply
-tran 1p 4.2n 0 1p
+tran 1p 4.2n 0 2p
 let window_start = 0.85n
 * As many ring crossings as one reference period holds after the event.
 let edges = floor(6.5n*$freq1)
@@ -178,7 +180,7 @@ reset
 alter vstatic_up dc = 0
 alter vstatic_upb dc = $&supply
 alter vstatic_dnb dc = $&supply
-tran 1p 4.2n 0 1p
+tran 1p 4.2n 0 2p
 let ring_diff = v(xring.n0) - v(xring.n4)
 meas tran first_cross when ring_diff=0 rise=1 from=0.2n
 meas tran last_cross when ring_diff=0 rise=2 from=0.2n

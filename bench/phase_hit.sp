@@ -17,12 +17,12 @@ vhold_event hold_event 0 0.325
 vhold_quiet hold_quiet 0 0.325
 
 * LOOP SLICE
-* Detector, both pumps, bias and ring at band 16, with the taps loaded as in the
+* Detector, both pumps, bias and ring in band 22, with the taps loaded as in the
 * oscillator bench. Proportional code 12 and integral code 3, as the pump table
-* gives at N = 16 in band 22. vint is held through 10 ohm from its own source,
-* so that the integral current can be read and Cint does not ring. The bias
-* reads the set voltage through 1 kohm, because without it the shared source
-* stopped the run on a too-small step at tt and ff.
+* gives at N = 16 in band 22, the band of N = 16 at tt. vint is held through
+* 10 ohm from its own source, so that the integral current can be read and Cint
+* does not ring. The bias reads the set voltage through 1 kohm, because without
+* it the shared source stopped the run on a too-small step at tt and ff.
 .subckt tapload in vdd vss
 Nfirst_p mid in vdd vdd pmos_lvt l=20n nfin=2
 Nfirst_n mid in vss vss nmos_lvt l=20n nfin=2
@@ -39,7 +39,7 @@ Rvint vint vint_hold 10
 Xprop up upb dn dnb nbias pbias vtail vdd vdd vss vss vdd vring vdd vss pump_prop
 Rbias vint_set bias_vint 1k
 Xbias bias_vint vss vtail nbias pbias vmid vdd vss bias
-Xring vtail vring vdd vss vss vss vss p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
+Xring vtail vring vdd vss vdd vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 Xload0 p0 vdd vss tapload
 Xload1 p1 vdd vss tapload
 Xload2 p2 vdd vss tapload
@@ -58,18 +58,14 @@ Xquiet ref fb 0 vint_set hold_quiet vdd 0 slice
 
 * CLOCKS
 * 15 ps edges, each through a kit inverter. A zero-error event at t0, then one
-* reference period later four skewed events 1.6 ns apart: ref 20 ps ahead, fb
-* 20 ps ahead, ref 50 ps ahead, fb 50 ps ahead.
+* reference period later two skewed events 1.6 ns apart: ref 20 ps ahead, then
+* fb 20 ps ahead.
 vref_src ref_src 0 pwl(0 {vdd} {t0} {vdd} {t0+15p} 0 {t0+0.8n} 0 {t0+0.815n} {vdd}
 + {t0+3.2n} {vdd} {t0+3.215n} 0 {t0+4.0n} 0 {t0+4.015n} {vdd}
-+ {t0+4.82n} {vdd} {t0+4.835n} 0 {t0+5.6n} 0 {t0+5.615n} {vdd}
-+ {t0+6.4n} {vdd} {t0+6.415n} 0 {t0+7.2n} 0 {t0+7.215n} {vdd}
-+ {t0+8.05n} {vdd} {t0+8.065n} 0 {t0+8.8n} 0 {t0+8.815n} {vdd})
++ {t0+4.82n} {vdd} {t0+4.835n} 0 {t0+5.6n} 0 {t0+5.615n} {vdd})
 vfb_src fb_src 0 pwl(0 {vdd} {t0} {vdd} {t0+15p} 0 {t0+0.8n} 0 {t0+0.815n} {vdd}
 + {t0+3.22n} {vdd} {t0+3.235n} 0 {t0+4.0n} 0 {t0+4.015n} {vdd}
-+ {t0+4.8n} {vdd} {t0+4.815n} 0 {t0+5.6n} 0 {t0+5.615n} {vdd}
-+ {t0+6.45n} {vdd} {t0+6.465n} 0 {t0+7.2n} 0 {t0+7.215n} {vdd}
-+ {t0+8.0n} {vdd} {t0+8.015n} 0 {t0+8.8n} 0 {t0+8.815n} {vdd})
++ {t0+4.8n} {vdd} {t0+4.815n} 0 {t0+5.6n} 0 {t0+5.615n} {vdd})
 Xref_in 0 vdd ref_src ref INVx1_ASAP7_75t_R
 Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 
@@ -93,27 +89,27 @@ Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 + v(Xquiet.Xint.nref)=0.29 v(Xquiet.Xint.pref)={vdd-0.31} v(Xquiet.Xint.dummy)=0.325
 + v(Xevent.vring)=0.42 v(Xquiet.vring)=0.42
 
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 
 .control
-let events = vector(5)
+* The last entry only marks the end of the last reading.
+let events = vector(4)
 let events[0] = first_event
 let events[1] = first_event + 3.2n
 let events[2] = first_event + 4.8n
 let events[3] = first_event + 6.4n
-let events[4] = first_event + 8.0n
 let period_ref = 3.2n
 let omega = 2*pi/period_ref
 
 * VINT ENDS
-* The high end runs only the zero-error event, the low end all five.
+* The high end runs only the zero-error event, the low end all three.
 foreach vint_end 0.45 0.325
   if $vint_end = 0.45
     let last = 0
     let stop = events[1]
   else
-    let last = 4
-    let stop = events[4] + 1.6n
+    let last = 2
+    let stop = events[3]
   end
   reset
   alter vvint dc = $vint_end
@@ -140,15 +136,7 @@ foreach vint_end 0.45 0.325
   let shift = vector(last + 2)
   let index = 0
   while index <= last + 1
-    if index = 0
-      let mark = events[0] - 450p
-    else
-      if index = 5
-        let mark = events[4] + 1.6n - 450p
-      else
-        let mark = events[index] - 450p
-      end
-    end
+    let mark = events[index] - 450p
     meas tran event_rise when event_diff=0 rise=1 from=$&mark
     let lower = event_rise - half
     meas tran quiet_rise when quiet_diff=0 rise=1 from=$&lower
@@ -207,8 +195,6 @@ foreach vint_end 0.45 0.325
     set dummy_low = "$&offset_mv"
     let up20 = 1e12*(shift[2] - shift[1])
     let dn20 = 1e12*(shift[3] - shift[2])
-    let up50 = 1e12*(shift[4] - shift[3])
-    let dn50 = 1e12*(shift[5] - shift[4])
     let before = 1e12*shift[0]
     let reset_width = 1e12*(up_fall - up_rise + dn_fall - dn_rise)/2
     let dn_late = 1e12*(dn_fall - up_fall)
@@ -223,9 +209,7 @@ if abs(hit_high) > abs(hit_low)
 end
 let phase_hit_abs = abs(phase_hit)
 let fraction_20 = (dn20 - up20)/40
-let fraction_50 = (dn50 - up50)/100
 let ratio_20 = -up20/dn20
-let ratio_50 = -up50/dn50
 
 echo "phase_hit_ps = $&phase_hit"
 echo "phase_hit_abs_ps = $&phase_hit_abs"
@@ -233,12 +217,8 @@ echo "phase_hit_low_ps = $hit_low"
 echo "phase_hit_high_ps = $hit_high"
 echo "phase_up20_ps = $&up20"
 echo "phase_dn20_ps = $&dn20"
-echo "phase_up50_ps = $&up50"
-echo "phase_dn50_ps = $&dn50"
 echo "gain_fraction_20 = $&fraction_20"
-echo "gain_fraction_50 = $&fraction_50"
 echo "up_dn_ratio_20 = $&ratio_20"
-echo "up_dn_ratio_50 = $&ratio_50"
 echo "reset_width_ps = $&reset_width"
 echo "dn_late_ps = $&dn_late"
 echo "shift_before_ps = $&before"

@@ -27,6 +27,19 @@ def read_offsets(path):
     return rows[:, 0], rows[:, 1]
 
 
+def read_model(path, cycles):
+    """The model's phase error at each reference cycle of the run, or None when the run has no model output."""
+    if not path.exists():
+        return None
+    try:
+        values = numpy.loadtxt(path, ndmin=1)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if values.ndim != 1 or values.size < cycles:
+        raise ValueError(f"{path}: expected one column of at least {cycles} values")
+    return values[:cycles]
+
+
 def running_mean(time, value, window):
     grid = numpy.arange(time[0] + window, time[-1], window / 4)
     area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (value[1:] + value[:-1]) * numpy.diff(time))))
@@ -49,7 +62,11 @@ def main():
     ring_time, ring_mean = running_mean(time, table["v(xtop.vring)"][keep], VRING_WINDOW)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
-    axes[0].plot(edges * 1e9, offsets * 1e12, "o-", markersize=3, linewidth=0.8)
+    axes[0].plot(edges * 1e9, offsets * 1e12, "o-", markersize=3, linewidth=0.8, label="transistors")
+    model = read_model(arguments.run / "model_phase_error.txt", offsets.size)
+    if model is not None:
+        axes[0].plot(edges * 1e9, model * 1e12, "s--", markersize=2.5, linewidth=0.8, label="model")
+        axes[0].legend(fontsize=8)
     axes[0].axhspan(-5, 5, color="0.92")
     axes[0].set_ylabel("fb − ref (ps)")
     axes[1].plot(time * 1e9, table["v(xtop.vint)"][keep] * 1e3, linewidth=0.8)

@@ -51,6 +51,12 @@ xload5 p5 vdd 0 tapload
 xload6 p6 vdd 0 tapload
 xload7 p7 vdd 0 tapload
 
+* THERMOMETER
+* Reads the temperature of every analysis as 1 V + 1 mV per degree above
+* tnom (27 C), apart from the cells.
+ithermo 0 thermo 1m
+rthermo thermo 0 1k tc1=1e-3
+
 * PUMP MIRROR COPIES
 Nnref1 nref1 nbias 0 0 nmos_lvt l=20n nfin=2
 Nnref2 nref nbias nref1 0 nmos_lvt l=20n nfin=2
@@ -89,6 +95,8 @@ let x = i(vpref)*1e6
 set pbiasua = "$&x"
 let x = v(vmid)
 set vmidv = "$&x"
+let x = floor((v(thermo) - 1)*1000 + 27 + 0.5)
+set owntemp = "$&x"
 
 * REPLICA LOOP POLE
 setplot const
@@ -513,6 +521,197 @@ let kf = (fgain6 - fgain1)/20e-3/1e9
 let kvdd = (fgain4 - fgain5)/0.02/fgain1
 let f5ghz = fgain1/1e9
 
+* DRIFT AND HOP MARGIN
+* N = 16 locks in the highest band that runs below the search's threshold,
+* 3/512 under 5 GHz, with vint parked at vmid. That band is held while its
+* lock vint is found at the corner's own temperature and then at -40 and
+* 125 C. reset brings back the deck's own temperature, so the option comes
+* after it, and every run checks the thermometer.
+setplot const
+let race = 5e9*(1 - 3/512)
+let fpark = vector(32)*0
+let hopband = -1
+let k = 0
+while k < 32
+  if $vmidv > 0.325
+    let fpark[k] = fmid[k] + (fhigh[k] - fmid[k])*($vmidv - 0.325)/0.125
+  else
+    let fpark[k] = fslow[k] + (fmid[k] - fslow[k])*($vmidv - 0.2)/0.125
+  end
+  let x = fpark[k]
+  if x < race
+    let hopband = k
+  end
+  let k = k + 1
+end
+if hopband < 0
+  echo "Error: no band runs below the search threshold with vint at vmid"
+  let hopband = 0
+end
+let hopstep = 0
+if hopband < 31
+  let hopstep = (fpark[hopband+1]/fpark[hopband] - 1)*100
+end
+if hopband > 0
+  let x = (fpark[hopband]/fpark[hopband-1] - 1)*100
+  if x > hopstep
+    let hopstep = x
+  end
+end
+set hopcode = "$&hopband"
+
+let c = hopband
+let pw4 = vector(4)*0
+let pw4[1] = $vsup*(floor(c/16) - 2*floor(c/32))
+let pw4[2] = 1
+let pw4[3] = pw4[1]
+let pw3 = vector(4)*0
+let pw3[1] = $vsup*(floor(c/8) - 2*floor(c/16))
+let pw3[2] = 1
+let pw3[3] = pw3[1]
+let pw2 = vector(4)*0
+let pw2[1] = $vsup*(floor(c/4) - 2*floor(c/8))
+let pw2[2] = 1
+let pw2[3] = pw2[1]
+let pw1 = vector(4)*0
+let pw1[1] = $vsup*(floor(c/2) - 2*floor(c/4))
+let pw1[2] = 1
+let pw1[3] = pw1[1]
+let pw0 = vector(4)*0
+let pw0[1] = $vsup*(c - 2*floor(c/2))
+let pw0[2] = 1
+let pw0[3] = pw0[1]
+
+* At the own temperature the first three runs sit at vmid and at the vhigh
+* and vlow thresholds, the fourth at the lock vint read off them, and a secant
+* step from there gives vlock. At each other temperature the first run sits at
+* vlock and the second at the estimate from the own slope, and a secant
+* between them gives that temperature's lock vint.
+let vpoint = vector(4)*0
+let fpoint = vector(4)*0
+let drift = vector(2)*0
+let driftmv = vector(2)*0
+let driftrun = vector(2)*0
+let vlock = 0
+let slope = 1
+let owndone = 0
+foreach tdrift $owntemp -40 125
+  setplot const
+  let runs = 2
+  let x = abs($tdrift - ($owntemp))
+  if x < 0.5
+    let runs = 0
+    if owndone = 0
+      let runs = 4
+      let owndone = 1
+    end
+  end
+  let point = 0
+  while point < runs
+    setplot const
+    if runs = 4
+      if point = 0
+        let vrun = $vmidv
+      end
+      if point = 1
+        let vrun = 0.43
+      end
+      if point = 2
+        let vrun = 0.22
+      end
+      if point = 3
+        if fpoint[0] < 5e9
+          let vrun = vpoint[0] + (vpoint[1] - vpoint[0])*(5e9 - fpoint[0])/(fpoint[1] - fpoint[0])
+        else
+          let vrun = vpoint[2] + (vpoint[0] - vpoint[2])*(5e9 - fpoint[2])/(fpoint[0] - fpoint[2])
+        end
+      end
+    else
+      if point = 0
+        let vrun = vlock
+      else
+        let vrun = vlock + (5e9 - fpoint[0])/slope
+        if abs(vrun - vlock) < 1e-4
+          let vrun = vlock + 0.01
+        end
+      end
+    end
+    if vrun > 0.325
+      let fpred = fmid[hopband] + (fhigh[hopband] - fmid[hopband])*(vrun - 0.325)/0.125
+    else
+      let fpred = fslow[hopband] + (fmid[hopband] - fslow[hopband])*(vrun - 0.2)/0.125
+    end
+    let x = 0.5e-9 + 5.4/fpred
+    set tstop = "$&x"
+    let x = vrun
+    set vv = "$&x"
+    reset
+    alter @vband4[pwl] = pw4
+    alter @vband3[pwl] = pw3
+    alter @vband2[pwl] = pw2
+    alter @vband1[pwl] = pw1
+    alter @vband0[pwl] = pw0
+    alter vint dc=$vv
+    option temp=$tdrift
+    tran 0.1p $tstop 0 3p
+    let dn = v(xring.n0) - v(xring.n4)
+    meas tran ta when dn=0 rise=1 from=0.5n
+    meas tran tb when dn=0 rise=5 from=0.5n
+    let x = 4/(tb-ta)
+    set fv = "$&x"
+    let x = (v(thermo)[0] - 1)*1000 + 27
+    set seen = "$&x"
+    setplot const
+    let x = abs($seen - ($tdrift))
+    if x > 0.5
+      echo "Error: a drift run meant for $tdrift C read $seen C on the thermometer"
+    end
+    let vpoint[point] = vrun
+    let fpoint[point] = $fv
+    let point = point + 1
+  end
+
+  if runs = 4
+    if fpoint[3] < 5e9
+      let partner = 1
+      if vpoint[3] < vpoint[0]
+        let partner = 0
+      end
+    else
+      let partner = 0
+      if vpoint[3] < vpoint[0]
+        let partner = 2
+      end
+    end
+    let slope = (fpoint[partner] - fpoint[3])/(vpoint[partner] - vpoint[3])
+    let vlock = vpoint[3] + (5e9 - fpoint[3])/slope
+    let fineup = (fpoint[1]/fpoint[0] - 1)*100
+    let finedown = (1 - fpoint[2]/fpoint[0])*100
+  end
+  if runs = 2
+    let side = 0
+    if $tdrift > $owntemp
+      let side = 1
+    end
+    let drift[side] = (fpoint[0]/5e9 - 1)*100
+    let x = vpoint[0] + (5e9 - fpoint[0])*(vpoint[1] - vpoint[0])/(fpoint[1] - fpoint[0])
+    let driftmv[side] = (x - vlock)*1000
+    let driftrun[side] = 1
+  end
+end
+
+setplot const
+let driftpct = vecmax(abs(drift))
+let driftvint = vecmax(abs(driftmv))
+let finemin = fineup
+if finedown < finemin
+  let finemin = finedown
+end
+let hopmargin = finemin - hopstep - driftpct
+if driftrun[0] + driftrun[1] = 0
+  echo "Error: no drift run at another temperature"
+end
+
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_min_pct = $&overlap"
@@ -534,6 +733,33 @@ echo "nbias_ua = $nbiasua"
 echo "pbias_ua = $pbiasua"
 echo "vmid_v = $vmidv"
 echo "sweep_overrun = $&overrun"
+echo "drift_band = $hopcode"
+echo "lock_vint_v = $&vlock"
+echo "drift_pct = $&driftpct"
+echo "drift_vint_mv = $&driftvint"
+if driftrun[0] = 1
+  let x = drift[0]
+  echo "drift_cold_pct = $&x"
+  let x = driftmv[0]
+  echo "drift_cold_vint_mv = $&x"
+end
+if driftrun[1] = 1
+  let x = drift[1]
+  echo "drift_hot_pct = $&x"
+  let x = driftmv[1]
+  echo "drift_hot_vint_mv = $&x"
+end
+echo "fine_up_pct = $&fineup"
+echo "fine_down_pct = $&finedown"
+echo "hop_step_pct = $&hopstep"
+echo "hop_margin_pct = $&hopmargin"
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "ring_bands_cpu_s = $&cpu"
 .endc
 
 .end

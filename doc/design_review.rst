@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and arithmetic against the specification, and
 nothing was simulated for it. Each fault below comes with the case that showed it. Cases 1 to 13 come from the
 first review and cases 14 to 18 from a second reading of the plan. Cases R1 to R9 come from a review of the first
-transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. A status of *covered* means that the named
+transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. Cases R10 to R15 come from a review of the landed tree, which read its clean-clone CI run and ran
+``closed_loop`` at ss and ff. A status of *covered* means that the named
 bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
 in ``signoff/pending`` until it is.
 
@@ -227,3 +228,55 @@ in ``signoff/pending`` until it is.
      - Report it in the crossings table, and keep it as a row or list it if a fix moves it.
      - crossings run
      - pending
+   * - R10
+     - CI took 66 minutes on 8 cores and 252 CPU-minutes in all, about 126 minutes on a 2-core machine against
+       CI's 120. ``loop_model`` took 33 CPU-minutes a corner (three 32-band transients 785 s, two pulse decks
+       700 to 750 s), and the fault ``prop_unit_halved`` runs it again at every corner.
+     - serious
+     - ``loop_model`` measures five bands per vint and fits the rest with the period linear in the band code,
+       measures K_f at three N, and shares a supply deck. The short benches run with fewer events and coarser
+       steps where their figures hold. The whole CI is held to 150 CPU-minutes by its ``times`` line.
+     - the ``times`` line of the clean-clone CI run, the README's CPU table
+     - STATUS_R10
+   * - R11
+     - ``closed_loop`` at ss stopped at its own settling check, because the bias took about 9 ns to start and
+       vtail still moved 2.3 mV before the release at 11.5 ns. At ff the first preset run had no initial
+       operating point. Lock on transistors was shown at tt alone.
+     - serious
+     - The release waits for the bias at every corner, with the check kept. ``lock_corner`` settles a loop of
+       transistor detector, pumps and bias around a fitted behavioural ring and divider at every corner, then
+       runs ten cycles of the transistor loop started in lock.
+     - ``lock_corner`` rows ``lock_every_corner``, ``lock_count`` and ``lock_correction``, ``make lock
+       CORNER=ss`` and ``CORNER=ff``
+     - STATUS_R11
+   * - R12
+     - lock_typical was read on the integral tail. The error returned by about 0.05 ps a cycle, so the mean of
+       the last ten of 24 cycles was not the final error, and nothing printed said so.
+     - serious
+     - ``closed_loop`` prints the drift over its last ten cycles and the model's final error from the same
+       start. The settling run of ``lock_corner`` goes on until the error moves less than 0.02 ps a cycle.
+     - ``closed_loop`` figures beside ``model_agreement``, ``lock_corner``
+     - STATUS_R12
+   * - R13
+     - ``logic_bench`` and the pump table ran on the committed parameter files, and nothing compared them with
+       what CI measured, so a changed cell left both stale with every row green.
+     - moderate
+     - ``loop_model`` prints the largest relative change of a measured key from the committed file, and the
+       number of table entries that its parameters would change.
+     - own rows ``params_fresh`` and ``pump_table_fresh``
+     - STATUS_R13
+   * - R14
+     - ``phase_hit`` parked its ring in band 16 while its codes were those of band 22 at N = 16.
+     - minor
+     - The ring runs in band 22, and the unit test checks the band and both codes against the table.
+     - own row ``phase_hit``
+     - STATUS_R14
+   * - R15
+     - The case ``reference_step_1pct`` expected ``lost``, but the loop follows a 1 % step with at most one
+       window outside and no slipped cycle, which is the wanted behaviour.
+     - minor
+     - The case stays as a listed miss, printed apart from ``failures``. The case ``reference_follow_1pct``
+       asks that the step is followed without ``lost`` or a slipped cycle, with the lock flag held and
+       ``inside`` back by the third window.
+     - ``logic_bench``
+     - STATUS_R15

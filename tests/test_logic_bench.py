@@ -167,6 +167,39 @@ def test_relock_needs_lost_and_a_new_lock():
     assert logic_bench.judge_relock(16)(dict(good, relock_time_s=-1)) != []
 
 
+def followed(**changes):
+    values = dict(reference_hz=315.625e6, ring_freq_hz=5.05e9, windows_after_event=60,
+                  last_window_outside_after_event=1, windows_outside_after_event=1,
+                  peak_error_after_event_s=100e-12)
+    values.update(changes)
+    return observed(**values)
+
+
+def test_follow_passes_a_followed_step():
+    assert logic_bench.judge_follows(16, 3)(followed()) == []
+    assert logic_bench.judge_follows(16, 3)(followed(last_window_outside_after_event=3)) == []
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"lost": 1}, "lost set"),
+    ({"falls_after_event": 1}, "flag dropped"),
+    ({"slipped_cycles_after_event": 1}, "1 cycles slipped"),
+    ({"last_window_outside_after_event": 4}, "window 4"),
+    ({"windows_after_event": 3, "last_window_outside_after_event": 0}, "only 3 windows"),
+    ({"locked": 0}, "not locked"),
+    ({"ring_freq_hz": 5.0e9}, "GHz"),
+])
+def test_follow_misses_a_slip_a_drop_or_a_late_window(changes, reason):
+    reasons = logic_bench.judge_follows(16, 3)(followed(**changes))
+    assert any(reason in text for text in reasons), reasons
+
+
+def test_follow_window_count_is_a_limit():
+    late = followed(last_window_outside_after_event=5)
+    assert logic_bench.judge_follows(16, 5)(late) == []
+    assert logic_bench.judge_follows(16, 4)(late) != []
+
+
 def test_selftest_verdict_both_ways():
     passed = observed(selftest_pass=1, selftest_fail=0)
     failed = observed(selftest_pass=0, selftest_fail=1)
@@ -261,6 +294,71 @@ def test_report_counts_misses(capsys):
     assert "cold_start_tt_n16: pass (cold start)" in text
     assert "phase_hit_50ps: miss (lock dropped)" in text
     assert "lock_time_us_tt = 1.2" in text
+
+
+def listed_case(name="reference_step_1pct"):
+    return logic_bench.Case(name, "tt", {}, None, "step sets lost", listed="the loop follows it")
+
+
+def test_report_keeps_a_listed_miss_apart(capsys):
+    good = logic_bench.Case("cold_start_tt_n16", "tt", {}, None, "cold start")
+    failures = logic_bench.report([(good, observed(), []),
+                                   (listed_case(), observed(), ["lost not set"])])
+    lines = capsys.readouterr().out.splitlines()
+    assert failures == 0
+    assert "failures = 0" in lines
+    assert "listed_misses = 1" in lines
+    assert "listed_passes = 0" in lines
+    assert ("reference_step_1pct: listed miss (lost not set; listed because the loop follows it)"
+            in lines)
+
+
+def test_report_prints_a_listed_case_that_passes(capsys):
+    failures = logic_bench.report([(listed_case(), observed(), [])])
+    lines = capsys.readouterr().out.splitlines()
+    assert failures == 0
+    assert "listed_misses = 0" in lines
+    assert "listed_passes = 1" in lines
+    assert any(line.startswith("reference_step_1pct: pass, but listed as a miss") for line in lines)
+
+
+def test_report_counts_an_unlisted_miss_beside_a_listed_one(capsys):
+    bad = logic_bench.Case("phase_hit_50ps", "tt", {}, None, "hit")
+    failures = logic_bench.report([(bad, observed(), ["lock dropped"]),
+                                   (listed_case(), observed(), ["lost not set"])])
+    lines = capsys.readouterr().out.splitlines()
+    assert failures == 1
+    assert "failures = 1" in lines
+    assert "listed_misses = 1" in lines
+    assert "phase_hit_50ps: miss (lock dropped)" in lines
+
+
+def test_only_the_one_percent_step_is_listed():
+    params = table()
+    listed = [case.name for case in logic_bench.cases(lambda corner: params) if case.listed]
+    assert listed == ["reference_step_1pct"]
+
+
+def parameter_folder(tmp_path):
+    text = "".join(f"{name} {value}\n" for name, value in table().items())
+    for corner in logic_bench.CORNERS:
+        (tmp_path / f"{corner}.txt").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("misses, code", [({}, 0), ({"reference_step_1pct": ["lost not set"]}, 0),
+                                          ({"cold_start_tt_n16": ["never locked"]}, 1)])
+def test_fail_on_miss_ignores_only_listed_misses(tmp_path, monkeypatch, capsys, misses, code):
+    def fake_run_cases(listed, params_dir, folder, simulator, jobs):
+        return [(case, observed(), misses.get(case.name, [])) for case in listed]
+
+    monkeypatch.setattr(logic_bench, "run_cases", fake_run_cases)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    argv = ["--params-dir", str(parameter_folder(tmp_path)), "--cases",
+            "^(cold_start_tt_n16|reference_step_1pct)$", "--fail-on-miss"]
+    assert logic_bench.main(argv) == code
+    text = capsys.readouterr().out
+    assert ("missed cases: cold_start_tt_n16" in text) == bool(code)
 
 
 def test_main_fails_without_parameter_files(tmp_path, capsys):

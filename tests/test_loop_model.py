@@ -126,13 +126,45 @@ def test_slot_frequency_too_short():
         lm.slot_frequency(series, 0.5 * NS, 1.4 * NS)
 
 
-def test_band_schedule_covers_every_band_once():
+def test_band_schedule_covers_the_measured_bands_once():
     slots = lm.band_schedule(0.2, "ss")
-    assert sorted(code for *_, code in slots) == list(range(lm.BANDS))
+    assert [code for *_, code in slots] == list(lm.MEASURED_BANDS)
     for (start, settle, stop, _), following in zip(slots, slots[1:]):
         assert start < settle < stop == following[0]
-    codes = [code for *_, code in slots]
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def measured_from(law, bands=lm.MEASURED_BANDS):
+    return {(band, end): law(band, vint) for band in bands for end, vint in lm.VINT.items()}
+
+
+def period_law(band, vint):
+    return 1 / (0.48e-9 - 0.0085e-9 * band - 0.6e-9 * (vint - 0.2))
+
+
+def test_band_fit_fills_every_band_from_the_law():
+    table, residual = lm.band_fit(measured_from(period_law))
+    assert residual < 1e-9
+    assert len(table) == lm.BANDS * len(lm.VINT)
+    for band in range(lm.BANDS):
+        for end, vint in lm.VINT.items():
+            assert table[f"ring_freq_hz_{band}_{end}"] == pytest.approx(period_law(band, vint), rel=1e-9)
+
+
+def test_band_fit_residual_catches_a_wrong_law_or_band():
+    # A constant ratio a band is the nearest wrong law, and one band 3 % off is a misread slot.
+    _, residual = lm.band_fit(measured_from(lambda band, vint: 2.1e9 * 1.035 ** band))
+    assert residual > lm.BAND_FIT_LIMIT_PCT
+    measured = measured_from(period_law)
+    measured[16, "mid"] *= 1.03
+    _, residual = lm.band_fit(measured)
+    assert lm.BAND_FIT_LIMIT_PCT < residual < 3
+
+
+def test_band_fit_fails_on_too_few_or_falling_bands():
+    with pytest.raises(lm.BenchError):
+        lm.band_fit(measured_from(period_law, bands=(0, 31)))
+    with pytest.raises(lm.BenchError):
+        lm.band_fit(measured_from(lambda band, vint: period_law(31 - band, vint)))
 
 
 def test_period_means_known_answer():
@@ -292,6 +324,37 @@ def test_lock_point_fails_out_of_range():
         lm.lock_point(params, 16)
 
 
+def test_gain_targets_take_16_and_the_vint_extremes():
+    points = {n: (n, 0.30 + 0.001 * n) for n in lm.N_VALUES}
+    points[12] = (12, 0.25)
+    points[14] = (14, 0.36)
+    assert lm.gain_targets(points) == [12, 14, 16]
+    points[16] = (16, 0.40)
+    assert lm.gain_targets(points) == [12, 14, 16]
+
+
+def test_ring_gains_interpolate_kf_over_kv_in_vint():
+    params = synthetic_params()
+    points = {n: lm.lock_point(params, n) for n in lm.N_VALUES}
+
+    def ratio(vint):
+        return 2e-4 * (1 + 4 * (vint - 0.3))
+
+    truth = {n: lm.ring_gain(params, band, vint) * ratio(vint) for n, (band, vint) in points.items()}
+    measured = {n: truth[n] for n in lm.gain_targets(points)}
+    found = lm.ring_gains(params, points, measured)
+    assert set(found) == set(lm.gain_keys())
+    for n in lm.N_VALUES:
+        assert found[f"kf_hz_per_a_{n}"] == pytest.approx(truth[n], rel=1e-9)
+
+    # Beyond the measured vints the ratio is held, not extrapolated.
+    vint = min(points[n][1] for n in measured)
+    outside = dict(points)
+    outside[13] = (points[13][0], vint - 0.01)
+    held = lm.ring_gains(params, outside, measured)["kf_hz_per_a_13"]
+    assert held == pytest.approx(lm.ring_gain(params, points[13][0], vint - 0.01) * ratio(vint), rel=1e-9)
+
+
 # LOOP
 
 def test_proportional_fraction_interpolates_the_reciprocal():
@@ -446,6 +509,102 @@ def test_params_missing_file(tmp_path):
         lm.read_params(tmp_path / "none.txt")
 
 
+# FRESH AGAINST COMMITTED
+
+def test_params_change_known_difference_in_both_orders():
+    committed = synthetic_params()
+    fresh = dict(committed, cint_f=4.2e-12, replica_pole_hz=61.2e6)
+    changes = lm.params_change(fresh, committed)
+    assert set(changes) == set(lm.measured_keys())
+    assert changes["cint_f"] == pytest.approx(5.0)
+    assert changes["replica_pole_hz"] == pytest.approx(2.0)
+    assert max(changes, key=changes.get) == "cint_f"
+    assert changes["kf_hz_per_a_12"] == 0.0
+
+    fresh = dict(committed, cint_f=4.08e-12, replica_pole_hz=66e6)
+    changes = lm.params_change(fresh, committed)
+    assert max(changes, key=changes.get) == "replica_pole_hz"
+    assert changes["replica_pole_hz"] == pytest.approx(10.0)
+    assert lm.params_change(committed, fresh)["replica_pole_hz"] == pytest.approx(100 * 6 / 66)
+
+
+def test_params_change_leaves_out_only_the_design_values():
+    committed = synthetic_params()
+    fresh = dict(committed, lock_window_s=5e-12)
+    assert max(lm.params_change(fresh, committed).values()) == 0.0
+    assert "lock_window_s" not in lm.measured_keys() and "corner" not in lm.measured_keys()
+    assert "kf_hz_per_a_16" in lm.measured_keys() and "ring_freq_hz_31_high" in lm.measured_keys()
+
+
+def test_params_change_fails_on_a_missing_key_or_corner():
+    committed = synthetic_params()
+    fresh = dict(committed)
+    del fresh["kf_hz_per_a_10"]
+    with pytest.raises(lm.BenchError):
+        lm.params_change(fresh, committed)
+    with pytest.raises(lm.BenchError):
+        lm.params_change(dict(committed, corner="ss"), committed)
+
+
+def write_corner(folder, params, corner):
+    path = folder / f"{corner}.txt"
+    path.write_text(lm.format_params(dict(params, corner=corner), corner))
+    return path
+
+
+def committed_set(folder, gains):
+    paths = {corner: write_corner(folder, synthetic_params(gain=gain), corner) for corner, gain in zip(lm.CORNERS, gains)}
+    table = lm.pump_codes(*[lm.Gains(lm.read_params(path)) for path in paths.values()])
+    return paths, table
+
+
+def test_pump_table_changes_none_for_the_committed_parameters(tmp_path):
+    paths, table = committed_set(tmp_path, (0.3, 0.25, 0.35))
+    for corner in lm.CORNERS:
+        assert lm.pump_table_changes(lm.read_params(paths[corner]), table, paths) == {}
+
+
+@pytest.mark.parametrize("corner", lm.CORNERS)
+def test_pump_table_changes_count_the_entries_of_a_changed_corner(tmp_path, corner):
+    paths, table = committed_set(tmp_path, (0.3, 0.3, 0.3))
+    fresh = dict(synthetic_params(gain=0.15), corner=corner)
+    others = [lm.Gains(fresh if name == corner else lm.read_params(path)) for name, path in paths.items()]
+    expected = lm.pump_codes(*others)
+    changed = lm.pump_table_changes(fresh, table, paths)
+    assert changed
+    assert set(changed) == {key for key in table if expected[key] != table[key]}
+    for key, (old, new) in changed.items():
+        assert old == table[key] and new == expected[key]
+        assert new[0] > old[0]
+
+
+def test_pump_table_changes_fail_on_a_garbled_or_missing_file(tmp_path):
+    paths, table = committed_set(tmp_path, (0.3, 0.25, 0.35))
+    fresh = lm.read_params(paths["tt"])
+    paths["ss"].write_text(paths["ss"].read_text().replace("cint_f 4e-12", "cint_f four"))
+    with pytest.raises(lm.BenchError):
+        lm.pump_table_changes(fresh, table, paths)
+    paths["ss"].unlink()
+    with pytest.raises(lm.BenchError):
+        lm.pump_table_changes(fresh, table, paths)
+    with pytest.raises(lm.BenchError):
+        lm.pump_table_changes(dict(fresh, corner="sf"), table, paths)
+
+
+def test_write_changes_names_the_largest(tmp_path):
+    committed = synthetic_params()
+    fresh = dict(committed, cint_f=4.2e-12)
+    changes = lm.params_change(fresh, committed)
+    path = tmp_path / "params_change.txt"
+    lm.write_changes(path, fresh, committed, changes, {(16, 22): ((12, 3), (13, 3))})
+    lines = path.read_text().splitlines()
+    assert lines[0] == "largest change: cint_f, 5 %"
+    assert "cint_f 4e-12 4.2e-12 5" in lines
+    assert lines[-1] == "16 22 12 3 13 3"
+    lm.write_changes(path, committed, committed, lm.params_change(committed, committed), {})
+    assert path.read_text().splitlines()[0] == "largest change: none"
+
+
 # PUMP TABLE FILE
 
 def table_codes():
@@ -498,12 +657,21 @@ def deck_code(path, instance):
 
 
 def test_benches_run_the_tables_code_at_the_five_ghz_lock_point():
-    # phase_hit and pfd_pump wire the code by hand, so they must follow the table.
+    # phase_hit and pfd_pump wire the codes by hand, so they must follow the table,
+    # and phase_hit must also run its ring in the band of those codes.
     gains_ = lm.Gains(lm.read_params(lm.ROOT / "model" / "params" / "tt.txt"))
     band = gains_.lock[16][0]
-    prop, _ = lm.read_pump_table(lm.ROOT / "rtl" / "bocquad_pump_table.sv")[16, band]
+    prop, integral = lm.read_pump_table(lm.ROOT / "rtl" / "bocquad_pump_table.sv")[16, band]
     assert deck_code("bench/phase_hit.sp", "Xprop") == prop
     assert deck_code("bench/pfd_pump.sp", "Xprop") == prop
+
+    lines = [line.split() for line in (lm.ROOT / "bench" / "phase_hit.sp").read_text().splitlines()]
+    xint = [fields for fields in lines if fields and fields[0] == "Xint" and fields[-1] == "pump_int"]
+    xring = [fields for fields in lines if fields and fields[0] == "Xring" and fields[-1] == "ring"]
+    assert len(xint) == 1 and len(xring) == 1
+    value = lambda bits: sum(1 << (len(bits) - 1 - k) for k, bit in enumerate(bits) if bit == "vdd")
+    assert value(xint[0][7:11]) == integral
+    assert value(xring[0][3:8]) == band
 
 
 def test_deck_code_reads_the_bits_in_order(tmp_path, monkeypatch):

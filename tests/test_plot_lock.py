@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from plot_lock import read_offsets, running_mean
+from plot_lock import read_model, read_offsets, running_mean
 
 NS = 1e-9
 
@@ -36,3 +36,23 @@ def test_offsets_file_needs_two_columns(tmp_path):
 def test_missing_offsets_file_fails(tmp_path):
     with pytest.raises(ValueError):
         read_offsets(tmp_path / "absent.txt")
+
+
+def test_model_errors_are_cut_to_the_run(tmp_path):
+    path = tmp_path / "model_phase_error.txt"
+    path.write_text("# offset\n2e-11\n1.4e-11\n1e-11\n7e-12\n")
+    assert read_model(path, 3) == pytest.approx([2e-11, 1.4e-11, 1e-11])
+
+
+def test_a_run_without_model_output_plots_the_transistors_alone(tmp_path):
+    assert read_model(tmp_path / "model_phase_error.txt", 3) is None
+
+
+def test_short_or_garbled_model_output_fails(tmp_path):
+    path = tmp_path / "model_phase_error.txt"
+    path.write_text("2e-11\n1.4e-11\n")
+    with pytest.raises(ValueError):
+        read_model(path, 3)
+    path.write_text("2e-11\nabc\n1e-11\n")
+    with pytest.raises(ValueError):
+        read_model(path, 3)

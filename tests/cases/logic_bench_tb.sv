@@ -223,6 +223,39 @@ module logic_bench_tb;
     if (event_ps >= 0.0 && (phase_error_s > peak_error_s || -phase_error_s > peak_error_s))
       peak_error_s = phase_error_s < 0.0 ? -phase_error_s : phase_error_s;
 
+  // Windows since the event, and the last of them that ended outside.
+  int  windows_after_event = 0;
+  int  last_window_outside = 0;
+
+  always @(posedge lock_clear)
+    if (event_ps >= 0.0) begin
+      windows_after_event++;
+      if (lock_inside !== 1'b1) last_window_outside = windows_after_event;
+    end
+
+  // Slipped cycles: fb edges less reference edges since the event, read on the
+  // falling reference edge, where no fb edge of a loop in lock can fall.
+  int  reference_edges = 0;
+  int  fb_edges = 0;
+  int  edge_offset = 0;
+  bit  edge_offset_taken = 1'b0;
+  int  slipped = 0;
+  int  most_slipped = 0;
+
+  always @(posedge clock) reference_edges++;
+  always @(posedge fb) fb_edges++;
+
+  always @(negedge clock)
+    if (event_ps >= 0.0) begin
+      if (!edge_offset_taken) begin
+        edge_offset = fb_edges - reference_edges;
+        edge_offset_taken = 1'b1;
+      end
+      slipped = fb_edges - reference_edges - edge_offset;
+      if (slipped < 0) slipped = -slipped;
+      if (slipped > most_slipped) most_slipped = slipped;
+    end
+
   // REGISTER ACCESS
 
   // The testbench drives on the falling edge, clear of the logic's sampling edge.
@@ -269,6 +302,10 @@ module logic_bench_tb;
     windows_outside = 0;
     most_windows_outside = 0;
     peak_error_s = 0.0;
+    windows_after_event = 0;
+    last_window_outside = 0;
+    edge_offset_taken = 1'b0;
+    most_slipped = 0;
   endtask
 
   // RESULTS
@@ -293,6 +330,9 @@ module logic_bench_tb;
     observe("relock_time_s", seconds(relock_ps, event_ps));
     observe("windows_outside_after_event", most_windows_outside);
     observe("peak_error_after_event_s", peak_error_s);
+    observe("last_window_outside_after_event", last_window_outside);
+    observe("windows_after_event", windows_after_event);
+    observe("slipped_cycles_after_event", most_slipped);
     observe("locked", locked);
     observe("lost", lost);
     observe("cal_fail", cal_fail);
