@@ -179,6 +179,13 @@ echo "divider_fmax_ghz = $&fmax"
 echo "divider_fmin_ghz = $&fmin"
 echo "divider_power_mw = $&power"
 echo "fb_release_cycles = $&released"
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "divider_cpu_s = $&cpu"
 .endc
 
 .end

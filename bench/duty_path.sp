@@ -334,6 +334,12 @@ echo "path_delay_trim_spread_ps = $&path_delay_trim_spread_ps"
 echo "load_edge_rise_ps = $&load_edge_rise_ps"
 echo "load_edge_fall_ps = $&load_edge_fall_ps"
 echo "path_power_mw = $&path_power_mw"
-rusage time
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "duty_path_cpu_s = $&cpu"
 .endc
 .end

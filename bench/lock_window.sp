@@ -227,6 +227,13 @@ echo "vlow_threshold_v = $&vlow_threshold_v"
 echo "vhigh_threshold_v = $&vhigh_threshold_v"
 echo "lock_detect_power_mw = $&lock_detect_power_mw"
 echo "pd_current_ua = $&pd_current_ua"
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "lock_window_cpu_s = $&cpu"
 .endc
 
 .end

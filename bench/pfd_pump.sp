@@ -303,5 +303,12 @@ echo "ring_fund_ua = $&ring_fund_ua"
 echo "ring_ghz = $&ring_ghz"
 echo "kv_ghz_per_v = $&kv_ghz_per_v"
 echo "kf_ghz_per_ma = $&kf_ghz_per_ma"
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "pfd_pump_cpu_s = $&cpu"
 .endc
 .end

@@ -230,5 +230,12 @@ echo "dummy_offset_low_mv = $dummy_low"
 echo "dummy_offset_high_mv = $dummy_high"
 echo "ring_spur_low_dbc = $spur_low"
 echo "ring_spur_high_dbc = $spur_high"
+
+* CPU TIME
+* The shell execs cat, so the parent of cat is ngspice itself.
+set self_stat = ( `exec cat /proc/self/stat` )
+set ngspice_stat = ( `cat /proc/$self_stat[4]/stat` )
+let cpu = ($ngspice_stat[14] + $ngspice_stat[15])/100
+echo "phase_hit_cpu_s = $&cpu"
 .endc
 .end

@@ -36,7 +36,7 @@ in ``signoff/pending`` until it is.
      - ``lock_detect`` integrates the phase error over 64 cycles and compares it with a window. Lock needs two
        windows inside, loss of lock four windows outside or a count off by two.
      - ``lock_window`` rows ``lock_window_high`` and ``lock_window_low``, ``logic_bench`` cases ``phase_hit_50ps``, ``supply_tone_*`` and ``reference_step_*``
-     - partly (cell covered without mismatch, the 1 % reference step case misses)
+     - partly (cell covered without mismatch; the 1 % step case is a listed miss, and ``reference_follow_1pct`` passes)
    * - 3
      - Counting fb for 32 cycles resolves 3.1 %, coarser than the 6 % top band step, so the search could pick a
        band 9 % away and hunt without end. An end band set cal_fail although 5.0 GHz was reachable.
@@ -237,7 +237,7 @@ in ``signoff/pending`` until it is.
        measures K_f at three N, and shares a supply deck. The short benches run with fewer events and coarser
        steps where their figures hold. The whole CI is held to 150 CPU-minutes by its ``times`` line.
      - the ``times`` line of the clean-clone CI run, the README's CPU table
-     - STATUS_R10
+     - covered (117 CPU-minutes and 30 minutes on 8 cores in the clean-clone CI run; ``loop_model`` 577 to 621 CPU-s a corner, ff 3 % over the 600 s aim)
    * - R11
      - ``closed_loop`` at ss stopped at its own settling check, because the bias took about 9 ns to start and
        vtail still moved 2.3 mV before the release at 11.5 ns. At ff the first preset run had no initial
@@ -248,7 +248,7 @@ in ``signoff/pending`` until it is.
        runs ten cycles of the transistor loop started in lock.
      - ``lock_corner`` rows ``lock_every_corner``, ``lock_count`` and ``lock_correction``, ``make lock
        CORNER=ss`` and ``CORNER=ff``
-     - STATUS_R11
+     - covered (``lock_corner`` meets its three rows at tt, ss and ff, and the whole loop locks at ss, -3.93 ps; at ff the whole loop stopped on the time step and is listed)
    * - R12
      - lock_typical was read on the integral tail. The error returned by about 0.05 ps a cycle, so the mean of
        the last ten of 24 cycles was not the final error, and nothing printed said so.
@@ -256,7 +256,7 @@ in ``signoff/pending`` until it is.
      - ``closed_loop`` prints the drift over its last ten cycles and the model's final error from the same
        start. The settling run of ``lock_corner`` goes on until the error moves less than 0.02 ps a cycle.
      - ``closed_loop`` figures beside ``model_agreement``, ``lock_corner``
-     - STATUS_R12
+     - covered (drift +0.051 ps a cycle and the model's final -0.18 ps beside -3.55 ps at tt)
    * - R13
      - ``logic_bench`` and the pump table ran on the committed parameter files, and nothing compared them with
        what CI measured, so a changed cell left both stale with every row green.
@@ -264,13 +264,13 @@ in ``signoff/pending`` until it is.
      - ``loop_model`` prints the largest relative change of a measured key from the committed file, and the
        number of table entries that its parameters would change.
      - own rows ``params_fresh`` and ``pump_table_fresh``
-     - STATUS_R13
+     - covered (0.00 % and no changed entry at tt, ss and ff)
    * - R14
      - ``phase_hit`` parked its ring in band 16 while its codes were those of band 22 at N = 16.
      - minor
      - The ring runs in band 22, and the unit test checks the band and both codes against the table.
      - own row ``phase_hit``
-     - STATUS_R14
+     - covered (0.05, 0.05 and 0.12 ps at tt, ss and ff in band 22)
    * - R15
      - The case ``reference_step_1pct`` expected ``lost``, but the loop follows a 1 % step with at most one
        window outside and no slipped cycle, which is the wanted behaviour.
@@ -279,4 +279,4 @@ in ``signoff/pending`` until it is.
        asks that the step is followed without ``lost`` or a slipped cycle, with the lock flag held and
        ``inside`` back by the third window.
      - ``logic_bench``
-     - STATUS_R15
+     - covered (``failures`` 0 with one listed miss)

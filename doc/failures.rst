@@ -136,6 +136,77 @@ Time step halved at code 13 (open)
   cycle 20, so the time step still moves the settled error by more than 0.5 ps, although both runs meet the
   row. A run at 0.75 ps takes about three hours of one core. Seen in a hand run of ``closed_loop`` at tt.
 
+Time step halved with the pump on the tail current (open)
+  The landed bench, with codes 12 and 3 in band 22, was run by hand at a 1.5 ps step. Its first comparison
+  read 19.5 ps as in CI, the error undershot to -3.46 ps at cycle 19, and the mean over cycles 15 to 24 was
+  -3.42 ps, against -2.68 ps at 3 ps in the last clean-clone CI run. The two part by 0.74 ps, as with the
+  fixed pump, so the step still moves the settled error by more than 0.5 ps while both meet the row. The run
+  took 3,384 CPU-s. Seen in a hand run of ``closed_loop`` at tt with ``--step 1.5p``.
+
+Release before the bias settles at ss
+  At ss the bias takes about 9 ns to start, and vtail still moved 2.3 mV in the 2 ns before the release at
+  11.5 ns, so the bench stopped at its own settling check. The counter is now released at 15.5 ns at ss, where
+  vtail moves 0.44 mV in that window, and the check is kept. The loop then locks at ss with a first error of
+  22.8 ps, an undershoot and -3.93 ps over the last ten cycles, at 2.01 mW. Seen in ``closed_loop`` at ss
+  (``signoff sim``).
+
+No operating point at ff in the preset search
+  The reduced top's first run at ff stopped with too small a time step at the first time point, at
+  ``xtop.xpfd.ref_top``. A 10 Gohm shunt on every node in place of 1 Tohm lets it converge, as in the ring's
+  own benches. Seen in ``closed_loop`` at ff.
+
+Whole loop at ff (open)
+  With the start mended the whole top at ff still stopped on a too-small step: at 3 ps in the release run at
+  5.7 ns, at 2 ps in the loop run at 6.3 ns and again at 17.5 ns (the second reference edge after the
+  release), and at 1.5 ps in the pulse deck at 6.0 ns. A 1 Gohm shunt, 100 ohm in series with the reference
+  and rstb sources, and shifting every reference edge by 0.37 ps did not help. At 1.9 ps, hand runs got
+  through the release run, the pulse deck and the loop's first 25 ns, so the bench now runs ff at 1.9 ps, but
+  a whole run there has not been made. Seen in ``closed_loop`` at ff and in hand decks of its runs.
+
+Lock at every corner
+--------------------
+
+Each of these was seen in ``lock_corner`` while it was built, at the corner named.
+
+Internal nodes at a uic start
+  Starting the ten transistor cycles with ``uic`` from an operating point threw vtail to 0.82 V at the first
+  step, and it still moved 4 mV in the check window, because BSIM-CMG's internal nodes take no initial value
+  and start at 0 V. The run now solves its first time point with every external node held at its operating
+  value. With the divider's nodes free that point was singular, so they are held at 0 V as well. tt.
+
+Step collapse in the settling run
+  With the largest step at 7 to 10 ps the settling run stopped at the detector's events ("trouble with node
+  ref_mid"), and gear, tighter tolerances, breakpoints and KLU did not help. 4 ps failed at ff. The run uses
+  3 ps at every corner.
+
+Cost of a fixed settling run
+  A fixed run of 120 cycles cost 501 CPU-s at tt. The run now pauses every five cycles and stops once the error
+  moves less than 0.02 ps a cycle over ten cycles. The pause notes that ngspice prints tripped the log check,
+  so they are counted against its "condition met" lines and removed before the check. tt.
+
+Correction sign from pulse widths
+  The first cut read the correction from the up and dn widths at half supply and gave 0 at tt (-14.4 ps for a
+  +4.9 ps error), because the detector's drivers cross half supply at different points on purpose. The sign is
+  now read from the proportional pump's net charge into vring and the charge into Cint. tt.
+
+Reference driver delay
+  After the release moved to 3.0 ns the calibration edge of the reference fell before time zero, and the
+  driver's delay read about 200 ps. The calibration edge sits at 0.3 ns. tt.
+
+No operating point at ff
+  The operating point turned to NaN at ff with 1 Tohm shunts. 10 Gohm shunts fix it and leak about 33 pA from
+  vint, about 0.01 ps of static error. A settling run that aborted there then paused without end, so the run
+  now stops when the transient makes no progress, and the log check fails the bench.
+
+Rounded reference edges
+  The settling errors jumped by 0.023 ps at 100 ns, because the reference times were written with six
+  decimals and edges past 100 ns were rounded to 0.1 ps. They are written with nine. tt and ss.
+
+Settling figure and time step (open)
+  At tt the settled error read -1.41 ps at cycle 22 with a 5 ps step and -1.53 ps at cycle 51 with 3 ps, and the
+  undershoot deepened from -1.44 to -2.46 ps. The run at half of 3 ps has not been made, so the figure is not
+  yet shown to hold for the step.
+
 Loop rows of the model
 ----------------------
 
@@ -205,24 +276,44 @@ Linearity, attempt 3 at ``prop_linearity`` (open)
   dn pulses at vint 0.45 V are what is left. Seen in ``loop_model`` at the three corners and in hand runs of
   its pulse decks with each pump variant.
 
+Cost of the loop model
+  The bench took 33 CPU-minutes a corner. Five measured bands a vint with a fit of the period linear in the
+  band code (worst residual 0.59 to 0.66 %), K_f at three N, one supply deck fewer and KLU bring it to 350 to
+  470 CPU-s on this machine. Tried and not kept:
+
+  - a 3 ps step in the pulse decks, which aborted at ff with too small a step at vring;
+  - a 4 ps step, which moved the 20 ps dn shift at vint 0.20 V by -0.35 ps, and 5 ps, which aborted at tt;
+  - events 2.1 ns apart in place of 2.4, which raised g for the 20 ps up pulse at vint 0.20 V by 8 %;
+  - two supply runs serving as each other's reference, which moved the vring pole to 1202 MHz or the replica
+    pole to 692 MHz by which step came first;
+  - a 1 ns window for the vring step, which read its pole as 1263 MHz against 1455 MHz.
+
+  Seen in ``loop_model`` at tt, ss and ff (``signoff sim``) and in hand decks of its runs.
+
 vint outside its range while locked
   A 25 % reference step left the loop locked while vint ran past 0.45 V, and the model's range assertion fired
   3,815 times, because vlow and vhigh were ignored while locked and only three windows fell outside. Lock is
   now also lost when vlow or vhigh holds for four cycles, which restarts the search in another band. Seen in
   ``logic_bench`` case ``reference_step_25pct``.
 
-A 1 % reference step does not set lost (open)
+A 1 % reference step does not set lost (listed miss)
   The loop tracks a 1 % step with a peak error of about 100 ps, and at most one 64-cycle window reads outside,
   so neither loss rule fires and the case misses. The case asks for a loss that the reviewed loss rules
   (a count off by two, four windows outside) exclude for a step the loop can follow. We keep the rules: the
   loop follows the step without slipping a cycle, the ring stays at N times the new reference, and a band
-  search there would stop the clock for nothing. The case stays in as a listed miss. Seen in ``logic_bench``.
+  search there would stop the clock for nothing. The case stays in as a listed miss, printed apart from the
+  failures, and the case ``reference_follow_1pct`` asks for the wanted behaviour. Seen in ``logic_bench``.
 
 Proportional path
 -----------------
 
 Each of these was seen in development runs of ``phase_hit`` or of hand decks of the detector and pumps with
 vring held by a source.
+
+Coarser steps in the short benches
+  A 3 ps step in ``phase_hit`` moved the hit at ff by 0.15 ps, where the ring runs at 7.5 GHz with under 50
+  steps a cycle, and a 3 ps step in ``pfd_pump`` moved the spur by 0.5 dB and turned the static offset's sign
+  at tt. Both keep 2 ps. Seen in hand copies of the two benches.
 
 Phase hit at zero error
   One detector event at zero phase error moved the ring by -1.69 ps at tt, and 20 ps of skew moved it by
@@ -280,6 +371,11 @@ Proportional gain below the design (open)
 
 Ring and bias
 -------------
+
+Temperature left at 25 C in the drift runs
+  ``option temp`` set before ``reset`` ran the drift points at 25 C, because reset restores the deck's
+  temperature. The option now follows the reset, and every drift run reads a thermometer resistor and stops
+  with an error when it does not read the temperature asked for. Seen in hand copies of ``ring_bands`` at tt.
 
 Restorer coupling corner too close to the ring frequency
   At ff in band 0 the taps read 71 and 18 % duty and p0 read 5.58 GHz instead of 2.87 GHz. The feedback
@@ -339,7 +435,7 @@ Lock detector
 Simulation cost of a 64-cycle window
   One 64-cycle window took 10.5 minutes at a 2 ps step, and larger steps stopped with "timestep too small"
   because bare inverter outputs switched in under a picosecond. 1 fF on those outputs, abstol = 1e-9 and a
-  4 ps step fixed the step collapse. The bench compresses each window to 16 cycles with four times the
+  4 ps step fixed the step collapse. The bench compresses each window to 8 cycles with eight times the
   pulse widths, which leaves the same charge on the capacitors. Seen in ``lock_window`` at tt.
 
 Metastable latches at the operating point
