@@ -237,7 +237,7 @@ in ``signoff/pending`` until it is.
        measures K_f at three N, and shares a supply deck. The short benches run with fewer events and coarser
        steps where their figures hold. The whole CI is held to 150 CPU-minutes by its ``times`` line.
      - the ``times`` line of the clean-clone CI run, the README's CPU table
-     - covered (117 CPU-minutes and 30 minutes on 8 cores in the clean-clone CI run; ``loop_model`` 577 to 621 CPU-s a corner, ff 3 % over the 600 s aim)
+     - covered (92.9 CPU-minutes and 27 minutes on 8 cores in the last clean-clone CI run, 117 in the run before it; ``loop_model`` 370 to 391 CPU-s a corner, and 577 to 621 in the run before)
    * - R11
      - ``closed_loop`` at ss stopped at its own settling check, because the bias took about 9 ns to start and
        vtail still moved 2.3 mV before the release at 11.5 ns. At ff the first preset run had no initial

@@ -37,7 +37,7 @@ python3 -m pip install -r requirements.txt && make lock    # main job: the whole
 bash .ci/run                                               # the tests: unit tests and the whole signoff run
 ```
 
-`make lock` runs the `closed_loop` bench at tt (about 35 minutes of one core) and plots its lock transient.
+`make lock` runs the `closed_loop` bench at tt (20 to 32 minutes of one core) and plots its lock transient.
 `make lock CORNER=ss` (or `ff`) runs the same bench at that corner outside CI and leaves its plot in the run
 folder.
 
@@ -114,7 +114,7 @@ The same run takes the band's slope from the preset, g for 20 ps up and dn pulse
 (2.63 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
 lists which). The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from
 the transistors' by at most 1.25 ps, 6.25 % of the step, at the third comparison, and over the last ten cycles it
-reads −2.68 ps. Run on for 400 cycles it settles to −0.18 ps, which is where the transistor loop is heading.
+reads −2.68 ps. Run on for 400 cycles, the model settles to −0.18 ps.
 
 Halving the time step to 1.5 ps in a hand run of the bench as it stood before this change (same band and codes,
 first comparison 19.5 ps) read −3.42 ps over the last ten cycles, against −2.68 ps at 3 ps in the CI run of the
@@ -124,8 +124,9 @@ differences are 0.74 ps, more than the 0.5 ps that would show the figure converg
 
 ### Lock at every corner
 
-The whole transistor loop costs about 30 CPU-minutes at one corner, so CI runs it at tt alone and shows lock at
-every corner with the bench `lock_corner`, in two runs.
+The whole transistor loop costs 20 to 32 CPU-minutes for its 24 cycles, and running it until the error moves
+less than 0.02 ps a cycle (50 or more cycles) would take about an hour of one core at each corner. CI therefore
+runs it at tt alone and shows lock at every corner with the bench `lock_corner`, in two runs.
 
 - Settling run. The detector, both pumps with Cint and the bias are transistors. The ring is
   `ring_behavioural` in `bench/ring_behavioural.sp`: its three tail devices and the restorers' header stay
@@ -151,7 +152,7 @@ every corner with the bench `lock_corner`, in two runs.
 | settled phase error, cycle at which it settled | −1.53 ps, 51 | −2.98 ps, 28 | −1.27 ps, 53 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.91, −2.06 ps | 6.00, −6.10 ps | 4.92, −1.74 ps |
-| CPU: fit, probe, settling, ten cycles | 64, 44, 279, 296 s | 60, 35, 199, 272 s | 67, 51, 314, 290 s |
+| CPU: fit, probe, settling, ten cycles | 35, 27, 251, 234 s | 30, 22, 160, 223 s | 42, 26, 258, 253 s |
 
 At ss the settling test fires at the bottom of the undershoot, where the integral tail returns at only 0.002 to
 0.003 ps a cycle, so the figure is on the large side. The ten cycles at ss are not cleanly in lock: after the
@@ -168,25 +169,27 @@ the bench now uses 1.9 ps at ff, and the whole run is listed as open.
 
 ### Bench run times
 
-The closed loop sets the length of a CI run, since it runs on one core for about 45 minutes while the other
-benches share the rest of the machine. The last `.ci/run` on a clean clone took 62 minutes on 8 cores, 3,147 s of
-it in the spec check and 562 s in the faults check, and 246 CPU-minutes in all (the `times` line at its end). That
-is over the three core-hours that CI aims at. Most of the rise comes from the fault `prop_unit_halved`, which
-runs `loop_model` again at the three corners, about 65 CPU-minutes. The CPU time of single runs, from ngspice's
-own count where the bench prints it:
+The last `.ci/run` on a clean clone with an empty HOME took 27 minutes on 8 cores, 1,286 s of it in the spec
+check and 137 s in the faults check, and 92.9 CPU-minutes in all (the `times` line at its end), so a 2-core
+machine needs about 50 minutes. The run before it, of the same benches on the same machine, took 117 CPU-minutes,
+and single counts move by up to a third with the load. The closed loop at tt sets the length of a run, since it
+runs on one core for about 20 minutes while the other benches share the rest of the machine. The fault
+`prop_unit_halved` runs `loop_model` again at the three corners. The CPU of each run in that CI run, from the
+bench's own count (the process's user and system time for the decks, ngspice's count summed over the runs for
+the scripts):
 
-| bench | CPU of one run | source |
-|---|---|---|
-| ring_bands | 186 to 237 s at tt | `signoff sim` at tt while other runs shared the machine |
-| divider | 223 s wall at tt | `signoff sim` at tt, two benches at once |
-| lock_window | 164 s at tt, 133 s at ss, 131 s at ff | `signoff sim` |
-| duty_path | 133 s at tt, 121 s at ss, 183 s at ff | `.ci/run` |
-| phase_hit | 9.6 min wall at tt, 6.9 at ss, 9.6 at ff | `signoff sim`, three runs at once |
-| pfd_pump | 5.6 min wall at tt | `signoff sim` |
-| closed_loop | 2,583 s at tt: 331 s preset search and 2,253 s release and loop runs | `.ci/run`, ngspice's count |
-| loop_model | 1,310 s at tt, 1,370 s at ss, 1,391 s at ff, three ngspice runs at a time, and 1,984 to 2,048 s in `.ci/run` on the busy machine | `signoff sim` with the pump's earlier driver sizes, ngspice's count |
-| logic_bench | 40 s, Verilator build included | hand run |
-| logic_reset | about 5 s | hand run |
+| bench | tt | ss | ff | where it goes |
+|---|---|---|---|---|
+| ring_bands | 136 s | 140 s | 129 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 87 s | 61 s | 70 s | |
+| phase_hit | 143 s | 140 s | 175 s | |
+| divider | 85 s | 102 s | 94 s | |
+| lock_window | 49 s | 46 s | 45 s | |
+| duty_path | 37 s | 38 s | 62 s | |
+| loop_model | 386 s | 370 s | 391 s | pulse decks 229 to 241 s, bands 53 to 59 s, supply 49 to 57 s, K_f 31 to 37 s |
+| lock_corner | 547 s | 435 s | 579 s | settling 160 to 258 s, ten cycles 223 to 253 s, fit and probe 52 to 69 s |
+| closed_loop | 1,146 s | | | loop 912 s, release 162 s, preset with the pulse deck 69 s, model 4 s |
+| logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
 
@@ -214,11 +217,11 @@ corners reaching N in that band need, and an entry that no corner reaches takes 
 - Ring frequency in bands 0, 8, 16, 24 and 31 at vint = 0.20, 0.325 and 0.45 V, from five settled periods at
   one time step, with the taps loaded as in the top. Every other band comes from the ring's law, a period
   linear in the band code, fitted at each vint. The bench prints the fit's worst miss on the measured bands
-  (`band_fit_residual_pct`) and fails above 1.5 %. On a sweep of all 32 bands the law missed by at most
-  0.86 %, and a constant ratio per band by 4.3 % or more.
+  (`band_fit_residual_pct`) and fails above 1.5 %. On the earlier bench's sweeps of all 32 bands the law
+  missed by at most 0.86 %, and a constant ratio per band by 4.3 % or more.
 - K_f from a small current step into vring at the lock points of N = 16 and of the N with the lowest and the
   highest lock vint. Every other N takes K_v at its lock point times the measured K_f/K_v, interpolated in vint,
-  which held within about 1.5 % over every N on a full tt sweep.
+  which held within about 1.5 % over every N in the earlier bench's tt parameters.
 - The phase moved by the ring per proportional pulse of 20, 50, 100 and 200 ps, up and down, at both vint ends,
   as a fraction g of the pulse width. The loop takes K_P = g · f_ring, scaled by K_f/f to each N.
 - The integral pump's unit currents at three vint values, Cint, the replica and vring poles, the detector's
@@ -252,7 +255,7 @@ by `loop_model`. They enter the parameter files as design values, marked as such
 | vring at vint 0.20 and 0.45 V, V | 0.335, 0.420 | 0.326, 0.445 | 0.340, 0.416 |
 | vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.280 | 0.339, 0.220 | 0.395, 0.319 |
 | worst miss of the band fit on the measured bands | 0.66 % | 0.59 % | 0.61 % |
-| CPU, s (ngspice's count, machine shared with the rest of CI) | 597 | 577 | 621 |
+| CPU, s (ngspice's count, machine shared with the rest of CI) | 386 | 370 | 391 |
 
 The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
 then changes by 1.14 to 1.16 at tt and 1.2 to 1.7 at ss across the vint range, against about 2 at tt and up to
