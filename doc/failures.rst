@@ -204,8 +204,10 @@ Rounded reference edges
 
 Settling figure and time step (open)
   At tt the settled error read -1.41 ps at cycle 22 with a 5 ps step and -1.53 ps at cycle 51 with 3 ps, and the
-  undershoot deepened from -1.44 to -2.46 ps. The run at half of 3 ps has not been made, so the figure is not
-  yet shown to hold for the step.
+  undershoot deepened from -1.44 to -2.46 ps. The CI run's settling deck rerun by hand at 1.5 ps undershoots to
+  -3.02 ps, and its settling test fires at the bottom of the undershoot, at cycle 26 and -2.93 ps. At cycle 26 the
+  3 ps and 1.5 ps runs differ by 0.81 ps, so the figure still moves with the step, as in ``closed_loop``. Both
+  meet the row. Each run took about 185 CPU-s. Seen in hand runs of the settling deck of ``lock_corner`` at tt.
 
 Loop rows of the model
 ----------------------

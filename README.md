@@ -157,8 +157,9 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
 At ss the settling test fires at the bottom of the undershoot, where the integral tail returns at only 0.002 to
 0.003 ps a cycle, so the figure is on the large side. The ten cycles at ss are not cleanly in lock: after the
 probe's −0.19 % correction of vint the ring runs slightly fast, and the error drifts to −6.1 ps by the tenth
-cycle, with the right count and sign. The settling figure moves with the time step (−1.41 ps at 5 ps and −1.53 ps
-at 3 ps at tt, in development runs), and the run at half of 3 ps has not been made, so that check is listed.
+cycle, with the right count and sign. The settling figure moves with the time step. The CI run's settling deck at tt,
+rerun by hand at 1.5 ps, undershoots to −3.02 ps against −2.46 ps and settles at cycle 26 at −2.93 ps against
+cycle 51 at −1.53 ps, so the step is listed in `signoff/pending` with that of `closed_loop`.
 
 The whole transistor loop also ran outside CI at ss with `make lock CORNER=ss`: band 27, codes 12 and 3, first
 comparison 22.9 ps, −3.93 ps over the last ten cycles with a drift of −0.025 ps a cycle, 2.01 mW, and the model
