@@ -248,7 +248,7 @@ in ``signoff/pending`` until it is.
        runs ten cycles of the transistor loop started in lock.
      - ``lock_corner`` rows ``lock_every_corner``, ``lock_count`` and ``lock_correction``, ``make lock
        CORNER=ss`` and ``CORNER=ff``
-     - covered (``lock_corner`` meets its three rows at tt, ss and ff, and the whole loop locks at ss, -3.93 ps; at ff the whole loop stopped on the time step and is listed)
+     - covered (``lock_corner`` meets its three rows at tt, ss and ff, and the whole loop locks at ss, -3.93 ps, and at ff, -3.71 ps at a 1.9 ps step)
    * - R12
      - lock_typical was read on the integral tail. The error returned by about 0.05 ps a cycle, so the mean of
        the last ten of 24 cycles was not the final error, and nothing printed said so.

@@ -155,13 +155,14 @@ No operating point at ff in the preset search
   ``xtop.xpfd.ref_top``. A 10 Gohm shunt on every node in place of 1 Tohm lets it converge, as in the ring's
   own benches. Seen in ``closed_loop`` at ff.
 
-Whole loop at ff (open)
+Whole loop at ff
   With the start mended the whole top at ff still stopped on a too-small step: at 3 ps in the release run at
   5.7 ns, at 2 ps in the loop run at 6.3 ns and again at 17.5 ns (the second reference edge after the
   release), and at 1.5 ps in the pulse deck at 6.0 ns. A 1 Gohm shunt, 100 ohm in series with the reference
   and rstb sources, and shifting every reference edge by 0.37 ps did not help. At 1.9 ps, hand runs got
-  through the release run, the pulse deck and the loop's first 25 ns, so the bench now runs ff at 1.9 ps, but
-  a whole run there has not been made. Seen in ``closed_loop`` at ff and in hand decks of its runs.
+  through the release run, the pulse deck and the loop's first 25 ns, so the bench now runs ff at 1.9 ps. The
+  whole run there then locked at -3.71 ps over the last ten cycles with 2.86 mW. Seen in ``closed_loop`` at ff
+  (``make lock CORNER=ff``) and in hand decks of its runs.
 
 Lock at every corner
 --------------------

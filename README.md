@@ -163,10 +163,10 @@ cycle 51 at −1.53 ps, so the step is listed in `signoff/pending` with that of 
 
 The whole transistor loop also ran outside CI at ss with `make lock CORNER=ss`: band 27, codes 12 and 3, first
 comparison 22.9 ps, −3.93 ps over the last ten cycles with a drift of −0.025 ps a cycle, 2.01 mW, and the model
-on the same step within 9.42 % (1,901 CPU-s, `signoff sim` of `closed_loop` at ss). At ff it has not run through.
-It stopped on a too-small time step at 3 ps (release run), at 2 ps (loop run, 6.3 and 17.5 ns) and at 1.5 ps
-(pulse deck). At 1.9 ps hand runs got through the release run, the pulse deck and the first 25 ns of the loop, so
-the bench now uses 1.9 ps at ff, and the whole run is listed as open.
+on the same step within 9.42 % (1,901 CPU-s, `signoff sim` of `closed_loop` at ss). At ff, with `make lock
+CORNER=ff` at a 1.9 ps step, it ran in band 13 with codes 11 and 3: first comparison 19.8 ps, −3.71 ps over the
+last ten cycles with a drift of +0.084 ps a cycle, 2.86 mW, and the model within 7.76 % (1,666 CPU-s). At ff the
+whole top stopped on a too-small time step at 3, 2 and 1.5 ps, so the bench uses 1.9 ps there.
 
 ### Bench run times
 
