@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 import measure
-from loop_model import BenchError, environment, phase_shifts, pulse_overlap, read_pump_table, run
+from loop_model import BenchError, environment, phase_shifts, pulse_overlap, read_params, read_pump_table, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6
@@ -349,37 +349,6 @@ def band_guess(params, n):
     return max(slower) if slower else 0
 
 
-def read_model_params(path):
-    """The keys of a model parameter file in file order, the corner as text and every other value a float."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error})") from None
-    params = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise BenchError(f"{path}:{number} is not 'name value'")
-        name, text = fields
-        if name in params:
-            raise BenchError(f"{path}:{number} repeats {name}")
-        if name == "corner":
-            params[name] = text
-            continue
-        try:
-            params[name] = float(text)
-        except ValueError:
-            raise BenchError(f"{path}:{number} value of {name} is not a number") from None
-        if not np.isfinite(params[name]):
-            raise BenchError(f"{path}:{number} value of {name} is {text}")
-    if "corner" not in params:
-        raise BenchError(f"{path}: no corner line")
-    return params
-
-
 def check_vint(vint, where):
     if not VINT_RANGE[0] <= vint <= VINT_RANGE[1]:
         raise BenchError(f"{where} needs vint = {vint:.3f} V, outside the usable range {VINT_RANGE[0]} to {VINT_RANGE[1]} V")
@@ -669,7 +638,7 @@ def main():
     n = divide_ratio()
     target = n * REFERENCE_HZ
     committed_path = MODEL_PARAMS / f"{env['corner']}.txt"
-    committed = read_model_params(committed_path)
+    committed = read_params(committed_path)
 
     found = search(env, n, arguments.step, guess=band_guess(committed, n), pulses=True)
     band, vint, slope, pulses = found["band"], found["vint"], found["slope"], found["pulses"]

@@ -11,10 +11,11 @@ import sys
 import numpy as np
 
 import measure
-from closed_loop import EDGE, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD, bits, check_vint
+import loop_model
+from closed_loop import (EDGE, FREQUENCY_TOLERANCE, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD, SETTLED_FREQUENCY,
+                         bits, check_vint)
 from loop_model import (
     RING_START,
-    TAPLOAD,
     BenchError,
     band_sources,
     check_log,
@@ -66,8 +67,6 @@ RELEASE_TIME = 3.0e-9
 CALIBRATION_EDGE = 0.3e-9
 CHECK_WINDOW = 2.0e-9
 VTAIL_DRIFT = 2e-3
-SETTLED_FREQUENCY = 5e-4
-FREQUENCY_TOLERANCE = 2e-4
 START_ERROR = 5e-12
 START_ERROR_RANGE = (1e-12, 10e-12)
 COUNT_CYCLES = 10
@@ -173,31 +172,8 @@ def quadratic_root(coefficients, target, low, high):
 
 # At ff the loop's operating point came out as NaN with rshunt at 1e12. 1e10 leaks
 # 33 pA from vint, about 0.01 ps of static error against the integral pump.
-OPTIONS = ".options method=trap rshunt=1e10"
-
-
-def deck(env, title, body, control, options=OPTIONS):
-    lines = [
-        f"bocquad lock_corner {title}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {BEHAVIOURAL}",
-        options,
-        "",
-        *TAPLOAD,
-        "",
-        *body,
-        "",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "set numdgt=12",
-        *control,
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def deck(env, title, body, control, klu=False):
+    return loop_model.deck(env, title, body, control, klu=klu, bench="lock_corner", includes=[BEHAVIOURAL])
 
 
 def rails(bits_list):
@@ -363,7 +339,7 @@ def settling_deck(env, setting, parameters, vint, phase, edges, stop):
         *settling_control(env, edges[0], stop),
         "wrdata settling.txt v(ref_pin) v(fb) v(vint) v(vring) v(up) v(dn)",
     ]
-    return deck(env, "settling", body, control, OPTIONS + " klu")
+    return deck(env, "settling", body, control, klu=True)
 
 
 def start_deck(env, setting, vint):

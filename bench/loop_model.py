@@ -277,14 +277,15 @@ def bits(value, width):
     return [(value >> position) & 1 for position in reversed(range(width))]
 
 
-def deck(env, title, body, control, klu=True):
+def deck(env, title, body, control, klu=True, bench="loop_model", includes=()):
     # ngspice starts with Sparse 1.3 here. KLU runs these decks about a quarter
     # faster to the same waveforms, but .noise fails with it, so a noise deck
     # passes klu=False.
     lines = [
-        f"bocquad loop_model {title}",
+        f"bocquad {bench} {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        *[f".include {path}" for path in includes],
         ".options method=trap rshunt=1e10" + (" klu" if klu else ""),
         "",
         *TAPLOAD,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from closed_loop import (BenchError, drift_per_cycle, model_params_text, parse_step_output,
-                         read_model_params, step_error_pct)
+                         step_error_pct)
 
 PS = 1e-12
 
@@ -103,10 +103,8 @@ def test_measured_keys_replace_the_committed_ones(tmp_path):
     path = tmp_path / "tt.txt"
     path.write_text("# generated\ncorner tt\nreset_width_s 3.5e-11\n# design value\nlock_window_s 3.3e-12\n")
     text = model_params_text(path, {"reset_width_s": 4e-11})
-    copy = tmp_path / "copy.txt"
-    copy.write_text(text)
-    params = read_model_params(copy)
-    assert params == {"corner": "tt", "reset_width_s": 4e-11, "lock_window_s": 3.3e-12}
+    keys = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
+    assert keys == [["corner", "tt"], ["reset_width_s", "4e-11"], ["lock_window_s", "3.3e-12"]]
 
 
 def test_a_measured_key_missing_from_the_committed_file_fails(tmp_path):
@@ -114,20 +112,6 @@ def test_a_measured_key_missing_from_the_committed_file_fails(tmp_path):
     path.write_text("corner tt\nreset_width_s 3.5e-11\n")
     with pytest.raises(BenchError):
         model_params_text(path, {"cint_f": 4e-12})
-
-
-@pytest.mark.parametrize("text", ["corner tt\ncint_f four\n", "corner tt\ncint_f 4e-12 5\n", "cint_f 4e-12\n",
-                                  "corner tt\ncint_f 4e-12\ncint_f 4e-12\n"])
-def test_garbled_parameter_file_fails(tmp_path, text):
-    path = tmp_path / "tt.txt"
-    path.write_text(text)
-    with pytest.raises(BenchError):
-        read_model_params(path)
-
-
-def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(BenchError):
-        read_model_params(tmp_path / "absent.txt")
 
 
 # PRESET SEARCH

@@ -138,8 +138,9 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
   The loop starts from the table's codes with a 20 ps error and runs, five cycles at a time, until the error
   moves less than 0.02 ps a cycle over ten cycles (at most 120 cycles). `settled_phase_error_ps` is the error
   then.
-- Ten cycles on transistors. The loop blocks (detector, both pumps, bias, ring, prescaler and counter) with
-  the top's tap loads and the lock detector's input gates start from an operating point with vint at its lock
+- Ten cycles on transistors. The loop blocks (detector, both pumps, bias, ring, prescaler and counter) run
+  with two-inverter loads in place of the dcc inputs on taps 1, 3, 5 and 7, the top's dummies on taps 0, 4 and 6,
+  and the lock detector's input gates. They start from an operating point with vint at its lock
   value. The counter is released at 3 ns, after checks that vtail moves at most 2 mV and the ring frequency at
   most 0.05 % in the 2 ns before, and the reference leads fb by 5 ps. `count_error` is the largest difference
   between the ring cycles counted between fb edges and N. `correction_sign` is 1 when, over the first three
