@@ -112,7 +112,9 @@ inside the bench's 0.02 % tolerance, so vint was not corrected, and the loop als
 The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.307 and
 0.251) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
 (2.63 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
-lists which). The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from
+lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
+is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
+The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from
 the transistors' by at most 1.25 ps, 6.25 % of the step, at the third comparison, and over the last ten cycles it
 reads −2.68 ps. Run on for 400 cycles, the model settles to −0.18 ps.
 
