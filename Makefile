@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 SIM := build/signoff/bocquad.sim
 
-.PHONY: test unit signoff lock tuning model-params pump-table clean
+.PHONY: test unit signoff lock tuning noise-plot model-params pump-table clean
 
 # CI
 test: unit signoff
@@ -49,6 +49,12 @@ tuning:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) ring_bands --corner $(CORNER)
 	python3 bench/plot_tuning.py $(SIM).ring_bands/spec/ring_bands/$(CORNER) doc/tuning_curves.png
+
+# The jitter row sits at ss, so the plot comes from a loop_model run there.
+noise-plot:
+	rm -f build/loop_model_ss/spec/loop_model/ss/budget.json
+	-signoff sim $(CONFIG) loop_model --corner ss --out build/loop_model_ss
+	python3 model/budget.py build/loop_model_ss/spec/loop_model/ss/budget.json --plot doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -22,8 +22,8 @@ VINT_RANGE = (0.20, 0.45)
 PHASE_STEP = 20e-12
 SUPPLY_RAMP = 200e-12
 RELEASE_TIME = 11.5e-9
-# The bias starts about 4 ns later at ss (vtail leaves 0.56 V only after 4 ns there),
-# so the counter is released later to keep the settling check.
+# The ring starts later at ss, so the counter is released later to keep the
+# settling check.
 RELEASE_TIMES = {"ss": 15.5e-9}
 # At ff the whole top stopped on a too-small step at 3 ps (release run, 5.7 ns) and at
 # 2 ps on a reference edge 1.6 ns after the previous one (loop run, 17.46 ns), and the
@@ -125,11 +125,14 @@ def deck(env, title, body, control, top=ROOT / "top" / "bocquad.sp", setting=Non
     return "\n".join(lines) + "\n"
 
 
-def power_up(vint):
-    """Supplies ramped from 0 V, every node but vint and the ring starting at 0 V.
+def power_up(vint, bias):
+    """Supplies ramped from 0 V, every node but vint, the bias and the ring starting at 0 V.
 
     ngspice has no noise to start a symmetric ring, so half of the ring's nodes
-    start 0.2 V up. vint is the preset voltage on Cint.
+    start 0.2 V up. vint is the preset voltage on Cint. From 0 V the replica
+    amplifier slews its 1 pF for about 15 ns and vtail still creeps after 20 ns,
+    so every node of the bias starts at its operating point (bias, by top-level
+    node name).
     """
     ramp = f"pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
     kick = " ".join(f"v(xtop.xring.n{k})={0.2 if k >= 4 else 0}" for k in range(8))
@@ -139,6 +142,7 @@ def power_up(vint):
         f"vdd_drive vdd_drive 0 {ramp}",
         f"vprop_en prop_en 0 {ramp}",
         f".ic v(xtop.vint)={vint:.6f} {kick}",
+        *[f".ic v({node})={value:.6f}" for node, value in sorted(bias.items())],
     ]
 
 
@@ -354,7 +358,7 @@ def check_vint(vint, where):
         raise BenchError(f"{where} needs vint = {vint:.3f} V, outside the usable range {VINT_RANGE[0]} to {VINT_RANGE[1]} V")
 
 
-def release(env, setting, vint, step, release_at=RELEASE_TIME):
+def release(env, setting, vint, bias, step, release_at=RELEASE_TIME):
     """Power-up and release of the whole top with the reference held low after the release.
 
     Gives the ring frequency over the last 2 ns before the release, the first fb
@@ -364,7 +368,7 @@ def release(env, setting, vint, step, release_at=RELEASE_TIME):
     name = "release"
     early = [release_at - (k + 1) * REFERENCE_PERIOD for k in range(2)]
     stop = release_at + REFERENCE_PERIOD
-    body = power_up(vint) + [reference_source(sorted(early)), release_source(release_at)]
+    body = power_up(vint, bias) + [reference_source(sorted(early)), release_source(release_at)]
     signals = "v(ref_pin) v(xtop.fb) v(xtop.tap1) v(xtop.up) v(xtop.dn) v(xtop.vtail)"
     control = [f"tran {step} {stop:.4e} uic", f"wrdata {name}.txt {signals}"]
     cpu = run(env, name, deck(env, name, body, control, setting=setting))
@@ -399,7 +403,7 @@ def release(env, setting, vint, step, release_at=RELEASE_TIME):
     return {"frequency": frequency, "first": edges[0], "ring": ring, "driver": delay, "cpu": cpu}
 
 
-def closed_loop(env, setting, vint, start, step, cycles, release_at=RELEASE_TIME):
+def closed_loop(env, setting, vint, bias, start, step, cycles, release_at=RELEASE_TIME):
     """The whole loop, the reference placed so that its first edge after the release leads fb by the step."""
     first_reference = start["first"] - PHASE_STEP - start["driver"]
     if first_reference - REFERENCE_PERIOD > release_at - 50e-12:
@@ -413,7 +417,7 @@ def closed_loop(env, setting, vint, start, step, cycles, release_at=RELEASE_TIME
     # reference edge into the held detector while the ring starts (6.26 ns) stopped
     # the run on a too-small step, at 2 ps as at 3 ps.
     edges = [edge for edge in edges if release_at - 1.5 * REFERENCE_PERIOD < edge < stop - REFERENCE_PERIOD / 2]
-    body = power_up(vint) + [reference_source(edges), release_source(release_at)]
+    body = power_up(vint, bias) + [reference_source(edges), release_source(release_at)]
     control = [
         f"tran {step} {stop:.4e} uic",
         "let supply = -i(vdd)",
@@ -424,6 +428,47 @@ def closed_loop(env, setting, vint, start, step, cycles, release_at=RELEASE_TIME
 
 
 # INTEGRAL PUMP UNIT
+
+# The bias's ports as the top names them
+BIAS_PORTS = {"vtail": "xtop.vtail", "nbias": "xtop.nbias", "pbias": "xtop.pbias", "vmid": "xtop.vmid"}
+
+
+def bias_point(env, vint):
+    """Operating point of the bias at vint, by the whole top's node names, and its CPU seconds."""
+    lines = [
+        "bocquad bias operating point",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        ".options rshunt=1e10",
+        f"vdd vdd 0 {env['vdd']:.6g}",
+        "xbias vint 0 vtail nbias pbias vmid vdd 0 bias",
+        f"vint_force vint 0 {vint:.6f}",
+        ".nodeset v(xbias.ncore)=0.22 v(xbias.pcore)=0.39 v(nbias)=0.4 v(pbias)=0.26",
+        ".control",
+        "op",
+        "print all",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    cpu = run(env, "bias_point", "\n".join(lines) + "\n")
+    values = {}
+    for line in (env["folder"] / "bias_point.log").read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if not match:
+            continue
+        node, value = match.group(1), float(match.group(2))
+        if node.startswith("xbias."):
+            values[f"xtop.{node}"] = value
+        elif node in BIAS_PORTS:
+            values[BIAS_PORTS[node]] = value
+    for node in ("xtop.xbias.ncore", "xtop.xbias.pcore", "xtop.vtail"):
+        if node not in values:
+            raise BenchError(f"bias_point.log gives no operating point for {node}")
+    if not 0.1 < values["xtop.vtail"] < env["vdd"]:
+        raise BenchError(f"vtail sits at {values['xtop.vtail']:.4f} V, off its working range")
+    return values, cpu
+
 
 def integral_unit(env, vint):
     """Up and dn current of the integral pump at code 1 into a forced vint, with the bias on the same vint, in A."""
@@ -649,7 +694,8 @@ def main():
     # path would take longer than the run to pull out, so vint is corrected from the
     # release run where the search missed the whole top. The ring's edges then move
     # in proportion to the time since the ring started, and the first fb edge with them.
-    start = release(env, setting, vint, arguments.step, release_at)
+    bias, cpu_bias = bias_point(env, vint)
+    start = release(env, setting, vint, bias, arguments.step, release_at)
     line = (start["frequency"], slope, vint)
     error = start["frequency"] / target - 1
     if abs(error) > FREQUENCY_TOLERANCE:
@@ -658,7 +704,7 @@ def main():
         start["first"] = start["ring"] + (start["first"] - start["ring"]) * start["frequency"] / target
     currents, cpu_unit = integral_unit(env, vint)
     image, cpu_build = build_model(env["folder"])
-    table, cpu_loop = closed_loop(env, setting, vint, start, arguments.step, arguments.cycles, release_at)
+    table, cpu_loop = closed_loop(env, setting, vint, bias, start, arguments.step, arguments.cycles, release_at)
 
     # TRANSISTORS
     threshold = env["vdd"] / 2
@@ -721,7 +767,7 @@ def main():
     print(f"model_settled_phase_error_ps = {np.mean(model[offsets.size - SETTLE_CYCLES:offsets.size]) * 1e12:.3f}")
     print(f"model_final_error_ps = {model_final * 1e12:.3f}")
     print(f"model_cpu_s = {cpu_unit + cpu_build + cpu_model:.1f}")
-    print(f"cpu_total_s = {found['cpu'] + start['cpu'] + cpu_loop + cpu_unit + cpu_build + cpu_model:.1f}")
+    print(f"cpu_total_s = {found['cpu'] + cpu_bias + start['cpu'] + cpu_loop + cpu_unit + cpu_build + cpu_model:.1f}")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,9 @@ CAP_CYCLES = 120
 PAUSE_CYCLES = 5
 
 # Ten cycles on transistors
-RELEASE_TIME = 3.0e-9
+# The replica loop takes about 2 ns to recover from the ring's start, so the
+# release waits for it and the check window covers the last 2 ns before it.
+RELEASE_TIME = 4.0e-9
 CALIBRATION_EDGE = 0.3e-9
 CHECK_WINDOW = 2.0e-9
 VTAIL_DRIFT = 2e-3

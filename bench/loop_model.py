@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
@@ -13,6 +14,7 @@ import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import budget  # noqa: E402
 import loop  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
@@ -35,11 +37,10 @@ BAND_FIT_LIMIT_PCT = 1.5
 # Ring gain runs
 INJECT = 40e-6
 VINT_STEP = 5e-3
-VDD_STEP = 10e-3
 START = 1.2e-9
 VINT_STEP_TIME = 2.0e-9
 REPLICA_WINDOW = 3.0e-9
-VRING_STEP_TIME = 2.6e-9  # after the pushing window
+VRING_STEP_TIME = 2.6e-9
 VRING_WINDOW = 2.0e-9
 
 # Proportional pulses
@@ -508,10 +509,9 @@ def gain_decks(env, points, five_ghz_band):
                        f"wrdata gain_{n}_{index}.txt {DIFFERENCES[0]} v(vring)"]
             jobs.append((f"gain_{n}_{index}", deck(env, f"ring gain at N = {n}", body, control)))
 
-    # Poles and supply pushing, 5 GHz band at mid vint
-    # The vring step runs 10 mV above the nominal supply, so its first periods
-    # give the pushing. Both steps are taken against a quiet reference, because a
-    # step that came first in the other run still moved the tail current.
+    # Poles, 5 GHz band at mid vint
+    # Both steps are taken against a quiet reference, because a step that came
+    # first in the other run still moved the tail current.
     mid = VINT["mid"]
     vint_step = pwl([(0, mid), (VINT_STEP_TIME, mid), (VINT_STEP_TIME + 10e-12, mid + VINT_STEP)])
     current = pwl([(0, 0), (VRING_STEP_TIME, 0), (VRING_STEP_TIME + 10e-12, INJECT)])
@@ -519,7 +519,7 @@ def gain_decks(env, points, five_ghz_band):
     cases = [
         ("supply_ref", dict(vint=f"{mid:.6g}"), VINT_STEP_TIME + REPLICA_WINDOW),
         ("supply_vint", dict(vint=vint_step), VINT_STEP_TIME + REPLICA_WINDOW),
-        ("supply_vring", dict(vint=f"{mid:.6g}", inject=current, supply=f"{vdd + VDD_STEP:.6g}"),
+        ("supply_vring", dict(vint=f"{mid:.6g}", inject=current),
          VRING_STEP_TIME + VRING_WINDOW),
     ]
     for name, options, stop in cases:
@@ -611,11 +611,6 @@ def read_gains(env, points):
     pushed = measure.read_table(folder / "supply_vring.txt")
     time, vring = step_difference(pushed, reference, "v(vring)")
     result["vring_pole_hz"] = 1 / (2 * math.pi * step_time_constant(time, vring, VRING_STEP_TIME))
-    f_ref, edges = window_frequency(reference)
-    f_supply, edges_supply = window_frequency(pushed)
-    if max(edges[-1], edges_supply[-1]) > VRING_STEP_TIME:
-        raise BenchError("the supply pushing window runs into the vring step")
-    result["kvdd_per_v"] = (f_supply / f_ref - 1) / VDD_STEP
     return result
 
 
@@ -1116,9 +1111,99 @@ def model_lock(params_path):
         raise BenchError(f"model run: {error}") from None
 
 
+# JITTER AND SUPPLY BUDGET
+
+def budget_runs(env, params, points, codes, cpu):
+    """Noise and supply pushing runs at the 5 GHz lock point, and what each block reads from them."""
+    import edge_noise
+    import loop_noise
+    import ring_noise
+    import supply_push
+
+    band, vint = points[16]
+    context = {"band": band, "vint": vint, "f0": 16 * REFERENCE_HZ, "f_ref": REFERENCE_HZ, "n": 16,
+               "params": params, "points": points, "prop_code": codes[0], "int_code": codes[1],
+               "reset_width_s": params["reset_width_s"]}
+    owners = {}
+
+    def stage(groups):
+        jobs = []
+        for owner, decks in groups:
+            owners.update((name, owner) for name, _ in decks)
+            jobs += decks
+        run_all(env, jobs, cpu)
+
+    # The ISF needs the ring's period, the edge kicks their reference runs, and
+    # the ring's noise decks the ISF run's waveforms, hence three stages.
+    stage([("ring_noise", ring_noise.period_decks(env, context)), ("edge_noise", edge_noise.decks(env, context)),
+           ("supply_push", supply_push.decks(env, context)), ("loop_noise", loop_noise.decks(env, context))])
+    context["reference"] = edge_noise.read_reference(env, context)
+    stage([("ring_noise", ring_noise.isf_decks(env, context)), ("edge_noise", edge_noise.decks(env, context))])
+    stage([("ring_noise", ring_noise.noise_decks(env, context))])
+
+    results = {"ring_noise": ring_noise.read(env, context), "loop_noise": loop_noise.read(env, context),
+               "edge_noise": edge_noise.read(env, context), "supply_push": supply_push.read(env, context)}
+    results["owners"] = owners
+    results["cpu"] = {owner: sum(seconds for name, seconds in cpu.items() if owners.get(name) == owner)
+                      for owner in ("ring_noise", "loop_noise", "edge_noise", "supply_push")}
+    return results
+
+
+def budget_inputs(env, gains, codes, results):
+    """What model/budget.py reads: the ring's gains, the loop at N = 16, the sources and the supply cases."""
+    params = gains.params
+    band, vint = gains.lock[16]
+    ring = {"f0": 16 * REFERENCE_HZ, "kf": params["kf_hz_per_a_16"], "kv": ring_gain(params, band, vint),
+            "cint": params["cint_f"], "f_r": params["vring_pole_hz"], "f_rep": params["replica_pole_hz"]}
+    sources = [source for block in ("ring_noise", "loop_noise", "edge_noise") for source in results[block]["sources"]]
+
+    # The vint ends run in the N = 16 band, so they take the loop of N = 16.
+    cases = []
+    for case in results["supply_push"]["ring_cases"]:
+        n = case["n"]
+        cases.append(dict(case, loop=gains.loop_params(n, gains.lock[n][0], *codes[n, gains.lock[n][0]])))
+    push = results["supply_push"]
+    delays = {"divider": push["divider_delay_s_per_v"], "tap": push["tap_delay_s_per_v"],
+              "output": push["output_delay_s_per_v"]}
+    return {"corner": env["corner"], "ring": ring, "loop": gains.loop_params(16, band, *codes[16, band]),
+            "sources": sources, "supply": {"cases": cases, "delays": delays}}
+
+
+def budget_report(inputs, results):
+    for block in ("ring_noise", "loop_noise", "edge_noise", "supply_push"):
+        for name, value in results[block]["figures"].items():
+            print(f"{name} = {value:.6g}")
+    by_source, total = budget.jitter(inputs["sources"], inputs["loop"], inputs["ring"])
+    for name, value in by_source.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_rms_ps = {total * 1e12:.4f}")
+    cases = [(case["name"], case, case["loop"]) for case in inputs["supply"]["cases"]]
+    deviation, worst, frequency = budget.supply_sweep(cases, inputs["supply"]["delays"])
+    print(f"supply_dj_pp_ps = {deviation * 1e12:.4f}")
+    print(f"supply_dj_worst_mhz = {frequency / 1e6:.3f}")
+    case = next(case for case in inputs["supply"]["cases"] if case["name"] == worst)
+    print(f"supply_dj_worst_n = {case['n']}")
+    print(f"supply_dj_worst_vint_v = {case['vint']:.4f}")
+    for block, seconds in results["cpu"].items():
+        print(f"cpu_{block}_s = {seconds:.1f}")
+    print(f"loop_model: jitter and supply figures are {budget.ESTIMATE}", file=sys.stderr)
+
+
+def json_ready(value):
+    if isinstance(value, dict):
+        return {str(key): json_ready(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [json_ready(item) for item in value]
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
 # MAIN
 
-def measure_blocks(env, cpu):
+def measure_blocks(env, cpu, table_path):
     """Every block measurement of the corner, as parameter-file values and side figures."""
     netlist = pathlib.Path(env["netlist"]).read_text()
     header = header_params(pathlib.Path(env["header"]).read_text())
@@ -1150,9 +1235,15 @@ def measure_blocks(env, cpu):
         params.update(gains)
         side[end] = extra
     params["reset_width_s"] = 0.5 * (side["low"]["overlap"] + side["high"]["overlap"])
-    for key in ["replica_pole_hz", "vring_pole_hz", "kvdd_per_v"]:
+    for key in ["replica_pole_hz", "vring_pole_hz"]:
         params[key] = side[key]
     params.update(ring_gains(params, points, {n: side[f"kf_measured_{n}"] for n in gain_targets(points)}))
+
+    # The model's supply tones use the pushing of the budget's N = 16 case.
+    codes = read_pump_table(table_path)[16, five_ghz_band]
+    side["budget"] = budget_runs(env, params, points, codes, cpu)
+    cases = {case["name"]: case for case in side["budget"]["supply_push"]["ring_cases"]}
+    params["kvdd_per_v"] = cases["n16"]["k_dc"]
     return params, side
 
 
@@ -1207,7 +1298,7 @@ def main():
 
     env = environment()
     cpu = {}
-    params, side = measure_blocks(env, cpu)
+    params, side = measure_blocks(env, cpu, arguments.output)
     params.update({f"prop_scale_{n}": scale for n, scale in Gains(params).scale.items()})
     params_path = env["folder"] / "params.txt"
     params_path.write_text(format_params(params, env["corner"]))
@@ -1233,6 +1324,11 @@ def main():
     print(f"lock_time_us = {lock_time:.4f}")
     print(f"lock_phase_error_ps = {lock_error:.4f}")
 
+    # JITTER AND SUPPLY BUDGET
+    inputs = budget_inputs(env, gains, read_pump_table(arguments.output), side["budget"])
+    (env["folder"] / "budget.json").write_text(json.dumps(json_ready(inputs), indent=1))
+    budget_report(inputs, side["budget"])
+
     # FRESH AGAINST COMMITTED
     fresh = read_params(params_path)
     committed = read_params(committed_params_path(env["corner"]))
@@ -1245,7 +1341,8 @@ def main():
 
     groups = {"bands": 0.0, "pump": 0.0, "gain": 0.0, "supply": 0.0, "prop": 0.0}
     for name, seconds in cpu.items():
-        groups[name.split("_")[0]] += seconds
+        if name not in side["budget"]["owners"]:
+            groups[name.split("_")[0]] += seconds
     for group, seconds in groups.items():
         print(f"cpu_{group}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")

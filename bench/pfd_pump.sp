@@ -39,7 +39,7 @@ Xload6 p6 vdd 0 tapload
 Xload7 p7 vdd 0 tapload
 
 * CODES
-* code 8 on the integral pumps and the static proportional pump, code 12 on the
+* code 8 on the integral pumps and the static proportional pump, code 11 on the
 * proportional pump of the locked path as in the loop, hold low, proportional
 * pump enabled, ring band 16
 vhigh high 0 {vdd}
@@ -61,7 +61,7 @@ Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 * proportional current is read across 10 ohm in front of the ring.
 Xpfd ref fb high up upb dn dnb vdd 0 pfd
 Xint up upb dn dnb nbias pbias high low low low low vmid vint vdd 0 pump_int
-Xprop up upb dn dnb nbias pbias vtail high high low low high vring_pump vdd 0 pump_prop
+Xprop up upb dn dnb nbias pbias vtail high low high high high vring_pump vdd 0 pump_prop
 Rvint vint vint_held 10
 vvint vint_held 0 0.325
 Rsense vring_pump vring 10

@@ -52,18 +52,19 @@ Cnbias nbias vss {50e-15*cap_scale}
 Cpbias pbias vdd {50e-15*cap_scale}
 
 * REPLICA LOOP
-* The amplifier holds vrep at vint, so the replica carries vint/Rv plus the
-* 5 uA offset sink, and the ring tail 48 times that. Rx lifts the replica drain
-* to about the ring supply at mid-range, so replica and tail see the same drain
-* voltage, follow vdd alike, and the loop removes the common part.
+* The amplifier holds vrep at vint less about 40 mV, so the replica carries
+* vrep/Rv plus the 8 uA offset sink, and the ring tail 48 times that. The
+* replica's drain is vrep itself, which sits at or a little under vring over the
+* vint range, so the replica never has less headroom than the tail and both
+* follow vdd alike.
 Nma1 atail pbias vdd vdd pmos_lvt l=20n nfin=2 $ about 12 uA
-Nma2 amin vint atail vdd pmos_slvt l=20n nfin=16 $ low vsg for vint up to 0.45 V
+Nma2 amin vint atail vdd pmos_slvt l=20n nfin=48 $ three times Nma3 for the 40 mV offset, low vsg for vint up to 0.45 V
 Nma3 amp vrep atail vdd pmos_slvt l=20n nfin=16
 Nma4 ama amin vss vss nmos_slvt l=20n nfin=8 $ stacked for gain
 Nma5 amin amin ama vss nmos_slvt l=20n nfin=8
 Nma6 amb amin vss vss nmos_slvt l=20n nfin=8
 Nma7 amp amin amb vss nmos_slvt l=20n nfin=8
-Ccomp amp vss {500e-15*cap_scale} $ over 60 MHz at ss, 3 dB peaking at ff
+Ccomp amp vss {1000e-15*cap_scale} $ under 16 % overshoot on a vint step at ff, the pole over 150 MHz at ss
 
 Nmg1 g1 vtail vdd vdd pmos_lvt l=20n nfin=48 $ diode, twice the replica, holds the second pole high
 Nmg2 g2 vtail g1 vdd pmos_lvt l=20n nfin=48
@@ -72,11 +73,10 @@ Nmx vtail amp vss vss nmos_slvt l=20n nfin=48 $ low gate voltage for amplifier h
 
 Nmr1 r1 vtail vdd vdd pmos_lvt l=20n nfin=24 $ 1/48 of the ring tail
 Nmr2 r2 vtail r1 vdd pmos_lvt l=20n nfin=24
-Nmr3 rdrain vtail r2 vdd pmos_lvt l=20n nfin=24
-Rx rdrain vrep {2e3*res_scale}
+Nmr3 vrep vtail r2 vdd pmos_lvt l=20n nfin=24
 Rv vrep vss {14e3*res_scale}
-Nmo5a oe ncore vss vss nmos_lvt l=20n nfin=16 $ twice the core, narrows the fine range
-Nmo5b vrep ncore oe vss nmos_lvt l=20n nfin=16
+Nmo5a oe ncore vss vss nmos_lvt l=20n nfin=26 $ about three times the core, narrows the fine range
+Nmo5b vrep ncore oe vss nmos_lvt l=20n nfin=26
 
 * PARK VOLTAGE
 R1 vdd vmid {13.75e3*res_scale}
@@ -119,7 +119,6 @@ Cw_vtail vtail vss {cwire}
 Cw_r1 r1 vss {cwire}
 Cw_r2 r2 vss {cwire}
 Cw_vrep vrep vss {cwire}
-Cw_rdrain rdrain vss {cwire}
 Cw_vmid vmid vss {cwire}
 Cw_mlow mlow vss {cwire}
 .ends

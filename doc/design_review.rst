@@ -72,8 +72,9 @@ in ``signoff/pending`` until it is.
        14.3 of the 16 ps.
      - serious
      - K_vdd/f at most 0.13 per volt from 1 to 20 MHz. The supply sweep runs at ten or more points a decade.
-     - ``loop_model`` row ``supply_jitter``
-     - pending
+     - ``loop_model`` row ``supply_jitter``, with K_vdd from supply steps at N = 10, 13 and 16 and at both vint
+       ends, checked by a two-tone supply sine, and the sweep at 20 points a decade from 1 to 200 MHz
+     - covered
    * - 8
      - The averaged XOR of I and Q reads the rising-edge spacing plus 180 deg times the duty difference of Q
        and I, which used most of the monitor's budget.
@@ -193,8 +194,10 @@ in ``signoff/pending`` until it is.
      - serious
      - Print vring and the tail's headroom at both vint ends, a replica pole of at least 50 MHz, and pushing
        measured with a sine at both vint ends.
-     - ``loop_model``, the supply bench, ``supply_jitter``
-     - partly (``loop_model`` prints vring and the headroom at both ends and holds the replica pole, the pushing sweep is pending)
+     - ``loop_model``, its supply-pushing runs, ``supply_jitter``
+     - covered, with the pushing read from supply steps at both vint ends and the two-tone sine check at the
+       N = 16 lock point (the replica's drain sat above vring at vint 0.45 V and overcorrected a step by -1.5
+       per volt at ss, so the replica loop was changed, see the failure notes)
    * - R5
      - The proportional current is 0.47 to 0.85 of the tail current at ss, so a long pulse is large-signal.
      - moderate

@@ -307,6 +307,64 @@ A 1 % reference step does not set lost (listed miss)
   search there would stop the clock for nothing. The case stays in as a listed miss, printed apart from the
   failures, and the case ``reference_follow_1pct`` asks for the wanted behaviour. Seen in ``logic_bench``.
 
+Jitter and supply
+-----------------
+
+Supply pushing at the top of the vint range, attempt 1 at ``supply_jitter`` (fixed)
+  A 10 mV supply step in the 5 GHz band lowered the ring frequency at vint 0.45 V, settling over about 5 ns
+  to -1.49 per volt at ss and -0.36 at tt, against +0.08 at vint 0.20 V. The replica's drain sat 2 kohm above
+  vrep, which put it 84 mV above vring at ss (0.529 against 0.445 V). The replica then had 0.136 V of
+  headroom against the tail's 0.22 V, sat in triode, and the loop overcorrected every supply change. Twice
+  the tail and replica width made it worse (-1.3 per volt). The replica's drain is now vrep itself, and the
+  amplifier's vint side is three times its vrep side, so vrep sits about 40 mV under vint and the replica
+  never has less headroom than the tail. The offset sink grew from 16 to 26 fins to keep the tuning. The
+  settled pushing then read +0.05 to +0.11 per volt at vint 0.20, 0.325 and 0.45 V at the three corners.
+  Seen in hand runs of the oscillator deck of ``loop_model`` with a supply step.
+
+Replica loop ringing after the drain change
+  ``lock_corner`` stopped at tt and ff with "the ring moves from 5.0013 to 4.9985 GHz before the release".
+  With the replica's drain on vrep the replica pole rose to 742 MHz at tt and 2.07 GHz at ff, and the tail
+  current overshot a 5 mV vint step by 21 and 33 %. Ccomp went from 0.5 to 1 pF, which gives 7 and 16 % and
+  poles of 358, 143 and 766 MHz at tt, ss and ff. The replica loop then takes about 2 ns to recover from the
+  ring's start in ``lock_corner`` (released at 4 ns now, against 3 ns). Seen in ``lock_corner`` at tt and ff
+  and in hand runs of a vint step.
+
+Tail noise from the bias core, attempt 1 at ``jitter`` (not kept)
+  The first budget at ss read 8.48 ps rms, 8.43 ps of it from the tail current (1.2e-19 A^2/Hz, flat to
+  100 MHz). A per-device breakdown at tt put about 80 % of the tail noise in the constant-gm core, which
+  reaches the tail through the offset sink and the 48 times mirror. An RC filter on the sink's gate, fed from
+  ncore, cut it to 3.85 ps with 25 kohm and 2 pF (a noiseless gate gives a floor of 3.39 ps, the replica, Rv
+  and the sink's own devices), while 500 kohm and 1 pF left the resistor's own noise at 7.6e-20 A^2/Hz at
+  1 MHz. On ncore the filter drew the core down at power-up, and the whole top's 15 ns power-up at tt left the
+  core off. Seen in hand runs of ``bench/loop_noise.py`` through ``model/budget.py`` at ss and in
+  ``closed_loop`` at tt.
+
+Tail noise from the bias core, attempt 2 at ``jitter`` (not kept)
+  The filter then hung on its own copy of the core's diode at eight times the core's current, with
+  12.5 kohm and 4 pF (3 MHz). ``loop_model`` read 3.99 ps at ss, and from a power-up of the bias alone the sink
+  gate settled within 1 % in 263, 373 and 169 ns at tt, ss and ff, against the 410 ns of bias settling. But
+  the whole transistor loop at tt then settled at -9.66 ps against 5 ps, with a model step error of 39.6 %
+  against 20 %, and the release run read the ring 0.13 % slower than the preset search. The same bench without
+  the filter read -2.71 ps and 11.1 %, with the preset within 0.003 %. With 0.5 pF of Ccomp it read -9.64 ps
+  and 39.7 %, and with the supplies on from the start -10.63 ps and 44.3 %. Every one of these runs started
+  the bias at its operating point. The cause was not found, so the filter was taken out and ``jitter`` stays
+  open. Seen in ``closed_loop`` at tt (``signoff sim``, four runs) and ``loop_model`` at the three
+  corners.
+
+Bias start in the whole loop
+  In a 40 ns power-up run of the whole top at tt the bias took about 15 ns to bring vtail down, since the
+  amplifier slews its 1 pF, and vtail still crept by 0.6 mV from 20 to 39 ns. ``closed_loop`` now starts every
+  node of the bias at its operating point at the preset vint, from an ``op`` of the bias alone, as it presets
+  vint on Cint. Seen in a hand run of the release deck of ``closed_loop`` at tt.
+
+Supply pushing read by a fitted model
+  A first-order model fitted to each supply step, K(t) = k_dc + (k_fast - k_dc) exp(-t/tau), found no time
+  constant at ff, where the frequency jumps by 0.6 per volt and falls through -0.2 before it settles, and a
+  sum of two exponentials ran into its bounds with terms of opposite sign up to 6 per volt. The pushing now
+  comes from the step response itself, K(jw) = k_dc + jw times the integral of (K(t) - k_dc) exp(-jwt), over
+  the periods from the step on. It agrees with the two-tone supply sine within 4 % at 125 and 250 MHz at the
+  three corners. Seen in ``loop_model`` at ff and in reads of its supply runs at the three corners.
+
 Proportional path
 -----------------
 
