@@ -211,7 +211,10 @@ def fit_deck(env, name, setting, vint, behavioural, inject=False):
         "vsense vring vring_pump 0",
     ]
     if behavioural:
-        body += ["xring vtail vring phase fb vdd 0 ring_behavioural", *behavioural, ".ic v(phase)=0"]
+        # Without the bias's nodeset the operating point at ff took the core's
+        # zero-current state, and the ring ran backwards until the core started.
+        body += ["xring vtail vring phase fb vdd 0 ring_behavioural", *behavioural, ".ic v(phase)=0",
+                 *[line for line in RING_START if not line.startswith((".ic", "+ v(xring"))]]
         signals = "v(phase) v(xring.freq) v(vring)"
         save = ""
     else:

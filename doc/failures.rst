@@ -203,6 +203,13 @@ Rounded reference edges
   The settling errors jumped by 0.023 ps at 100 ns, because the reference times were written with six
   decimals and edges past 100 ns were rounded to 0.1 ps. They are written with nine. tt and ss.
 
+Behavioural ring ran backwards at ff
+  With the replica loop changed for supply pushing, the fitted ring's check runs at ff read a phase that fell
+  to -33 cycles by 2.2 ns, so no period was left to fit the vring pole. Their operating point had taken the
+  bias core's zero-current state, and the core started only in the transient. The behavioural decks now carry
+  the bias's nodeset, as the transistor decks did, and the same deck then advances at 5 GHz from the start.
+  Seen in ``lock_corner`` at ff in a clean-clone CI run and a hand rerun of its deck.
+
 Settling figure and time step (open)
   At tt the settled error read -1.41 ps at cycle 22 with a 5 ps step and -1.53 ps at cycle 51 with 3 ps, and the
   undershoot deepened from -1.44 to -2.46 ps. The CI run's settling deck rerun by hand at 1.5 ps undershoots to
