@@ -74,7 +74,8 @@ in ``signoff/pending`` until it is.
      - K_vdd/f at most 0.13 per volt from 1 to 20 MHz. The supply sweep runs at ten or more points a decade.
      - ``loop_model`` row ``supply_jitter``, with K_vdd from supply steps at N = 10, 13 and 16 and at both vint
        ends, checked by a two-tone supply sine, and the sweep at 20 points a decade from 1 to 200 MHz
-     - covered
+     - partly (``supply_jitter`` is met at every corner, worst 8.16 ps at ss, but K_vdd reaches 0.166 per volt
+       from 1 to 20 MHz at ss and vint 0.20 V, over the 0.13 of the fix)
    * - 8
      - The averaged XOR of I and Q reads the rising-edge spacing plus 180 deg times the duty difference of Q
        and I, which used most of the monitor's budget.

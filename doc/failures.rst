@@ -325,8 +325,11 @@ Supply pushing at the top of the vint range, attempt 1 at ``supply_jitter`` (fix
   the tail and replica width made it worse (-1.3 per volt). The replica's drain is now vrep itself, and the
   amplifier's vint side is three times its vrep side, so vrep sits about 40 mV under vint and the replica
   never has less headroom than the tail. The offset sink grew from 16 to 26 fins to keep the tuning. The
-  settled pushing then read +0.05 to +0.11 per volt at vint 0.20, 0.325 and 0.45 V at the three corners.
-  Seen in hand runs of the oscillator deck of ``loop_model`` with a supply step.
+  settled pushing then read +0.05 to +0.11 per volt at vint 0.20, 0.325 and 0.45 V at the three corners in
+  those hand runs. The budget's own supply steps in the clean-clone CI run read 0.015 to 0.146 per volt, the
+  largest at ss and vint 0.20 V, where the pushing from 1 to 20 MHz reaches 0.166 per volt against the plan's
+  0.13, while ``supply_jitter`` reads 8.16 ps against 16 ps. Seen in hand runs of the oscillator deck of
+  ``loop_model`` with a supply step, and in ``loop_model`` at the three corners.
 
 Replica loop ringing after the drain change
   ``lock_corner`` stopped at tt and ff with "the ring moves from 5.0013 to 4.9985 GHz before the release".

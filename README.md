@@ -50,49 +50,51 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
-| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.853 GHz | ff | ring_bands | met |
-| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.964 GHz | ss | ring_bands | met |
-| band_overlap: least overlap of adjacent bands | ≥ 0 % | 41.96 % | tt | ring_bands | met |
-| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 17.34 % | ss | ring_bands | met |
-| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 2.96 % | ss | ring_bands | met |
-| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.44 % | ss | ring_bands | met |
+| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.824 GHz | ff | ring_bands | met |
+| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.304 GHz | ss | ring_bands | met |
+| band_overlap: least overlap of adjacent bands | ≥ 0 % | 30.70 % | ss | ring_bands | met |
+| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.52 % | ss | ring_bands | met |
+| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 2.04 % | ss | ring_bands | met |
+| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.40 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.12 ps | ff | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.8 dBc | tt | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.17 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.7 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.51 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.55 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.35 mW | tt | closed_loop | met |
-| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 6.25 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 2.98 ps | ss | lock_corner | met |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 2.76 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.30 mW | tt | closed_loop | met |
+| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 11.8 % | tt | closed_loop | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 2.70 ps | ss | lock_corner | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
-| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 14.74 MHz | tt | loop_model | met |
-| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 24.00 MHz | ff | loop_model | met |
-| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 67.7° | ff | loop_model | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 14.52 MHz | tt | loop_model | met |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.87 MHz | ff | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 67.3° | ff | loop_model | met |
 | lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | tt, ss | loop_model | met |
-| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.53 ps | ss | loop_model | met |
-| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 13.3 % | ss | loop_model | missed, pending |
-| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 256 MHz | ss | loop_model | met |
+| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.59 ps | ss | loop_model | met |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 13.6 % | ss | loop_model | missed, pending |
+| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 144 MHz | ss | loop_model | met |
 | params_fresh (own): largest change of a measured parameter from the committed file | ≤ 1 % | 0.00 % | all | loop_model | met |
 | pump_table_fresh (own): table entries that the measured parameters would change | 0 | 0 | all | loop_model | met |
 | logic_bench: failed cases of the logic around the model, listed misses apart | 0 | 0 (1 listed miss) | | logic_bench | met |
 | logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
-| jitter, supply_jitter | | | | | not built yet |
+| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 8.49 ps | ss | loop_model | missed, pending |
+| jitter_stretch (stretch): the same figure | ≤ 4 ps | 8.49 ps | ss | loop_model | missed, printed |
+| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 8.16 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
-At 5 GHz and tt the ring runs in band 22 with K_v = 8.1 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
+At 5 GHz and tt the ring runs in band 22 with K_v = 8.0 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
 current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional pump's unit is a
-copy of 1/22 of the tail current, 62.0 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
-detector's reset width is 33 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
-code 12 and the integral pump code 3. A 20 ps pulse then moves the ring by 5.1 ps up and 6.0 ps down at tt, 0.277
-of its width, and 0.277 and 0.270 at ss and ff (phase_hit, band 22).
+copy of 1/22 of the tail current, 61.9 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
+detector's reset width is 34 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
+code 11 and the integral pump code 3. A 20 ps pulse then moves the ring by 4.9 ps up and 5.6 ps down at tt, 0.263
+of its width, and 0.253 and 0.252 at ss and ff (phase_hit, band 22).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -101,28 +103,27 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt (schematic), plotted by
-`bench/plot_lock.py` as `make lock` does. The whole top powers up from 0 V with vint preset to 0.3353 V in band 22
-and the pump codes of the table (12 and 3). The counter is released at 11.5 ns (15.5 ns at ss, where the bias
-takes about 9 ns to start), and the first comparison reads 19.9 ps. The error falls by 28 to 36 % a cycle (14.3,
-9.7, 6.2 ps), crosses zero after six cycles and undershoots to −3.73 ps at cycles 15 and 16. From there the
-integral path returns it by 0.05 ps a cycle (`settled_drift_ps_per_cycle`, the slope over the last ten cycles).
-The mean over the last ten of 24 cycles is −3.55 ps, and the top draws 2.35 mW. The preset landed 0.012 % fast,
-inside the bench's 0.02 % tolerance, so vint was not corrected, and the loop also pulls in that frequency error.
+`bench/plot_lock.py` as `make lock` does. The whole top starts with its supplies ramped from 0 V, vint preset to
+0.3361 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
+counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error falls by 24 to
+38 % a cycle over the first five (15.3, 11.4, 8.3 ps), crosses zero after eight cycles and undershoots to −2.82 ps at cycles 17 and 18.
+From there the integral path returns it by 0.009 ps a cycle (`settled_drift_ps_per_cycle`, the slope over the last
+ten cycles). The mean over the last ten of 24 cycles is −2.76 ps, and the top draws 2.30 mW. The preset landed
+0.0006 % slow, inside the bench's 0.02 % tolerance, so vint was not corrected.
 
-The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.307 and
-0.251) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
+The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.309 and
+0.239) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
 (2.63 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
 lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
 is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
-The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from
-the transistors' by at most 1.25 ps, 6.25 % of the step, at the third comparison, and over the last ten cycles it
-reads −2.68 ps. Run on for 400 cycles, the model settles to −0.18 ps.
+The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from the
+transistors' by at most 2.36 ps, 11.8 % of the step, at the fourth comparison, and over the last ten cycles it
+reads −1.76 ps. Run on for 400 cycles, the model settles to −0.17 ps.
 
-Halving the time step to 1.5 ps in a hand run of the bench as it stood before this change (same band and codes,
-first comparison 19.5 ps) read −3.42 ps over the last ten cycles, against −2.68 ps at 3 ps in the CI run of the
-same bench. With the earlier fixed pump at code 13 the same test moved the figure from −3.89 to −4.63 ps. Both
-differences are 0.74 ps, more than the 0.5 ps that would show the figure converged, so the step stays listed in
-`signoff/pending`.
+Halving the time step to 1.5 ps in hand runs before the replica loop changed for supply pushing read −3.42 ps
+over the last ten cycles against −2.68 ps at 3 ps, and with the earlier fixed pump at code 13 −4.63 against
+−3.89 ps. Both differences are 0.74 ps, more than the 0.5 ps that would show the figure converged, so the step
+stays listed in `signoff/pending`. The test was not repeated on the changed bias.
 
 ### Lock at every corner
 
@@ -143,7 +144,7 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
 - Ten cycles on transistors. The loop blocks (detector, both pumps, bias, ring, prescaler and counter) run
   with two-inverter loads in place of the dcc inputs on taps 1, 3, 5 and 7, the top's dummies on taps 0, 4 and 6,
   and the lock detector's input gates. They start from an operating point with vint at its lock
-  value. The counter is released at 3 ns, after checks that vtail moves at most 2 mV and the ring frequency at
+  value. The counter is released at 4 ns, after checks that vtail moves at most 2 mV and the ring frequency at
   most 0.05 % in the 2 ns before, and the reference leads fb by 5 ps. `count_error` is the largest difference
   between the ring cycles counted between fb edges and N. `correction_sign` is 1 when, over the first three
   comparisons, the proportional pump's net charge into vring and the charge into Cint both have the sign of the
@@ -151,20 +152,20 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
 
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
-| band, proportional and integral code | 22, 12, 3 | 27, 12, 3 | 13, 11, 3 |
-| settled phase error, cycle at which it settled | −1.53 ps, 51 | −2.98 ps, 28 | −1.27 ps, 53 |
+| band, proportional and integral code | 22, 11, 3 | 27, 12, 4 | 13, 12, 3 |
+| settled phase error, cycle at which it settled | −1.51 ps, 57 | −2.70 ps, 42 | −1.23 ps, 44 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
-| error at the start and after ten cycles on transistors | 4.91, −2.06 ps | 6.00, −6.10 ps | 4.92, −1.74 ps |
-| CPU: fit, probe, settling, ten cycles | 35, 27, 251, 234 s | 30, 22, 160, 223 s | 42, 26, 258, 253 s |
+| error at the start and after ten cycles on transistors | 4.29, −0.51 ps | 5.26, −1.82 ps | 4.89, −1.72 ps |
+| CPU: fit, probe, settling, ten cycles | 68, 42, 351, 313 s | 52, 37, 293, 264 s | 56, 54, 270, 303 s |
 
-At ss the settling test fires at the bottom of the undershoot, where the integral tail returns at only 0.002 to
-0.003 ps a cycle, so the figure is on the large side. The ten cycles at ss are not cleanly in lock: after the
-probe's −0.19 % correction of vint the ring runs slightly fast, and the error drifts to −6.1 ps by the tenth
-cycle, with the right count and sign. The settling figure moves with the time step. The CI run's settling deck at tt,
-rerun by hand at 1.5 ps, undershoots to −3.02 ps against −2.46 ps and settles at cycle 26 at −2.93 ps against
-cycle 51 at −1.53 ps, so the step is listed in `signoff/pending` with that of `closed_loop`.
+At ss the settling test fires near the bottom of the undershoot, where the integral tail returns slowly, so the
+figure is on the large side. The settling figure moves with the time step. In the CI run before the replica loop
+changed for supply pushing, the settling deck at tt rerun by hand at 1.5 ps undershot to −3.02 ps against
+−2.46 ps and settled at cycle 26 at −2.93 ps against cycle 51 at −1.53 ps, so the step is listed in
+`signoff/pending` with that of `closed_loop`. That test was not repeated on the changed bias.
 
-The whole transistor loop also ran outside CI at ss with `make lock CORNER=ss`: band 27, codes 12 and 3, first
+Before the replica loop changed for supply pushing, the whole transistor loop also ran outside CI at ss with
+`make lock CORNER=ss`, and these runs were not repeated since: band 27, codes 12 and 3, first
 comparison 22.9 ps, −3.93 ps over the last ten cycles with a drift of −0.025 ps a cycle, 2.01 mW, and the model
 on the same step within 9.42 % (1,901 CPU-s, `signoff sim` of `closed_loop` at ss). At ff, with `make lock
 CORNER=ff` at a 1.9 ps step, it ran in band 13 with codes 11 and 3: first comparison 19.8 ps, −3.71 ps over the
@@ -173,26 +174,28 @@ whole top stopped on a too-small time step at 3, 2 and 1.5 ps, so the bench uses
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took 27 minutes on 8 cores, 1,286 s of it in the spec
-check and 137 s in the faults check, and 92.9 CPU-minutes in all (the `times` line at its end), so a 2-core
-machine needs about 50 minutes. The run before it, of the same benches on the same machine, took 117 CPU-minutes,
-and single counts move by up to a third with the load. The closed loop at tt sets the length of a run, since it
-runs on one core for about 20 minutes while the other benches share the rest of the machine. The fault
-`prop_unit_halved` runs `loop_model` again at the three corners. The CPU of each run in that CI run, from the
-bench's own count (the process's user and system time for the decks, ngspice's count summed over the runs for
-the scripts):
+The last `.ci/run` on a clean clone with an empty HOME took 36 minutes on 8 cores, 1,767 s of it in the spec
+check and 293 s in the faults check, and 151.8 CPU-minutes in all (the `times` line at its end), so a 2-core
+machine needs about 80 minutes. The run before the jitter and supply budget took 90.8 to 92.9 CPU-minutes, and
+single counts move by up to a half with the load: the pulse decks of `loop_model`, which did not change, read
+229 to 241 s then and 368 to 372 s now. The closed loop at tt sets the length of a run, since it runs on one core
+for about 25 minutes while the other benches share the rest of the machine. The fault `prop_unit_halved` runs
+`loop_model` again at the three corners, budget runs included. The budget's runs take 475 to 533 CPU-s a corner
+in this run, over the 5 CPU-minutes meant for them, and 241 to 262 s in the `make model-params` runs of the
+three corners side by side on a machine otherwise idle. The CPU of each run in that CI run, from the bench's own count (the process's user and system
+time for the decks, ngspice's count summed over the runs for the scripts):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 136 s | 140 s | 129 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 87 s | 61 s | 70 s | |
-| phase_hit | 143 s | 140 s | 175 s | |
-| divider | 85 s | 102 s | 94 s | |
-| lock_window | 49 s | 46 s | 45 s | |
-| duty_path | 37 s | 38 s | 62 s | |
-| loop_model | 386 s | 370 s | 391 s | pulse decks 229 to 241 s, bands 53 to 59 s, supply 49 to 57 s, K_f 31 to 37 s |
-| lock_corner | 547 s | 435 s | 579 s | settling 160 to 258 s, ten cycles 223 to 253 s, fit and probe 52 to 69 s |
-| closed_loop | 1,146 s | | | loop 912 s, release 162 s, preset with the pulse deck 69 s, model 4 s |
+| ring_bands | 224 s | 223 s | 206 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 129 s | 96 s | 132 s | |
+| phase_hit | 182 s | 171 s | 208 s | |
+| divider | 107 s | 108 s | 104 s | |
+| lock_window | 48 s | 50 s | 48 s | |
+| duty_path | 41 s | 43 s | 64 s | |
+| loop_model | 1,099 s | 1,078 s | 1,157 s | pulse decks 368 to 372 s, the jitter and supply budget 475 to 533 s (supply pushing 259 to 302 s, ring noise 122 to 146 s, edge noise 69 to 87 s, loop noise 8 to 17 s), bands 87 to 95 s |
+| lock_corner | 773 s | 645 s | 682 s | settling 270 to 351 s, ten cycles 264 to 313 s, fit and probe 89 to 110 s |
+| closed_loop | 1,552 s | | | loop 1,153 s, release 236 s, preset with the pulse deck 159 s |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
@@ -228,8 +231,10 @@ corners reaching N in that band need, and an entry that no corner reaches takes 
   which held within about 1.5 % over every N in the earlier bench's tt parameters.
 - The phase moved by the ring per proportional pulse of 20, 50, 100 and 200 ps, up and down, at both vint ends,
   as a fraction g of the pulse width. The loop takes K_P = g · f_ring, scaled by K_f/f to each N.
-- The integral pump's unit currents at three vint values, Cint, the replica and vring poles, the detector's
-  reset width and the ring's supply pushing at vint = 0.325 V.
+- The integral pump's unit currents at three vint values, Cint, the replica and vring poles and the detector's
+  reset width.
+- The noise and supply pushing runs of the jitter and supply budget (below). The parameter `kvdd_per_v`, which
+  the model's supply-tone cases use, is the settled pushing of the N = 16 supply step.
 
 The bench then compares what it measured with the committed `model/params/<corner>.txt` and prints the
 largest relative change of a measured key (`params_change_max_pct`, own row `params_fresh`, at most 1 %) and
@@ -244,33 +249,103 @@ by `loop_model`. They enter the parameter files as design values, marked as such
 
 | figure (`.ci/run`, schematic, then model) | tt | ss | ff |
 |---|---|---|---|
-| closed-loop bandwidth over N, MHz | 14.74 to 23.33 | 14.96 to 20.19 | 17.75 to 24.00 |
-| crossover over N, MHz | 11.05 to 16.74 | 10.95 to 14.55 | 13.31 to 16.75 |
-| least phase margin | 70.5° | 68.1° | 67.7° |
-| lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.499 µs |
-| phase error at the lock flag, worst over N (model) | 0.88 ps | 1.53 ps | 0.93 ps |
-| g for 20 ps up and dn at vint 0.20 V | 0.306, 0.370 | 0.267, 0.375 | 0.301, 0.392 |
-| g for 20 ps up and dn at vint 0.45 V | 0.269, 0.320 | 0.158, 0.309 | 0.265, 0.325 |
-| prop_linearity_pct | 6.9 | 13.3 | 7.8 |
-| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.51, −0.11 | −0.07, −0.73 | −0.10, −0.05 |
-| replica and vring poles, MHz | 619, 1440 | 256, 999 | 1490, 2699 |
+| closed-loop bandwidth over N, MHz | 14.52 to 22.59 | 16.09 to 20.22 | 17.99 to 23.87 |
+| crossover over N, MHz | 11.03 to 15.78 | 12.20 to 14.53 | 13.40 to 16.60 |
+| least phase margin | 67.7° | 70.6° | 67.3° |
+| lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.296 µs |
+| phase error at the lock flag, worst over N (model) | 0.89 ps | 1.59 ps | 1.14 ps |
+| g for 20 ps up and dn at vint 0.20 V | 0.296, 0.383 | 0.304, 0.324 | 0.302, 0.394 |
+| g for 20 ps up and dn at vint 0.45 V | 0.274, 0.322 | 0.219, 0.325 | 0.265, 0.309 |
+| prop_linearity_pct | 7.1 | 13.6 | 6.9 |
+| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.29, −0.03 | 0.33, −0.26 | −0.35, −0.08 |
+| replica and vring poles, MHz | 367, 1208 | 144, 865 | 791, 1919 |
 | reset width, ps | 35.6 | 47.0 | 28.8 |
-| supply pushing at 5 GHz, per volt | 0.034 | 0.024 | 0.039 |
-| vring at vint 0.20 and 0.45 V, V | 0.335, 0.420 | 0.326, 0.445 | 0.340, 0.416 |
-| vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.280 | 0.339, 0.220 | 0.395, 0.319 |
-| worst miss of the band fit on the measured bands | 0.66 % | 0.59 % | 0.61 % |
-| CPU, s (ngspice's count, machine shared with the rest of CI) | 386 | 370 | 391 |
+| settled supply pushing at the N = 16 lock point, per volt | 0.057 | 0.095 | 0.055 |
+| vring at vint 0.20 and 0.45 V, V | 0.334, 0.415 | 0.326, 0.415 | 0.340, 0.414 |
+| vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.285 | 0.339, 0.250 | 0.396, 0.321 |
+| worst miss of the band fit on the measured bands | 0.58 % | 0.57 % | 0.59 % |
+| CPU, s (ngspice's count, machine shared with the rest of CI) | 1,099 | 1,078 | 1,157 |
 
 The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
-then changes by 1.14 to 1.16 at tt and 1.2 to 1.7 at ss across the vint range, against about 2 at tt and up to
+then changes by 1.08 to 1.19 at tt and 1.0 to 1.4 at ss across the vint range, against about 2 at tt and up to
 4.3 at ss with the earlier fixed unit. The tail current spreads over the corners, and the pump with it, but the
-table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 14.7 to
-24.1 MHz at every corner. The linearity row stays open at ss, where a dn pulse at vint 0.45 V moves the ring 13 %
-less per picosecond at 200 ps than at 20 ps. In a hand run of the two pulse decks with the pump idle and ideal
+table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 14.5 to
+23.9 MHz at every corner. The linearity row stays open at ss, where a pulse at vint 0.45 V moves the ring 13.6 %
+more or less per picosecond at 200 ps than at 20 ps. In a hand run of the two pulse decks with the pump idle and ideal
 current pulses pushed into vring, the ring alone read 21 % there, so no pump that pushes vring meets 10 % at ss.
 
-`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.9, 32.0
-and 41.3 % a cycle over the first five cycles at tt, ss and ff.
+`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.8, 32.9
+and 40.5 % a cycle over the first five cycles at tt, ss and ff.
+
+## Jitter and supply budget
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase
+noise figure below is an estimate from simulated sensitivities and device noise, made by `loop_model` at each
+corner and summed by `model/budget.py`. The reference is taken as noiseless. No noiseless transient is quoted
+as random jitter. `loop_model` writes what the budget reads to `budget.json` in its run folder, and
+`python3 model/budget.py budget.json` prints the same figures again.
+
+| source | measured by | from | enters the loop as |
+|---|---|---|---|
+| ring | `bench/ring_noise.py` | impulse sensitivity of the ring from 20 kicks of 0.4 fC into one node in one transient at the N = 16 lock point (1 ps step), and `.noise` at 16 points of the cycle with the ring's nodes and vring held at their values there | timing rate, high-passed by the loop |
+| tail | `bench/loop_noise.py` | `.noise` of the ring tail's current at the lock point, with the bias and its replica loop live and vring held | current into vring, through K_f and the vring pole |
+| prop_on, int_on | `bench/loop_noise.py` | `.noise` of each pump with both halves on at the lock codes, weighted by the reset width over the reference period (white by the duty, flicker by its square) | current into vring, and into Cint through K_v and the replica pole |
+| edge_output, edge_divider, edge_detector | `bench/edge_noise.py` | kicks on the switching nodes of each path around their edges and `.noise` at points of each edge with every other node of the path held | timing at the output, or at the detector's input through L/(1 + L) |
+
+The ring's white and flicker terms use every node alike, which the ring's symmetry gives, and the flicker term
+takes the mean of the sensitivity weighted by the noise. The idle pumps stay under 1 % of the rest at their
+nodes and are left out, as are the correlation of the tail and the pumps through the shared bias and the
+supply's effect on the detector.
+
+Each source's one-sided PSD passes its transfer to output time in `model/budget.py`, with the loop equation
+of `loop_model` at N = 16 and the table's codes, and the sum is integrated from 10 kHz to 100 MHz at 5 GHz.
+
+The supply pushing comes from 10 mV supply steps of the bias and ring, with the idle proportional pump, at the
+lock points of N = 10, 13 and 16 and in the N = 16 band at vint 0.20 and 0.45 V. The pushing at each frequency
+is the step response's transform, K(jw) = k_dc + jw ∫ (K(t) − k_dc) e^(−jwt) dt, with K(t) the relative
+frequency change per volt period by period and k_dc its settled value. A supply with 6 mV at 125 MHz and 4 mV at
+250 MHz at the N = 16 lock point checks it. The delay pushing of the taps (ring node to restored tap), of the
+divider (5 GHz input to fb at N = 16) and of the output path (dcc at mid trim, one buffer and the multiplexer
+load) comes from the same kind of step. The budget sweeps a 2 mV sine from 1 to 200 MHz at 20 points a decade
+and takes
+
+    DJ_pp = 2 A [ |K(jw)| |1/(1 + L)| / w + |D_divider| |L/(1 + L)| + |D_tap| + |D_output| ]
+
+worst over the five cases. The parts are added in magnitude, which bounds the sum whatever their phases. The
+model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 step's settled value.
+
+| figure (`.ci/run`, estimates from the schematic) | tt | ss | ff |
+|---|---|---|---|
+| ring: free-running phase noise at 1 MHz, 1/f corner of its timing rate | −86.8 dBc/Hz, 19 kHz | −85.7 dBc/Hz, 13 kHz | −87.7 dBc/Hz, 21 kHz |
+| tail current noise at 1 MHz | 1.19e-19 A²/Hz | 1.22e-19 A²/Hz | 1.25e-19 A²/Hz |
+| jitter from ring, tail, proportional and integral pump | 0.73, 7.98, 0.18, 0.24 ps | 0.83, 8.43, 0.22, 0.31 ps | 0.63, 6.89, 0.16, 0.24 ps |
+| jitter from output path, divider, detector | 0.03, 0.12, 0.32 ps | 0.05, 0.19, 0.47 ps | 0.02, 0.08, 0.24 ps |
+| integrated jitter, 10 kHz to 100 MHz (`jitter_rms_ps`) | 8.03 ps | 8.49 ps | 6.93 ps |
+| settled K_vdd at N = 16, 13, 10, per volt | 0.057, 0.060, 0.062 | 0.095, 0.098, 0.102 | 0.055, 0.060, 0.088 |
+| settled K_vdd at vint 0.20 and 0.45 V, per volt | 0.094, 0.015 | 0.146, 0.041 | 0.098, 0.021 |
+| largest \|K_vdd\| from 1 to 20 MHz, and from 50 to 200 MHz, per volt | 0.115, 0.641 | 0.166, 0.584 | 0.113, 0.542 |
+| K_vdd of the sine at 125 and 250 MHz against the step's transform | 1.000, 1.018 | 1.015, 1.005 | 1.006, 1.011 |
+| delay pushing of taps, divider and output path, ps per volt | −11.3, −70.1, −60.5 | −10.3, −100.1, −91.8 | −10.5, −47.5, −31.0 |
+| peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 5.31 ps, vint 0.20 V at 5.6 MHz | 8.16 ps, vint 0.20 V at 5.6 MHz | 4.91 ps, vint 0.20 V at 7.1 MHz |
+
+![Phase noise by source at ss](doc/phase_noise.png)
+
+The plot comes from `make noise-plot`, which runs `loop_model` at ss and plots its `budget.json` with
+`model/budget.py`.
+
+The row `jitter` is missed at ss, 8.49 ps against 5 ps, and the tail current sets it. Its noise comes mostly from
+the bias core, which reaches the tail through the offset sink and the 48 times mirror. A 3 MHz filter on the
+sink's gate brought the estimate to 3.99 ps at ss, but with it the whole transistor loop at tt settled at
+−9.7 ps with a 39.6 % model step error, for a cause that was not found, so it was taken out (see
+`doc/failures.rst`). `supply_jitter` is met at every corner. The settled pushing at ss and vint 0.20 V
+(0.146 per volt, 0.166 at its largest from 1 to 20 MHz) misses the 0.13 per volt that the plan gives the ring
+from 1 to 20 MHz, while the whole deviation stays within 8.2 ps of the 16 ps.
+
+The replica loop was changed for this budget. Its drain was lifted 2 kohm above vrep, so at vint 0.45 V it
+sat above vring, the replica ran in triode, and a supply step moved the ring by −1.5 per volt at ss. The replica's
+drain is now vrep, the amplifier's input pair is three to one so vrep sits about 40 mV under vint, the offset
+sink carries about 8 uA, and Ccomp is 1 pF, which brought the tail current's overshoot on a vint step under 16 %.
+
 
 ## Logic
 
