@@ -373,7 +373,7 @@ def read(env, context):
     duty = duty_cycle(context)
 
     figures = {"duty": duty, "vring_v": values["vring_v"], "vring_held_v": VRING_HELD, "vint_v": context["vint"],
-               "ring_frequency_ghz": values["ring_frequency_hz"] / 1e9,
+               "noise_ring_frequency_ghz": values["ring_frequency_hz"] / 1e9,
                "tail_current_ma": abs(values["tail_current_a"]) * 1e3}
     for pump in ("prop_on", "int_on"):
         for side in ("up", "dn"):

@@ -35,7 +35,7 @@ CASES = (  # name, N, vint (the lock point's if None), step time, run after the 
 )
 
 # Supply sine
-TONES = ((125e6, 6e-3), (250e6, 4e-3))  # Hz, V
+TONES = ((250e6, 4e-3), (500e6, 3e-3))  # Hz, V
 SINE_SETTLE = 2.0e-9
 
 # Divider and output path
