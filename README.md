@@ -303,8 +303,8 @@ of `loop_model` at N = 16 and the table's codes, and the sum is integrated from 
 The supply pushing comes from 10 mV supply steps of the bias and ring, with the idle proportional pump, at the
 lock points of N = 10, 13 and 16 and in the N = 16 band at vint 0.20 and 0.45 V. The pushing at each frequency
 is the step response's transform, K(jw) = k_dc + jw ∫ (K(t) − k_dc) e^(−jwt) dt, with K(t) the relative
-frequency change per volt period by period and k_dc its settled value. A supply with 6 mV at 125 MHz and 4 mV at
-250 MHz at the N = 16 lock point checks it. The delay pushing of the taps (ring node to restored tap), of the
+frequency change per volt period by period and k_dc its settled value. A supply with 4 mV at 250 MHz and 3 mV at
+500 MHz at the N = 16 lock point checks it. The delay pushing of the taps (ring node to restored tap), of the
 divider (5 GHz input to fb at N = 16) and of the output path (dcc at mid trim, one buffer and the multiplexer
 load) comes from the same kind of step. The budget sweeps a 2 mV sine from 1 to 200 MHz at 20 points a decade
 and takes
@@ -324,7 +324,7 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 | settled K_vdd at N = 16, 13, 10, per volt | 0.057, 0.060, 0.062 | 0.095, 0.098, 0.102 | 0.055, 0.060, 0.088 |
 | settled K_vdd at vint 0.20 and 0.45 V, per volt | 0.094, 0.015 | 0.146, 0.041 | 0.098, 0.021 |
 | largest \|K_vdd\| from 1 to 20 MHz, and from 50 to 200 MHz, per volt | 0.115, 0.641 | 0.166, 0.584 | 0.113, 0.542 |
-| K_vdd of the sine at 125 and 250 MHz against the step's transform | 1.000, 1.018 | 1.015, 1.005 | 1.006, 1.011 |
+| K_vdd of the sine at 250 and 500 MHz against the step's transform | 1.014, 1.005 | 0.999, 1.008 | 1.007, 1.014 |
 | delay pushing of taps, divider and output path, ps per volt | −11.3, −70.1, −60.5 | −10.3, −100.1, −91.8 | −10.5, −47.5, −31.0 |
 | peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 5.31 ps, vint 0.20 V at 5.6 MHz | 8.16 ps, vint 0.20 V at 5.6 MHz | 4.91 ps, vint 0.20 V at 7.1 MHz |
 
