@@ -175,8 +175,9 @@ whole top stopped on a too-small time step at 3, 2 and 1.5 ps, so the bench uses
 ### Bench run times
 
 The last `.ci/run` on a clean clone with an empty HOME took 36 minutes on 8 cores, 1,767 s of it in the spec
-check and 293 s in the faults check, and 151.8 CPU-minutes in all (the `times` line at its end), so a 2-core
-machine needs about 80 minutes. The run before the jitter and supply budget took 90.8 to 92.9 CPU-minutes, and
+check and 293 s in the faults check, and 151.8 CPU-minutes in all (the `times` line at its end). A later
+clean-clone run, with the supply sine at 250 and 500 MHz instead of 125 and 250 MHz, read 138.6 CPU-minutes, so a
+2-core machine needs about 70 minutes. The run before the jitter and supply budget took 90.8 to 92.9 CPU-minutes, and
 single counts move by up to a half with the load: the pulse decks of `loop_model`, which did not change, read
 229 to 241 s then and 368 to 372 s now. The closed loop at tt sets the length of a run, since it runs on one core
 for about 25 minutes while the other benches share the rest of the machine. The fault `prop_unit_halved` runs
