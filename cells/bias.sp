@@ -11,18 +11,23 @@ Nmd4 amp pd vss vss nmos_lvt l=20n nfin=1
 * CONSTANT-GM CORE
 * The NMOS pair runs in weak inversion, so the current is kT/q*ln(8)/Rs. Its rise
 * with temperature cancels the resistor spread of the slow and fast corners.
-* 1:1 mirror at 2.5 uA, three long for supply rejection
-Nmc1a pa pcore vdd vdd pmos_lvt l=20n nfin=2
-Nmc1b pa2 pcore pa vdd pmos_lvt l=20n nfin=2
-Nmc1c pcore pcore pa2 vdd pmos_lvt l=20n nfin=2
-Nmc2a pb pcore vdd vdd pmos_lvt l=20n nfin=2
-Nmc2b pb2 pcore pb vdd pmos_lvt l=20n nfin=2
-Nmc2c ncore pcore pb2 vdd pmos_lvt l=20n nfin=2
-Nmc3a nca ncore vss vss nmos_lvt l=20n nfin=8 $ weak inversion at 2.5 uA
-Nmc3b ncore ncore nca vss nmos_lvt l=20n nfin=8
-Nmc4a ncb ncore sres vss nmos_lvt l=20n nfin=64 $ eight times Nmc3, stacked against DIBL
-Nmc4b pcore ncore ncb vss nmos_lvt l=20n nfin=64
-Rs sres vss {24.5e3*res_scale}
+* Each stack has a low-threshold device at its drain end, which holds the drain
+* of the devices below it, so the current moves about 0.1 per volt with vdd
+* against 0.4 for a stack of one flavour. The core runs at 40 uA because its
+* noise reaches the ring tail through the offset sink.
+Nmc1a pa pcore vdd vdd pmos_rvt l=20n nfin=32 $ 1:1 mirror
+Nmc1b pa2 pcore pa vdd pmos_lvt l=20n nfin=32
+Nmc1c pcore pcore pa2 vdd pmos_slvt l=20n nfin=32
+Nmc2a pb pcore vdd vdd pmos_rvt l=20n nfin=32
+Nmc2b pb2 pcore pb vdd pmos_lvt l=20n nfin=32
+Nmc2c ncore pcore pb2 vdd pmos_slvt l=20n nfin=32
+Nmc3a nca ncore vss vss nmos_lvt l=20n nfin=128 $ weak inversion at 40 uA
+Nmc3b nca2 ncore nca vss nmos_lvt l=20n nfin=128
+Nmc3c ncore ncore nca2 vss nmos_slvt l=20n nfin=128
+Nmc4a ncb ncore sres vss nmos_lvt l=20n nfin=1024 $ eight times Nmc3
+Nmc4b ncb2 ncore ncb vss nmos_lvt l=20n nfin=1024
+Nmc4c pcore ncore ncb2 vss nmos_slvt l=20n nfin=1024
+Rs sres vss {1531*res_scale}
 
 * START-UP
 * The rvt stack sources well under a microamp, so Nms8 holds the kick gate low
@@ -38,14 +43,16 @@ Nms8 kick ncore vss vss nmos_slvt l=20n nfin=8 $ strong sense at the weak-invers
 Nms9 pcore kick vss vss nmos_rvt l=20n nfin=1 $ low leakage while off
 
 * PUMP BIAS OUTPUTS
-* 10 uA diode stacks, two lvt nfin=2 in series, the pumps' mirror reference
-Nmo1a oa pcore vdd vdd pmos_lvt l=20n nfin=8 $ 4 times the core
+* 10 uA diode stacks, two lvt nfin=2 in series, the pumps' mirror reference.
+* The mirrors from the core copy its stacks.
+Nmo1a oa pcore vdd vdd pmos_rvt l=20n nfin=8 $ a quarter of the core
 Nmo1b oa2 pcore oa vdd pmos_lvt l=20n nfin=8
-Nmo1c nbias pcore oa2 vdd pmos_lvt l=20n nfin=8
+Nmo1c nbias pcore oa2 vdd pmos_slvt l=20n nfin=8
 Nmo2a ob nbias vss vss nmos_lvt l=20n nfin=2
 Nmo2b nbias nbias ob vss nmos_lvt l=20n nfin=2
-Nmo3a od ncore vss vss nmos_lvt l=20n nfin=32 $ 4 times the core
-Nmo3b pbias ncore od vss nmos_lvt l=20n nfin=32
+Nmo3a od ncore vss vss nmos_lvt l=20n nfin=32 $ a quarter of the core
+Nmo3b od2 ncore od vss nmos_lvt l=20n nfin=32
+Nmo3c pbias ncore od2 vss nmos_slvt l=20n nfin=32
 Nmo4a oc pbias vdd vdd pmos_lvt l=20n nfin=2
 Nmo4b pbias pbias oc vdd pmos_lvt l=20n nfin=2
 Cnbias nbias vss {50e-15*cap_scale}
@@ -75,8 +82,9 @@ Nmr1 r1 vtail vdd vdd pmos_lvt l=20n nfin=24 $ 1/48 of the ring tail
 Nmr2 r2 vtail r1 vdd pmos_lvt l=20n nfin=24
 Nmr3 vrep vtail r2 vdd pmos_lvt l=20n nfin=24
 Rv vrep vss {14e3*res_scale}
-Nmo5a oe ncore vss vss nmos_lvt l=20n nfin=26 $ about three times the core, narrows the fine range
-Nmo5b vrep ncore oe vss nmos_lvt l=20n nfin=26
+Nmo5a oe ncore vss vss nmos_lvt l=20n nfin=26 $ about 8 uA, narrows the fine range
+Nmo5b oe2 ncore oe vss nmos_lvt l=20n nfin=26
+Nmo5c vrep ncore oe2 vss nmos_slvt l=20n nfin=26
 
 * PARK VOLTAGE
 R1 vdd vmid {13.75e3*res_scale}
@@ -94,6 +102,8 @@ Cw_ncore ncore vss {cwire}
 Cw_sres sres vss {cwire}
 Cw_nca nca vss {cwire}
 Cw_ncb ncb vss {cwire}
+Cw_nca2 nca2 vss {cwire}
+Cw_ncb2 ncb2 vss {cwire}
 Cw_kick kick vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
@@ -105,7 +115,9 @@ Cw_oa2 oa2 vss {cwire}
 Cw_ob ob vss {cwire}
 Cw_oc oc vss {cwire}
 Cw_od od vss {cwire}
+Cw_od2 od2 vss {cwire}
 Cw_oe oe vss {cwire}
+Cw_oe2 oe2 vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_atail atail vss {cwire}

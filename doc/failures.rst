@@ -361,6 +361,27 @@ Tail noise from the bias core, attempt 2 at ``jitter`` (not kept)
   open. Seen in ``closed_loop`` at tt (``signoff sim``, four runs) and ``loop_model`` at the three
   corners.
 
+Tail noise and supply pushing from the bias core, attempt 3 at ``jitter`` (met)
+  A ``.noise`` breakdown by device of the tail deck at ss and the N = 16 lock point put 82 to 89 % of the
+  tail noise (1.2e-19 A^2/Hz from 100 kHz to 100 MHz) in the core's devices and Rs. The same core set the
+  supply pushing at the low end of vint. Its current rose 0.26 per volt with vdd and its PMOS mirror's output
+  0.41, because the drains of Nmc4 and Nmc2 follow vdd, so the offset sink moved 0.40 per volt at ss. At vint
+  0.20 V the sink carries about half of the replica current, which gave the tail 0.27 per volt there with
+  vring held. Longer stacks of one flavour did not help (five PMOS 0.41, three NMOS 0.40). The core is now 16
+  times wider at 16 times the current (40 uA, Rs 1.53 kohm), which cuts its relative noise by 4 in amplitude,
+  and every stack of the core and of the mirrors from it ends in an slvt device at its drain, which holds the
+  devices below it, and the PMOS stacks start with rvt, which deepens that effect. The sink then moves 0.09, 0.18 and
+  0.05 per volt at tt, ss and ff, its current and the pump bias currents stay within 6 % of the old design,
+  and the tail noise at ss reads 2.5e-20 A^2/Hz at 10 MHz. The bias alone starts from a supply ramp within
+  20 ns at tt, ss, ff and tt at -40 C. ``loop_model`` then read 3.86, 4.03 and 3.53 ps of jitter, and the
+  pushing from 1 to 20 MHz at vint 0.20 V reads 0.063, 0.109 and 0.050 per volt, under 0.13. The whole loop
+  at tt settled at -3.00 ps with an 11.0 % model step error, and ``lock_corner`` at 1.56, 2.68 and 1.48 ps.
+  The tail current at the lock point fell by 0.3 to 1.4 %, which moved the N = 16 band at ff from 13 to 14,
+  and there a 20 ps up pulse at vint 0.20 V moves the ring 9 % less than before, so ``prop_linearity`` reads
+  16.5 % at ff (7.3 and 5.2 % at tt and ss). Seen in hand ``.noise`` and ``op`` decks of the tail at the three
+  corners, a start-up transient of the bias, and ``loop_model``, ``closed_loop`` and ``lock_corner``
+  (``signoff sim``).
+
 Bias start in the whole loop
   In a 40 ns power-up run of the whole top at tt the bias took about 15 ns to bring vtail down, since the
   amplifier slews its 1 pF, and vtail still crept by 0.6 mV from 20 to 39 ns. ``closed_loop`` now starts every
