@@ -6,12 +6,11 @@ import pathlib
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
 import measure
-from loop_model import BenchError, environment, phase_shifts, pulse_overlap, read_params, read_pump_table, run
+from loop_model import BenchError, environment, phase_shifts, pulse_overlap, read_params, read_pump_table, run, run_main
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6
@@ -771,8 +770,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"closed_loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "closed_loop")

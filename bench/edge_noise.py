@@ -1,9 +1,7 @@
-import argparse
 import itertools
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -676,47 +674,18 @@ def measure_corner(env, context, cpu=None, linearity=False):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="device noise to edge time in the divider, detector and output path")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--header")
-    parser.add_argument("--netlist")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--folder")
+    parser = loop_model.hand_parser("device noise to edge time in the divider, detector and output path", "edge_noise")
     parser.add_argument("--linearity", action="store_true", help="add a run at half the kick charge")
     arguments = parser.parse_args()
-
-    inputs = ROOT / "build" / "inputs16" / arguments.corner
-    header = pathlib.Path(arguments.header or inputs / "header.spice").resolve()
-    netlist = pathlib.Path(arguments.netlist or inputs / "cells.spice").resolve()
-    for file in (header, netlist):
-        if not file.is_file():
-            raise BenchError(f"{file} is not a file")
-    vdd = arguments.vdd
-    if vdd is None:
-        params = loop_model.header_params(header.read_text())
-        if "vdd" not in params:
-            raise BenchError(f"{header} sets no vdd")
-        vdd = params["vdd"]
-    folder = pathlib.Path(arguments.folder or ROOT / "build" / "edge_noise" / arguments.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    # Every run reads .spiceinit from its own folder: one thread and the BSIM-CMG model.
-    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    env = {"corner": arguments.corner, "vdd": vdd, "header": str(header), "netlist": str(netlist), "folder": folder}
+    env = loop_model.hand_environment(arguments, "edge_noise")
 
     result, cpu = measure_corner(env, CONTEXT, linearity=arguments.linearity)
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
+    loop_model.print_figures(result["figures"])
     for source in result["sources"]:
         print(f"{source['name']}_white_s2_per_hz = {source['white']:.6g}")
         print(f"{source['name']}_flicker_s2 = {source['flicker']:.6g}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.2f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.2f}")
+    loop_model.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"edge_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop_model.run_main(main, "edge_noise")

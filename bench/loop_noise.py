@@ -1,8 +1,6 @@
-import argparse
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -10,7 +8,6 @@ import loop_model
 from loop_model import BenchError
 
 ROOT = loop_model.ROOT
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 N_LOCK = 16
 
 # Noise sweep
@@ -422,34 +419,12 @@ def read(env, context):
 # HAND RUN
 
 def main():
-    parser = argparse.ArgumentParser(description="noise of the bias, ring tail and pumps at the N = 16 lock point")
-    parser.add_argument("--corner", required=True, choices=loop_model.CORNERS)
-    parser.add_argument("--header", help="signoff header (build/inputs16/CORNER/header.spice)")
-    parser.add_argument("--netlist", help="cell netlist (build/inputs16/CORNER/cells.spice)")
-    parser.add_argument("--vdd", type=float, help="supply in V (the header's vdd)")
-    parser.add_argument("--folder", help="run folder (build/loop_noise/CORNER)")
-    parser.add_argument("--params", help="model parameters (model/params/CORNER.txt)")
+    parser = loop_model.hand_parser("noise of the bias, ring tail and pumps at the N = 16 lock point", "loop_noise",
+                                    params=True)
     parser.add_argument("--table", default=str(ROOT / "rtl" / "bocquad_pump_table.sv"), help="pump table")
     arguments = parser.parse_args()
-
-    corner = arguments.corner
-    inputs = ROOT / "build" / "inputs16" / corner
-    header = pathlib.Path(arguments.header or inputs / "header.spice").resolve()
-    netlist = pathlib.Path(arguments.netlist or inputs / "cells.spice").resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    vdd = arguments.vdd
-    if vdd is None:
-        vdd = loop_model.header_params(header.read_text()).get("vdd")
-        if vdd is None:
-            raise BenchError(f"{header}: no .param vdd")
-    folder = pathlib.Path(arguments.folder or ROOT / "build" / "loop_noise" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    env = {"corner": corner, "vdd": vdd, "header": str(header), "netlist": str(netlist), "folder": folder}
-
-    params = loop_model.read_params(arguments.params or loop_model.committed_params_path(corner))
+    env = loop_model.hand_environment(arguments, "loop_noise")
+    params = loop_model.hand_params(arguments)
     band, vint = loop_model.lock_point(params, N_LOCK)
     prop_code, int_code = loop_model.read_pump_table(arguments.table)[N_LOCK, band]
     context = {"band": band, "vint": vint, "params": params, "prop_code": prop_code, "int_code": int_code,
@@ -462,16 +437,9 @@ def main():
     print(f"band = {band}")
     print(f"prop_code = {prop_code}")
     print(f"int_code = {int_code}")
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.2f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.2f}")
+    loop_model.print_figures(result["figures"])
+    loop_model.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"loop_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop_model.run_main(main, "loop_noise")

@@ -1,8 +1,5 @@
-import argparse
 import math
 import pathlib
-import shutil
-import sys
 
 import numpy as np
 
@@ -15,27 +12,27 @@ F0 = 5.0e9
 N_LOCK = 16
 NODES = 8
 
-# Period run
-# The kick spacing needs the ring's own period, since the lock point from the
-# band table misses 5 GHz by about 1 % and 60 cycles of that would bunch the
-# kick phases. A 2 ps step reads the period within 0.05 % at tt.
-PERIOD_STEP = "2p"
-PERIOD_STOP = 2.2e-9
-PERIOD_TABLE = "ring_period.txt"
-
 # ISF transient
-# Kicks start 3 ns in, where the period has settled to about 0.01 ps. Each
-# kick is followed by 1.5 cycles of settling and 1.5 cycles of fit window, and
-# the spacing adds a twentieth of a cycle.
+# The run goes on from loop_model's settle run, whose last rises give the kick
+# spacing. The lock point from the band table misses 5 GHz by about 1 %, which
+# over 50 cycles would bunch the kick phases, while the 3 ps step of the settle
+# run reads the period 0.1 % long at ss. Four cycles pass before the first kick
+# for the period read ahead of it. Each kick gets 1.5 cycles of settling and one
+# cycle of fit window, which is also the next kick's window before it, and the
+# spacing adds a twentieth of a cycle. Read again from runs with 1.5-cycle
+# windows, the one-cycle window moved the mean and rms of h by 0.1 %, and one
+# cycle of settling would have moved the mean by 2 to 5 %.
 STEP = "1p"
+STEP_S = 1e-12
 KICKS = 20
 KICK_CHARGE = 0.4e-15
 KICK_EDGE = 1e-12
 KICK_FLAT = 2e-12
-FIRST_KICK = 3.0e-9 + 0.37e-12  # off the 1 ps grid
-SPACING_CYCLES = 3 + 1 / KICKS
+LEAD_CYCLES = 4
+LEAD_OFFSET = 0.37e-12  # off the 1 ps grid
 SETTLE_CYCLES = 1.5
-WINDOW_CYCLES = 1.5
+WINDOW_CYCLES = 1.0
+SPACING_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES + 1 / KICKS
 KICK_GUARD = KICK_EDGE + 0.5 * KICK_FLAT + 1e-12  # before the centre
 MIN_CROSSINGS = 6  # in each window of a kick
 MAX_PHASE_GAP = 0.1  # cycles between neighbouring kick phases
@@ -56,9 +53,12 @@ class Schedule:
 
     def __init__(self, period, kicks=KICKS):
         self.period = period
-        self.starts = FIRST_KICK + np.arange(kicks) * SPACING_CYCLES * self.period
+        self.starts = (LEAD_CYCLES + np.arange(kicks) * SPACING_CYCLES) * self.period + LEAD_OFFSET
         self.centres = self.starts + KICK_EDGE + 0.5 * KICK_FLAT
-        self.stop = self.starts[-1] + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) * self.period
+        # A stop between grid points ended the run at tt with "timestep too small"
+        # on its last step, so the stop is rounded up onto the grid.
+        stop = self.starts[-1] + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) * self.period
+        self.stop = math.ceil(stop / STEP_S - 1e-6) * STEP_S
 
     def source(self, charge):
         level = charge / (KICK_EDGE + KICK_FLAT)
@@ -77,24 +77,19 @@ def context_for(params, f0=F0):
 # DECKS
 
 def period_decks(env, context):
-    body = loop_model.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
-    pair = loop_model.DIFFERENCES[0]
-    control = [f"save {' '.join(loop_model.RING_NODES[::4])}", f"tran {PERIOD_STEP} {PERIOD_STOP:.6e} 0 {PERIOD_STEP}",
-               f"wrdata {PERIOD_TABLE} {pair}"]
-    return [("ring_period", loop_model.deck(env, "ring period for the kick spacing", body, control, bench="ring_noise"))]
+    return [loop_model.settle_deck(env, context["band"], context["vint"])]
 
 
 def read_period(env):
-    table = measure.read_table(pathlib.Path(env["folder"]) / PERIOD_TABLE)
+    table = differences(measure.read_table(pathlib.Path(env["folder"]) / f"{loop_model.SETTLE_NAME}.txt"))
     pair = loop_model.DIFFERENCES[0]
-    if pair not in table:
-        raise BenchError(f"{PERIOD_TABLE} lacks {pair}")
-    return ring_period(measure.crossings(table["time"], table[pair], 0.0, "rise"), PERIOD_STOP)
+    return ring_period(measure.crossings(table["time"], table[pair], 0.0, "rise"), loop_model.SETTLE_STOP)
 
 
 def isf_deck(env, context, charge=KICK_CHARGE, name="ring_isf"):
     schedule = Schedule(read_period(env))
     body = loop_model.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
+    body = loop_model.settled_start(env, body)
     body += ["", "* KICKS INTO N0", schedule.source(charge)]
     vectors = " ".join(loop_model.RING_NODES + ["v(vring)"])
     control = [f"save {vectors}", f"tran {STEP} {schedule.stop:.6e} 0 {STEP}", f"wrdata {name}.txt {vectors}"]
@@ -186,6 +181,9 @@ def edge_series(table):
 
 def differences(table):
     """Adds the differential pairs to a table of node voltages."""
+    missing = [name for name in loop_model.RING_NODES if name not in table]
+    if missing:
+        raise BenchError(f"the table lacks {', '.join(missing)}")
     table = dict(table)
     for k in range(NODES // 2):
         table[loop_model.DIFFERENCES[k]] = table[f"v(xring.n{k})"] - table[f"v(xring.n{k + 4})"]
@@ -439,56 +437,20 @@ def measure_corner(env, context, cpu, linearity=False):
 # MAIN
 
 def main():
-    parser = argparse.ArgumentParser(description="ring oscillator device noise from its ISF and .noise at bias points")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--header", help="default build/inputs16/<corner>/header.spice")
-    parser.add_argument("--netlist", help="default build/inputs16/<corner>/cells.spice")
-    parser.add_argument("--vdd", type=float, help="default the header's vdd")
-    parser.add_argument("--folder", help="default build/ring_noise/<corner>")
-    parser.add_argument("--params", help="default model/params/<corner>.txt")
+    parser = loop_model.hand_parser("ring oscillator device noise from its ISF and .noise at bias points",
+                                    "ring_noise", params=True)
     parser.add_argument("--linearity", action="store_true", help="also kick at half the charge and compare")
     arguments = parser.parse_args()
-
-    inputs = ROOT / "build" / "inputs16" / arguments.corner
-    header = pathlib.Path(arguments.header or inputs / "header.spice").resolve()
-    netlist = pathlib.Path(arguments.netlist or inputs / "cells.spice").resolve()
-    folder = pathlib.Path(arguments.folder or ROOT / "build" / "ring_noise" / arguments.corner).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    vdd = arguments.vdd
-    if vdd is None:
-        values = loop_model.header_params(header.read_text())
-        if "vdd" not in values:
-            raise BenchError(f"{header} sets no vdd")
-        vdd = values["vdd"]
-
-    # The OSDI model and single-thread setting come from .spiceinit in the run folder.
-    folder.mkdir(parents=True, exist_ok=True)
-    if not (folder / ".spiceinit").is_file():
-        init = header.parent / ".spiceinit"
-        if not init.is_file():
-            raise BenchError(f"neither {folder} nor {header.parent} holds a .spiceinit")
-        shutil.copy(init, folder / ".spiceinit")
-
-    env = {"corner": arguments.corner, "vdd": vdd, "header": str(header), "netlist": str(netlist), "folder": folder}
-    params = loop_model.read_params(arguments.params or loop_model.committed_params_path(arguments.corner))
-    context = context_for(params)
+    env = loop_model.hand_environment(arguments, "ring_noise")
+    context = context_for(loop_model.hand_params(arguments))
     print(f"ring_band = {context['band']}")
     print(f"ring_vint_v = {context['vint']:.4f}")
 
     cpu = {}
     result = measure_corner(env, context, cpu, arguments.linearity)
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    loop_model.print_figures(result["figures"])
+    loop_model.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, ValueError) as error:
-        print(f"ring_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop_model.run_main(main, "ring_noise")

@@ -1,7 +1,5 @@
-import argparse
 import math
 import pathlib
-import sys
 import time as clock
 
 import numpy as np
@@ -17,24 +15,28 @@ ROOT = loop_model.ROOT
 RING_STEP = "3p"  # 50 steps a period at 6.5 GHz
 VDD_STEP = 10e-3
 EDGE = 20e-12
-RING_SWING = 0.38  # V, about vring
 REFERENCE_WINDOW = 1.0e-9  # before the step
 SETTLED_WINDOW = 1.0e-9  # at the end of the run
 MIN_PERIODS = 2
 DRIFT_LIMIT = 0.03  # per V, change of K across the reference or the settled window
-# The ring takes up to 3 ns at ss to settle from its start, and longest at the
-# low end of vint, where the tail current is smallest, so that case waits 1 ns
-# longer before its step. After the step the frequency dips under its settled
-# value for about 2 ns, so every run holds 3.5 ns or more after it.
-CASES = (  # name, N, vint (the lock point's if None), step time, run after the step
-    ("n16", 16, None, 4.0e-9, 3.5e-9),
-    ("n13", 13, None, 4.0e-9, 3.5e-9),
-    ("n10", 10, None, 4.0e-9, 3.5e-9),
-    ("vint_low", 16, loop_model.VINT["low"], 5.0e-9, 4.0e-9),
-    ("vint_high", 16, loop_model.VINT["high"], 4.0e-9, 3.5e-9),
+# The ring takes up to 3 ns at ss to settle from a swinging start, and longest
+# at the low end of vint, where the tail current is smallest, so that case waits
+# 1 ns longer before its step. The N = 16 case sits at the point of loop_model's
+# settle run and goes on from its last state, with its step 4 ns after the
+# ring's start as in the other cases. After the step the frequency dips under
+# its settled value for about 2 ns, so every run holds 3.5 ns or more after it.
+CASES = (  # name, N, vint (the lock point's if None), step time, run after the step, settled start
+    ("n16", 16, None, 4.0e-9 - loop_model.SETTLE_STOP, 3.5e-9, True),
+    ("n13", 13, None, 4.0e-9, 3.5e-9, False),
+    ("n10", 10, None, 4.0e-9, 3.5e-9, False),
+    ("vint_low", 16, loop_model.VINT["low"], 5.0e-9, 4.0e-9, False),
+    ("vint_high", 16, loop_model.VINT["high"], 4.0e-9, 3.5e-9, False),
 )
 
 # Supply sine
+# The sudden start of the tones sets off the slow modes as the start of the ring
+# does, so the sine gains nothing from the settled state. From it, with the
+# window 1 ns in, the 250 MHz ratio read 6 % low at ss.
 TONES = ((250e6, 4e-3), (500e6, 3e-3))  # Hz, V
 SINE_SETTLE = 2.0e-9
 
@@ -69,12 +71,12 @@ def ring_points(context):
     """Every ring step case with its band, vint and timing."""
     points = context["points"]
     found = []
-    for name, n, vint, step_time, after in CASES:
+    for name, n, vint, step_time, after, settled in CASES:
         if n not in points:
             raise BenchError(f"no lock point for N = {n}")
         band, locked = points[n]
         found.append({"name": name, "n": n, "band": int(band), "vint": float(locked if vint is None else vint),
-                      "step_time": step_time, "stop": step_time + after})
+                      "step_time": step_time, "stop": step_time + after, "settled": settled})
     return found
 
 
@@ -82,27 +84,12 @@ def ring_signals():
     return [loop_model.DIFFERENCES[0], loop_model.DIFFERENCES[1], "v(p1)", "v(vdd)", "v(vring)"]
 
 
-def swinging_start(body):
-    """The oscillator body with its ring started at full swing rather than near the trip point.
-
-    From the small kick of the shared start, the growing swing rang the replica
-    loop for about 2.5 ns at tt. From full swing it settled to 0.004 per V of K
-    within 2 ns.
-    """
-    start = [index for index, line in enumerate(body) if line == loop_model.RING_START[0]]
-    if len(start) != 1 or body[start[0] + 1] != loop_model.RING_START[1]:
-        raise BenchError("the oscillator body does not hold the shared ring start")
-    levels = [0.5 * RING_SWING + 0.45 * RING_SWING * math.sin(-k * math.pi / 4) for k in range(8)]
-    line = ".ic " + " ".join(f"v(xring.n{k})={level:.4f}" for k, level in enumerate(levels))
-    return body[:start[0]] + [line] + body[start[0] + 2:]
-
-
 def ring_deck(env, case):
     vdd = env["vdd"]
     name, stop = case["name"], case["stop"]
     body = loop_model.oscillator(vdd, f"{case['vint']:.6f}", band=case["band"], pump=True,
                                  supply=supply_step(vdd, case["step_time"]))
-    body = swinging_start(body)
+    body = loop_model.settled_start(env, body) if case["settled"] else loop_model.swinging_start(body)
     nodes = " ".join(loop_model.RING_NODES[:2] + loop_model.RING_NODES[4:6])
     control = [f"save {nodes} v(p1) v(vdd) v(vring)", f"tran {RING_STEP} {stop:.6e} 0 {RING_STEP}",
                f"wrdata ring_{name}.txt {' '.join(ring_signals())}"]
@@ -123,7 +110,7 @@ def sine_deck(env, band, vint):
     if len(supply) != 1:
         raise BenchError("the oscillator body has no single vdd source line to replace")
     body[supply[0]:supply[0] + 1] = sine_source(vdd)
-    body = swinging_start(body)
+    body = loop_model.swinging_start(body)
     stop = SINE_SETTLE + 1 / min(frequency for frequency, _ in TONES) + 0.5e-9
     nodes = " ".join(loop_model.RING_NODES[:2] + loop_model.RING_NODES[4:6])
     control = [f"save {nodes} v(vdd)", f"tran {RING_STEP} {stop:.6e} 0 {RING_STEP}",
@@ -217,12 +204,15 @@ def path_deck(env):
 
 
 def decks(env, context):
-    jobs = [(f"ring_{case['name']}", ring_deck(env, case)) for case in ring_points(context)]
+    """The runs that need no settled state."""
+    jobs = [(f"ring_{case['name']}", ring_deck(env, case)) for case in ring_points(context) if not case["settled"]]
     band, vint = context["points"][16]
-    jobs.append(("sine", sine_deck(env, band, vint)))
-    jobs.append(("divider", divider_deck(env)))
-    jobs.append(("path", path_deck(env)))
-    return jobs
+    return jobs + [("sine", sine_deck(env, band, vint)), ("divider", divider_deck(env)), ("path", path_deck(env))]
+
+
+def settled_decks(env, context):
+    """The runs that go on from the state of the settle run."""
+    return [(f"ring_{case['name']}", ring_deck(env, case)) for case in ring_points(context) if case["settled"]]
 
 
 # PERIOD READS
@@ -517,66 +507,34 @@ def read(env, context):
 # MAIN
 
 def main():
-    parser = argparse.ArgumentParser(description="supply pushing of the ring, its taps, the divider and the output path")
-    parser.add_argument("--corner", required=True, choices=loop_model.CORNERS)
-    parser.add_argument("--header")
-    parser.add_argument("--netlist")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--folder")
-    parser.add_argument("--params", help="model parameter file, model/params/<corner>.txt unless given")
+    parser = loop_model.hand_parser("supply pushing of the ring, its taps, the divider and the output path",
+                                    "supply_push", params=True)
     parser.add_argument("--workers", type=int, default=loop_model.WORKERS, help="ngspice runs at once")
     arguments = parser.parse_args()
-
-    inputs = ROOT / "build" / "inputs16" / arguments.corner
-    header = pathlib.Path(arguments.header or inputs / "header.spice").resolve()
-    netlist = pathlib.Path(arguments.netlist or inputs / "cells.spice").resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    vdd = arguments.vdd
-    if vdd is None:
-        values = loop_model.header_params(header.read_text())
-        if "vdd" not in values:
-            raise BenchError(f"{header} sets no vdd")
-        vdd = values["vdd"]
-    folder = pathlib.Path(arguments.folder or ROOT / "build" / "supply_push" / arguments.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # One thread a run, and the kit's compact model
-    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-
-    params = loop_model.read_params(arguments.params or loop_model.committed_params_path(arguments.corner))
-    if params["corner"] != arguments.corner:
-        raise BenchError(f"the parameter file is for corner {params['corner']}")
-    points = {n: loop_model.lock_point(params, n) for n in loop_model.N_VALUES}
-    env = {"corner": arguments.corner, "vdd": vdd, "header": str(header), "netlist": str(netlist), "folder": folder}
-    context = {"points": points, "params": params}
+    env = loop_model.hand_environment(arguments, "supply_push")
+    params = loop_model.hand_params(arguments)
+    context = {"points": {n: loop_model.lock_point(params, n) for n in loop_model.N_VALUES}, "params": params}
 
     loop_model.WORKERS = arguments.workers
     cpu = {}
     started = clock.monotonic()
-    loop_model.run_all(env, decks(env, context), cpu)
+    band, vint = context["points"][16]
+    loop_model.run_all(env, [loop_model.settle_deck(env, band, vint)] + decks(env, context), cpu)
+    loop_model.run_all(env, settled_decks(env, context), cpu)
     result = read(env, context)
 
     for case in result["ring_cases"]:
         print(f"case_{case['name']} = n {case['n']} band {case['band']} vint {case['vint']:.4f}")
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
+    loop_model.print_figures(result["figures"])
     for case in result["ring_cases"]:
         for band, target in ((LOW_BAND, TARGET_LOW), (HIGH_BAND, TARGET_HIGH)):
             peak = band_peak(case, *band)
             if peak > target:
                 print(f"miss: {case['name']} K_vdd reaches {peak:.4f} per V from {band[0] / 1e6:g} to "
                       f"{band[1] / 1e6:g} MHz, over {target}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    loop_model.print_cpu(cpu)
     print(f"wall_s = {clock.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, ValueError) as error:
-        print(f"supply_push: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop_model.run_main(main, "supply_push")

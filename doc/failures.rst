@@ -396,6 +396,30 @@ Supply pushing read by a fitted model
   the periods from the step on. It agrees with the two-tone supply sine within 4 % at 125 and 250 MHz at the
   three corners. Seen in ``loop_model`` at ff and in reads of its supply runs at the three corners.
 
+CPU of the jitter and supply benches (open)
+  The four benches behind the budget took 369 to 417 CPU-s a corner in the clean-clone CI run, against 300.
+  Their slow start is not the bias: the starting operating point already holds the bias and its replica at
+  their values. What settles for about 3 ns at ss are the band plates, the restorer inputs and the pump's
+  dummy follower, with time constants near 0.6 ns. The ISF run and the N = 16 supply case now go on from one
+  2.6 ns run at that lock point, and the ISF reads one cycle of window after each kick in place of 1.5. That
+  took 8 to 13 % of the ngspice iterations off the four benches (ring_noise 20 to 34 %, supply_push 5 to 6 %),
+  with the jitter and supply figures within 3 %. The ring's flicker rate moved by -33 to +22 %, as it does
+  when only the kick phases move: at tt it read 2.1, 2.3 and 4.1e-12 with the kicks shifted by 0, 0.025 and
+  0.5 cycles. What did not help:
+
+  - The other four supply cases started from settle runs of their own. A gear run at 6 ps took 3,224
+    iterations for 3 ns against about 4,450 in the case itself, and the case then needs 0.4 ns to take up the
+    change of step, which leaves 6 % of a case.
+  - Cases started from the N = 16 state with their own band or vint. The frequency was 0.9 % off at n13 and
+    far more at vint 0.20 V, and settled no sooner than from full swing.
+  - 67 steps a period in the slower cases (3.67 ps at n13). n13 stopped on a too small step at ff 0.8 ns in.
+  - The reference windows 0.5 ns earlier. K moved by up to 0.012 per volt, 29 % of vint_high at ss.
+  - Eight noise bias points in place of 16. The flicker rate moved by -25 to +50 %.
+
+  The tap delay pushing is read from crossings between samples, and a restart on another grid of the same
+  step moved it by 23 % at ss. The settle run therefore stops on the 3 ps grid. Seen in hand runs of
+  ``loop_model``'s budget at the three corners.
+
 Proportional path
 -----------------
 

@@ -1,3 +1,4 @@
+import argparse
 import math
 import pathlib
 
@@ -108,6 +109,156 @@ def test_echoed():
 def test_echoed_fails(text):
     with pytest.raises(lm.BenchError):
         lm.echoed(text, ["vmid_v", "x"])
+
+
+# STARTS
+
+def state_text(time="2.601e-09", extra=()):
+    lines = ["* Intermediate Transient Solution", "* Circuit: bocquad loop_model settle",
+             f"* Recorded at simulation time: {time}", ".ic v(vdd) = 0.7", ".ic v(vint) = 0.330693",
+             ".ic v(band4) = 0.7", ".ic v(vring) = 0.378967", ".ic v(xprop.dummy) = 0.379312"]
+    lines += [f".ic v(xring.n{k}) = {0.05 * k:g}" for k in range(8)]
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_read_state_known_answer(tmp_path):
+    path = tmp_path / "ring_settle.ic"
+    path.write_text(state_text())
+    state = lm.read_state(path, 2.601e-9)
+    assert state["vring"] == pytest.approx(0.378967)
+    assert state["xprop.dummy"] == pytest.approx(0.379312)
+    assert state["xring.n7"] == pytest.approx(0.35)
+    assert len(state) == 13
+
+
+@pytest.mark.parametrize("text", [
+    state_text(time="2.2e-09"),
+    state_text().replace("* Recorded at simulation time: 2.601e-09\n", ""),
+    state_text(extra=[".ic v(xring.c0_0) = abc"]),
+    state_text(extra=[".ic v(xring.c0_0) = nan"]),
+    state_text(extra=[".ic v(vring) = 0.4"]),
+    state_text(extra=["v(xring.c0_0) = 0.01"]),
+    state_text().replace(".ic v(xring.n3) = 0.15\n", ""),
+    "",
+])
+def test_read_state_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "ring_settle.ic"
+    path.write_text(text)
+    with pytest.raises(lm.BenchError):
+        lm.read_state(path, 2.601e-9)
+
+
+def test_read_state_refuses_a_missing_file(tmp_path):
+    with pytest.raises(lm.BenchError, match="cannot read"):
+        lm.read_state(tmp_path / "ring_settle.ic", 2.601e-9)
+
+
+def test_restart_takes_the_state_but_not_the_sources(tmp_path):
+    path = tmp_path / "ring_settle.ic"
+    path.write_text(state_text())
+    body = lm.restart(lm.oscillator(0.7, "0.330693", band=22, pump=True), lm.read_state(path, 2.601e-9))
+    text = "\n".join(body)
+    assert "* START" not in body and not any(line in body for line in lm.RING_START)
+    held = " ".join(line for line in body if line.startswith(".ic "))
+    assert "v(xring.n4)=0.2 " in held + " " and "v(vring)=0.378967" in held and "v(xprop.dummy)=0.379312" in held
+    for node in ("vdd", "vint", "band4"):
+        assert f"v({node})=" not in held
+    assert "vdd vdd 0 0.7" in text and body.index("* RESTART") > body.index("* OSCILLATOR")
+
+
+def test_swinging_start_puts_the_ring_at_full_swing():
+    body = lm.swinging_start(lm.oscillator(0.7, "0.33", band=22))
+    start = body.index("* START")
+    fields = dict(field.split("=") for field in body[start + 1].split()[1:])
+    # n0 at the middle of the swing, n2 at its bottom and n6 at its top
+    assert float(fields["v(xring.n0)"]) == pytest.approx(0.19)
+    assert float(fields["v(xring.n2)"]) == pytest.approx(0.019)
+    assert float(fields["v(xring.n6)"]) == pytest.approx(0.361)
+    assert body[start + 2:start + 4] == lm.RING_START[2:]
+
+
+def test_starts_refuse_a_body_without_the_shared_start():
+    body = lm.swinging_start(lm.oscillator(0.7, "0.33", band=22))
+    with pytest.raises(lm.BenchError, match="shared ring start"):
+        lm.swinging_start(body)
+    with pytest.raises(lm.BenchError, match="shared ring start"):
+        lm.restart(body, {"vring": 0.38})
+
+
+def test_settle_deck_writes_its_state(tmp_path):
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7, "folder": tmp_path}
+    name, text = lm.settle_deck(env, 22, 0.330693)
+    assert name == lm.SETTLE_NAME
+    assert f"wrnodev {lm.SETTLE_NAME}.ic" in text and f"tran {lm.SETTLE_STEP} {lm.SETTLE_STOP:.6e}" in text
+    assert "vint vint 0 0.330693" in text and "pump_prop" in text
+
+
+# HAND RUNS
+
+def hand_arguments(tmp_path, **changes):
+    inputs = tmp_path / "inputs"
+    inputs.mkdir(exist_ok=True)
+    (inputs / "header.spice").write_text("* tt\n.param vdd=0.7\n.param cwire=1.5e-16\n")
+    (inputs / "cells.spice").write_text("* cells\n")
+    values = {"corner": "tt", "header": str(inputs / "header.spice"), "netlist": str(inputs / "cells.spice"),
+              "vdd": None, "folder": str(tmp_path / "run"), "params": None}
+    values.update(changes)
+    return argparse.Namespace(**values)
+
+
+def test_hand_environment_takes_the_header_vdd_and_writes_the_init(tmp_path):
+    env = lm.hand_environment(hand_arguments(tmp_path), "ring_noise")
+    assert env["vdd"] == pytest.approx(0.7)
+    assert env["corner"] == "tt" and env["folder"] == (tmp_path / "run").resolve()
+    assert env["header"] == str((tmp_path / "inputs" / "header.spice").resolve())
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    assert "set num_threads=1" in init and "bsimcmg.osdi" in init
+    assert lm.hand_environment(hand_arguments(tmp_path, vdd=0.63), "ring_noise")["vdd"] == pytest.approx(0.63)
+
+
+def test_hand_environment_defaults_to_the_build_inputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(lm, "ROOT", tmp_path)
+    inputs = tmp_path / "build" / "inputs16" / "ss"
+    inputs.mkdir(parents=True)
+    (inputs / "header.spice").write_text(".param vdd=0.63\n")
+    (inputs / "cells.spice").write_text("* cells\n")
+    arguments = argparse.Namespace(corner="ss", header=None, netlist=None, vdd=None, folder=None)
+    env = lm.hand_environment(arguments, "supply_push")
+    assert env["netlist"] == str(inputs / "cells.spice")
+    assert env["folder"] == tmp_path / "build" / "supply_push" / "ss"
+    assert env["vdd"] == pytest.approx(0.63)
+
+
+def test_hand_environment_refuses_missing_inputs(tmp_path):
+    with pytest.raises(lm.BenchError, match="no such file"):
+        lm.hand_environment(hand_arguments(tmp_path, netlist=str(tmp_path / "absent.spice")), "loop_noise")
+    arguments = hand_arguments(tmp_path)
+    pathlib.Path(arguments.header).write_text("* no supply\n.param cwire=1.5e-16\n")
+    with pytest.raises(lm.BenchError, match="sets no vdd"):
+        lm.hand_environment(arguments, "loop_noise")
+
+
+def test_hand_params_checks_the_corner(tmp_path):
+    assert lm.hand_params(hand_arguments(tmp_path))["corner"] == "tt"
+    with pytest.raises(lm.BenchError, match="corner tt"):
+        lm.hand_params(hand_arguments(tmp_path, corner="ss", params=str(lm.committed_params_path("tt"))))
+
+
+def test_hand_parser_needs_a_known_corner():
+    parser = lm.hand_parser("test", "ring_noise", params=True)
+    assert parser.parse_args(["--corner", "ff", "--params", "p.txt"]).params == "p.txt"
+    with pytest.raises(SystemExit):
+        parser.parse_args(["--corner", "fs"])
+
+
+def test_run_main_turns_a_failure_into_exit_one(capsys):
+    def failing():
+        raise lm.BenchError("no lock point")
+
+    with pytest.raises(SystemExit) as stop:
+        lm.run_main(failing, "ring_noise")
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == "ring_noise: no lock point\n"
 
 
 # RING MEASUREMENTS

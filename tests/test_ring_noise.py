@@ -154,3 +154,53 @@ def test_read_spectrum_raises_on_garbled_file(tmp_path, text):
 def test_read_spectrum_raises_on_missing_file(tmp_path):
     with pytest.raises(lm.BenchError, match="cannot read"):
         rn.read_spectrum(tmp_path / "absent.txt")
+
+
+# SCHEDULE AND PERIOD
+
+def test_schedule_leads_by_four_cycles_and_steps_a_twentieth():
+    schedule = rn.Schedule(PERIOD)
+    assert schedule.starts[0] == pytest.approx(4 * PERIOD + 0.37 * PS)
+    assert np.diff(schedule.starts) == pytest.approx(np.full(19, 2.55 * PERIOD))
+    assert schedule.stop >= schedule.starts[-1] + 3 * PERIOD
+    assert schedule.stop < schedule.starts[-1] + 3 * PERIOD + rn.STEP_S
+    assert schedule.stop / rn.STEP_S == pytest.approx(round(schedule.stop / rn.STEP_S), abs=1e-6)
+    phases = np.sort((schedule.centres / PERIOD) % 1.0)
+    assert np.diff(phases) == pytest.approx(np.full(19, 0.05), abs=1e-9)
+
+
+def test_kick_shifts_recover_known_jumps_at_the_schedule_spacing():
+    schedule = rn.Schedule(PERIOD)
+    shifts = 0.3 * PS * np.sin(2 * math.pi * np.arange(rn.KICKS) / rn.KICKS) - 0.1 * PS
+    table = ring_table(schedule.centres, shifts, schedule.stop)
+    found, phases, residual = rn.kick_shifts(rn.edge_series(table), schedule.centres, PERIOD, guard=rn.KICK_GUARD)
+    assert found == pytest.approx(shifts, abs=0.005 * PS)
+    assert residual < 0.01 * PS
+    assert not found == pytest.approx(2 * shifts, abs=0.05 * PS)
+
+
+def settle_table(path, period=PERIOD):
+    time = np.arange(0.0, lm.SETTLE_STOP + 1 * PS, 3 * PS)
+    lines = [" ".join(["time"] + lm.RING_NODES + ["v(vring)"])]
+    for moment in time:
+        nodes = [0.2 + 0.2 * math.sin(2 * math.pi * (moment / period - k / rn.NODES)) for k in range(rn.NODES)]
+        lines.append(" ".join(f"{value:.12e}" for value in [moment] + nodes + [0.38]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_period_from_the_settle_run(tmp_path):
+    settle_table(tmp_path / "ring_settle.txt", 201.3 * PS)
+    assert rn.read_period({"folder": tmp_path}) == pytest.approx(201.3 * PS, rel=1e-5)
+
+
+def test_read_period_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(Exception, match="no such file"):
+        rn.read_period({"folder": tmp_path})
+    settle_table(tmp_path / "ring_settle.txt")
+    lines = (tmp_path / "ring_settle.txt").read_text().splitlines()
+    (tmp_path / "ring_settle.txt").write_text("\n".join([lines[0].replace("v(xring.n4)", "v(xring.n9)")] + lines[1:]))
+    with pytest.raises(lm.BenchError, match="lacks"):
+        rn.read_period({"folder": tmp_path})
+    (tmp_path / "ring_settle.txt").write_text("\n".join(lines[:40]) + "\n")
+    with pytest.raises(lm.BenchError, match="rising crossings"):
+        rn.read_period({"folder": tmp_path})

@@ -175,13 +175,45 @@ def environment(tmp_path):
     return {"corner": "tt", "vdd": 0.7, "header": "header.spice", "netlist": "cells.spice", "folder": tmp_path}
 
 
+def settled_state(folder):
+    lines = [f"* Recorded at simulation time: {lm.SETTLE_STOP:g}", ".ic v(vdd) = 0.7", ".ic v(vring) = 0.379"]
+    lines += [f".ic v(xring.n{k}) = {0.05 * k:g}" for k in range(8)]
+    (folder / f"{lm.SETTLE_NAME}.ic").write_text("\n".join(lines) + "\n")
+
+
 def test_decks_hold_every_case(tmp_path):
-    jobs = dict(sp.decks(environment(tmp_path), context()))
-    assert set(jobs) == {"ring_n16", "ring_n13", "ring_n10", "ring_vint_low", "ring_vint_high", "sine", "divider", "path"}
+    settled_state(tmp_path)
+    first = dict(sp.decks(environment(tmp_path), context()))
+    second = dict(sp.settled_decks(environment(tmp_path), context()))
+    assert set(first) == {"ring_n13", "ring_n10", "ring_vint_low", "ring_vint_high", "sine", "divider", "path"}
+    assert set(second) == {"ring_n16"}
+    jobs = first | second
     assert "vint vint 0 0.200000" in jobs["ring_vint_low"]
     assert jobs["sine"].count("sin(") == 2
     for text in jobs.values():
         assert text.startswith("bocquad loop_model ")
+
+
+def test_cases_at_the_settle_point_restart_from_its_state(tmp_path):
+    settled_state(tmp_path)
+    jobs = dict(sp.decks(environment(tmp_path), context()) + sp.settled_decks(environment(tmp_path), context()))
+    assert "* RESTART" in jobs["ring_n16"] and "v(vring)=0.379" in jobs["ring_n16"] and "v(vdd)=" not in jobs["ring_n16"]
+    for name in ("ring_n13", "ring_n10", "ring_vint_low", "ring_vint_high", "sine"):
+        assert "* RESTART" not in jobs[name] and "v(xring.n2)=0.0190" in jobs[name]
+    # both steps come 4 ns after the ring's start, the settled one counting the settle run
+    assert "1.399000e-09 0.7 1.419000e-09 0.71)" in jobs["ring_n16"]
+    assert "4.000000e-09 0.7 4.020000e-09 0.71)" in jobs["ring_n13"]
+
+
+def test_ring_points_mark_the_settled_case():
+    cases = sp.ring_points(context())
+    assert [case["name"] for case in cases if case["settled"]] == ["n16"]
+    assert all(case["stop"] == pytest.approx(case["step_time"] + 3.5e-9) for case in cases if case["name"] != "vint_low")
+
+
+def test_settled_decks_need_the_settle_state(tmp_path):
+    with pytest.raises(lm.BenchError, match="cannot read"):
+        sp.settled_decks(environment(tmp_path), context())
 
 
 def test_decks_refuse_a_missing_lock_point(tmp_path):
