@@ -74,8 +74,9 @@ in ``signoff/pending`` until it is.
      - K_vdd/f at most 0.13 per volt from 1 to 20 MHz. The supply sweep runs at ten or more points a decade.
      - ``loop_model`` row ``supply_jitter``, with K_vdd from supply steps at N = 10, 13 and 16 and at both vint
        ends, checked by a two-tone supply sine, and the sweep at 20 points a decade from 1 to 200 MHz
-     - partly (``supply_jitter`` is met at every corner, worst 8.16 ps at ss, but K_vdd reaches 0.166 per volt
-       from 1 to 20 MHz at ss and vint 0.20 V, over the 0.13 of the fix)
+     - covered. K_vdd from 1 to 20 MHz stays under 0.13 per volt at every corner, N and vint end (worst
+       0.109 per volt at ss and vint 0.20 V, ``supply_jitter`` worst 4.77 ps at ss), once the bias core was
+       changed so that its current no longer follows vdd (see the failure notes)
    * - 8
      - The averaged XOR of I and Q reads the rising-edge spacing plus 180 deg times the duty difference of Q
        and I, which used most of the monitor's budget.
@@ -193,12 +194,13 @@ in ``signoff/pending`` until it is.
      - At ss with vint at 0.45 V the tail and the proportional pump's up half have about 0.11 V and sit in
        triode, so pushing rests on the replica loop and would give about 35 ps pp for 2 mV.
      - serious
-     - Print vring and the tail's headroom at both vint ends, a replica pole of at least 50 MHz, and pushing
-       measured with a sine at both vint ends.
+     - Print vring and the tail's headroom at both vint ends, a replica pole of at least 50 MHz, pushing
+       measured with a sine at both vint ends, and the tail fixed where K_vdd misses 0.13 per volt.
      - ``loop_model``, its supply-pushing runs, ``supply_jitter``
      - covered, with the pushing read from supply steps at both vint ends and the two-tone sine check at the
-       N = 16 lock point (the replica's drain sat above vring at vint 0.45 V and overcorrected a step by -1.5
-       per volt at ss, so the replica loop was changed, see the failure notes)
+       N = 16 lock point. The replica's drain sat above vring at vint 0.45 V and overcorrected a step by -1.5
+       per volt at ss, so the replica loop was changed. The low end of vint then reached 0.166 per volt from 1
+       to 20 MHz at ss, through the offset sink, so the bias core was changed (see the failure notes)
    * - R5
      - The proportional current is 0.47 to 0.85 of the tail current at ss, so a long pulse is large-signal.
      - moderate

@@ -417,8 +417,12 @@ CPU of the jitter and supply benches (open)
   - Eight noise bias points in place of 16. The flicker rate moved by -25 to +50 %.
 
   The tap delay pushing is read from crossings between samples, and a restart on another grid of the same
-  step moved it by 23 % at ss. The settle run therefore stops on the 3 ps grid. Seen in hand runs of
-  ``loop_model``'s budget at the three corners.
+  step moved it by 23 % at ss. The settle run therefore stops on the 3 ps grid. In the next clean-clone CI
+  run, with the bias core changed as well, the four benches took 351 to 367 CPU-s a corner, still over 300,
+  against 264 s at ss in a ``loop_model`` run on a machine otherwise idle before these cuts. The ISF run's stop
+  fell between grid points at tt after the bias change and ended the run with "timestep too small" on its last
+  step, so the stop is now rounded up onto the 1 ps grid. Seen in hand runs of ``loop_model``'s budget at the
+  three corners, its ISF deck at tt with four sets of options and the rounded stop, and the clean-clone CI run.
 
 Proportional path
 -----------------

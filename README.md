@@ -50,51 +50,51 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
-| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.824 GHz | ff | ring_bands | met |
-| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.304 GHz | ss | ring_bands | met |
-| band_overlap: least overlap of adjacent bands | ≥ 0 % | 30.70 % | ss | ring_bands | met |
-| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.52 % | ss | ring_bands | met |
-| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 2.04 % | ss | ring_bands | met |
-| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.40 % | ss | ring_bands | met |
-| pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.52 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.17 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.7 dBc | tt | pfd_pump | met |
+| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.817 GHz | ff | ring_bands | met |
+| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.276 GHz | ss | ring_bands | met |
+| band_overlap: least overlap of adjacent bands | ≥ 0 % | 29.53 % | ss | ring_bands | met |
+| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.20 % | ss | ring_bands | met |
+| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.56 % | ss | ring_bands | met |
+| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
+| pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.13 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.3 dBc | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own) | within ±5 ps | ±3.51 ps | ff | lock_window | met |
 | lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 2.76 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.30 mW | tt | closed_loop | met |
-| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 11.8 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 2.70 ps | ss | lock_corner | met |
+| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.00 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.35 mW | tt | closed_loop | met |
+| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 11.0 % | tt | closed_loop | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 2.68 ps | ss | lock_corner | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
-| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 14.52 MHz | tt | loop_model | met |
-| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.87 MHz | ff | loop_model | met |
-| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 67.3° | ff | loop_model | met |
-| lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | tt, ss | loop_model | met |
-| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.59 ps | ss | loop_model | met |
-| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 13.6 % | ss | loop_model | missed, pending |
-| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 144 MHz | ss | loop_model | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.07 MHz | tt | loop_model | met |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.54 MHz | tt | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 65.9° | ff | loop_model | met |
+| lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | all | loop_model | met |
+| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.55 ps | ss | loop_model | met |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 16.5 % | ff | loop_model | missed, pending |
+| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 151 MHz | ss | loop_model | met |
 | params_fresh (own): largest change of a measured parameter from the committed file | ≤ 1 % | 0.00 % | all | loop_model | met |
 | pump_table_fresh (own): table entries that the measured parameters would change | 0 | 0 | all | loop_model | met |
 | logic_bench: failed cases of the logic around the model, listed misses apart | 0 | 0 (1 listed miss) | | logic_bench | met |
 | logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
-| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 8.49 ps | ss | loop_model | missed, pending |
-| jitter_stretch (stretch): the same figure | ≤ 4 ps | 8.49 ps | ss | loop_model | missed, printed |
-| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 8.16 ps | ss | loop_model | met |
+| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 4.04 ps | ss | loop_model | met |
+| jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.04 ps | ss | loop_model | missed, printed |
+| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 4.77 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
-At 5 GHz and tt the ring runs in band 22 with K_v = 8.0 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
-current of 1.37 mA, and the ring with its bias draws 1.11 mW (ring_bands, tt). The proportional pump's unit is a
-copy of 1/22 of the tail current, 61.9 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
+At 5 GHz and tt the ring runs in band 22 with K_v = 7.8 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
+current of 1.36 mA, and the ring with its bias draws 1.15 mW (ring_bands, tt). The proportional pump's unit is a
+copy of 1/22 of the tail current, 61.4 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
 detector's reset width is 34 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
-code 11 and the integral pump code 3. A 20 ps pulse then moves the ring by 4.9 ps up and 5.6 ps down at tt, 0.263
-of its width, and 0.253 and 0.252 at ss and ff (phase_hit, band 22).
+code 11 and the integral pump code 3. A 20 ps pulse then moves the ring by 4.9 ps up and 5.7 ps down at tt, 0.264
+of its width, and 0.252 and 0.256 at ss and ff (phase_hit, band 22).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -104,21 +104,21 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 
 The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt (schematic), plotted by
 `bench/plot_lock.py` as `make lock` does. The whole top starts with its supplies ramped from 0 V, vint preset to
-0.3361 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
+0.3397 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
 counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error falls by 24 to
-38 % a cycle over the first five (15.3, 11.4, 8.3 ps), crosses zero after eight cycles and undershoots to −2.82 ps at cycles 17 and 18.
-From there the integral path returns it by 0.009 ps a cycle (`settled_drift_ps_per_cycle`, the slope over the last
-ten cycles). The mean over the last ten of 24 cycles is −2.76 ps, and the top draws 2.30 mW. The preset landed
-0.0006 % slow, inside the bench's 0.02 % tolerance, so vint was not corrected.
+41 % a cycle over the first five (15.1, 11.2, 7.9 ps), crosses zero after eight cycles and undershoots to −3.06 ps at cycles 18 and 19.
+From there the integral path returns it by 0.012 ps a cycle (`settled_drift_ps_per_cycle`, the slope over the last
+ten cycles). The mean over the last ten of 24 cycles is −3.00 ps, and the top draws 2.35 mW. The preset landed
+0.0061 % fast, inside the bench's 0.02 % tolerance, so vint was not corrected.
 
-The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.309 and
-0.239) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
-(2.63 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
+The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.300 and
+0.236) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
+(2.57 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
 lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
 is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
 The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from the
-transistors' by at most 2.36 ps, 11.8 % of the step, at the fourth comparison, and over the last ten cycles it
-reads −1.76 ps. Run on for 400 cycles, the model settles to −0.17 ps.
+transistors' by at most 2.20 ps, 11.0 % of the step, at the fourth comparison, and over the last ten cycles it
+reads −2.33 ps. Run on for 400 cycles, the model settles to −0.16 ps.
 
 Halving the time step to 1.5 ps in hand runs before the replica loop changed for supply pushing read −3.42 ps
 over the last ten cycles against −2.68 ps at 3 ps, and with the earlier fixed pump at code 13 −4.63 against
@@ -152,11 +152,11 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
 
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
-| band, proportional and integral code | 22, 11, 3 | 27, 12, 4 | 13, 12, 3 |
-| settled phase error, cycle at which it settled | −1.51 ps, 57 | −2.70 ps, 42 | −1.23 ps, 44 |
+| band, proportional and integral code | 22, 11, 3 | 27, 12, 4 | 14, 12, 3 |
+| settled phase error, cycle at which it settled | −1.56 ps, 57 | −2.68 ps, 41 | −1.48 ps, 47 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
-| error at the start and after ten cycles on transistors | 4.29, −0.51 ps | 5.26, −1.82 ps | 4.89, −1.72 ps |
-| CPU: fit, probe, settling, ten cycles | 68, 42, 351, 313 s | 52, 37, 293, 264 s | 56, 54, 270, 303 s |
+| error at the start and after ten cycles on transistors | 4.39, −0.58 ps | 5.31, −1.92 ps | 4.96, −2.15 ps |
+| CPU: fit, probe, settling, ten cycles | 47, 37, 292, 262 s | 47, 41, 223, 228 s | 51, 42, 263, 267 s |
 
 At ss the settling test fires near the bottom of the undershoot, where the integral tail returns slowly, so the
 figure is on the large side. The settling figure moves with the time step. In the CI run before the replica loop
@@ -174,29 +174,29 @@ whole top stopped on a too-small time step at 3, 2 and 1.5 ps, so the bench uses
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took 36 minutes on 8 cores, 1,767 s of it in the spec
-check and 293 s in the faults check, and 151.8 CPU-minutes in all (the `times` line at its end). A later
-clean-clone run, with the supply sine at 250 and 500 MHz instead of 125 and 250 MHz, read 138.6 CPU-minutes, so a
-2-core machine needs about 70 minutes. The run before the jitter and supply budget took 90.8 to 92.9 CPU-minutes, and
-single counts move by up to a half with the load: the pulse decks of `loop_model`, which did not change, read
-229 to 241 s then and 368 to 372 s now. The closed loop at tt sets the length of a run, since it runs on one core
-for about 25 minutes while the other benches share the rest of the machine. The fault `prop_unit_halved` runs
-`loop_model` again at the three corners, budget runs included. The budget's runs take 475 to 533 CPU-s a corner
-in this run, over the 5 CPU-minutes meant for them, and 241 to 262 s in the `make model-params` runs of the
-three corners side by side on a machine otherwise idle. The CPU of each run in that CI run, from the bench's own count (the process's user and system
-time for the decks, ngspice's count summed over the runs for the scripts):
+The last `.ci/run` on a clean clone with an empty HOME took 31 minutes on 8 cores, 1,542 s of it in the spec
+check and 250 s in the faults check, and 127.7 CPU-minutes in all (the `times` line at its end), so a 2-core
+machine needs about 65 minutes. Single counts move by up to a half with the load: the pulse decks of
+`loop_model` read 229 to 241 s in a run before the jitter and supply budget, 368 to 372 s in the first run with
+it, and 276 to 299 s in this one. The closed loop at tt sets the length of a run, since it runs on one core for
+about 23 minutes while the other benches share the rest of the machine. The fault `prop_unit_halved` runs
+`loop_model` again at the three corners, budget runs included. The budget's runs take 351 to 367 CPU-s a corner
+in this run, over the 5 CPU-minutes meant for them, and 264 s at ss in a `make model-params` run on a machine
+otherwise idle, before the ISF run and the N = 16 supply step were cut. The CPU of each run in this CI run, from
+the bench's own count (the process's user and system time for the decks, ngspice's count summed over the runs for
+the scripts):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 224 s | 223 s | 206 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 129 s | 96 s | 132 s | |
-| phase_hit | 182 s | 171 s | 208 s | |
-| divider | 107 s | 108 s | 104 s | |
-| lock_window | 48 s | 50 s | 48 s | |
-| duty_path | 41 s | 43 s | 64 s | |
-| loop_model | 1,099 s | 1,078 s | 1,157 s | pulse decks 368 to 372 s, the jitter and supply budget 475 to 533 s (supply pushing 259 to 302 s, ring noise 122 to 146 s, edge noise 69 to 87 s, loop noise 8 to 17 s), bands 87 to 95 s |
-| lock_corner | 773 s | 645 s | 682 s | settling 270 to 351 s, ten cycles 264 to 313 s, fit and probe 89 to 110 s |
-| closed_loop | 1,552 s | | | loop 1,153 s, release 236 s, preset with the pulse deck 159 s |
+| ring_bands | 177 s | 170 s | 161 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 107 s | 75 s | 96 s | |
+| phase_hit | 163 s | 148 s | 181 s | |
+| divider | 99 s | 93 s | 89 s | |
+| lock_window | 46 s | 44 s | 44 s | |
+| duty_path | 38 s | 37 s | 61 s | |
+| loop_model | 810 s | 799 s | 870 s | pulse decks 276 to 299 s, the jitter and supply budget 351 to 367 s (supply pushing 189 to 199 s, ring noise 89 to 95 s, edge noise 61 to 66 s, loop noise 8 to 12 s), bands 67 to 70 s |
+| lock_corner | 637 s | 538 s | 623 s | settling 223 to 292 s, ten cycles 228 to 267 s, fit and probe 84 to 94 s |
+| closed_loop | 1,367 s | | | loop 1,022 s, release 214 s, preset with the pulse deck 126 s |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
@@ -250,33 +250,34 @@ by `loop_model`. They enter the parameter files as design values, marked as such
 
 | figure (`.ci/run`, schematic, then model) | tt | ss | ff |
 |---|---|---|---|
-| closed-loop bandwidth over N, MHz | 14.52 to 22.59 | 16.09 to 20.22 | 17.99 to 23.87 |
-| crossover over N, MHz | 11.03 to 15.78 | 12.20 to 14.53 | 13.40 to 16.60 |
-| least phase margin | 67.7° | 70.6° | 67.3° |
-| lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.296 µs |
-| phase error at the lock flag, worst over N (model) | 0.89 ps | 1.59 ps | 1.14 ps |
-| g for 20 ps up and dn at vint 0.20 V | 0.296, 0.383 | 0.304, 0.324 | 0.302, 0.394 |
-| g for 20 ps up and dn at vint 0.45 V | 0.274, 0.322 | 0.219, 0.325 | 0.265, 0.309 |
-| prop_linearity_pct | 7.1 | 13.6 | 6.9 |
-| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.29, −0.03 | 0.33, −0.26 | −0.35, −0.08 |
-| replica and vring poles, MHz | 367, 1208 | 144, 865 | 791, 1919 |
+| closed-loop bandwidth over N, MHz | 15.07 to 23.54 | 15.95 to 20.07 | 17.76 to 23.40 |
+| crossover over N, MHz | 11.53 to 16.45 | 12.08 to 14.59 | 13.41 to 16.21 |
+| least phase margin | 68.5° | 70.6° | 65.9° |
+| lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.501 µs |
+| phase error at the lock flag, worst over N (model) | 0.83 ps | 1.55 ps | 1.16 ps |
+| g for 20 ps up and dn at vint 0.20 V | 0.296, 0.382 | 0.303, 0.353 | 0.276, 0.394 |
+| g for 20 ps up and dn at vint 0.45 V | 0.275, 0.324 | 0.223, 0.315 | 0.270, 0.308 |
+| prop_linearity_pct | 7.3 | 5.2 | 16.5 |
+| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.21, −0.05 | 0.31, −0.22 | −0.27, −0.07 |
+| replica and vring poles, MHz | 371, 1120 | 151, 853 | 674, 1880 |
 | reset width, ps | 35.6 | 47.0 | 28.8 |
-| settled supply pushing at the N = 16 lock point, per volt | 0.057 | 0.095 | 0.055 |
-| vring at vint 0.20 and 0.45 V, V | 0.334, 0.415 | 0.326, 0.415 | 0.340, 0.414 |
-| vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.285 | 0.339, 0.250 | 0.396, 0.321 |
-| worst miss of the band fit on the measured bands | 0.58 % | 0.57 % | 0.59 % |
-| CPU, s (ngspice's count, machine shared with the rest of CI) | 1,099 | 1,078 | 1,157 |
+| settled supply pushing at the N = 16 lock point, per volt | 0.002 | 0.051 | −0.004 |
+| vring at vint 0.20 and 0.45 V, V | 0.334, 0.413 | 0.327, 0.413 | 0.339, 0.412 |
+| vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.287 | 0.338, 0.252 | 0.396, 0.323 |
+| worst miss of the band fit on the measured bands | 0.59 % | 0.56 % | 0.58 % |
+| CPU, s (ngspice's count, machine shared with the rest of CI) | 810 | 799 | 870 |
 
 The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
-then changes by 1.08 to 1.19 at tt and 1.0 to 1.4 at ss across the vint range, against about 2 at tt and up to
+then changes by 1.08 to 1.18 at tt and 1.1 to 1.4 at ss across the vint range, against about 2 at tt and up to
 4.3 at ss with the earlier fixed unit. The tail current spreads over the corners, and the pump with it, but the
-table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 14.5 to
-23.9 MHz at every corner. The linearity row stays open at ss, where a pulse at vint 0.45 V moves the ring 13.6 %
-more or less per picosecond at 200 ps than at 20 ps. In a hand run of the two pulse decks with the pump idle and ideal
-current pulses pushed into vring, the ring alone read 21 % there, so no pump that pushes vring meets 10 % at ss.
+table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 15.1 to
+23.5 MHz at every corner. The linearity row stays open at ff, where in the N = 16 band (14 since the bias core
+changed, 13 before) a 200 ps up pulse at vint 0.20 V moves the ring 16.5 % more per picosecond than a 20 ps one.
+In a hand run of the two pulse decks with the pump idle and ideal current pulses pushed into vring, the ring alone
+read 21 % at ss, so no pump that pushes vring meets 10 % there.
 
-`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.8, 32.9
-and 40.5 % a cycle over the first five cycles at tt, ss and ff.
+`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.5, 33.3
+and 39.6 % a cycle over the first five cycles at tt, ss and ff.
 
 ## Jitter and supply budget
 
@@ -288,7 +289,7 @@ as random jitter. `loop_model` writes what the budget reads to `budget.json` in 
 
 | source | measured by | from | enters the loop as |
 |---|---|---|---|
-| ring | `bench/ring_noise.py` | impulse sensitivity of the ring from 20 kicks of 0.4 fC into one node in one transient at the N = 16 lock point (1 ps step), and `.noise` at 16 points of the cycle with the ring's nodes and vring held at their values there | timing rate, high-passed by the loop |
+| ring | `bench/ring_noise.py` | impulse sensitivity of the ring from 20 kicks of 0.4 fC into one node in one transient (1 ps step) that goes on from a 2.6 ns settling run at the N = 16 lock point, and `.noise` at 16 points of the cycle with the ring's nodes and vring held at their values there | timing rate, high-passed by the loop |
 | tail | `bench/loop_noise.py` | `.noise` of the ring tail's current at the lock point, with the bias and its replica loop live and vring held | current into vring, through K_f and the vring pole |
 | prop_on, int_on | `bench/loop_noise.py` | `.noise` of each pump with both halves on at the lock codes, weighted by the reset width over the reference period (white by the duty, flicker by its square) | current into vring, and into Cint through K_v and the replica pole |
 | edge_output, edge_divider, edge_detector | `bench/edge_noise.py` | kicks on the switching nodes of each path around their edges and `.noise` at points of each edge with every other node of the path held | timing at the output, or at the detector's input through L/(1 + L) |
@@ -317,30 +318,32 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 
 | figure (`.ci/run`, estimates from the schematic) | tt | ss | ff |
 |---|---|---|---|
-| ring: free-running phase noise at 1 MHz, 1/f corner of its timing rate | −86.8 dBc/Hz, 19 kHz | −85.7 dBc/Hz, 13 kHz | −87.7 dBc/Hz, 21 kHz |
-| tail current noise at 1 MHz | 1.19e-19 A²/Hz | 1.22e-19 A²/Hz | 1.25e-19 A²/Hz |
-| jitter from ring, tail, proportional and integral pump | 0.73, 7.98, 0.18, 0.24 ps | 0.83, 8.43, 0.22, 0.31 ps | 0.63, 6.89, 0.16, 0.24 ps |
+| ring: free-running phase noise at 1 MHz, 1/f corner of its timing rate | −87.1 dBc/Hz, 15 kHz | −85.6 dBc/Hz, 12 kHz | −87.3 dBc/Hz, 23 kHz |
+| tail current noise at 1 MHz | 2.66e-20 A²/Hz | 2.62e-20 A²/Hz | 2.86e-20 A²/Hz |
+| jitter from ring, tail, proportional and integral pump | 0.71, 3.76, 0.18, 0.23 ps | 0.85, 3.90, 0.22, 0.31 ps | 0.66, 3.45, 0.16, 0.24 ps |
 | jitter from output path, divider, detector | 0.03, 0.12, 0.32 ps | 0.05, 0.19, 0.47 ps | 0.02, 0.08, 0.24 ps |
-| integrated jitter, 10 kHz to 100 MHz (`jitter_rms_ps`) | 8.03 ps | 8.49 ps | 6.93 ps |
-| settled K_vdd at N = 16, 13, 10, per volt | 0.057, 0.060, 0.062 | 0.095, 0.098, 0.102 | 0.055, 0.060, 0.088 |
-| settled K_vdd at vint 0.20 and 0.45 V, per volt | 0.094, 0.015 | 0.146, 0.041 | 0.098, 0.021 |
-| largest \|K_vdd\| from 1 to 20 MHz, and from 50 to 200 MHz, per volt | 0.115, 0.641 | 0.166, 0.584 | 0.113, 0.542 |
-| K_vdd of the sine at 250 and 500 MHz against the step's transform | 1.014, 1.005 | 0.999, 1.008 | 1.007, 1.014 |
-| delay pushing of taps, divider and output path, ps per volt | −11.3, −70.1, −60.5 | −10.3, −100.1, −91.8 | −10.5, −47.5, −31.0 |
-| peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 5.31 ps, vint 0.20 V at 5.6 MHz | 8.16 ps, vint 0.20 V at 5.6 MHz | 4.91 ps, vint 0.20 V at 7.1 MHz |
+| integrated jitter, 10 kHz to 100 MHz (`jitter_rms_ps`) | 3.86 ps | 4.04 ps | 3.53 ps |
+| settled K_vdd at N = 16, 13, 10, per volt | 0.002, 0.004, 0.006 | 0.051, 0.052, 0.055 | −0.004, −0.009, −0.001 |
+| settled K_vdd at vint 0.20 and 0.45 V, per volt | 0.012, −0.027 | 0.077, 0.004 | −0.001, −0.029 |
+| largest \|K_vdd\| from 1 to 20 MHz, and from 50 to 200 MHz, per volt | 0.063, 0.624 | 0.109, 0.590 | 0.050, 0.513 |
+| K_vdd of the sine at 250 and 500 MHz against the step's transform | 1.022, 1.008 | 1.008, 1.006 | 0.999, 1.013 |
+| delay pushing of taps, divider and output path, ps per volt | −11.6, −70.1, −60.5 | −9.7, −100.1, −91.8 | −11.1, −47.5, −31.0 |
+| peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 2.60 ps, vint 0.20 V at 56 MHz | 4.77 ps, vint 0.20 V at 6.3 MHz | 2.06 ps, vint 0.20 V at 63 MHz |
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
 The plot comes from `make noise-plot`, which runs `loop_model` at ss and plots its `budget.json` with
 `model/budget.py`.
 
-The row `jitter` is missed at ss, 8.49 ps against 5 ps, and the tail current sets it. Its noise comes mostly from
-the bias core, which reaches the tail through the offset sink and the 48 times mirror. A 3 MHz filter on the
-sink's gate brought the estimate to 3.99 ps at ss, but with it the whole transistor loop at tt settled at
-−9.7 ps with a 39.6 % model step error, for a cause that was not found, so it was taken out (see
-`doc/failures.rst`). `supply_jitter` is met at every corner. The settled pushing at ss and vint 0.20 V
-(0.146 per volt, 0.166 at its largest from 1 to 20 MHz) misses the 0.13 per volt that the plan gives the ring
-from 1 to 20 MHz, while the whole deviation stays within 8.2 ps of the 16 ps.
+The row `jitter` is met at ss, 4.04 ps against 5 ps, and `jitter_stretch` misses its 4 ps there by 0.04 ps.
+The tail current still sets most of it. Its noise came from the bias core, which reaches the tail through the
+offset sink and the 48 times mirror, and the same core let the sink's current follow vdd by 0.40 per volt at ss,
+which set the supply pushing at the low end of vint (0.166 per volt from 1 to 20 MHz at ss and vint 0.20 V).
+The core now runs sixteen times wider at 40 uA, and every stack of the core and of the mirrors from it ends in an
+slvt device at its drain, which holds the devices below it. That cut the tail's noise by 4.6 in power at ss, and
+the sink's pushing to 0.09, 0.18 and 0.05 per volt at tt, ss and ff (hand `op` decks of the bias and tail). The
+pushing from 1 to 20 MHz now stays under the 0.13 per volt that the plan gives the ring at every corner, N and
+vint end, and `supply_jitter` is met at every corner. The attempts before it are in `doc/failures.rst`.
 
 The replica loop was changed for this budget. Its drain was lifted 2 kohm above vrep, so at vint 0.45 V it
 sat above vring, the replica ran in triode, and a supply step moved the ring by −1.5 per volt at ss. The replica's
