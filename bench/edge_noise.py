@@ -144,7 +144,7 @@ def detector_path(vdd):
         ".subckt detector_path ref_src fb_src vdd vss",
         *inverter("ref_in", "ref_src", "ref", 2, 2),
         *inverter("fb_in", "fb_src", "fb", 2, 2),
-        "xpfd ref fb vdd up upb dn dnb vdd vss pfd",
+        "xpfd ref fb vdd up upb dn dnb sense_up sense_dn vdd vss pfd",
         # Pump gate loads: the integral pump's switches and dummies and the
         # proportional pump's first driver stage, with their drains on the rails.
         "Nint_up vdd up vdd vdd pmos_slvt l=20n nfin=16",

@@ -255,7 +255,7 @@ def loop_blocks(setting, en):
     code_int = rails(bits(setting["int"], 4))
     return [
         "* DETECTOR, PUMPS AND BIAS",
-        f"xpfd ref_pin fb {en} up upb dn dnb vdd 0 pfd",
+        f"xpfd ref_pin fb {en} up upb dn dnb sense_up sense_dn vdd 0 pfd",
         f"xpump_prop up upb dn dnb nbias pbias vtail {code_prop} vdd vring vdd 0 pump_prop",
         f"xpump_int up upb dn dnb nbias pbias {code_int} 0 vmid vint vdd 0 pump_int",
         "xbias vint 0 vtail nbias pbias vmid vdd 0 bias",

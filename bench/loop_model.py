@@ -829,7 +829,7 @@ def prop_deck(env, end, band):
     body = oscillator(vdd, f"{VINT[end]:.6g}", band=band) + [
         "",
         "* DETECTOR AND PROPORTIONAL PUMP",
-        "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb vdd up upb dn dnb sense_up sense_dn vdd 0 pfd",
         f"xprop up upb dn dnb nbias pbias vtail {code} vdd vring vdd 0 pump_prop",
         "",
         "* CLOCK DRIVERS",

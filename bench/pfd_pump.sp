@@ -59,12 +59,34 @@ Xfb_in 0 vdd fb_src fb INVx1_ASAP7_75t_R
 * vint is held at mid range by a source, whose current is the integral charge.
 * The 10 ohm in series keeps trapezoidal integration from ringing on Cint. The
 * proportional current is read across 10 ohm in front of the ring.
-Xpfd ref fb high up upb dn dnb vdd 0 pfd
+Xpfd ref fb high up upb dn dnb sense_up sense_dn vdd 0 pfd
 Xint up upb dn dnb nbias pbias high low low low low vmid vint vdd 0 pump_int
 Xprop up upb dn dnb nbias pbias vtail high low high high high vring_pump vdd 0 pump_prop
 Rvint vint vint_held 10
 vvint vint_held 0 0.325
 Rsense vring_pump vring 10
+
+* SENSE TAP LOAD
+* The lock detector's input: two pass gates on each tap, one of them on, into
+* the first inverter of a steering path.
+Nsense_up_on_n sense_up_mux vdd sense_up 0 nmos_lvt l=20n nfin=1
+Nsense_up_on_p sense_up_mux 0 sense_up vdd pmos_lvt l=20n nfin=1
+Nsense_up_off_n sense_up_idle 0 sense_up 0 nmos_lvt l=20n nfin=1
+Nsense_up_off_p sense_up_idle vdd sense_up vdd pmos_lvt l=20n nfin=1
+Nsense_up_inv_n sense_up_out sense_up_mux 0 0 nmos_lvt l=20n nfin=2
+Nsense_up_inv_p sense_up_out sense_up_mux vdd vdd pmos_lvt l=20n nfin=2
+Nsense_dn_on_n sense_dn_mux vdd sense_dn 0 nmos_lvt l=20n nfin=1
+Nsense_dn_on_p sense_dn_mux 0 sense_dn vdd pmos_lvt l=20n nfin=1
+Nsense_dn_off_n sense_dn_idle 0 sense_dn 0 nmos_lvt l=20n nfin=1
+Nsense_dn_off_p sense_dn_idle vdd sense_dn vdd pmos_lvt l=20n nfin=1
+Nsense_dn_inv_n sense_dn_out sense_dn_mux 0 0 nmos_lvt l=20n nfin=2
+Nsense_dn_inv_p sense_dn_out sense_dn_mux vdd vdd pmos_lvt l=20n nfin=2
+Cw_sense_up_mux sense_up_mux 0 {cwire}
+Cw_sense_up_idle sense_up_idle 0 {cwire}
+Cw_sense_up_out sense_up_out 0 {cwire}
+Cw_sense_dn_mux sense_dn_mux 0 {cwire}
+Cw_sense_dn_idle sense_dn_idle 0 {cwire}
+Cw_sense_dn_out sense_dn_out 0 {cwire}
 
 * STATIC PUMPS
 * One pump of each kind with its inputs held. Both run up-only first. Then the

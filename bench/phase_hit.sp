@@ -33,7 +33,28 @@ Cw_out out vss {cwire}
 .ends
 
 .subckt slice ref fb detect vint_set vint_hold vdd vss
-Xpfd ref fb detect up upb dn dnb vdd vss pfd
+Xpfd ref fb detect up upb dn dnb sense_up sense_dn vdd vss pfd
+* SENSE TAP LOAD
+* The lock detector's input: two pass gates on each tap, one of them on, into
+* the first inverter of a steering path.
+Nsense_up_on_n sense_up_mux vdd sense_up vss nmos_lvt l=20n nfin=1
+Nsense_up_on_p sense_up_mux vss sense_up vdd pmos_lvt l=20n nfin=1
+Nsense_up_off_n sense_up_idle vss sense_up vss nmos_lvt l=20n nfin=1
+Nsense_up_off_p sense_up_idle vdd sense_up vdd pmos_lvt l=20n nfin=1
+Nsense_up_inv_n sense_up_out sense_up_mux vss vss nmos_lvt l=20n nfin=2
+Nsense_up_inv_p sense_up_out sense_up_mux vdd vdd pmos_lvt l=20n nfin=2
+Nsense_dn_on_n sense_dn_mux vdd sense_dn vss nmos_lvt l=20n nfin=1
+Nsense_dn_on_p sense_dn_mux vss sense_dn vdd pmos_lvt l=20n nfin=1
+Nsense_dn_off_n sense_dn_idle vss sense_dn vss nmos_lvt l=20n nfin=1
+Nsense_dn_off_p sense_dn_idle vdd sense_dn vdd pmos_lvt l=20n nfin=1
+Nsense_dn_inv_n sense_dn_out sense_dn_mux vss vss nmos_lvt l=20n nfin=2
+Nsense_dn_inv_p sense_dn_out sense_dn_mux vdd vdd pmos_lvt l=20n nfin=2
+Cw_sense_up_mux sense_up_mux vss {cwire}
+Cw_sense_up_idle sense_up_idle vss {cwire}
+Cw_sense_up_out sense_up_out vss {cwire}
+Cw_sense_dn_mux sense_dn_mux vss {cwire}
+Cw_sense_dn_idle sense_dn_idle vss {cwire}
+Cw_sense_dn_out sense_dn_out vss {cwire}
 Xint up upb dn dnb nbias pbias vss vss vdd vdd vss vmid vint vdd vss pump_int
 Rvint vint vint_hold 10
 Xprop up upb dn dnb nbias pbias vtail vdd vss vdd vdd vdd vring vdd vss pump_prop

@@ -42,14 +42,18 @@ Bfb fb vss V = 0.5*v(vdd,vss)*(1 + tanh(2.197*div_n/(2*pi*ring_f0*div_edge)*sin(
 * The gates that lock_detect hangs on up, dn, vint and its clock, with their
 * first nodes and wires. The rest of the detector does not load the loop.
 .subckt lock_load up dn vint clk vdd vss
-Nn_upb upb up vss vss nmos_lvt l=20n nfin=1
-Np_upb upb up vdd vdd pmos_lvt l=20n nfin=1
-Nn_up_sw sum_up up vss vss nmos_lvt l=20n nfin=1
-Nn_upr_sw sum_upr up vss vss nmos_lvt l=20n nfin=1
-Nn_dnb dnb dn vss vss nmos_lvt l=20n nfin=1
-Np_dnb dnb dn vdd vdd pmos_lvt l=20n nfin=1
-Nn_dn_sw sum_dn dn vss vss nmos_lvt l=20n nfin=1
-Nn_dnr_sw sum_dnr dn vss vss nmos_lvt l=20n nfin=1
+Nn_up_on up_mux vdd up vss nmos_lvt l=20n nfin=1
+Np_up_on up_mux vss up vdd pmos_lvt l=20n nfin=1
+Nn_up_off up_idle vss up vss nmos_lvt l=20n nfin=1
+Np_up_off up_idle vdd up vdd pmos_lvt l=20n nfin=1
+Nn_up_inv up_out up_mux vss vss nmos_lvt l=20n nfin=2
+Np_up_inv up_out up_mux vdd vdd pmos_lvt l=20n nfin=2
+Nn_dn_on dn_mux vdd dn vss nmos_lvt l=20n nfin=1
+Np_dn_on dn_mux vss dn vdd pmos_lvt l=20n nfin=1
+Nn_dn_off dn_idle vss dn vss nmos_lvt l=20n nfin=1
+Np_dn_off dn_idle vdd dn vdd pmos_lvt l=20n nfin=1
+Nn_dn_inv dn_out dn_mux vss vss nmos_lvt l=20n nfin=2
+Np_dn_inv dn_out dn_mux vdd vdd pmos_lvt l=20n nfin=2
 Nn_high_in high_x vint vss vss nmos_lvt l=20n nfin=2
 Np_low_in low_x vint vdd vdd pmos_slvt l=20n nfin=2
 Nn_clkb clkb clk vss vss nmos_lvt l=20n nfin=2
@@ -60,18 +64,14 @@ Nn_monitor monitor_clkb clk vss vss nmos_lvt l=20n nfin=1
 Np_monitor monitor_clkb clk vdd vdd pmos_lvt l=20n nfin=1
 * The switch and comparator drains get resistors to a rail in place of the
 * integrators and comparators behind them, so each has a DC path.
-Rsum_up vdd sum_up 100k
-Rsum_upr vdd sum_upr 100k
-Rsum_dn vdd sum_dn 100k
-Rsum_dnr vdd sum_dnr 100k
 Rhigh vdd high_x 100k
 Rlow low_x vss 100k
-Cw_sum_up sum_up vss {cwire}
-Cw_sum_upr sum_upr vss {cwire}
-Cw_sum_dn sum_dn vss {cwire}
-Cw_sum_dnr sum_dnr vss {cwire}
-Cw_upb upb vss {cwire}
-Cw_dnb dnb vss {cwire}
+Cw_up_mux up_mux vss {cwire}
+Cw_up_idle up_idle vss {cwire}
+Cw_up_out up_out vss {cwire}
+Cw_dn_mux dn_mux vss {cwire}
+Cw_dn_idle dn_idle vss {cwire}
+Cw_dn_out dn_out vss {cwire}
 Cw_clkb clkb vss {cwire}
 Cw_clkw clkw vss {cwire}
 Cw_monitor monitor_clkb vss {cwire}

@@ -1,4 +1,4 @@
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb sense_up sense_dn vdd vss
 
 * SET STAGES
 * Each side is a TSPC stage with its data tied high. x is armed (high) while the
@@ -97,6 +97,15 @@ Ndn_drive_p dn dn_c vdd vdd pmos_lvt l=20n nfin=8
 Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=3
 Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=8
 
+* SENSE TAPS
+* The lock detector takes its pulses here and not from the skewed drivers, so
+* the width difference of sense_up and sense_dn is the phase error. Both taps
+* are identical and both pulses end on the same reset.
+Nsense_up_n sense_up qn_ref vss vss nmos_lvt l=20n nfin=2 $ 2 fins keep the tap mismatch small at a light load on qn
+Nsense_up_p sense_up qn_ref vdd vdd pmos_lvt l=20n nfin=2
+Nsense_dn_n sense_dn qn_fb vss vss nmos_lvt l=20n nfin=2
+Nsense_dn_p sense_dn qn_fb vdd vdd pmos_lvt l=20n nfin=2
+
 * WIRE LOAD
 Cw_ref_top ref_top vss {cwire}
 Cw_ref_x ref_x vss {cwire}
@@ -127,4 +136,6 @@ Cw_dn_d dn_d vss {cwire}
 Cw_dn_e dn_e vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
+Cw_sense_up sense_up vss {cwire}
+Cw_sense_dn sense_dn vss {cwire}
 .ends

@@ -129,7 +129,7 @@ def test_kick_runs_cover_every_node_with_both_signs():
 # RESTART AND HELD NODES
 
 NETLIST = """* cells
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb sense_up sense_dn vdd vss
 Nup up ref mid vss nmos_lvt l=20n nfin=1 $ drive
 Nmid mid fb vss vss nmos_lvt l=20n nfin=1
 Cw_mid mid vss {cwire}

@@ -10,7 +10,7 @@
 + i ib q qb dec inside vlow vhigh vdd vss
 
 * DETECTOR AND PUMPS
-xpfd ref fb rstb up upb dn dnb vdd vss pfd
+xpfd ref fb rstb up upb dn dnb sense_up sense_dn vdd vss pfd
 xpump_prop up upb dn dnb nbias pbias vtail prop3 prop2 prop1 prop0 prop_en vring vdd vss pump_prop
 xpump_int up upb dn dnb nbias pbias int3 int2 int1 int0 hold vmid vint vdd vss pump_int
 
@@ -23,7 +23,7 @@ xprescaler tap2 mc prescaled vdd vss prescaler
 xcounter prescaled div3 div2 div1 div0 swallow rstb mc fb vdd vss counter
 
 * LOCK DETECTOR
-xlock up dn vint ref lock_clear lock_pd inside vlow vhigh vdd vss lock_detect
+xlock sense_up sense_dn vint ref lock_clear lock_pd inside vlow vhigh vdd vss lock_detect
 
 * CLOCK OUTPUTS
 xdcc_i tap1 tap5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clock_i clock_ib vdd vss dcc
