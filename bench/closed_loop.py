@@ -10,7 +10,9 @@ import subprocess
 import numpy as np
 
 import measure
-from loop_model import BenchError, environment, phase_shifts, pulse_overlap, read_params, read_pump_table, run, run_main
+from loop_model import phase_shifts, pulse_overlap
+from model_params import read_params, read_pump_table
+from spice_frame import BenchError, environment, run, run_main
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6

@@ -5,9 +5,9 @@ import re
 
 import numpy as np
 
-import loop_model
 import measure
-from loop_model import BenchError
+import spice_frame
+from spice_frame import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONTEXT = {"f0": 5.0e9, "f_ref": 312.5e6, "n": 16}
@@ -278,7 +278,7 @@ def reference_deck(env, path):
     control = [f"save {' '.join(saved)}",
                f"tran {STEP} {path.settle + path.span:.6e} 0 {STEP}" + (" uic" if path.uic else ""),
                f"wrdata {path.name}_reference.txt {' '.join(saved)}"]
-    return loop_model.deck(env, f"edge noise {path.name} reference", path_body(path, path.sources), control,
+    return spice_frame.deck(env, f"edge noise {path.name} reference", path_body(path, path.sources), control,
                            bench="loop_model", includes=includes())
 
 
@@ -315,7 +315,7 @@ def shifted(source, start):
     if not match:
         return source
     try:
-        fields = [loop_model.spice_number(field) for field in match.group(2).split()]
+        fields = [spice_frame.spice_number(field) for field in match.group(2).split()]
     except (BenchError, ValueError):
         raise BenchError(f"cannot read the source {source!r}") from None
     if match.group(1) == "pulse":
@@ -330,7 +330,7 @@ def shifted(source, start):
             raise BenchError(f"a pwl source needs pairs of time and value: {source!r}")
         later = times > start
         points = [(0.0, float(np.interp(start, times, values)))] + list(zip(times[later] - start, values[later]))
-        text = loop_model.pwl(points)
+        text = spice_frame.pwl(points)
     return source[:match.start()] + text
 
 
@@ -358,7 +358,7 @@ def kick_deck(env, path, info, linearity=False):
         control += [f"tran {STEP} {info['stop'] - start:.6e} 0 {STEP}",
                     f"wrdata {path.name}_kick{number}.txt {outputs}", "destroy all"]
         control += [f"alter @ikick_{label(node)}[pulse] = [ {idle} ]" for node, _, _ in run]
-    return loop_model.deck(env, f"edge noise {path.name} kicks", body, control, bench="loop_model",
+    return spice_frame.deck(env, f"edge noise {path.name} kicks", body, control, bench="loop_model",
                            includes=includes())
 
 
@@ -397,7 +397,7 @@ def noise_deck(env, path, info):
                         f"echo noise_{label(node)}_{index} = $&noise{2 * run + 1}.onoise_spectrum"]
             run += 1
     control.append("echo noise_frequency = $&noise1.frequency")
-    return loop_model.deck(env, f"edge noise {path.name} noise", body, control, klu=False, bench="loop_model",
+    return spice_frame.deck(env, f"edge noise {path.name} noise", body, control, klu=False, bench="loop_model",
                            includes=includes())
 
 
@@ -667,25 +667,25 @@ def measure_corner(env, context, cpu=None, linearity=False):
     cpu = {} if cpu is None else cpu
     context = dict(context, linearity=linearity)
     context.pop("reference", None)
-    loop_model.run_all(env, decks(env, context), cpu)
+    spice_frame.run_all(env, decks(env, context), cpu)
     context["reference"] = read_reference(env, context)
-    loop_model.run_all(env, decks(env, context), cpu)
+    spice_frame.run_all(env, decks(env, context), cpu)
     return read(env, context), cpu
 
 
 def main():
-    parser = loop_model.hand_parser("device noise to edge time in the divider, detector and output path", "edge_noise")
+    parser = spice_frame.hand_parser("device noise to edge time in the divider, detector and output path", "edge_noise")
     parser.add_argument("--linearity", action="store_true", help="add a run at half the kick charge")
     arguments = parser.parse_args()
-    env = loop_model.hand_environment(arguments, "edge_noise")
+    env = spice_frame.hand_environment(arguments, "edge_noise")
 
     result, cpu = measure_corner(env, CONTEXT, linearity=arguments.linearity)
-    loop_model.print_figures(result["figures"])
+    spice_frame.print_figures(result["figures"])
     for source in result["sources"]:
         print(f"{source['name']}_white_s2_per_hz = {source['white']:.6g}")
         print(f"{source['name']}_flicker_s2 = {source['flicker']:.6g}")
-    loop_model.print_cpu(cpu)
+    spice_frame.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    loop_model.run_main(main, "edge_noise")
+    spice_frame.run_main(main, "edge_noise")

@@ -14,19 +14,17 @@ import measure
 import loop_model
 from closed_loop import (EDGE, FREQUENCY_TOLERANCE, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD, SETTLED_FREQUENCY,
                          bits, check_vint)
-from loop_model import (
+from loop_model import step_time_constant
+from model_params import lock_point, read_params, read_pump_table
+from spice_frame import (
     RING_START,
     BenchError,
     band_sources,
     check_log,
     environment,
     header_params,
-    lock_point,
     period_means,
-    read_params,
-    read_pump_table,
     run,
-    step_time_constant,
     subcircuit_value,
 )
 

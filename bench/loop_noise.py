@@ -4,10 +4,11 @@ import re
 
 import numpy as np
 
-import loop_model
-from loop_model import BenchError
+import model_params
+import spice_frame
+from spice_frame import BenchError
 
-ROOT = loop_model.ROOT
+ROOT = spice_frame.ROOT
 N_LOCK = 16
 
 # Noise sweep
@@ -182,7 +183,7 @@ def ring_tail(netlist):
 # DECKS
 
 def code_nodes(code):
-    return " ".join("vdd" if bit else "0" for bit in loop_model.bits(code, 4))
+    return " ".join("vdd" if bit else "0" for bit in spice_frame.bits(code, 4))
 
 
 def detector(vdd):
@@ -231,11 +232,11 @@ def noise_control(vdd, names, echoes):
 
 def vring_deck(env, context):
     """The ring at its lock point with the idle proportional pump, for the mean of vring."""
-    body = loop_model.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
+    body = spice_frame.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
     window = f"from={RING_FROM:.4g}"
     control = [
         "save v(xring.n0) v(xring.n4) v(vring)",
-        f"tran {loop_model.STEP} {RING_STOP:.4g} 0 {loop_model.STEP}",
+        f"tran {spice_frame.STEP} {RING_STOP:.4g} 0 {spice_frame.STEP}",
         f"meas tran ring_first when v(xring.n0)=v(xring.n4) cross=1 {window}",
         f"meas tran ring_last when v(xring.n0)=v(xring.n4) cross={2 * RING_PERIODS + 1} {window}",
         "meas tran ring_vring integ v(vring) from=$&ring_first to=$&ring_last",
@@ -244,7 +245,7 @@ def vring_deck(env, context):
         'echo "vring_v = $&vring_mean"',
         'echo "ring_frequency_hz = $&ring_frequency"',
     ]
-    return loop_model.deck(env, "vring at the lock point", body, control, bench="loop_noise")
+    return spice_frame.deck(env, "vring at the lock point", body, control, bench="loop_noise")
 
 
 def ring_deck(env, context):
@@ -280,7 +281,7 @@ def ring_deck(env, context):
     }
     names = [name for name, (deck_name, _, _) in RUNS.items() if deck_name == "noise_ring"]
     control = noise_control(vdd, names, echoes)
-    return loop_model.deck(env, "tail and proportional pump noise", body, control, klu=False, bench="loop_noise")
+    return spice_frame.deck(env, "tail and proportional pump noise", body, control, klu=False, bench="loop_noise")
 
 
 def int_deck(env, context):
@@ -307,18 +308,18 @@ def int_deck(env, context):
     echoes = {"int_on": [("up_a", "@n.xbench_int.nsteer_up[ids]"), ("dn_a", "@n.xbench_int.nsteer_dn[ids]")]}
     names = [name for name, (deck_name, _, _) in RUNS.items() if deck_name == "noise_int"]
     control = noise_control(vdd, names, echoes)
-    return loop_model.deck(env, "integral pump noise", body, control, klu=False, bench="loop_noise")
+    return spice_frame.deck(env, "integral pump noise", body, control, klu=False, bench="loop_noise")
 
 
 def check_context(context):
-    low, high = loop_model.VINT["low"], loop_model.VINT["high"]
+    low, high = model_params.VINT["low"], model_params.VINT["high"]
     if not low <= context["vint"] <= high:
         raise BenchError(f"vint {context['vint']:.4f} V lies outside {low} to {high} V")
-    if not 0 <= context["band"] < loop_model.BANDS:
+    if not 0 <= context["band"] < model_params.BANDS:
         raise BenchError(f"band {context['band']} does not exist")
     for key in ("prop_code", "int_code"):
-        if not loop_model.CODE_RANGE[0] <= context[key] <= loop_model.CODE_RANGE[1]:
-            raise BenchError(f"{key} {context[key]} lies outside {loop_model.CODE_RANGE}")
+        if not model_params.CODE_RANGE[0] <= context[key] <= model_params.CODE_RANGE[1]:
+            raise BenchError(f"{key} {context[key]} lies outside {model_params.CODE_RANGE}")
     duty_cycle(context)
 
 
@@ -336,8 +337,8 @@ def log_values(folder, name, keys):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"{path}: cannot read ({error})") from None
-    loop_model.check_log(name, text)
-    return loop_model.echoed(text, keys)
+    spice_frame.check_log(name, text)
+    return spice_frame.echoed(text, keys)
 
 
 def check_operating_point(values, context):
@@ -419,27 +420,27 @@ def read(env, context):
 # HAND RUN
 
 def main():
-    parser = loop_model.hand_parser("noise of the bias, ring tail and pumps at the N = 16 lock point", "loop_noise",
+    parser = spice_frame.hand_parser("noise of the bias, ring tail and pumps at the N = 16 lock point", "loop_noise",
                                     params=True)
     parser.add_argument("--table", default=str(ROOT / "rtl" / "bocquad_pump_table.sv"), help="pump table")
     arguments = parser.parse_args()
-    env = loop_model.hand_environment(arguments, "loop_noise")
-    params = loop_model.hand_params(arguments)
-    band, vint = loop_model.lock_point(params, N_LOCK)
-    prop_code, int_code = loop_model.read_pump_table(arguments.table)[N_LOCK, band]
+    env = spice_frame.hand_environment(arguments, "loop_noise")
+    params = model_params.hand_params(arguments)
+    band, vint = model_params.lock_point(params, N_LOCK)
+    prop_code, int_code = model_params.read_pump_table(arguments.table)[N_LOCK, band]
     context = {"band": band, "vint": vint, "params": params, "prop_code": prop_code, "int_code": int_code,
                "reset_width_s": params["reset_width_s"], "f_ref": params["f_ref_hz"]}
 
     cpu = {}
-    loop_model.run_all(env, decks(env, context), cpu)
+    spice_frame.run_all(env, decks(env, context), cpu)
     result = read(env, context)
 
     print(f"band = {band}")
     print(f"prop_code = {prop_code}")
     print(f"int_code = {int_code}")
-    loop_model.print_figures(result["figures"])
-    loop_model.print_cpu(cpu)
+    spice_frame.print_figures(result["figures"])
+    spice_frame.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    loop_model.run_main(main, "loop_noise")
+    spice_frame.run_main(main, "loop_noise")

@@ -3,11 +3,12 @@ import pathlib
 
 import numpy as np
 
-import loop_model
 import measure
-from loop_model import BenchError
+import model_params
+import spice_frame
+from spice_frame import BenchError
 
-ROOT = loop_model.ROOT
+ROOT = spice_frame.ROOT
 F0 = 5.0e9
 N_LOCK = 16
 NODES = 8
@@ -66,34 +67,34 @@ class Schedule:
         for start in self.starts:
             points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_FLAT, level),
                        (start + 2 * KICK_EDGE + KICK_FLAT, 0.0)]
-        return f"ikick 0 xring.n0 {loop_model.pwl(points)}"
+        return f"ikick 0 xring.n0 {spice_frame.pwl(points)}"
 
 
 def context_for(params, f0=F0):
-    band, vint = loop_model.lock_point(params, N_LOCK)
+    band, vint = model_params.lock_point(params, N_LOCK)
     return {"band": band, "vint": float(vint), "f0": f0, "params": params}
 
 
 # DECKS
 
 def period_decks(env, context):
-    return [loop_model.settle_deck(env, context["band"], context["vint"])]
+    return [spice_frame.settle_deck(env, context["band"], context["vint"])]
 
 
 def read_period(env):
-    table = differences(measure.read_table(pathlib.Path(env["folder"]) / f"{loop_model.SETTLE_NAME}.txt"))
-    pair = loop_model.DIFFERENCES[0]
-    return ring_period(measure.crossings(table["time"], table[pair], 0.0, "rise"), loop_model.SETTLE_STOP)
+    table = differences(measure.read_table(pathlib.Path(env["folder"]) / f"{spice_frame.SETTLE_NAME}.txt"))
+    pair = spice_frame.DIFFERENCES[0]
+    return ring_period(measure.crossings(table["time"], table[pair], 0.0, "rise"), spice_frame.SETTLE_STOP)
 
 
 def isf_deck(env, context, charge=KICK_CHARGE, name="ring_isf"):
     schedule = Schedule(read_period(env))
-    body = loop_model.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
-    body = loop_model.settled_start(env, body)
+    body = spice_frame.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"], pump=True)
+    body = spice_frame.settled_start(env, body)
     body += ["", "* KICKS INTO N0", schedule.source(charge)]
-    vectors = " ".join(loop_model.RING_NODES + ["v(vring)"])
+    vectors = " ".join(spice_frame.RING_NODES + ["v(vring)"])
     control = [f"save {vectors}", f"tran {STEP} {schedule.stop:.6e} 0 {STEP}", f"wrdata {name}.txt {vectors}"]
-    return name, loop_model.deck(env, f"ring ISF, {charge * 1e15:.3g} fC kicks into n0", body, control,
+    return name, spice_frame.deck(env, f"ring ISF, {charge * 1e15:.3g} fC kicks into n0", body, control,
                                  bench="ring_noise")
 
 
@@ -107,14 +108,14 @@ def bias_cycle(env, table):
     Phase 0 is the rising zero crossing of n0 - n4, as for the kicks.
     """
     time = table["time"]
-    rises = measure.crossings(time, table[loop_model.DIFFERENCES[0]], 0.0, "rise")
+    rises = measure.crossings(time, table[spice_frame.DIFFERENCES[0]], 0.0, "rise")
     first = Schedule(read_period(env)).starts[0]
     before = rises[rises < first]
     if before.size < 2:
         raise BenchError("the ISF run has no whole cycle before the first kick")
     start, stop = before[-2], before[-1]
     times = start + (stop - start) * np.arange(BIAS_POINTS) / BIAS_POINTS
-    names = loop_model.RING_NODES + ["v(vring)"]
+    names = spice_frame.RING_NODES + ["v(vring)"]
     missing = [name for name in names if name not in table]
     if missing:
         raise BenchError(f"the ISF table lacks {', '.join(missing)}")
@@ -125,7 +126,7 @@ def noise_body(env, context, first):
     # The proportional pump only loads vring, which is forced here, so it is
     # left out. Newton from the previous point failed at every point and fell
     # back to gmin stepping, so noopiter goes there at once.
-    body = loop_model.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"])
+    body = spice_frame.oscillator(env["vdd"], f"{context['vint']:.6f}", band=context["band"])
     body = body[:body.index("* START")]
     body += [
         "* FORCED RING",
@@ -161,7 +162,7 @@ def noise_decks(env, context):
                         f"wrdata ring_noise_point_{index}.txt onoise_spectrum", "destroy all"]
         body = noise_body(env, context, points[indices[0]])
         title = f"ring noise into n0 at bias points {indices[0]} to {indices[-1]}"
-        jobs.append((f"ring_noise_{number}", loop_model.deck(env, title, body, control, klu=False,
+        jobs.append((f"ring_noise_{number}", spice_frame.deck(env, title, body, control, klu=False,
                                                              bench="ring_noise")))
     return jobs
 
@@ -171,7 +172,7 @@ def noise_decks(env, context):
 def edge_series(table):
     """Rising and falling zero crossings of the four differential pairs, n0 - n4 rising first."""
     series = []
-    for name in loop_model.DIFFERENCES:
+    for name in spice_frame.DIFFERENCES:
         if name not in table:
             raise BenchError(f"the ISF table lacks {name}")
         for edge in ("rise", "fall"):
@@ -181,12 +182,12 @@ def edge_series(table):
 
 def differences(table):
     """Adds the differential pairs to a table of node voltages."""
-    missing = [name for name in loop_model.RING_NODES if name not in table]
+    missing = [name for name in spice_frame.RING_NODES if name not in table]
     if missing:
         raise BenchError(f"the table lacks {', '.join(missing)}")
     table = dict(table)
     for k in range(NODES // 2):
-        table[loop_model.DIFFERENCES[k]] = table[f"v(xring.n{k})"] - table[f"v(xring.n{k + 4})"]
+        table[spice_frame.DIFFERENCES[k]] = table[f"v(xring.n{k})"] - table[f"v(xring.n{k + 4})"]
     return table
 
 
@@ -420,12 +421,12 @@ def read(env, context):
 
 def measure_corner(env, context, cpu, linearity=False):
     """Every stage of runs and the figures; linearity adds a run at half the kick charge."""
-    loop_model.run_all(env, period_decks(env, context), cpu)
+    spice_frame.run_all(env, period_decks(env, context), cpu)
     jobs = isf_decks(env, context)
     if linearity:
         jobs.append(isf_deck(env, context, KICK_CHARGE / 2, "ring_isf_half"))
-    loop_model.run_all(env, jobs, cpu)
-    loop_model.run_all(env, noise_decks(env, context), cpu)
+    spice_frame.run_all(env, jobs, cpu)
+    spice_frame.run_all(env, noise_decks(env, context), cpu)
     result = read(env, context)
     if linearity:
         half = read_isf(env, "ring_isf_half", KICK_CHARGE / 2)
@@ -437,20 +438,20 @@ def measure_corner(env, context, cpu, linearity=False):
 # MAIN
 
 def main():
-    parser = loop_model.hand_parser("ring oscillator device noise from its ISF and .noise at bias points",
+    parser = spice_frame.hand_parser("ring oscillator device noise from its ISF and .noise at bias points",
                                     "ring_noise", params=True)
     parser.add_argument("--linearity", action="store_true", help="also kick at half the charge and compare")
     arguments = parser.parse_args()
-    env = loop_model.hand_environment(arguments, "ring_noise")
-    context = context_for(loop_model.hand_params(arguments))
+    env = spice_frame.hand_environment(arguments, "ring_noise")
+    context = context_for(model_params.hand_params(arguments))
     print(f"ring_band = {context['band']}")
     print(f"ring_vint_v = {context['vint']:.4f}")
 
     cpu = {}
     result = measure_corner(env, context, cpu, arguments.linearity)
-    loop_model.print_figures(result["figures"])
-    loop_model.print_cpu(cpu)
+    spice_frame.print_figures(result["figures"])
+    spice_frame.print_cpu(cpu)
 
 
 if __name__ == "__main__":
-    loop_model.run_main(main, "ring_noise")
+    spice_frame.run_main(main, "ring_noise")

@@ -1,15 +1,19 @@
 import math
 import pathlib
+import sys
 import time as clock
 
 import numpy as np
 
-import loop_model
-import budget  # loop_model puts model/ on the path
 import measure
-from loop_model import BenchError
+import model_params
+import spice_frame
+from spice_frame import BenchError
 
-ROOT = loop_model.ROOT
+sys.path.insert(0, str(spice_frame.ROOT / "model"))
+import budget  # noqa: E402
+
+ROOT = spice_frame.ROOT
 
 # Ring steps
 RING_STEP = "3p"  # 50 steps a period at 6.5 GHz
@@ -26,11 +30,11 @@ DRIFT_LIMIT = 0.03  # per V, change of K across the reference or the settled win
 # ring's start as in the other cases. After the step the frequency dips under
 # its settled value for about 2 ns, so every run holds 3.5 ns or more after it.
 CASES = (  # name, N, vint (the lock point's if None), step time, run after the step, settled start
-    ("n16", 16, None, 4.0e-9 - loop_model.SETTLE_STOP, 3.5e-9, True),
+    ("n16", 16, None, 4.0e-9 - spice_frame.SETTLE_STOP, 3.5e-9, True),
     ("n13", 13, None, 4.0e-9, 3.5e-9, False),
     ("n10", 10, None, 4.0e-9, 3.5e-9, False),
-    ("vint_low", 16, loop_model.VINT["low"], 5.0e-9, 4.0e-9, False),
-    ("vint_high", 16, loop_model.VINT["high"], 4.0e-9, 3.5e-9, False),
+    ("vint_low", 16, model_params.VINT["low"], 5.0e-9, 4.0e-9, False),
+    ("vint_high", 16, model_params.VINT["high"], 4.0e-9, 3.5e-9, False),
 )
 
 # Supply sine
@@ -64,7 +68,7 @@ TARGET_HIGH = 0.8  # per V
 # DECKS
 
 def supply_step(vdd, start):
-    return loop_model.pwl([(0.0, vdd), (start, vdd), (start + EDGE, vdd + VDD_STEP)])
+    return spice_frame.pwl([(0.0, vdd), (start, vdd), (start + EDGE, vdd + VDD_STEP)])
 
 
 def ring_points(context):
@@ -81,19 +85,19 @@ def ring_points(context):
 
 
 def ring_signals():
-    return [loop_model.DIFFERENCES[0], loop_model.DIFFERENCES[1], "v(p1)", "v(vdd)", "v(vring)"]
+    return [spice_frame.DIFFERENCES[0], spice_frame.DIFFERENCES[1], "v(p1)", "v(vdd)", "v(vring)"]
 
 
 def ring_deck(env, case):
     vdd = env["vdd"]
     name, stop = case["name"], case["stop"]
-    body = loop_model.oscillator(vdd, f"{case['vint']:.6f}", band=case["band"], pump=True,
+    body = spice_frame.oscillator(vdd, f"{case['vint']:.6f}", band=case["band"], pump=True,
                                  supply=supply_step(vdd, case["step_time"]))
-    body = loop_model.settled_start(env, body) if case["settled"] else loop_model.swinging_start(body)
-    nodes = " ".join(loop_model.RING_NODES[:2] + loop_model.RING_NODES[4:6])
+    body = spice_frame.settled_start(env, body) if case["settled"] else spice_frame.swinging_start(body)
+    nodes = " ".join(spice_frame.RING_NODES[:2] + spice_frame.RING_NODES[4:6])
     control = [f"save {nodes} v(p1) v(vdd) v(vring)", f"tran {RING_STEP} {stop:.6e} 0 {RING_STEP}",
                f"wrdata ring_{name}.txt {' '.join(ring_signals())}"]
-    return loop_model.deck(env, f"supply step at {name}", body, control)
+    return spice_frame.deck(env, f"supply step at {name}", body, control)
 
 
 def sine_source(vdd):
@@ -105,17 +109,17 @@ def sine_source(vdd):
 
 def sine_deck(env, band, vint):
     vdd = env["vdd"]
-    body = loop_model.oscillator(vdd, f"{vint:.6f}", band=band, pump=True)
+    body = spice_frame.oscillator(vdd, f"{vint:.6f}", band=band, pump=True)
     supply = [index for index, line in enumerate(body) if line.startswith("vdd vdd 0 ")]
     if len(supply) != 1:
         raise BenchError("the oscillator body has no single vdd source line to replace")
     body[supply[0]:supply[0] + 1] = sine_source(vdd)
-    body = loop_model.swinging_start(body)
+    body = spice_frame.swinging_start(body)
     stop = SINE_SETTLE + 1 / min(frequency for frequency, _ in TONES) + 0.5e-9
-    nodes = " ".join(loop_model.RING_NODES[:2] + loop_model.RING_NODES[4:6])
+    nodes = " ".join(spice_frame.RING_NODES[:2] + spice_frame.RING_NODES[4:6])
     control = [f"save {nodes} v(vdd)", f"tran {RING_STEP} {stop:.6e} 0 {RING_STEP}",
-               f"wrdata sine.txt {loop_model.DIFFERENCES[0]} {loop_model.DIFFERENCES[1]} v(vdd)"]
-    return loop_model.deck(env, "supply sine at N = 16", body, control)
+               f"wrdata sine.txt {spice_frame.DIFFERENCES[0]} {spice_frame.DIFFERENCES[1]} v(vdd)"]
+    return spice_frame.deck(env, "supply sine at N = 16", body, control)
 
 
 def clock_driver(vdd):
@@ -132,7 +136,7 @@ def clock_driver(vdd):
 
 def divider_deck(env):
     vdd = env["vdd"]
-    release = loop_model.pwl([(0.0, vdd), (RELEASE, vdd), (RELEASE + SOURCE_EDGE, 0.0)])
+    release = spice_frame.pwl([(0.0, vdd), (RELEASE, vdd), (RELEASE + SOURCE_EDGE, 0.0)])
     body = [
         "* SUPPLIES",
         f"vdd vdd 0 {supply_step(vdd, DIVIDER_STEP_TIME)}",
@@ -163,13 +167,13 @@ def divider_deck(env):
     # The prescaler's dynamic nodes float at DC, so the run starts from uic.
     control = ["save v(clock) v(fb) v(vdd)", f"tran 1p {DIVIDER_STOP:.6e} 0 {DELAY_STEP} uic",
                "wrdata divider.txt v(clock) v(fb) v(vdd)"]
-    return loop_model.deck(env, "divider delay against its supply", body, control)
+    return spice_frame.deck(env, "divider delay against its supply", body, control)
 
 
 def path_deck(env):
     vdd = env["vdd"]
     high = PERIOD / 2 - SOURCE_EDGE
-    trim = [vdd * bit for bit in loop_model.bits(MID_TRIM, 5)]
+    trim = [vdd * bit for bit in spice_frame.bits(MID_TRIM, 5)]
     body = [
         "* SUPPLIES",
         f"vdd vdd 0 {supply_step(vdd, PATH_STEP_TIME)}",
@@ -199,7 +203,7 @@ def path_deck(env):
     ]
     control = ["save v(i) v(clk_i) v(vdd)", f"tran 1p {PATH_STOP:.6e} 0 2p",
                "wrdata path.txt v(i) v(clk_i) v(vdd)"]
-    return loop_model.deck(env, "output path delay against its supply", body, control,
+    return spice_frame.deck(env, "output path delay against its supply", body, control,
                            includes=[str(ROOT / "bench" / "mux_load.sp")])
 
 
@@ -372,7 +376,7 @@ def read_ring(folder, case, vdd):
     stop = time[-1]
     if stop < case["stop"] * (1 - 1e-6):
         raise BenchError(f"ring_{name} ends at {stop * 1e9:.3f} ns, before {case['stop'] * 1e9:.3f} ns")
-    series = crossing_pair(time, table[loop_model.DIFFERENCES[0]])
+    series = crossing_pair(time, table[spice_frame.DIFFERENCES[0]])
 
     # Settled frequency and its drift
     f_before = relative_frequency(series, settle, step_time)
@@ -392,7 +396,7 @@ def read_ring(folder, case, vdd):
     fit = {"k_dc": k_dc, "step": step_response(series[0], f_before, origin)}
 
     # Tap delay
-    differential = crossing_pair(time, table[loop_model.DIFFERENCES[1]])
+    differential = crossing_pair(time, table[spice_frame.DIFFERENCES[1]])
     tap = crossing_pair(time, table["v(p1)"] - 0.5 * table["v(vdd)"])
     pushings, delays = [], []
     for causes, effects in zip(differential, tap):
@@ -405,7 +409,7 @@ def read_ring(folder, case, vdd):
 
     # Operating point
     rises = series[0][(series[0] >= settle) & (series[0] <= step_time)]
-    vring = float(loop_model.period_means(time, table["v(vring)"], rises)[1].mean())
+    vring = float(spice_frame.period_means(time, table["v(vring)"], rises)[1].mean())
     fit["k_peak"] = float(np.max(gains[after]))
     fit.update({"f_before_hz": f_before, "drift": drift, "settled_drift": settled_drift, "noise": noise, "vring_v": vring,
                 "headroom_v": vdd - vring, "tap_delay_s": float(np.mean(delays)),
@@ -416,7 +420,7 @@ def read_ring(folder, case, vdd):
 def read_sine(folder, vdd):
     table = measure.read_table(folder / "sine.txt")
     time = table["time"]
-    series = crossing_pair(time, table[loop_model.DIFFERENCES[0]])
+    series = crossing_pair(time, table[spice_frame.DIFFERENCES[0]])
     stop = time[-1]
     f_mean = relative_frequency(series, SINE_SETTLE, stop)
     starts, ends = intervals(series)
@@ -507,34 +511,34 @@ def read(env, context):
 # MAIN
 
 def main():
-    parser = loop_model.hand_parser("supply pushing of the ring, its taps, the divider and the output path",
+    parser = spice_frame.hand_parser("supply pushing of the ring, its taps, the divider and the output path",
                                     "supply_push", params=True)
-    parser.add_argument("--workers", type=int, default=loop_model.WORKERS, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=spice_frame.WORKERS, help="ngspice runs at once")
     arguments = parser.parse_args()
-    env = loop_model.hand_environment(arguments, "supply_push")
-    params = loop_model.hand_params(arguments)
-    context = {"points": {n: loop_model.lock_point(params, n) for n in loop_model.N_VALUES}, "params": params}
+    env = spice_frame.hand_environment(arguments, "supply_push")
+    params = model_params.hand_params(arguments)
+    context = {"points": {n: model_params.lock_point(params, n) for n in model_params.N_VALUES}, "params": params}
 
-    loop_model.WORKERS = arguments.workers
+    spice_frame.WORKERS = arguments.workers
     cpu = {}
     started = clock.monotonic()
     band, vint = context["points"][16]
-    loop_model.run_all(env, [loop_model.settle_deck(env, band, vint)] + decks(env, context), cpu)
-    loop_model.run_all(env, settled_decks(env, context), cpu)
+    spice_frame.run_all(env, [spice_frame.settle_deck(env, band, vint)] + decks(env, context), cpu)
+    spice_frame.run_all(env, settled_decks(env, context), cpu)
     result = read(env, context)
 
     for case in result["ring_cases"]:
         print(f"case_{case['name']} = n {case['n']} band {case['band']} vint {case['vint']:.4f}")
-    loop_model.print_figures(result["figures"])
+    spice_frame.print_figures(result["figures"])
     for case in result["ring_cases"]:
         for band, target in ((LOW_BAND, TARGET_LOW), (HIGH_BAND, TARGET_HIGH)):
             peak = band_peak(case, *band)
             if peak > target:
                 print(f"miss: {case['name']} K_vdd reaches {peak:.4f} per V from {band[0] / 1e6:g} to "
                       f"{band[1] / 1e6:g} MHz, over {target}")
-    loop_model.print_cpu(cpu)
+    spice_frame.print_cpu(cpu)
     print(f"wall_s = {clock.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":
-    loop_model.run_main(main, "supply_push")
+    spice_frame.run_main(main, "supply_push")

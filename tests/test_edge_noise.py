@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import edge_noise
-from loop_model import BenchError
+from spice_frame import BenchError
 
 
 # EDGE SHIFT

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 import loop_model as lm
+import model_params
+import spice_frame
 
 loop = lm.loop
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -16,29 +18,29 @@ NS = 1e-9
 def sine_table(frequency, stop, step=1 * PS, phase=0.0):
     time = np.arange(0.0, stop, step)
     table = {"time": time}
-    for k, name in enumerate(lm.DIFFERENCES):
+    for k, name in enumerate(spice_frame.DIFFERENCES):
         table[name] = np.sin(2 * math.pi * frequency * time + phase - k * math.pi / 4)
     return table
 
 
 def synthetic_params(gain=0.2, kf_scale=None):
     """A full parameter set with linear tuning curves and a 3.5 % band step."""
-    params = {"corner": "tt", "f_ref_hz": lm.REFERENCE_HZ, "prop_code_measured": 13.0}
-    params.update({f"vint_{end}_v": value for end, value in lm.VINT.items()})
-    params.update(lm.DESIGN)
-    for band in range(lm.BANDS):
+    params = {"corner": "tt", "f_ref_hz": model_params.REFERENCE_HZ, "prop_code_measured": 13.0}
+    params.update({f"vint_{end}_v": value for end, value in model_params.VINT.items()})
+    params.update(model_params.DESIGN)
+    for band in range(model_params.BANDS):
         centre = 3.0e9 * 1.035 ** band
-        for end, vint in lm.VINT.items():
+        for end, vint in model_params.VINT.items():
             params[f"ring_freq_hz_{band}_{end}"] = centre * (1 + 0.8 * (vint - 0.325))
     for side in ("up", "dn"):
-        for width in lm.WIDTHS_PS:
+        for width in model_params.WIDTHS_PS:
             for end in ("low", "high"):
                 params[f"prop_gain_{side}_{width}_{end}"] = gain
-        for end in lm.VINT:
+        for end in model_params.VINT:
             params[f"int_{side}_a_{end}"] = 2.5e-6
     params.update({"vmid_v": 0.325, "cint_f": 4e-12, "replica_pole_hz": 60e6, "vring_pole_hz": 1e9,
                    "reset_width_s": 33e-12, "kvdd_per_v": 0.1})
-    for n in lm.N_VALUES:
+    for n in model_params.N_VALUES:
         params[f"kf_hz_per_a_{n}"] = (kf_scale or {}).get(n, 1.0) * 2e12 * n / 16
         params[f"prop_scale_{n}"] = 1.0
     return params
@@ -47,45 +49,45 @@ def synthetic_params(gain=0.2, kf_scale=None):
 # SPICE TEXT
 
 def test_spice_number():
-    assert lm.spice_number("4p") == pytest.approx(4e-12)
-    assert lm.spice_number("1.5meg") == pytest.approx(1.5e6)
-    assert lm.spice_number("2K") == pytest.approx(2e3)
-    assert lm.spice_number("3e-3") == pytest.approx(3e-3)
-    with pytest.raises(lm.BenchError):
-        lm.spice_number("cap_scale")
+    assert spice_frame.spice_number("4p") == pytest.approx(4e-12)
+    assert spice_frame.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert spice_frame.spice_number("2K") == pytest.approx(2e3)
+    assert spice_frame.spice_number("3e-3") == pytest.approx(3e-3)
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.spice_number("cap_scale")
 
 
 def test_cint_from_netlist_and_header():
-    header = lm.header_params((CASES / "loop_model_header.spice").read_text())
+    header = spice_frame.header_params((CASES / "loop_model_header.spice").read_text())
     assert header["cap_scale"] == pytest.approx(1.2)
     assert header["vdd"] == pytest.approx(0.665)
     netlist = (CASES / "loop_model_netlist.sp").read_text()
-    assert lm.subcircuit_value(netlist, "pump_int", "Cint", header) == pytest.approx(4.8e-12)
-    assert lm.subcircuit_value(netlist, "other", "Cint", header) == pytest.approx(10.8e-12)
+    assert spice_frame.subcircuit_value(netlist, "pump_int", "Cint", header) == pytest.approx(4.8e-12)
+    assert spice_frame.subcircuit_value(netlist, "other", "Cint", header) == pytest.approx(10.8e-12)
 
 
 def test_cint_missing_or_unset():
     netlist = (CASES / "loop_model_netlist.sp").read_text()
-    with pytest.raises(lm.BenchError):
-        lm.subcircuit_value(netlist, "pump_int", "Cint", {})
-    with pytest.raises(lm.BenchError):
-        lm.subcircuit_value(netlist, "pump_int", "Cbig", {"cap_scale": 1.0})
-    with pytest.raises(lm.BenchError):
-        lm.subcircuit_value(netlist + netlist, "pump_int", "Cint", {"cap_scale": 1.0})
-    with pytest.raises(lm.BenchError):
-        lm.evaluate("{4p*}", {})
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.subcircuit_value(netlist, "pump_int", "Cint", {})
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.subcircuit_value(netlist, "pump_int", "Cbig", {"cap_scale": 1.0})
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.subcircuit_value(netlist + netlist, "pump_int", "Cint", {"cap_scale": 1.0})
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.evaluate("{4p*}", {})
 
 
 def test_evaluate_divides():
-    assert lm.evaluate("{24.5e3*res_scale/2}", {"res_scale": 1.2}) == pytest.approx(14.7e3)
+    assert spice_frame.evaluate("{24.5e3*res_scale/2}", {"res_scale": 1.2}) == pytest.approx(14.7e3)
 
 
 # LOGS
 
 def test_check_log():
-    assert lm.check_log("a", "x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
+    assert spice_frame.check_log("a", "x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
     text = "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2.5\n"
-    assert lm.check_log("a", text) == pytest.approx(3.5)
+    assert spice_frame.check_log("a", text) == pytest.approx(3.5)
 
 
 @pytest.mark.parametrize("text", [
@@ -94,21 +96,21 @@ def test_check_log():
     "no timing line here\n",
 ])
 def test_check_log_fails(text):
-    with pytest.raises(lm.BenchError):
-        lm.check_log("a", text)
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.check_log("a", text)
 
 
 def test_echoed():
     text = "Doing analysis\nint_up_a_low = 2.6468E-06\nvmid_v = 0.32492\n"
-    values = lm.echoed(text, ["int_up_a_low", "vmid_v"])
+    values = spice_frame.echoed(text, ["int_up_a_low", "vmid_v"])
     assert values == {"int_up_a_low": pytest.approx(2.6468e-6), "vmid_v": pytest.approx(0.32492)}
 
 
 @pytest.mark.parametrize("text", ["vmid_v = 0.3\n", "vmid_v = 0.3\nvmid_v = 0.3\nx = 1\n",
                                   "vmid_v = abc\nx = 1\n", "vmid_v = nan\nx = 1\n"])
 def test_echoed_fails(text):
-    with pytest.raises(lm.BenchError):
-        lm.echoed(text, ["vmid_v", "x"])
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.echoed(text, ["vmid_v", "x"])
 
 
 # STARTS
@@ -124,7 +126,7 @@ def state_text(time="2.601e-09", extra=()):
 def test_read_state_known_answer(tmp_path):
     path = tmp_path / "ring_settle.ic"
     path.write_text(state_text())
-    state = lm.read_state(path, 2.601e-9)
+    state = spice_frame.read_state(path, 2.601e-9)
     assert state["vring"] == pytest.approx(0.378967)
     assert state["xprop.dummy"] == pytest.approx(0.379312)
     assert state["xring.n7"] == pytest.approx(0.35)
@@ -144,21 +146,21 @@ def test_read_state_known_answer(tmp_path):
 def test_read_state_refuses_a_garbled_file(tmp_path, text):
     path = tmp_path / "ring_settle.ic"
     path.write_text(text)
-    with pytest.raises(lm.BenchError):
-        lm.read_state(path, 2.601e-9)
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.read_state(path, 2.601e-9)
 
 
 def test_read_state_refuses_a_missing_file(tmp_path):
-    with pytest.raises(lm.BenchError, match="cannot read"):
-        lm.read_state(tmp_path / "ring_settle.ic", 2.601e-9)
+    with pytest.raises(spice_frame.BenchError, match="cannot read"):
+        spice_frame.read_state(tmp_path / "ring_settle.ic", 2.601e-9)
 
 
 def test_restart_takes_the_state_but_not_the_sources(tmp_path):
     path = tmp_path / "ring_settle.ic"
     path.write_text(state_text())
-    body = lm.restart(lm.oscillator(0.7, "0.330693", band=22, pump=True), lm.read_state(path, 2.601e-9))
+    body = spice_frame.restart(spice_frame.oscillator(0.7, "0.330693", band=22, pump=True), spice_frame.read_state(path, 2.601e-9))
     text = "\n".join(body)
-    assert "* START" not in body and not any(line in body for line in lm.RING_START)
+    assert "* START" not in body and not any(line in body for line in spice_frame.RING_START)
     held = " ".join(line for line in body if line.startswith(".ic "))
     assert "v(xring.n4)=0.2 " in held + " " and "v(vring)=0.378967" in held and "v(xprop.dummy)=0.379312" in held
     for node in ("vdd", "vint", "band4"):
@@ -167,33 +169,49 @@ def test_restart_takes_the_state_but_not_the_sources(tmp_path):
 
 
 def test_swinging_start_puts_the_ring_at_full_swing():
-    body = lm.swinging_start(lm.oscillator(0.7, "0.33", band=22))
+    body = spice_frame.swinging_start(spice_frame.oscillator(0.7, "0.33", band=22))
     start = body.index("* START")
     fields = dict(field.split("=") for field in body[start + 1].split()[1:])
     # n0 at the middle of the swing, n2 at its bottom and n6 at its top
     assert float(fields["v(xring.n0)"]) == pytest.approx(0.19)
     assert float(fields["v(xring.n2)"]) == pytest.approx(0.019)
     assert float(fields["v(xring.n6)"]) == pytest.approx(0.361)
-    assert body[start + 2:start + 4] == lm.RING_START[2:]
+    assert body[start + 2:start + 4] == spice_frame.RING_START[2:]
 
 
 def test_starts_refuse_a_body_without_the_shared_start():
-    body = lm.swinging_start(lm.oscillator(0.7, "0.33", band=22))
-    with pytest.raises(lm.BenchError, match="shared ring start"):
-        lm.swinging_start(body)
-    with pytest.raises(lm.BenchError, match="shared ring start"):
-        lm.restart(body, {"vring": 0.38})
+    body = spice_frame.swinging_start(spice_frame.oscillator(0.7, "0.33", band=22))
+    with pytest.raises(spice_frame.BenchError, match="shared ring start"):
+        spice_frame.swinging_start(body)
+    with pytest.raises(spice_frame.BenchError, match="shared ring start"):
+        spice_frame.restart(body, {"vring": 0.38})
 
 
 def test_settle_deck_writes_its_state(tmp_path):
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7, "folder": tmp_path}
-    name, text = lm.settle_deck(env, 22, 0.330693)
-    assert name == lm.SETTLE_NAME
-    assert f"wrnodev {lm.SETTLE_NAME}.ic" in text and f"tran {lm.SETTLE_STEP} {lm.SETTLE_STOP:.6e}" in text
+    name, text = spice_frame.settle_deck(env, 22, 0.330693)
+    assert name == spice_frame.SETTLE_NAME
+    assert f"wrnodev {spice_frame.SETTLE_NAME}.ic" in text and f"tran {spice_frame.SETTLE_STEP} {spice_frame.SETTLE_STOP:.6e}" in text
     assert "vint vint 0 0.330693" in text and "pump_prop" in text
 
 
 # HAND RUNS
+
+def made_up_kit(root, kit="asap7"):
+    model = root / kit / "models" / "osdi" / "bsimcmg.osdi"
+    model.parent.mkdir(parents=True)
+    model.write_bytes(b"")
+    return model
+
+
+@pytest.fixture(autouse=True)
+def kit_root(tmp_path, monkeypatch):
+    """A made-up PDK_ROOT holding the compact model, so that no test reads the installed kit."""
+    root = tmp_path / "pdk"
+    made_up_kit(root)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
 
 def hand_arguments(tmp_path, **changes):
     inputs = tmp_path / "inputs"
@@ -207,45 +225,74 @@ def hand_arguments(tmp_path, **changes):
 
 
 def test_hand_environment_takes_the_header_vdd_and_writes_the_init(tmp_path):
-    env = lm.hand_environment(hand_arguments(tmp_path), "ring_noise")
+    env = spice_frame.hand_environment(hand_arguments(tmp_path), "ring_noise")
     assert env["vdd"] == pytest.approx(0.7)
     assert env["corner"] == "tt" and env["folder"] == (tmp_path / "run").resolve()
     assert env["header"] == str((tmp_path / "inputs" / "header.spice").resolve())
     init = (tmp_path / "run" / ".spiceinit").read_text()
-    assert "set num_threads=1" in init and "bsimcmg.osdi" in init
-    assert lm.hand_environment(hand_arguments(tmp_path, vdd=0.63), "ring_noise")["vdd"] == pytest.approx(0.63)
+    assert init == f"set num_threads=1\nosdi {tmp_path / 'pdk' / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}\n"
+    assert spice_frame.hand_environment(hand_arguments(tmp_path, vdd=0.63), "ring_noise")["vdd"] == pytest.approx(0.63)
 
 
 def test_hand_environment_defaults_to_the_build_inputs(tmp_path, monkeypatch):
-    monkeypatch.setattr(lm, "ROOT", tmp_path)
+    monkeypatch.setattr(spice_frame, "ROOT", tmp_path)
     inputs = tmp_path / "build" / "inputs16" / "ss"
     inputs.mkdir(parents=True)
     (inputs / "header.spice").write_text(".param vdd=0.63\n")
     (inputs / "cells.spice").write_text("* cells\n")
     arguments = argparse.Namespace(corner="ss", header=None, netlist=None, vdd=None, folder=None)
-    env = lm.hand_environment(arguments, "supply_push")
+    env = spice_frame.hand_environment(arguments, "supply_push")
     assert env["netlist"] == str(inputs / "cells.spice")
     assert env["folder"] == tmp_path / "build" / "supply_push" / "ss"
     assert env["vdd"] == pytest.approx(0.63)
 
 
 def test_hand_environment_refuses_missing_inputs(tmp_path):
-    with pytest.raises(lm.BenchError, match="no such file"):
-        lm.hand_environment(hand_arguments(tmp_path, netlist=str(tmp_path / "absent.spice")), "loop_noise")
+    with pytest.raises(spice_frame.BenchError, match="no such file"):
+        spice_frame.hand_environment(hand_arguments(tmp_path, netlist=str(tmp_path / "absent.spice")), "loop_noise")
     arguments = hand_arguments(tmp_path)
     pathlib.Path(arguments.header).write_text("* no supply\n.param cwire=1.5e-16\n")
-    with pytest.raises(lm.BenchError, match="sets no vdd"):
-        lm.hand_environment(arguments, "loop_noise")
+    with pytest.raises(spice_frame.BenchError, match="sets no vdd"):
+        spice_frame.hand_environment(arguments, "loop_noise")
+
+
+def test_spiceinit_takes_the_kit_from_pdk_root(tmp_path, monkeypatch):
+    other = tmp_path / "elsewhere"
+    model = made_up_kit(other)
+    monkeypatch.setenv("PDK_ROOT", str(other))
+    assert spice_frame.spiceinit().splitlines() == ["set num_threads=1", f"osdi {model}"]
+    assert "/opt/pdk" not in spice_frame.spiceinit()
+
+
+def test_spiceinit_refuses_a_root_without_the_kit(tmp_path, monkeypatch):
+    wrong = tmp_path / "wrong"
+    made_up_kit(wrong, kit="nokit")
+    monkeypatch.setenv("PDK_ROOT", str(wrong))
+    with pytest.raises(spice_frame.BenchError, match="no such file"):
+        spice_frame.spiceinit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice_frame.BenchError, match="PDK_ROOT is unset"):
+        spice_frame.spiceinit()
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(spice_frame.BenchError, match="PDK_ROOT is unset"):
+        spice_frame.spiceinit()
+
+
+def test_hand_environment_writes_nothing_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice_frame.BenchError, match="PDK_ROOT"):
+        spice_frame.hand_environment(hand_arguments(tmp_path), "ring_noise")
+    assert not (tmp_path / "run").exists()
 
 
 def test_hand_params_checks_the_corner(tmp_path):
-    assert lm.hand_params(hand_arguments(tmp_path))["corner"] == "tt"
-    with pytest.raises(lm.BenchError, match="corner tt"):
-        lm.hand_params(hand_arguments(tmp_path, corner="ss", params=str(lm.committed_params_path("tt"))))
+    assert model_params.hand_params(hand_arguments(tmp_path))["corner"] == "tt"
+    with pytest.raises(spice_frame.BenchError, match="corner tt"):
+        model_params.hand_params(hand_arguments(tmp_path, corner="ss", params=str(model_params.committed_params_path("tt"))))
 
 
 def test_hand_parser_needs_a_known_corner():
-    parser = lm.hand_parser("test", "ring_noise", params=True)
+    parser = spice_frame.hand_parser("test", "ring_noise", params=True)
     assert parser.parse_args(["--corner", "ff", "--params", "p.txt"]).params == "p.txt"
     with pytest.raises(SystemExit):
         parser.parse_args(["--corner", "fs"])
@@ -253,10 +300,10 @@ def test_hand_parser_needs_a_known_corner():
 
 def test_run_main_turns_a_failure_into_exit_one(capsys):
     def failing():
-        raise lm.BenchError("no lock point")
+        raise spice_frame.BenchError("no lock point")
 
     with pytest.raises(SystemExit) as stop:
-        lm.run_main(failing, "ring_noise")
+        spice_frame.run_main(failing, "ring_noise")
     assert stop.value.code == 1
     assert capsys.readouterr().err == "ring_noise: no lock point\n"
 
@@ -273,7 +320,7 @@ def test_slot_frequency_known_answer():
 
 def test_slot_frequency_too_short():
     series = lm.crossing_series(sine_table(4.8e9, 3 * NS))
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.slot_frequency(series, 0.5 * NS, 1.4 * NS)
 
 
@@ -285,7 +332,7 @@ def test_band_schedule_covers_the_measured_bands_once():
 
 
 def measured_from(law, bands=lm.MEASURED_BANDS):
-    return {(band, end): law(band, vint) for band in bands for end, vint in lm.VINT.items()}
+    return {(band, end): law(band, vint) for band in bands for end, vint in model_params.VINT.items()}
 
 
 def period_law(band, vint):
@@ -295,9 +342,9 @@ def period_law(band, vint):
 def test_band_fit_fills_every_band_from_the_law():
     table, residual = lm.band_fit(measured_from(period_law))
     assert residual < 1e-9
-    assert len(table) == lm.BANDS * len(lm.VINT)
-    for band in range(lm.BANDS):
-        for end, vint in lm.VINT.items():
+    assert len(table) == model_params.BANDS * len(model_params.VINT)
+    for band in range(model_params.BANDS):
+        for end, vint in model_params.VINT.items():
             assert table[f"ring_freq_hz_{band}_{end}"] == pytest.approx(period_law(band, vint), rel=1e-9)
 
 
@@ -312,15 +359,15 @@ def test_band_fit_residual_catches_a_wrong_law_or_band():
 
 
 def test_band_fit_fails_on_too_few_or_falling_bands():
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.band_fit(measured_from(period_law, bands=(0, 31)))
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.band_fit(measured_from(lambda band, vint: period_law(31 - band, vint)))
 
 
 def test_period_means_known_answer():
     time = np.linspace(0, 10 * NS, 10001)
-    middle, means = lm.period_means(time, 2 * time / NS, np.array([1, 3, 4]) * NS)
+    middle, means = spice_frame.period_means(time, 2 * time / NS, np.array([1, 3, 4]) * NS)
     assert middle == pytest.approx(np.array([2, 3.5]) * NS)
     assert means == pytest.approx([4.0, 7.0])
 
@@ -329,7 +376,7 @@ def test_window_frequency_known_answer():
     frequency, edges = lm.window_frequency(sine_table(5.2e9, 3 * NS))
     assert frequency == pytest.approx(5.2e9, rel=1e-5)
     assert edges[0] >= lm.START and edges.size == lm.PERIODS + 1
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.window_frequency(sine_table(5.2e9, 2 * NS))
 
 
@@ -355,9 +402,9 @@ def test_step_time_constant(tau):
 
 def test_step_time_constant_fails_without_step():
     time = np.arange(0, 10 * NS, 0.2 * NS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.step_time_constant(time, np.zeros_like(time), 2 * NS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.step_time_constant(time, time, 9.9 * NS)
 
 
@@ -383,7 +430,7 @@ def test_phase_shifts_known_answer():
 def test_phase_shifts_needs_crossings_between_events():
     times = np.array([2.0, 2.5]) * NS
     rises = shifted_crossings(200 * PS, 4 * NS, times, [0, 0])
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.phase_shifts(rises, rises + 90 * PS, times, 0.8 * NS, 1.2 * NS)
 
 
@@ -402,9 +449,9 @@ def test_pulse_overlap_both_orders(first, second):
 def test_pulse_overlap_fails():
     time = np.arange(0, 2 * NS, 0.5 * PS)
     up = pulse(time, 1.00 * NS, 1.05 * NS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.pulse_overlap(time, up, pulse(time, 1.06 * NS, 1.1 * NS), 0.35, 0.9 * NS, 1.5 * NS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.pulse_overlap(time, up, np.zeros_like(time), 0.35, 0.9 * NS, 1.5 * NS)
 
 
@@ -414,12 +461,12 @@ def test_clock_skews_sign():
     ref = sum(pulse(time, start, start + 0.5 * NS) for start in starts)
     fb = sum(pulse(time, start + 30 * PS, start + 0.5 * NS) for start in starts)
     assert lm.clock_skews(time, ref, fb, 0.35) == pytest.approx(np.full(len(starts), 30 * PS), abs=0.01 * PS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.clock_skews(time, ref, np.zeros_like(time), 0.35)
 
 
 def gains(**changes):
-    values = {f"prop_gain_{side}_{width}_{end}": 0.2 for side in ("up", "dn") for width in lm.WIDTHS_PS
+    values = {f"prop_gain_{side}_{width}_{end}": 0.2 for side in ("up", "dn") for width in model_params.WIDTHS_PS
               for end in ("low", "high")}
     values.update(changes)
     return values
@@ -435,7 +482,7 @@ def test_linearity_picks_the_worst_in_either_order():
 
 
 def test_linearity_fails_on_a_wrong_sign_or_missing_key():
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.linearity_pct(gains(prop_gain_up_20_low=-0.2))
     values = gains()
     del values["prop_gain_dn_100_high"]
@@ -449,18 +496,18 @@ def test_lock_vint_and_gain():
     params = synthetic_params()
     band = 10
     centre = 3.0e9 * 1.035 ** band
-    assert lm.lock_vint(params, band, centre) == pytest.approx(0.325)
-    assert lm.lock_vint(params, band, centre * 1.05) == pytest.approx(0.325 + 0.05 / 0.8)
-    assert lm.lock_vint(params, band, centre * 1.2) is None
-    assert lm.ring_gain(params, band, 0.3) == pytest.approx(0.8 * centre)
+    assert model_params.lock_vint(params, band, centre) == pytest.approx(0.325)
+    assert model_params.lock_vint(params, band, centre * 1.05) == pytest.approx(0.325 + 0.05 / 0.8)
+    assert model_params.lock_vint(params, band, centre * 1.2) is None
+    assert model_params.ring_gain(params, band, 0.3) == pytest.approx(0.8 * centre)
 
 
 def test_lock_point_takes_the_vint_nearest_the_middle():
     params = synthetic_params()
-    target = 16 * lm.REFERENCE_HZ
-    band, vint = lm.lock_point(params, 16)
-    candidates = [abs(lm.lock_vint(params, b, target) - 0.325) for b in range(lm.BANDS)
-                  if lm.lock_vint(params, b, target) is not None]
+    target = 16 * model_params.REFERENCE_HZ
+    band, vint = model_params.lock_point(params, 16)
+    candidates = [abs(model_params.lock_vint(params, b, target) - 0.325) for b in range(model_params.BANDS)
+                  if model_params.lock_vint(params, b, target) is not None]
     assert len(candidates) > 1
     assert abs(vint - 0.325) == pytest.approx(min(candidates))
     assert 3.0e9 * 1.035 ** band * (1 + 0.8 * (vint - 0.325)) == pytest.approx(target)
@@ -468,15 +515,15 @@ def test_lock_point_takes_the_vint_nearest_the_middle():
 
 def test_lock_point_fails_out_of_range():
     params = synthetic_params()
-    for band in range(lm.BANDS):
-        for end in lm.VINT:
+    for band in range(model_params.BANDS):
+        for end in model_params.VINT:
             params[f"ring_freq_hz_{band}_{end}"] *= 0.5
-    with pytest.raises(lm.BenchError):
-        lm.lock_point(params, 16)
+    with pytest.raises(spice_frame.BenchError):
+        model_params.lock_point(params, 16)
 
 
 def test_gain_targets_take_16_and_the_vint_extremes():
-    points = {n: (n, 0.30 + 0.001 * n) for n in lm.N_VALUES}
+    points = {n: (n, 0.30 + 0.001 * n) for n in model_params.N_VALUES}
     points[12] = (12, 0.25)
     points[14] = (14, 0.36)
     assert lm.gain_targets(points) == [12, 14, 16]
@@ -486,16 +533,16 @@ def test_gain_targets_take_16_and_the_vint_extremes():
 
 def test_ring_gains_interpolate_kf_over_kv_in_vint():
     params = synthetic_params()
-    points = {n: lm.lock_point(params, n) for n in lm.N_VALUES}
+    points = {n: model_params.lock_point(params, n) for n in model_params.N_VALUES}
 
     def ratio(vint):
         return 2e-4 * (1 + 4 * (vint - 0.3))
 
-    truth = {n: lm.ring_gain(params, band, vint) * ratio(vint) for n, (band, vint) in points.items()}
+    truth = {n: model_params.ring_gain(params, band, vint) * ratio(vint) for n, (band, vint) in points.items()}
     measured = {n: truth[n] for n in lm.gain_targets(points)}
     found = lm.ring_gains(params, points, measured)
-    assert set(found) == set(lm.gain_keys())
-    for n in lm.N_VALUES:
+    assert set(found) == set(model_params.gain_keys())
+    for n in model_params.N_VALUES:
         assert found[f"kf_hz_per_a_{n}"] == pytest.approx(truth[n], rel=1e-9)
 
     # Beyond the measured vints the ratio is held, not extrapolated.
@@ -503,7 +550,7 @@ def test_ring_gains_interpolate_kf_over_kv_in_vint():
     outside = dict(points)
     outside[13] = (points[13][0], vint - 0.01)
     held = lm.ring_gains(params, outside, measured)["kf_hz_per_a_13"]
-    assert held == pytest.approx(lm.ring_gain(params, points[13][0], vint - 0.01) * ratio(vint), rel=1e-9)
+    assert held == pytest.approx(model_params.ring_gain(params, points[13][0], vint - 0.01) * ratio(vint), rel=1e-9)
 
 
 # LOOP
@@ -519,14 +566,14 @@ def test_proportional_fraction_interpolates_the_reciprocal():
     assert lm.proportional_fraction(params, 0.45) == pytest.approx(0.2)
     assert lm.proportional_fraction(params, 0.325) == pytest.approx(1 / 3.75)
     params["prop_gain_dn_20_low"] = -0.5
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.proportional_fraction(params, 0.3)
 
 
 def test_gains_need_the_ring_gain_at_every_n():
     params = synthetic_params()
     del params["kf_hz_per_a_13"]
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.Gains(params)
 
 
@@ -541,8 +588,8 @@ def test_step_decay_matches_the_proportional_fraction():
 def test_pump_codes_hit_the_crossover():
     gains_ = lm.Gains(synthetic_params(gain=0.3))
     codes = lm.pump_codes(gains_)
-    assert set(codes) == {(n, band) for n in lm.N_VALUES for band in range(lm.BANDS)}
-    for n in lm.N_VALUES:
+    assert set(codes) == {(n, band) for n in model_params.N_VALUES for band in range(model_params.BANDS)}
+    for n in model_params.N_VALUES:
         band, _ = gains_.lock[n]
         prop, integral = codes[n, band]
         assert 8 <= prop <= 14
@@ -555,7 +602,7 @@ def test_pump_codes_clip_at_the_top_code():
     # A fraction of 0.15 at code 13 needs more than code 15.
     gains_ = lm.Gains(synthetic_params(gain=0.15))
     codes = lm.pump_codes(gains_)
-    for n in lm.N_VALUES:
+    for n in model_params.N_VALUES:
         band, _ = gains_.lock[n]
         assert codes[n, band][0] == 15
         p = gains_.loop_params(n, band, *codes[n, band])
@@ -574,8 +621,8 @@ def test_pump_codes_follow_the_ring_gain():
 def shifted_params(gain, bands):
     """synthetic_params with every band's tuning curve moved down by `bands` band steps."""
     params = synthetic_params(gain=gain)
-    for band in range(lm.BANDS):
-        for end in lm.VINT:
+    for band in range(model_params.BANDS):
+        for end in model_params.VINT:
             params[f"ring_freq_hz_{band}_{end}"] /= 1.035 ** bands
     return params
 
@@ -586,11 +633,11 @@ def test_pump_codes_take_each_band_from_the_corners_that_reach_it():
     merged = lm.pump_codes(fast, slow)
     alone = {"fast": lm.pump_codes(fast), "slow": lm.pump_codes(slow)}
     seen = set()
-    for n in lm.N_VALUES:
-        target = n * lm.REFERENCE_HZ
-        for band in range(lm.BANDS):
+    for n in model_params.N_VALUES:
+        target = n * model_params.REFERENCE_HZ
+        for band in range(model_params.BANDS):
             reach = [name for name, gains in (("fast", fast), ("slow", slow))
-                     if lm.lock_vint(gains.params, band, target) is not None]
+                     if model_params.lock_vint(gains.params, band, target) is not None]
             seen.add(tuple(reach))
             if reach == ["fast"]:
                 assert merged[n, band] == alone["fast"][n, band]
@@ -601,8 +648,8 @@ def test_pump_codes_take_each_band_from_the_corners_that_reach_it():
     assert seen == {(), ("fast",), ("slow",), ("fast", "slow")}
 
     # Where both reach, the code lies between the two, whichever order they come in.
-    shared = [band for band in range(lm.BANDS)
-              if all(lm.lock_vint(g.params, band, 12 * lm.REFERENCE_HZ) is not None for g in (fast, slow))]
+    shared = [band for band in range(model_params.BANDS)
+              if all(model_params.lock_vint(g.params, band, 12 * model_params.REFERENCE_HZ) is not None for g in (fast, slow))]
     assert shared
     for band in shared:
         low, high = sorted((alone["fast"][12, band][0], alone["slow"][12, band][0]))
@@ -615,11 +662,11 @@ def test_loop_figures_need_every_code():
     gains_ = lm.Gains(synthetic_params(gain=0.2))
     codes = lm.pump_codes(gains_)
     points = lm.loop_figures(gains_, codes)
-    assert {point["n"] for point in points} == set(lm.N_VALUES)
+    assert {point["n"] for point in points} == set(model_params.N_VALUES)
     assert all(point["bw"] > point["fc"] for point in points)
     band = gains_.lock[12][0]
     del codes[12, band]
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.loop_figures(gains_, codes)
 
 
@@ -632,7 +679,7 @@ def test_params_round_trip(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "# generated by make model-params CORNER=tt (bench/loop_model.py); do not edit"
     assert lines[lines.index("lock_window_s 3.3e-12") - 1] == "# design value, not measured"
-    again = lm.read_params(path)
+    again = model_params.read_params(path)
     assert again["corner"] == "tt"
     for key, value in params.items():
         if key != "corner":
@@ -651,13 +698,13 @@ def test_params_round_trip(tmp_path):
 def test_params_garbled(tmp_path, change):
     path = tmp_path / "tt.txt"
     path.write_text(change(lm.format_params(synthetic_params(), "tt")))
-    with pytest.raises(lm.BenchError):
-        lm.read_params(path)
+    with pytest.raises(spice_frame.BenchError):
+        model_params.read_params(path)
 
 
 def test_params_missing_file(tmp_path):
-    with pytest.raises(lm.BenchError):
-        lm.read_params(tmp_path / "none.txt")
+    with pytest.raises(spice_frame.BenchError):
+        model_params.read_params(tmp_path / "none.txt")
 
 
 # FRESH AGAINST COMMITTED
@@ -691,9 +738,9 @@ def test_params_change_fails_on_a_missing_key_or_corner():
     committed = synthetic_params()
     fresh = dict(committed)
     del fresh["kf_hz_per_a_10"]
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.params_change(fresh, committed)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.params_change(dict(committed, corner="ss"), committed)
 
 
@@ -704,22 +751,22 @@ def write_corner(folder, params, corner):
 
 
 def committed_set(folder, gains):
-    paths = {corner: write_corner(folder, synthetic_params(gain=gain), corner) for corner, gain in zip(lm.CORNERS, gains)}
-    table = lm.pump_codes(*[lm.Gains(lm.read_params(path)) for path in paths.values()])
+    paths = {corner: write_corner(folder, synthetic_params(gain=gain), corner) for corner, gain in zip(spice_frame.CORNERS, gains)}
+    table = lm.pump_codes(*[lm.Gains(model_params.read_params(path)) for path in paths.values()])
     return paths, table
 
 
 def test_pump_table_changes_none_for_the_committed_parameters(tmp_path):
     paths, table = committed_set(tmp_path, (0.3, 0.25, 0.35))
-    for corner in lm.CORNERS:
-        assert lm.pump_table_changes(lm.read_params(paths[corner]), table, paths) == {}
+    for corner in spice_frame.CORNERS:
+        assert lm.pump_table_changes(model_params.read_params(paths[corner]), table, paths) == {}
 
 
-@pytest.mark.parametrize("corner", lm.CORNERS)
+@pytest.mark.parametrize("corner", spice_frame.CORNERS)
 def test_pump_table_changes_count_the_entries_of_a_changed_corner(tmp_path, corner):
     paths, table = committed_set(tmp_path, (0.3, 0.3, 0.3))
     fresh = dict(synthetic_params(gain=0.15), corner=corner)
-    others = [lm.Gains(fresh if name == corner else lm.read_params(path)) for name, path in paths.items()]
+    others = [lm.Gains(fresh if name == corner else model_params.read_params(path)) for name, path in paths.items()]
     expected = lm.pump_codes(*others)
     changed = lm.pump_table_changes(fresh, table, paths)
     assert changed
@@ -731,14 +778,14 @@ def test_pump_table_changes_count_the_entries_of_a_changed_corner(tmp_path, corn
 
 def test_pump_table_changes_fail_on_a_garbled_or_missing_file(tmp_path):
     paths, table = committed_set(tmp_path, (0.3, 0.25, 0.35))
-    fresh = lm.read_params(paths["tt"])
+    fresh = model_params.read_params(paths["tt"])
     paths["ss"].write_text(paths["ss"].read_text().replace("cint_f 4e-12", "cint_f four"))
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.pump_table_changes(fresh, table, paths)
     paths["ss"].unlink()
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.pump_table_changes(fresh, table, paths)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         lm.pump_table_changes(dict(fresh, corner="sf"), table, paths)
 
 
@@ -759,7 +806,7 @@ def test_write_changes_names_the_largest(tmp_path):
 # PUMP TABLE FILE
 
 def table_codes():
-    return {(n, band): (1 + (n + band) % 15, 1 + (n * band) % 15) for n in lm.N_VALUES for band in range(lm.BANDS)}
+    return {(n, band): (1 + (n + band) % 15, 1 + (n * band) % 15) for n in model_params.N_VALUES for band in range(model_params.BANDS)}
 
 
 def test_pump_table_round_trip(tmp_path):
@@ -768,7 +815,7 @@ def test_pump_table_round_trip(tmp_path):
     text = path.read_text()
     assert text.splitlines()[0].startswith("// Generated by make pump-table")
     assert "module bocquad_pump_table" in text
-    assert lm.read_pump_table(path) == table_codes()
+    assert model_params.read_pump_table(path) == table_codes()
 
 
 @pytest.mark.parametrize("change", [
@@ -780,8 +827,8 @@ def test_pump_table_round_trip(tmp_path):
 def test_pump_table_garbled(tmp_path, change):
     path = tmp_path / "table.sv"
     path.write_text(change(lm.format_pump_table(table_codes(), "model/params/tt.txt")))
-    with pytest.raises(lm.BenchError):
-        lm.read_pump_table(path)
+    with pytest.raises(spice_frame.BenchError):
+        model_params.read_pump_table(path)
 
 
 def test_pump_table_code_out_of_range(tmp_path):
@@ -789,8 +836,8 @@ def test_pump_table_code_out_of_range(tmp_path):
     codes[14, 3] = (0, 3)
     path = tmp_path / "table.sv"
     path.write_text(lm.format_pump_table(codes, "model/params/tt.txt"))
-    with pytest.raises(lm.BenchError):
-        lm.read_pump_table(path)
+    with pytest.raises(spice_frame.BenchError):
+        model_params.read_pump_table(path)
 
 
 
@@ -798,7 +845,7 @@ def test_pump_table_code_out_of_range(tmp_path):
 
 def deck_code(path, instance):
     """Proportional code wired on `instance` of pump_prop in a deck."""
-    for line in (lm.ROOT / path).read_text().splitlines():
+    for line in (spice_frame.ROOT / path).read_text().splitlines():
         fields = line.split()
         if fields and fields[0] == instance and fields[-1] == "pump_prop":
             bits = fields[8:12]
@@ -810,13 +857,13 @@ def deck_code(path, instance):
 def test_benches_run_the_tables_code_at_the_five_ghz_lock_point():
     # phase_hit and pfd_pump wire the codes by hand, so they must follow the table,
     # and phase_hit must also run its ring in the band of those codes.
-    gains_ = lm.Gains(lm.read_params(lm.ROOT / "model" / "params" / "tt.txt"))
+    gains_ = lm.Gains(model_params.read_params(spice_frame.ROOT / "model" / "params" / "tt.txt"))
     band = gains_.lock[16][0]
-    prop, integral = lm.read_pump_table(lm.ROOT / "rtl" / "bocquad_pump_table.sv")[16, band]
+    prop, integral = model_params.read_pump_table(spice_frame.ROOT / "rtl" / "bocquad_pump_table.sv")[16, band]
     assert deck_code("bench/phase_hit.sp", "Xprop") == prop
     assert deck_code("bench/pfd_pump.sp", "Xprop") == prop
 
-    lines = [line.split() for line in (lm.ROOT / "bench" / "phase_hit.sp").read_text().splitlines()]
+    lines = [line.split() for line in (spice_frame.ROOT / "bench" / "phase_hit.sp").read_text().splitlines()]
     xint = [fields for fields in lines if fields and fields[0] == "Xint" and fields[-1] == "pump_int"]
     xring = [fields for fields in lines if fields and fields[0] == "Xring" and fields[-1] == "ring"]
     assert len(xint) == 1 and len(xring) == 1
@@ -829,7 +876,7 @@ def test_deck_code_reads_the_bits_in_order(tmp_path, monkeypatch):
     bench = tmp_path / "bench"
     bench.mkdir()
     (bench / "phase_hit.sp").write_text("Xprop up upb dn dnb nbias pbias vtail vdd vss vss vdd vdd vring vdd vss pump_prop\n")
-    monkeypatch.setattr(lm, "ROOT", tmp_path)
+    monkeypatch.setattr(spice_frame, "ROOT", tmp_path)
     assert deck_code("bench/phase_hit.sp", "Xprop") == 9
     with pytest.raises(AssertionError):
         deck_code("bench/phase_hit.sp", "Xother")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import loop_noise as ln
-from loop_model import BenchError
+from spice_frame import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DUTY = 35e-12 * 312.5e6

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-import loop_model as lm
 import ring_noise as rn
+import spice_frame
 
 PS = 1e-12
 PERIOD = 200 * PS
@@ -49,14 +49,14 @@ def test_kick_shifts_raise_on_missing_edge():
     table = ring_table(kicks, np.zeros(3), kicks[-1] + 3.5 * PERIOD)
     series = rn.edge_series(table)
     series[3] = np.delete(series[3], 8)
-    with pytest.raises(lm.BenchError, match="missing"):
+    with pytest.raises(spice_frame.BenchError, match="missing"):
         rn.kick_shifts(series, kicks, PERIOD)
 
 
 def test_kick_shifts_raise_without_room_after_the_kick():
     kicks = 1.0e-9 + np.arange(3) * 3.05 * PERIOD
     table = ring_table(kicks, np.zeros(3), kicks[-1] + 1.6 * PERIOD)
-    with pytest.raises(lm.BenchError, match="crossings"):
+    with pytest.raises(spice_frame.BenchError, match="crossings"):
         rn.kick_shifts(rn.edge_series(table), kicks, PERIOD)
 
 
@@ -86,7 +86,7 @@ def test_cycle_mean_takes_uneven_phases():
 
 
 def test_cycle_mean_raises_on_gap():
-    with pytest.raises(lm.BenchError, match="gap"):
+    with pytest.raises(spice_frame.BenchError, match="gap"):
         rn.cycle_mean(np.array([0.0, 0.1, 0.2, 0.5]), np.ones(4))
 
 
@@ -115,13 +115,13 @@ def test_fit_psd_finds_white_and_flicker():
 def test_fit_psd_raises_on_a_bad_shape():
     frequency = np.logspace(3, math.log10(20e9), 74)
     psd = 2e-22 + 5e-14 / frequency ** 2
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         rn.fit_psd(frequency, psd, 5e9)
 
 
 def test_fit_psd_raises_when_the_sweep_stops_short():
     frequency = np.logspace(3, 9, 40)
-    with pytest.raises(lm.BenchError, match="cover"):
+    with pytest.raises(spice_frame.BenchError, match="cover"):
         rn.fit_psd(frequency, 1e-22 + 1e-18 / frequency, 5e9)
 
 
@@ -147,12 +147,12 @@ def test_read_spectrum_squares_the_density(tmp_path):
 def test_read_spectrum_raises_on_garbled_file(tmp_path, text):
     path = tmp_path / "point.txt"
     path.write_text(text)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         rn.read_spectrum(path)
 
 
 def test_read_spectrum_raises_on_missing_file(tmp_path):
-    with pytest.raises(lm.BenchError, match="cannot read"):
+    with pytest.raises(spice_frame.BenchError, match="cannot read"):
         rn.read_spectrum(tmp_path / "absent.txt")
 
 
@@ -180,8 +180,8 @@ def test_kick_shifts_recover_known_jumps_at_the_schedule_spacing():
 
 
 def settle_table(path, period=PERIOD):
-    time = np.arange(0.0, lm.SETTLE_STOP + 1 * PS, 3 * PS)
-    lines = [" ".join(["time"] + lm.RING_NODES + ["v(vring)"])]
+    time = np.arange(0.0, spice_frame.SETTLE_STOP + 1 * PS, 3 * PS)
+    lines = [" ".join(["time"] + spice_frame.RING_NODES + ["v(vring)"])]
     for moment in time:
         nodes = [0.2 + 0.2 * math.sin(2 * math.pi * (moment / period - k / rn.NODES)) for k in range(rn.NODES)]
         lines.append(" ".join(f"{value:.12e}" for value in [moment] + nodes + [0.38]))
@@ -199,8 +199,8 @@ def test_read_period_refuses_a_missing_or_garbled_run(tmp_path):
     settle_table(tmp_path / "ring_settle.txt")
     lines = (tmp_path / "ring_settle.txt").read_text().splitlines()
     (tmp_path / "ring_settle.txt").write_text("\n".join([lines[0].replace("v(xring.n4)", "v(xring.n9)")] + lines[1:]))
-    with pytest.raises(lm.BenchError, match="lacks"):
+    with pytest.raises(spice_frame.BenchError, match="lacks"):
         rn.read_period({"folder": tmp_path})
     (tmp_path / "ring_settle.txt").write_text("\n".join(lines[:40]) + "\n")
-    with pytest.raises(lm.BenchError, match="rising crossings"):
+    with pytest.raises(spice_frame.BenchError, match="rising crossings"):
         rn.read_period({"folder": tmp_path})

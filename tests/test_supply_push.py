@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-import loop_model as lm
-import budget
+import model_params
+import spice_frame
 import supply_push as sp
+import budget  # supply_push puts model/ on the path
 
 PS = 1e-12
 NS = 1e-9
@@ -82,9 +83,9 @@ def test_band_peak_picks_the_largest_pushing():
 
 
 def test_step_response_refuses_too_few_periods_and_a_late_start():
-    with pytest.raises(lm.BenchError, match="periods"):
+    with pytest.raises(spice_frame.BenchError, match="periods"):
         sp.step_response([0.9 * NS, 1.1 * NS, 1.3 * NS], 5e9, 1 * NS)
-    with pytest.raises(lm.BenchError, match="holds the step"):
+    with pytest.raises(spice_frame.BenchError, match="holds the step"):
         sp.step_response(np.arange(1.1, 4, 0.2) * NS, 5e9, 1 * NS)
 
 
@@ -92,7 +93,7 @@ def test_settled_read_refuses_a_moving_window():
     step = 3 * NS
     crossings = step_periods(0.06, 0.6, 0.35 * NS, step=step)
     starts, ends, gains = pooled(crossings, 5e9, 10e-3, step)
-    with pytest.raises(lm.BenchError, match="moves"):
+    with pytest.raises(spice_frame.BenchError, match="moves"):
         sp.settled_gain(starts, ends, gains, step)
 
 
@@ -123,7 +124,7 @@ def test_tone_fit_keeps_tones_apart_in_either_order():
 def test_tone_fit_refuses_a_window_under_one_period():
     tones = [(62.5e6, 8e-4, 0.0), (250e6, 2e-4, 0.0)]
     starts, ends, values = tone_periods(tones, stop=10 * NS)
-    with pytest.raises(lm.BenchError, match="under one period"):
+    with pytest.raises(spice_frame.BenchError, match="under one period"):
         sp.tone_fit(starts, ends, values, [62.5e6, 250e6])
 
 
@@ -151,24 +152,24 @@ def test_edge_delays_refuse_a_missing_edge():
     causes = 200 * PS * np.arange(10)
     effects = causes + 50 * PS
     assert sp.edge_delays(causes, effects, 0.0, 200 * PS).size == effects.size
-    with pytest.raises(lm.BenchError, match="missing edge"):
+    with pytest.raises(spice_frame.BenchError, match="missing edge"):
         sp.edge_delays(np.delete(causes, 5), effects, 0.0, 200 * PS)
-    with pytest.raises(lm.BenchError):
+    with pytest.raises(spice_frame.BenchError):
         sp.edge_delays([], effects, 0.0, 200 * PS)
-    with pytest.raises(lm.BenchError, match="no cause"):
+    with pytest.raises(spice_frame.BenchError, match="no cause"):
         sp.edge_delays(causes + 1 * NS, effects, 0.0, 200 * PS)
 
 
 def test_delay_pushing_refuses_an_empty_window():
     times = np.array([1.0, 2.0]) * NS
-    with pytest.raises(lm.BenchError, match="edges between"):
+    with pytest.raises(spice_frame.BenchError, match="edges between"):
         sp.delay_pushing(times, [50 * PS, 49 * PS], (0.0, 1.5 * NS), (3 * NS, 4 * NS), 10e-3)
 
 
 # FILES
 
 def context():
-    return {"points": {n: (20, 0.33) for n in lm.N_VALUES}, "params": {}}
+    return {"points": {n: (20, 0.33) for n in model_params.N_VALUES}, "params": {}}
 
 
 def environment(tmp_path):
@@ -176,9 +177,9 @@ def environment(tmp_path):
 
 
 def settled_state(folder):
-    lines = [f"* Recorded at simulation time: {lm.SETTLE_STOP:g}", ".ic v(vdd) = 0.7", ".ic v(vring) = 0.379"]
+    lines = [f"* Recorded at simulation time: {spice_frame.SETTLE_STOP:g}", ".ic v(vdd) = 0.7", ".ic v(vring) = 0.379"]
     lines += [f".ic v(xring.n{k}) = {0.05 * k:g}" for k in range(8)]
-    (folder / f"{lm.SETTLE_NAME}.ic").write_text("\n".join(lines) + "\n")
+    (folder / f"{spice_frame.SETTLE_NAME}.ic").write_text("\n".join(lines) + "\n")
 
 
 def test_decks_hold_every_case(tmp_path):
@@ -212,14 +213,14 @@ def test_ring_points_mark_the_settled_case():
 
 
 def test_settled_decks_need_the_settle_state(tmp_path):
-    with pytest.raises(lm.BenchError, match="cannot read"):
+    with pytest.raises(spice_frame.BenchError, match="cannot read"):
         sp.settled_decks(environment(tmp_path), context())
 
 
 def test_decks_refuse_a_missing_lock_point(tmp_path):
     missing = context()
     del missing["points"][13]
-    with pytest.raises(lm.BenchError, match="N = 13"):
+    with pytest.raises(spice_frame.BenchError, match="N = 13"):
         sp.decks(environment(tmp_path), missing)
 
 
@@ -239,5 +240,5 @@ def test_read_refuses_a_short_run(tmp_path):
     names = " ".join(["time"] + sp.ring_signals())
     rows = [f"{index * 3e-12:.6e} 0.1 0.1 0.2 0.7 0.38" for index in range(100)]
     (tmp_path / "ring_n16.txt").write_text(names + "\n" + "\n".join(rows) + "\n")
-    with pytest.raises(lm.BenchError, match="ends at"):
+    with pytest.raises(spice_frame.BenchError, match="ends at"):
         sp.read(environment(tmp_path), context())
