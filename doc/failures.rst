@@ -483,6 +483,28 @@ Spur window past the end of the run
   16, so the last crossings fell after the end of the transient and the measure failed. The count now follows
   the ring's frequency and spans one reference period. Seen in ``pfd_pump`` at ss.
 
+Spur at both vint ends over the CPU budget
+  The spur was read at vint = 0.325 V only. Reading it at 0.20 and 0.45 V takes a quiet run, a pulse run and a
+  gain run at each end, which would have added about 90 CPU-s a corner to ``pfd_pump`` (107 s at tt in the last
+  clean-clone CI run, 60 s allowed). The two static pumps of the match sweeps sat in every transient and took
+  about 45 % of it: a 1.5 ns pulse run at tt took 17.8 CPU-s with them and 9.8 s without. The static pumps and
+  their sweeps now form the DC bench ``pump_match``, which reads the proportional pump's idle current from an
+  idle sweep in place of the transient, and ``pfd_pump`` runs both ends without them. Seen in hand runs of the
+  pulse run at tt.
+
+Half currents lost after reset
+  The first run of the two-end deck read a settled current of zero for both halves of the integral pump, and
+  every half-current measure failed. ``reset`` drops the save list, so the switch currents named before the
+  first run were no longer saved. The deck now names them after the pulse run's ``reset``. Seen in
+  ``pfd_pump`` at tt.
+
+Ring gain read on the next cycle
+  K_v at vint = 0.20 V read 1.49 GHz/V at tt, against about 7 GHz/V from the band table. The gain run's first
+  rise came at 197.7 ps, just before its 0.2 ns window, so it read the next cycle, while the ring's period still
+  grows by about 8 ps a cycle there (313.2 and then 320.9 ps at 0.20 V). The gain run now reads the cycle of the
+  quiet run, at the same 2 ps step, and gives 7.36 GHz/V. Seen in ``pfd_pump`` at tt and in a hand run of the
+  ring at 0.20 and 0.2125 V.
+
 Proportional gain below the design (open)
   A one-sided pulse moves the ring by 0.15 to 0.21 of its width against a designed 0.25, and up and down
   differ by up to 34 % at ff. Most of the loss is the dummy dipping while the idle half keeps flowing into it,
