@@ -44,16 +44,6 @@ def gain_keys():
     return [f"kf_hz_per_a_{n}" for n in N_VALUES]
 
 
-def hand_params(arguments):
-    """The model parameters of a hand run, the committed file of its corner unless given."""
-    params = read_params(arguments.params or committed_params_path(arguments.corner))
-    if params["corner"] != arguments.corner:
-        raise BenchError(f"the parameter file is for corner {params['corner']}, not {arguments.corner}")
-    return params
-
-
-# RING TABLE USE
-
 # RING TABLE USE
 
 def tuning(params, band):
@@ -141,6 +131,14 @@ def read_params(path):
 
 def committed_params_path(corner):
     return ROOT / "model" / "params" / f"{corner}.txt"
+
+
+def hand_params(arguments):
+    """The model parameters of a hand run, the committed file of its corner unless given."""
+    params = read_params(arguments.params or committed_params_path(arguments.corner))
+    if params["corner"] != arguments.corner:
+        raise BenchError(f"the parameter file is for corner {params['corner']}, not {arguments.corner}")
+    return params
 
 
 # PUMP TABLE FILE

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 STEP = "3p"
 WORKERS = 3
-PROP_CODE = 13
+PROP_CODE = 13  # the idle proportional pump of the oscillator decks
 OSDI = pathlib.Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 
 
