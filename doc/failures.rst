@@ -505,6 +505,19 @@ Ring gain read on the next cycle
   quiet run, at the same 2 ps step, and gives 7.36 GHz/V. Seen in ``pfd_pump`` at tt and in a hand run of the
   ring at 0.20 and 0.2125 V.
 
+Reset width with the sense taps (attempt 1 at ``reset_width``)
+  The integral pump's halves overlapped for 34.1, 46.5 and 25.6 ps at tt, ss and ff, but once the detector's
+  sense taps for the lock detector were merged in they overlapped for 50.96 ps at ss, against 50 ps. The taps'
+  inverters load qn_ref and qn_fb, which also drive the reset request, and the reset delay grew from 28.6 to
+  30.4 ps at ss. The reset request's pmos stack and the three asserting devices of the delay chain went from 2
+  to 3 fins (the chain alone gave 48.4 ps). With the taps the halves now overlap for 32.4, 44.0 and 23.9 ps,
+  and without them for 29.6, 40.3 and 21.8 ps. At ff both halves still reach their settled 20 uA for about
+  20 ps. ``pump_match`` holds its pump inputs with sources and has no detector, so it does not move.
+  ``phase_hit`` at ss moved from 0.13 to 0.21 ps without the taps and from 0.11 to 0.16 ps with them, against
+  0.5 ps. Its 20 ps pulse gain rose from 0.252 to 0.280 of the width at ss without the taps (0.256 to 0.287
+  with them), so the model's proportional gains move as well. Seen in ``pfd_pump`` and ``phase_hit`` at the
+  three corners on this branch and on a copy of it with the sense-tap change of the detector and its benches.
+
 Proportional gain below the design (open)
   A one-sided pulse moves the ring by 0.15 to 0.21 of its width against a designed 0.25, and up and down
   differ by up to 34 % at ff. Most of the loss is the dummy dipping while the idle half keeps flowing into it,
