@@ -26,19 +26,18 @@ Nfb_set_n2 fb_mid fb_x vss vss nmos_lvt l=20n nfin=2
 Nfb_keep qn_fb dn_a vdd vdd pmos_lvt l=20n nfin=1
 
 * RESET
-* Both qn low raise reset_req, and the integral pump's halves then overlap for
-* about 30 ps at tt and 40 ps at ss, or 32 and 44 ps with the sense taps on qn.
-* That still turns every switch fully on, and a shorter overlap leaves less of
-* the pumps' residual mismatch in each event.
-Nreq_p1 req_mid qn_ref vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins on the asserting edges keep the overlap under 50 ps at ss
-Nreq_p2 reset_req qn_fb req_mid vdd pmos_lvt l=20n nfin=3
+* Both qn low raise reset_req, and up and dn overlap for about 33 ps at tt and
+* 44 ps at ss. That still turns every switch fully on, and a shorter overlap
+* leaves less of the pumps' residual mismatch in each event.
+Nreq_p1 req_mid qn_ref vdd vdd pmos_lvt l=20n nfin=2
+Nreq_p2 reset_req qn_fb req_mid vdd pmos_lvt l=20n nfin=2
 Nreq_n1 reset_req qn_ref vss vss nmos_lvt l=20n nfin=1
 Nreq_n2 reset_req qn_fb vss vss nmos_lvt l=20n nfin=1
-Ndelay1_n delay1 reset_req vss vss nmos_lvt l=20n nfin=3
+Ndelay1_n delay1 reset_req vss vss nmos_lvt l=20n nfin=2 $ 2 fins on the asserting edges
 Ndelay1_p delay1 reset_req vdd vdd pmos_lvt l=20n nfin=1
 Ndelay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
-Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=3
-Nresetb_n resetb delay2 vss vss nmos_lvt l=20n nfin=3
+Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=2
+Nresetb_n resetb delay2 vss vss nmos_lvt l=20n nfin=2
 Nresetb_p resetb delay2 vdd vdd pmos_lvt l=20n nfin=1
 
 * CLEAR

@@ -505,18 +505,25 @@ Ring gain read on the next cycle
   quiet run, at the same 2 ps step, and gives 7.36 GHz/V. Seen in ``pfd_pump`` at tt and in a hand run of the
   ring at 0.20 and 0.2125 V.
 
-Reset width with the sense taps (attempt 1 at ``reset_width``)
-  The integral pump's halves overlapped for 34.1, 46.5 and 25.6 ps at tt, ss and ff, but once the detector's
-  sense taps for the lock detector were merged in they overlapped for 50.96 ps at ss, against 50 ps. The taps'
-  inverters load qn_ref and qn_fb, which also drive the reset request, and the reset delay grew from 28.6 to
-  30.4 ps at ss. The reset request's pmos stack and the three asserting devices of the delay chain went from 2
-  to 3 fins (the chain alone gave 48.4 ps). With the taps the halves now overlap for 32.4, 44.0 and 23.9 ps,
-  and without them for 29.6, 40.3 and 21.8 ps. At ff both halves still reach their settled 20 uA for about
-  20 ps. ``pump_match`` holds its pump inputs with sources and has no detector, so it does not move.
-  ``phase_hit`` at ss moved from 0.13 to 0.21 ps without the taps and from 0.11 to 0.16 ps with them, against
-  0.5 ps. Its 20 ps pulse gain rose from 0.252 to 0.280 of the width at ss without the taps (0.256 to 0.287
-  with them), so the model's proportional gains move as well. Seen in ``pfd_pump`` and ``phase_hit`` at the
-  three corners on this branch and on a copy of it with the sense-tap change of the detector and its benches.
+Reset width with the sense taps (open after the merge)
+  The integral pump's halves overlap for 34.1, 46.5 and 25.6 ps at tt, ss and ff. With the detector's sense
+  taps for the lock detector merged in, they overlapped for 50.96 ps at ss, against 50 ps. The taps' inverters
+  load qn_ref and qn_fb, which also drive the reset request, and the reset delay grew from 28.6 to 30.4 ps at
+  ss. A shorter overlap raises the gain of short proportional pulses and with it the spread that
+  ``prop_linearity`` reads, which was 7.28 % at tt before the taps and 8.20 % with them. Two changes of the
+  reset group were tried, neither is kept:
+
+  - Attempt 1: the three asserting devices of the delay chain at 3 fins in place of 2. With the taps the
+    overlap read 48.4 ps at ss and ``prop_linearity`` 9.93 % at tt.
+  - Attempt 2: the same and the reset request's pmos stack at 3 fins. With the taps the overlap read 32.4,
+    44.0 and 23.9 ps, and both halves still reached their settled 20 uA for about 20 ps at ff. Without the
+    taps it read 29.6, 40.3 and 21.8 ps and ``prop_linearity`` 11.41 % at tt. The 20 ps pulse gain in
+    ``phase_hit`` rose by 11 % at ss, and its hit moved from 0.13 to 0.21 ps (0.11 to 0.16 ps with the taps)
+    against 0.5 ps.
+
+  ``pump_match`` has no detector and does not move with either. Each change trades the locked linearity row at
+  tt for the reset width, so the choice stays with the detector's owner. Seen in ``pfd_pump``, ``phase_hit``
+  and ``loop_model`` at tt on this branch and on copies of it with the sense-tap change.
 
 Proportional gain below the design (open)
   A one-sided pulse moves the ring by 0.15 to 0.21 of its width against a designed 0.25, and up and down
