@@ -483,6 +483,48 @@ Spur window past the end of the run
   16, so the last crossings fell after the end of the transient and the measure failed. The count now follows
   the ring's frequency and spans one reference period. Seen in ``pfd_pump`` at ss.
 
+Spur at both vint ends over the CPU budget
+  The spur was read at vint = 0.325 V only. Reading it at 0.20 and 0.45 V takes a quiet run, a pulse run and a
+  gain run at each end, which would have added about 90 CPU-s a corner to ``pfd_pump`` (107 s at tt in the last
+  clean-clone CI run, 60 s allowed). The two static pumps of the match sweeps sat in every transient and took
+  about 45 % of it: a 1.5 ns pulse run at tt took 17.8 CPU-s with them and 9.8 s without. The static pumps and
+  their sweeps now form the DC bench ``pump_match``, which reads the proportional pump's idle current from an
+  idle sweep in place of the transient, and ``pfd_pump`` runs both ends without them. Seen in hand runs of the
+  pulse run at tt.
+
+Half currents lost after reset
+  The first run of the two-end deck read a settled current of zero for both halves of the integral pump, and
+  every half-current measure failed. ``reset`` drops the save list, so the switch currents named before the
+  first run were no longer saved. The deck now names them after the pulse run's ``reset``. Seen in
+  ``pfd_pump`` at tt.
+
+Ring gain read on the next cycle
+  K_v at vint = 0.20 V read 1.49 GHz/V at tt, against about 7 GHz/V from the band table. The gain run's first
+  rise came at 197.7 ps, just before its 0.2 ns window, so it read the next cycle, while the ring's period still
+  grows by about 8 ps a cycle there (313.2 and then 320.9 ps at 0.20 V). The gain run now reads the cycle of the
+  quiet run, at the same 2 ps step, and gives 7.36 GHz/V. Seen in ``pfd_pump`` at tt and in a hand run of the
+  ring at 0.20 and 0.2125 V.
+
+Reset width with the sense taps (open after the merge)
+  The integral pump's halves overlap for 34.1, 46.5 and 25.6 ps at tt, ss and ff. With the detector's sense
+  taps for the lock detector merged in, they overlapped for 50.96 ps at ss, against 50 ps. The taps' inverters
+  load qn_ref and qn_fb, which also drive the reset request, and the reset delay grew from 28.6 to 30.4 ps at
+  ss. A shorter overlap raises the gain of short proportional pulses and with it the spread that
+  ``prop_linearity`` reads, which was 7.28 % at tt before the taps and 8.20 % with them. Two changes of the
+  reset group were tried, neither is kept:
+
+  - Attempt 1: the three asserting devices of the delay chain at 3 fins in place of 2. With the taps the
+    overlap read 48.4 ps at ss and ``prop_linearity`` 9.93 % at tt.
+  - Attempt 2: the same and the reset request's pmos stack at 3 fins. With the taps the overlap read 32.4,
+    44.0 and 23.9 ps, and both halves still reached their settled 20 uA for about 20 ps at ff. Without the
+    taps it read 29.6, 40.3 and 21.8 ps and ``prop_linearity`` 11.41 % at tt. The 20 ps pulse gain in
+    ``phase_hit`` rose by 11 % at ss, and its hit moved from 0.13 to 0.21 ps (0.11 to 0.16 ps with the taps)
+    against 0.5 ps.
+
+  ``pump_match`` has no detector and does not move with either. Each change trades the locked linearity row at
+  tt for the reset width, so the choice stays with the detector's owner. Seen in ``pfd_pump``, ``phase_hit``
+  and ``loop_model`` at tt on this branch and on copies of it with the sense-tap change.
+
 Proportional gain below the design (open)
   A one-sided pulse moves the ring by 0.15 to 0.21 of its width against a designed 0.25, and up and down
   differ by up to 34 % at ff. Most of the loss is the dummy dipping while the idle half keeps flowing into it,
