@@ -167,8 +167,8 @@ def detector_path(vdd):
     # each side, which peaked at 24 to 43 ps/fC at tt. The drivers (up_c,
     # up, dn_c, dn) stayed under 10 ps/fC.
     kicked = {
-        "xpfd.qn_ref": ("up", "fall"), "xpfd.up_a": ("up", "rise"), "xpfd.up_b": ("up", "rise"),
-        "xpfd.qn_fb": ("dn", "fall"), "xpfd.dn_a": ("dn", "rise"), "xpfd.dn_b": ("dn", "rise"),
+        "xpfd.qn_ref": ("up", "fall"), "sense_up": ("up", "rise"), "xpfd.up_b": ("up", "rise"),
+        "xpfd.qn_fb": ("dn", "fall"), "sense_dn": ("dn", "rise"), "xpfd.dn_b": ("dn", "rise"),
     }
     return Path("detector", {"up": ("up", "rise"), "dn": ("dn", "rise")}, kicked, subckt, sources, ports,
                 settle=2 * period, span=0.8 * period)

@@ -15,7 +15,7 @@ Nref_arm_n ref_x reset vss vss nmos_lvt l=20n nfin=1
 Nref_set_p qn_ref ref_x vdd vdd pmos_lvt l=20n nfin=1
 Nref_set_n1 qn_ref ref ref_mid vss nmos_lvt l=20n nfin=2
 Nref_set_n2 ref_mid ref_x vss vss nmos_lvt l=20n nfin=2
-Nref_keep qn_ref up_a vdd vdd pmos_lvt l=20n nfin=1
+Nref_keep qn_ref sense_up vdd vdd pmos_lvt l=20n nfin=1
 
 Nfb_arm_p1 fb_top reset vdd vdd pmos_lvt l=20n nfin=1
 Nfb_arm_p2 fb_x fb fb_top vdd pmos_lvt l=20n nfin=1
@@ -23,7 +23,7 @@ Nfb_arm_n fb_x reset vss vss nmos_lvt l=20n nfin=1
 Nfb_set_p qn_fb fb_x vdd vdd pmos_lvt l=20n nfin=1
 Nfb_set_n1 qn_fb fb fb_mid vss nmos_lvt l=20n nfin=2
 Nfb_set_n2 fb_mid fb_x vss vss nmos_lvt l=20n nfin=2
-Nfb_keep qn_fb dn_a vdd vdd pmos_lvt l=20n nfin=1
+Nfb_keep qn_fb sense_dn vdd vdd pmos_lvt l=20n nfin=1
 
 * RESET
 * Both qn low raise reset_req, and up and dn overlap for about 33 ps at tt and
@@ -49,16 +49,20 @@ Nreset_n1 reset resetb reset_n vss nmos_lvt l=20n nfin=2 $ 2 fins each for the t
 Nreset_n2 reset_n en vss vss nmos_lvt l=20n nfin=2
 
 * UP OUTPUTS
-Nup_in_n up_a qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on qn_ref
-Nup_in_p up_a qn_ref vdd vdd pmos_lvt l=20n nfin=2
+* The first inverters on each side are balanced and also leave the cell as the
+* lock detector's sense taps, so the width difference of sense_up and sense_dn
+* is the phase error. Taps of their own on qn_ref and qn_fb slowed the reset
+* request past a 50 ps overlap at ss.
+Nup_in_n sense_up qn_ref vss vss nmos_lvt l=20n nfin=2 $ light load on qn_ref
+Nup_in_p sense_up qn_ref vdd vdd pmos_lvt l=20n nfin=2
 * The pass gate stands in for one inverter delay on the true side, so up and upb
 * leave through the same number of stages.
-Nup_pass_n up_b vdd up_a vss nmos_lvt l=20n nfin=4
-Nup_pass_p up_b vss up_a vdd pmos_lvt l=20n nfin=4
+Nup_pass_n up_b vdd sense_up vss nmos_lvt l=20n nfin=4
+Nup_pass_p up_b vss sense_up vdd pmos_lvt l=20n nfin=4
 Nup_true_n up_c up_b vss vss nmos_lvt l=20n nfin=6
 Nup_true_p up_c up_b vdd vdd pmos_lvt l=20n nfin=6
-Nup_inverse1_n up_d up_a vss vss nmos_lvt l=20n nfin=4
-Nup_inverse1_p up_d up_a vdd vdd pmos_lvt l=20n nfin=4
+Nup_inverse1_n up_d sense_up vss vss nmos_lvt l=20n nfin=4
+Nup_inverse1_p up_d sense_up vdd vdd pmos_lvt l=20n nfin=4
 Nup_inverse2_n up_e up_d vss vss nmos_lvt l=20n nfin=6
 Nup_inverse2_p up_e up_d vdd vdd pmos_lvt l=20n nfin=6
 * weak cross-coupled pair pulls the crossings together
@@ -78,14 +82,14 @@ Nupb_drive_p upb up_e vdd vdd pmos_lvt l=20n nfin=4
 * DOWN OUTPUTS
 * Same stages as the up side. The drivers are mirrored, so the dn/dnb crossing
 * sits high for the nmos switch pairs.
-Ndn_in_n dn_a qn_fb vss vss nmos_lvt l=20n nfin=2
-Ndn_in_p dn_a qn_fb vdd vdd pmos_lvt l=20n nfin=2
-Ndn_pass_n dn_b vdd dn_a vss nmos_lvt l=20n nfin=4
-Ndn_pass_p dn_b vss dn_a vdd pmos_lvt l=20n nfin=4
+Ndn_in_n sense_dn qn_fb vss vss nmos_lvt l=20n nfin=2
+Ndn_in_p sense_dn qn_fb vdd vdd pmos_lvt l=20n nfin=2
+Ndn_pass_n dn_b vdd sense_dn vss nmos_lvt l=20n nfin=4
+Ndn_pass_p dn_b vss sense_dn vdd pmos_lvt l=20n nfin=4
 Ndn_true_n dn_c dn_b vss vss nmos_lvt l=20n nfin=6
 Ndn_true_p dn_c dn_b vdd vdd pmos_lvt l=20n nfin=6
-Ndn_inverse1_n dn_d dn_a vss vss nmos_lvt l=20n nfin=4
-Ndn_inverse1_p dn_d dn_a vdd vdd pmos_lvt l=20n nfin=4
+Ndn_inverse1_n dn_d sense_dn vss vss nmos_lvt l=20n nfin=4
+Ndn_inverse1_p dn_d sense_dn vdd vdd pmos_lvt l=20n nfin=4
 Ndn_inverse2_n dn_e dn_d vss vss nmos_lvt l=20n nfin=6
 Ndn_inverse2_p dn_e dn_d vdd vdd pmos_lvt l=20n nfin=6
 Ndn_keep1_n dn_e dn_c vss vss nmos_lvt l=20n nfin=2
@@ -96,15 +100,6 @@ Ndn_drive_n dn dn_c vss vss nmos_lvt l=20n nfin=3
 Ndn_drive_p dn dn_c vdd vdd pmos_lvt l=20n nfin=8
 Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=3
 Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=8
-
-* SENSE TAPS
-* The lock detector takes its pulses here and not from the skewed drivers, so
-* the width difference of sense_up and sense_dn is the phase error. Both taps
-* are identical and both pulses end on the same reset.
-Nsense_up_n sense_up qn_ref vss vss nmos_lvt l=20n nfin=2 $ 2 fins keep the tap mismatch small at a light load on qn
-Nsense_up_p sense_up qn_ref vdd vdd pmos_lvt l=20n nfin=2
-Nsense_dn_n sense_dn qn_fb vss vss nmos_lvt l=20n nfin=2
-Nsense_dn_p sense_dn qn_fb vdd vdd pmos_lvt l=20n nfin=2
 
 * WIRE LOAD
 Cw_ref_top ref_top vss {cwire}
@@ -122,20 +117,18 @@ Cw_delay2 delay2 vss {cwire}
 Cw_resetb resetb vss {cwire}
 Cw_reset reset vss {cwire}
 Cw_reset_n reset_n vss {cwire}
-Cw_up_a up_a vss {cwire}
+Cw_sense_up sense_up vss {cwire}
 Cw_up_b up_b vss {cwire}
 Cw_up_c up_c vss {cwire}
 Cw_up_d up_d vss {cwire}
 Cw_up_e up_e vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
-Cw_dn_a dn_a vss {cwire}
+Cw_sense_dn sense_dn vss {cwire}
 Cw_dn_b dn_b vss {cwire}
 Cw_dn_c dn_c vss {cwire}
 Cw_dn_d dn_d vss {cwire}
 Cw_dn_e dn_e vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
-Cw_sense_up sense_up vss {cwire}
-Cw_sense_dn sense_dn vss {cwire}
 .ends
