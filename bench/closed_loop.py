@@ -49,6 +49,17 @@ PULSE_EVENTS = (("zero", 0.0), ("up", PULSE_WIDTH), ("dn", -PULSE_WIDTH))
 # Model run, long enough for the integral path to settle
 MODEL_CYCLES = 400
 MODEL_SETTLED_DRIFT = 0.02e-12
+
+# Settled error
+# The run ends a few cycles past the undershoot, too soon to fit the tail's time
+# constant, so the tail is fitted with the model's, from cycles MODEL_TAIL_START
+# to MODEL_TAIL_STOP of its run of the same step. Near the extreme the
+# transistors' tail runs at about the model's rate (lock_corner at tt), and
+# later it quickens, so this reading can land short of the final value.
+MODEL_TAIL_START = 50
+MODEL_TAIL_STOP = 150
+TAIL_POINTS = 4
+TAIL_RESIDUAL = 0.05e-12
 MODEL_FILES = ("bocquad_model_params.sv", "bocquad_analog.sv", "bocquad_model_lock_detect.sv",
                "bocquad_model_monitor.sv", "bocquad_step_tb.sv")
 
@@ -714,7 +725,6 @@ def main():
     offsets = measure.edge_offsets(reference, feedback)
     if abs(offsets[0] - PHASE_STEP) > 5e-12:
         raise BenchError(f"the first comparison read {offsets[0] * 1e12:.1f} ps against a step of {PHASE_STEP * 1e12:.0f} ps")
-    settled = measure.settled_phase_error(reference, feedback, SETTLE_CYCLES)
     drift = drift_per_cycle(offsets)
     window = feedback[-SETTLE_CYCLES - 1], feedback[-1]
     power = measure.mean_power(table["time"], table["supply"], env["vdd"], *window)
@@ -729,13 +739,13 @@ def main():
     print(f"preset_error_pct = {error * 100:.4f}")
     print(f"preset_runs = {found['runs']}")
     print(f"first_phase_error_ps = {offsets[0] * 1e12:.3f}")
-    print(f"settled_phase_error_ps = {abs(settled) * 1e12:.3f}")
-    print(f"settled_phase_error_signed_ps = {settled * 1e12:.3f}")
     print(f"settled_drift_ps_per_cycle = {drift * 1e12:.4f}")
+    print(f"last_ten_mean_error_ps = {np.mean(offsets[-SETTLE_CYCLES:]) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"preset_cpu_s = {found['cpu']:.1f}")
     print(f"release_cpu_s = {start['cpu']:.1f}")
-    print(f"loop_cpu_s = {cpu_loop:.1f}", flush=True)
+    print(f"loop_cpu_s = {cpu_loop:.1f}")
+    print(f"extreme_error_ps = {offsets[measure.undershoot_extreme(offsets)] * 1e12:.3f}", flush=True)
 
     # MODEL
     # The model starts from the loop's vint on the whole top's frequency line, and
@@ -753,6 +763,12 @@ def main():
     model_final = float(np.mean(model[-SETTLE_CYCLES:]))
     if abs(drift_per_cycle(model)) > MODEL_SETTLED_DRIFT:
         raise BenchError(f"the model still drifts by {drift_per_cycle(model) * 1e12:.3f} ps a cycle after {MODEL_CYCLES} cycles")
+    try:
+        model_tail = measure.tail_fit(model[:MODEL_TAIL_STOP], MODEL_TAIL_START)
+        tail = measure.settled_tail(offsets, tau=model_tail["tau"], window=offsets.size, min_points=TAIL_POINTS,
+                                    residual_limit=TAIL_RESIDUAL)
+    except measure.MeasureError as error:
+        raise BenchError(f"the settled error cannot be read: {error}") from None
 
     print(f"prop_gain_up_20 = {pulses['gain_up']:.4f}")
     print(f"prop_gain_dn_20 = {pulses['gain_dn']:.4f}")
@@ -763,6 +779,13 @@ def main():
     print(f"int_unit_up_ua = {currents['int_up_a'] * 1e6:.4f}")
     print(f"int_unit_dn_ua = {currents['int_dn_a'] * 1e6:.4f}")
     print(f"step_error_pct = {agreement:.3f}")
+    print(f"settled_phase_error_ps = {abs(tail['final']) * 1e12:.3f}")
+    print(f"settled_phase_error_signed_ps = {tail['final'] * 1e12:.3f}")
+    print(f"settled_tau_cycles = {tail['tau']:.2f}")
+    print(f"settled_tau_from_model = 1")
+    print(f"settled_fit_residual_ps = {tail['residual'] * 1e12:.4f}")
+    print(f"settled_fit_reach_ps = {tail['reach'] * 1e12:.3f}")
+    print(f"settled_fit_points = {tail['points']}")
     print(f"model_settled_phase_error_ps = {np.mean(model[offsets.size - SETTLE_CYCLES:offsets.size]) * 1e12:.3f}")
     print(f"model_final_error_ps = {model_final * 1e12:.3f}")
     print(f"model_cpu_s = {cpu_unit + cpu_build + cpu_model:.1f}")

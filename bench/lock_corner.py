@@ -12,8 +12,8 @@ import numpy as np
 
 import measure
 import loop_model
-from closed_loop import (EDGE, FREQUENCY_TOLERANCE, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD, SETTLED_FREQUENCY,
-                         bits, check_vint)
+from closed_loop import (EDGE, FREQUENCY_TOLERANCE, MODEL_SETTLED_DRIFT, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD,
+                         SETTLE_CYCLES, SETTLED_FREQUENCY, bits, build_model, check_vint, drift_per_cycle, model_step)
 from loop_model import (
     RING_START,
     BenchError,
@@ -57,10 +57,14 @@ DELAY_RANGE = (20e-12, 150e-12)
 SETTLING_STEP = "3p"
 FIRST_FB = 1.0e-9
 SETTLING_ERROR = 20e-12
-SETTLE_TOLERANCE = 0.02e-12
-SETTLE_WINDOW = 10
 CAP_CYCLES = 120
 PAUSE_CYCLES = 5
+# The run stops once three errors, half a fit window apart, put the tail's end
+# within STOP_REACH of the last one. The tail's time constant shrinks as the
+# error nears its end (about 30 cycles after the undershoot, 15 near the end
+# at tt), so a fit read earlier lands short of the final value.
+STOP_REACH = 0.15e-12
+REACH_LIMIT = 0.2e-12
 
 # Ten cycles on transistors
 # The replica loop takes about 2 ns to recover from the ring's start, so the
@@ -142,23 +146,6 @@ def correction_sign(errors, charges, vint_change, cycles):
     integral = np.sign(vint_change) == sign
     shrinks = abs(errors[cycles]) < abs(errors[0])
     return int(charge and integral and shrinks)
-
-
-def settle_point(errors, tolerance=SETTLE_TOLERANCE, window=SETTLE_WINDOW):
-    """First cycle that ends `window` cycles each moving less than tolerance, and the largest move there.
-
-    Returns None when the errors never settle.
-    """
-    errors = measure._series("errors", errors)
-    if isinstance(window, bool) or not isinstance(window, int) or window < 1:
-        raise measure.MeasureError(f"window must be a positive integer, got {window!r}")
-    tolerance = measure._scalar("tolerance", tolerance)
-    moves = np.abs(np.diff(errors))
-    for index in range(window, errors.size):
-        drift = float(np.max(moves[index - window:index]))
-        if drift < tolerance:
-            return index, drift
-    return None
 
 
 def quadratic_root(coefficients, target, low, high):
@@ -264,11 +251,14 @@ def loop_blocks(setting, en):
 
 
 def settling_control(env, first, stop):
-    """A transient that pauses every PAUSE_CYCLES and ends once the error has settled or at the cap.
+    """A transient that pauses every PAUSE_CYCLES and ends once the tail can be read or at the cap.
 
     The pause check only decides when to stop. The bench reads the errors again
-    from the written waveforms.
+    from the written waveforms and fits the tail itself.
     """
+    half = measure.TAIL_WINDOW // 2
+    skip = measure.TAIL_SKIP
+    ratio = math.exp(-half / (measure.TAIL_WINDOW - 1))
     return f"""let vth = {env['vdd'] / 2:.6g}
 let cap = {CAP_CYCLES}
 let period = {REFERENCE_PERIOD:.9e}
@@ -277,7 +267,7 @@ let errors = vector(cap)
 let done = 0
 let k = 0
 let last = 0
-let next = first + {SETTLE_WINDOW + 1}*period + 0.5e-9
+let next = first + {skip + 2 * half + 2}*period + 0.5e-9
 stop when time > $&next
 tran 1p {stop:.6e} 0 {SETTLING_STEP}
 while done < 1
@@ -300,18 +290,36 @@ while done < 1
     let errors[k] = offset
     let k = k + 1
   end
-  if k > {SETTLE_WINDOW}
-    let most = 0
-    let j = k - {SETTLE_WINDOW}
-    while j < k
-      let move = abs(errors[j] - errors[j - 1])
-      if move > most
-        let most = move
-      end
-      let j = j + 1
+
+  * undershoot extreme
+  let away = 0
+  let extreme = 0
+  let j = 0
+  while j < k
+    let beyond = errors[j]
+    if errors[0] > 0
+      let beyond = -errors[j]
     end
-    if most < {SETTLE_TOLERANCE:.6e}
-      let done = 1
+    if beyond > away
+      let away = beyond
+      let extreme = j
+    end
+    let j = j + 1
+  end
+
+  * reach of the tail from three errors past it
+  if away > 0
+    if k - 1 - {2 * half} >= extreme + {skip}
+      let early = errors[k - 1 - {half}] - errors[k - 1 - {2 * half}]
+      let late = errors[k - 1] - errors[k - 1 - {half}]
+      if early*late > 0
+        if abs(late) < {ratio:.9f}*abs(early)
+          let reach = late*late/abs(early - late)
+          if reach < {STOP_REACH:.6e}
+            let done = 1
+          end
+        end
+      end
     end
   end
   if k >= cap
@@ -744,14 +752,23 @@ def settling(env, setting, fit, divider, vint, frequency, driver, cpu):
     np.savetxt(env["folder"] / "settling_phase_error.txt", np.column_stack([fb, errors]), header="fb_time_s phase_error_s")
     if abs(errors[0] - SETTLING_ERROR) > 3e-12:
         raise Failure(f"the first comparison read {errors[0] * 1e12:.2f} ps against {SETTLING_ERROR * 1e12:.0f} ps")
-    found = settle_point(errors)
-    if found is None and errors.size >= CAP_CYCLES - 2:
-        raise Failure(f"the error still moves by {np.max(np.abs(np.diff(errors[-SETTLE_WINDOW - 1:]))) * 1e12:.3f} ps "
-                      f"a cycle after {errors.size} cycles")
-    if found is None:
-        raise Failure(f"the run stopped as settled after {errors.size} cycles, which its errors do not show")
-    index, drift = found
-    return {"errors": errors, "index": index, "drift": drift, "vint_end": float(table["v(vint)"][-1])}
+    try:
+        tail = measure.settled_tail(errors, reach_limit=REACH_LIMIT)
+    except measure.MeasureError as error:
+        raise Failure(f"the settling run's tail after {errors.size} cycles cannot be read: {error}") from None
+    return {"errors": errors, "tail": tail, "vint_end": float(table["v(vint)"][-1])}
+
+
+def model_settling(env, setting, vint, first_error):
+    """The model's final error after the same step from the same band and codes, at its own lock vint."""
+    image, cpu = build_model(env["folder"])
+    params = ROOT / "model" / "params" / f"{env['corner']}.txt"
+    errors, used = model_step(image, params, dict(setting, n=N), vint, first_error=first_error)
+    np.savetxt(env["folder"] / "model_phase_error.txt", errors, header="phase_error_s")
+    drift = drift_per_cycle(errors)
+    if abs(drift) > MODEL_SETTLED_DRIFT:
+        raise Failure(f"the model still drifts by {drift * 1e12:.3f} ps a cycle after {errors.size} cycles")
+    return float(np.mean(errors[-SETTLE_CYCLES:])), cpu + used
 
 
 # MAIN
@@ -833,13 +850,22 @@ def main():
         table = fast.result()
     cycles = read_ten_cycles(env, table, cint)
     errors = settled["errors"]
-    value = errors[settled["index"]]
+    tail = settled["tail"]
+    model_final, cpu_model = model_settling(env, setting, center, errors[0])
 
     print(f"settling_first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"settling_cycle = {settled['index']}")
-    print(f"settling_drift_ps = {settled['drift'] * 1e12:.4f}")
-    print(f"settled_phase_error_ps = {abs(value) * 1e12:.3f}")
-    print(f"settled_phase_error_signed_ps = {value * 1e12:.3f}")
+    print(f"settling_cycles = {errors.size}")
+    print(f"settling_extreme_ps = {errors[measure.undershoot_extreme(errors)] * 1e12:.3f}")
+    print(f"settling_last_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"settled_phase_error_ps = {abs(tail['final']) * 1e12:.3f}")
+    print(f"settled_phase_error_signed_ps = {tail['final'] * 1e12:.3f}")
+    print(f"static_offset_ps = {abs(tail['final']) * 1e12:.3f}")
+    print(f"settled_tau_cycles = {tail['tau']:.2f}")
+    print(f"settled_fit_residual_ps = {tail['residual'] * 1e12:.4f}")
+    print(f"settled_fit_reach_ps = {tail['reach'] * 1e12:.3f}")
+    print(f"settled_fit_start_cycle = {tail['start']}")
+    print(f"model_final_error_ps = {model_final * 1e12:.3f}")
+    print(f"model_less_transistor_ps = {(model_final - tail['final']) * 1e12:.3f}")
     print(f"settling_vint_v = {settled['vint_end']:.5f}")
     print(f"start_vint_v = {vint:.5f}")
     print(f"start_frequency_error_pct = {(found['frequency'] / TARGET - 1) * 100:.4f}")
@@ -855,7 +881,8 @@ def main():
     print(f"probe_cpu_s = {sum(value for name, value in cpu.items() if name.startswith('probe')):.1f}")
     print(f"settling_cpu_s = {cpu['settling']:.1f}")
     print(f"ten_cycles_cpu_s = {cpu['ten_cycles']:.1f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    print(f"model_cpu_s = {cpu_model:.1f}")
+    print(f"cpu_total_s = {sum(cpu.values()) + cpu_model:.1f}")
     first = cycles["errors"][0]
     if not START_ERROR_RANGE[0] <= first <= START_ERROR_RANGE[1]:
         raise Failure(f"the ten-cycle run started at {first * 1e12:.2f} ps, outside the small error it needs")

@@ -314,3 +314,107 @@ def worst(values):
     if values.size == 0:
         raise MeasureError("no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+
+# SETTLING TAIL
+
+TAIL_SKIP = 3
+TAIL_WINDOW = 20
+TAIL_POINTS = 8
+TAIL_RESIDUAL = 0.005e-12
+
+
+def undershoot_extreme(errors):
+    """Index of the error furthest past zero on the side away from the first error."""
+    errors = _series("errors", errors)
+    if errors.size < 2:
+        raise MeasureError(f"need at least two errors, got {errors.size}")
+    if errors[0] == 0:
+        raise MeasureError("the first error is exactly zero, so no side can be told")
+    index = int(np.argmax(-np.sign(errors[0]) * errors))
+    if np.sign(errors[index]) == np.sign(errors[0]):
+        raise MeasureError("the errors never cross zero, so there is no undershoot to read past")
+    return index
+
+
+def _tail_fit(cycles, errors, tau):
+    basis = np.column_stack([np.ones_like(cycles), np.exp(-(cycles - cycles[0]) / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    miss = float(np.max(np.abs(basis @ np.array([final, amplitude]) - errors)))
+    return float(final), float(amplitude), miss
+
+
+def _best_tau(cycles, errors, span):
+    # Coarse grid in log tau, then golden-section refinement about its best point
+    grid = np.geomspace(0.2, 10.0 * span, 400)
+    misses = [_tail_fit(cycles, errors, value)[2] for value in grid]
+    best = int(np.argmin(misses))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _tail_fit(cycles, errors, left)[2] < _tail_fit(cycles, errors, right)[2]:
+            high = right
+        else:
+            low = left
+    return 0.5 * (low + high)
+
+
+def tail_fit(errors, start, tau=None, min_points=TAIL_POINTS, residual_limit=TAIL_RESIDUAL, reach_limit=None):
+    """e_inf + A exp(-k/tau) fitted to errors[start:], k counting cycles.
+
+    tau is searched unless it is given. The fit is refused when it holds fewer
+    than min_points errors, when a searched tau is not positive or longer than
+    the fitted span, so that e_inf would be a far extrapolation, when its
+    largest miss exceeds residual_limit, or when e_inf lies more than
+    reach_limit past the last error. Returns a dict with final, amplitude, tau,
+    residual (the largest miss), reach (e_inf less the last error), start and
+    points.
+    """
+    errors = _series("errors", errors)
+    for name, number in (("start", start), ("min_points", min_points)):
+        if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
+            raise MeasureError(f"{name} must be a whole number, got {number!r}")
+    if min_points < 3:
+        raise MeasureError(f"min_points must be at least 3 for two fitted values, got {min_points}")
+    residual_limit = _scalar("residual limit", residual_limit)
+    cycles = np.arange(start, errors.size, dtype=float)
+    tail = errors[start:]
+    if tail.size < min_points:
+        raise MeasureError(f"{tail.size} errors from cycle {start}, at least {min_points} needed")
+    span = float(cycles[-1] - cycles[0])
+
+    if tau is None:
+        tau = _best_tau(cycles, tail, span)
+        if not 0 < tau <= span:
+            raise MeasureError(f"the tail's time constant is {tau:.3g} cycles, longer than the fitted span of "
+                               f"{span:.0f} cycles")
+    else:
+        tau = _scalar("tau", tau)
+        if tau <= 0:
+            raise MeasureError(f"the tail's time constant must be positive, got {tau:.3g} cycles")
+    final, amplitude, miss = _tail_fit(cycles, tail, tau)
+    if miss > residual_limit:
+        raise MeasureError(f"the tail fit misses an error by {miss * 1e12:.4f} ps, more than "
+                           f"{residual_limit * 1e12:.4f} ps")
+    reach = final - float(tail[-1])
+    if reach_limit is not None and abs(reach) > _scalar("reach limit", reach_limit):
+        raise MeasureError(f"the fitted final value lies {reach * 1e12:.3f} ps past the last error, more than "
+                           f"{reach_limit * 1e12:.3f} ps, so the tail has not died enough to read")
+    return {"final": final, "amplitude": amplitude, "tau": float(tau), "residual": miss, "reach": reach,
+            "start": int(start), "points": int(tail.size)}
+
+
+def settled_tail(errors, tau=None, window=TAIL_WINDOW, skip=TAIL_SKIP, **limits):
+    """tail_fit over the last `window` errors, none of them earlier than `skip` cycles past the undershoot's extreme.
+
+    The skip lets the fast part of the loop's answer die before the fit starts.
+    limits go to tail_fit.
+    """
+    errors = _series("errors", errors)
+    for name, number in (("window", window), ("skip", skip)):
+        if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
+            raise MeasureError(f"{name} must be a whole number, got {number!r}")
+    start = max(undershoot_extreme(errors) + skip, errors.size - window)
+    return tail_fit(errors, start, tau=tau, **limits)

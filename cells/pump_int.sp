@@ -115,8 +115,8 @@ Nturn_p1 turn turn turn_p1 vdd pmos_lvt l=20n nfin=64
 Nturn_p2 turn_p1 turn vdd vdd pmos_lvt l=20n nfin=16
 Nout_p1 dummy turn out_p1 vdd pmos_lvt l=20n nfin=256 $ four times the side current
 Nout_p2 out_p1 turn vdd vdd pmos_lvt l=20n nfin=64
-Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=256 $ four times the side current
-Nout_n2 out_n1 side_a vss vss nmos_slvt l=20n nfin=64
+Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=264 $ 3 % over the pull-up, which centres the offset on vint = 0.35 V
+Nout_n2 out_n1 side_a vss vss nmos_slvt l=20n nfin=66
 Cdummy dummy vss {50f*cap_scale} $ rides out one-sided pulses
 
 * PARK

@@ -152,56 +152,6 @@ def test_correction_bad_input():
         lock_corner.correction_sign([5e-12, 4e-12, 3e-12, 2e-12], [1e-12] * 3, float("nan"), 3)
 
 
-# SETTLING
-
-def decay(first, final, tau, cycles):
-    return final + (first - final) * np.exp(-np.arange(cycles) / tau)
-
-
-def test_settles_at_known_cycle():
-    # moves fall below 0.02 ps a cycle once (first - final)/tau * exp(-k/tau) < 0.02 ps
-    errors = decay(20e-12, -1e-12, 10.0, 120)
-    index, drift = lock_corner.settle_point(errors, 0.02e-12, 10)
-    moves = 21e-12 * np.exp(-np.arange(119) / 10.0) * (1 - np.exp(-0.1))
-    expected = np.flatnonzero(moves < 0.02e-12)[0] + 10
-    assert index == expected
-    assert drift < 0.02e-12
-    assert drift == pytest.approx(moves[expected - 10], rel=1e-9)
-
-
-def test_settling_tolerance_doubled():
-    errors = decay(20e-12, -1e-12, 10.0, 120)
-    first, _ = lock_corner.settle_point(errors, 0.02e-12, 10)
-    second, _ = lock_corner.settle_point(errors, 0.04e-12, 10)
-    assert first - second == pytest.approx(10 * np.log(2), abs=1)
-
-
-def test_never_settles():
-    assert lock_corner.settle_point(decay(20e-12, 0.0, 50.0, 60)) is None
-    ramp = 0.03e-12 * np.arange(50)
-    assert lock_corner.settle_point(ramp) is None
-    assert lock_corner.settle_point(-ramp) is None
-
-
-def test_one_jump_restarts_the_window():
-    errors = np.full(40, 1e-12)
-    errors[20:] += 0.05e-12
-    index, _ = lock_corner.settle_point(errors, 0.02e-12, 10)
-    assert index == 10
-    errors[:20] = decay(20e-12, 1e-12, 2.0, 20)
-    index, _ = lock_corner.settle_point(errors, 0.02e-12, 10)
-    assert index == 30
-
-
-def test_settling_bad_input():
-    with pytest.raises(MeasureError):
-        lock_corner.settle_point([1e-12, np.inf, 1e-12])
-    with pytest.raises(MeasureError):
-        lock_corner.settle_point(["a", "b"])
-    with pytest.raises(MeasureError):
-        lock_corner.settle_point(np.zeros(20), 0.02e-12, 0)
-
-
 # OPERATING POINT
 
 def test_operating_point(tmp_path):

@@ -12,7 +12,10 @@ from measure import (
     mean_power,
     read_table,
     settled_phase_error,
+    settled_tail,
+    tail_fit,
     three_sigma,
+    undershoot_extreme,
     worst,
 )
 
@@ -366,3 +369,97 @@ def test_read_table_missing_file(tmp_path):
 def test_read_table_bad_file_raises(tmp_path, text, reason):
     with pytest.raises(MeasureError, match=reason):
         read_table(write(tmp_path, text))
+
+
+# SETTLING TAIL
+
+def stepped(first=20 * PS, extreme=-3 * PS, final=-1.4 * PS, tau=12.0, turn=15, cycles=60):
+    """A step that falls linearly to its undershoot at cycle turn, then returns on one exponential."""
+    fall = np.linspace(first, extreme, turn + 1)
+    k = np.arange(turn + 1, cycles)
+    tail = final + (extreme - final) * np.exp(-(k - turn) / tau)
+    return np.concatenate([fall, tail])
+
+
+def test_extreme_either_order():
+    assert undershoot_extreme([20 * PS, -3 * PS, -2.9 * PS, -2 * PS]) == 1
+    assert undershoot_extreme([20 * PS, -2.9 * PS, -3 * PS, -2 * PS]) == 2
+    assert undershoot_extreme([-20 * PS, 3 * PS, 2.9 * PS]) == 1
+
+
+def test_known_tail():
+    fit = settled_tail(stepped())
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-4 * PS)
+    assert fit["tau"] == pytest.approx(12.0, rel=1e-3)
+    assert fit["start"] == 40
+    assert fit["points"] == 20
+    assert fit["residual"] < 1e-4 * PS
+
+
+def test_tail_starts_past_the_extreme():
+    fit = settled_tail(stepped(cycles=35))
+    assert fit["start"] == 18
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-4 * PS)
+
+
+def test_tau_doubled():
+    assert settled_tail(stepped(tau=9.0))["tau"] == pytest.approx(9.0, rel=1e-3)
+    assert settled_tail(stepped(tau=18.0))["tau"] == pytest.approx(18.0, rel=1e-3)
+    with pytest.raises(MeasureError, match="misses"):
+        settled_tail(stepped(tau=9.0), tau=18.0)
+
+
+def test_other_sign():
+    fit = settled_tail(stepped(first=-20 * PS, extreme=3 * PS, final=1.4 * PS))
+    assert fit["final"] == pytest.approx(1.4 * PS, abs=1e-4 * PS)
+    assert fit["amplitude"] > 0
+
+
+def test_given_tau_on_few_points():
+    errors = stepped(cycles=22)
+    fit = settled_tail(errors, tau=12.0, window=errors.size, min_points=4, residual_limit=0.05 * PS)
+    assert fit["points"] == 4
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-6 * PS)
+    assert fit["reach"] == pytest.approx(-1.4 * PS - errors[-1])
+
+
+def test_too_few_points():
+    with pytest.raises(MeasureError, match="at least 8"):
+        settled_tail(stepped(cycles=24))
+    with pytest.raises(MeasureError, match="at least 4"):
+        settled_tail(stepped(cycles=21), tau=12.0, min_points=4)
+
+
+def test_tau_past_the_span():
+    with pytest.raises(MeasureError, match="longer than the fitted span"):
+        settled_tail(stepped(tau=100.0))
+
+
+def test_far_reach():
+    errors = stepped(cycles=35)
+    assert abs(settled_tail(errors)["reach"]) > 0.2 * PS
+    with pytest.raises(MeasureError, match="not died"):
+        settled_tail(errors, reach_limit=0.2 * PS)
+
+
+def test_no_undershoot():
+    with pytest.raises(MeasureError, match="never cross"):
+        settled_tail(20 * PS * np.exp(-np.arange(60) / 10.0) + 1 * PS)
+
+
+def test_tail_garbled():
+    errors = stepped()
+    errors[50] = np.nan
+    with pytest.raises(MeasureError):
+        settled_tail(errors)
+    with pytest.raises(MeasureError):
+        settled_tail(["a"] * 60)
+    with pytest.raises(MeasureError):
+        settled_tail(np.zeros((2, 30)))
+    with pytest.raises(MeasureError, match="exactly zero"):
+        settled_tail(np.concatenate([[0.0], stepped()[1:]]))
+    with pytest.raises(MeasureError):
+        tail_fit(stepped(), -1)
+    with pytest.raises(MeasureError):
+        tail_fit(stepped(), 40, tau=-3.0)
+
