@@ -52,12 +52,9 @@ MODEL_SETTLED_DRIFT = 0.02e-12
 
 # Settled error
 # The run ends a few cycles past the undershoot, too soon to fit the tail's time
-# constant, so the tail is fitted with the model's, from cycles MODEL_TAIL_START
-# to MODEL_TAIL_STOP of its run of the same step. Near the extreme the
-# transistors' tail runs at about the model's rate (lock_corner at tt), and
-# later it quickens, so this reading can land short of the final value.
-MODEL_TAIL_START = 50
-MODEL_TAIL_STOP = 150
+# constant, so the tail takes the model's, from its run of the same step. Near
+# the extreme the transistors' tail runs at about the model's rate (lock_corner
+# at tt), and later it quickens, so this reading can land short of the final value.
 TAIL_POINTS = 4
 TAIL_RESIDUAL = 0.05e-12
 MODEL_FILES = ("bocquad_model_params.sv", "bocquad_analog.sv", "bocquad_model_lock_detect.sv",
@@ -764,9 +761,8 @@ def main():
     if abs(drift_per_cycle(model)) > MODEL_SETTLED_DRIFT:
         raise BenchError(f"the model still drifts by {drift_per_cycle(model) * 1e12:.3f} ps a cycle after {MODEL_CYCLES} cycles")
     try:
-        model_tail = measure.tail_fit(model[:MODEL_TAIL_STOP], MODEL_TAIL_START)
-        tail = measure.settled_tail(offsets, tau=model_tail["tau"], window=offsets.size, min_points=TAIL_POINTS,
-                                    residual_limit=TAIL_RESIDUAL)
+        model_tail = measure.settled_tail(model)
+        tail = measure.settled_tail(offsets, tau=model_tail["tau"], min_points=TAIL_POINTS, residual_limit=TAIL_RESIDUAL)
     except measure.MeasureError as error:
         raise BenchError(f"the settled error cannot be read: {error}") from None
 

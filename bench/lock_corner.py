@@ -59,12 +59,12 @@ FIRST_FB = 1.0e-9
 SETTLING_ERROR = 20e-12
 CAP_CYCLES = 120
 PAUSE_CYCLES = 5
-# The run stops once three errors, half a fit window apart, put the tail's end
-# within STOP_REACH of the last one. The tail's time constant shrinks as the
-# error nears its end (about 30 cycles after the undershoot, 15 near the end
-# at tt), so a fit read earlier lands short of the final value.
-STOP_REACH = 0.15e-12
-REACH_LIMIT = 0.2e-12
+# The run stops once the first, middle and last error past the undershoot put
+# the tail's end within STOP_REACH of the last one, as an exponential through
+# them would. The fit then reads no further than REACH_LIMIT past the last error.
+STOP_REACH = 0.3e-12
+REACH_LIMIT = 0.35e-12
+STOP_SPACING = 4
 
 # Ten cycles on transistors
 # The replica loop takes about 2 ns to recover from the ring's start, so the
@@ -256,9 +256,7 @@ def settling_control(env, first, stop):
     The pause check only decides when to stop. The bench reads the errors again
     from the written waveforms and fits the tail itself.
     """
-    half = measure.TAIL_WINDOW // 2
     skip = measure.TAIL_SKIP
-    ratio = math.exp(-half / (measure.TAIL_WINDOW - 1))
     return f"""let vth = {env['vdd'] / 2:.6g}
 let cap = {CAP_CYCLES}
 let period = {REFERENCE_PERIOD:.9e}
@@ -267,7 +265,7 @@ let errors = vector(cap)
 let done = 0
 let k = 0
 let last = 0
-let next = first + {skip + 2 * half + 2}*period + 0.5e-9
+let next = first + {2 * STOP_SPACING + skip + 12}*period + 0.5e-9
 stop when time > $&next
 tran 1p {stop:.6e} 0 {SETTLING_STEP}
 while done < 1
@@ -308,12 +306,14 @@ while done < 1
   end
 
   * reach of the tail from three errors past it
+  * The ratio test keeps the time constant within the span.
+  let half = floor((k - 1 - extreme - {skip})/2)
   if away > 0
-    if k - 1 - {2 * half} >= extreme + {skip}
-      let early = errors[k - 1 - {half}] - errors[k - 1 - {2 * half}]
-      let late = errors[k - 1] - errors[k - 1 - {half}]
+    if half >= {STOP_SPACING}
+      let early = errors[k - 1 - half] - errors[k - 1 - 2*half]
+      let late = errors[k - 1] - errors[k - 1 - half]
       if early*late > 0
-        if abs(late) < {ratio:.9f}*abs(early)
+        if abs(late) < {math.exp(-0.5):.9f}*abs(early)
           let reach = late*late/abs(early - late)
           if reach < {STOP_REACH:.6e}
             let done = 1

@@ -320,9 +320,8 @@ def worst(values):
 # SETTLING TAIL
 
 TAIL_SKIP = 3
-TAIL_WINDOW = 20
 TAIL_POINTS = 8
-TAIL_RESIDUAL = 0.005e-12
+TAIL_RESIDUAL = 0.002e-12
 
 
 def undershoot_extreme(errors):
@@ -361,60 +360,72 @@ def _best_tau(cycles, errors, span):
     return 0.5 * (low + high)
 
 
-def tail_fit(errors, start, tau=None, min_points=TAIL_POINTS, residual_limit=TAIL_RESIDUAL, reach_limit=None):
-    """e_inf + A exp(-k/tau) fitted to errors[start:], k counting cycles.
+def _whole(name, number):
+    if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
+        raise MeasureError(f"{name} must be a whole number, got {number!r}")
+    return int(number)
 
-    tau is searched unless it is given. The fit is refused when it holds fewer
-    than min_points errors, when a searched tau is not positive or longer than
-    the fitted span, so that e_inf would be a far extrapolation, when its
-    largest miss exceeds residual_limit, or when e_inf lies more than
-    reach_limit past the last error. Returns a dict with final, amplitude, tau,
-    residual (the largest miss), reach (e_inf less the last error), start and
-    points.
+
+def settled_tail(errors, tau=None, skip=TAIL_SKIP, min_points=TAIL_POINTS, residual_limit=TAIL_RESIDUAL,
+                 reach_limit=None):
+    """Final value of e_inf + A exp(-k/tau) fitted to the errors past the undershoot's extreme, k counting cycles.
+
+    No error earlier than `skip` cycles after the extreme is used, so the fast
+    part of the loop's answer has died. With tau searched, the fit takes the
+    longest run of errors up to the last one whose tau lies within its span and
+    whose largest miss is within residual_limit. A tail whose time constant
+    shrinks as it nears its end is then read on its end. With tau given, every
+    error from the skip on is used. The reading is refused when fewer than
+    min_points errors are left, when no such fit exists, or when e_inf lies more
+    than reach_limit past the last error. Returns a dict with final,
+    amplitude, tau, residual (the largest miss), reach (e_inf less the last
+    error), start and points.
     """
     errors = _series("errors", errors)
-    for name, number in (("start", start), ("min_points", min_points)):
-        if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
-            raise MeasureError(f"{name} must be a whole number, got {number!r}")
+    skip = _whole("skip", skip)
+    min_points = _whole("min_points", min_points)
     if min_points < 3:
         raise MeasureError(f"min_points must be at least 3 for two fitted values, got {min_points}")
     residual_limit = _scalar("residual limit", residual_limit)
-    cycles = np.arange(start, errors.size, dtype=float)
-    tail = errors[start:]
-    if tail.size < min_points:
-        raise MeasureError(f"{tail.size} errors from cycle {start}, at least {min_points} needed")
-    span = float(cycles[-1] - cycles[0])
+    extreme = undershoot_extreme(errors)
+    first = extreme + skip
+    if errors.size - first < min_points:
+        raise MeasureError(f"{max(errors.size - first, 0)} errors past the undershoot at cycle {extreme}, "
+                           f"at least {min_points} needed")
 
+    found = None
     if tau is None:
-        tau = _best_tau(cycles, tail, span)
-        if not 0 < tau <= span:
-            raise MeasureError(f"the tail's time constant is {tau:.3g} cycles, longer than the fitted span of "
-                               f"{span:.0f} cycles")
+        refusal = ""
+        for start in range(first, errors.size - min_points + 1):
+            cycles = np.arange(start, errors.size, dtype=float)
+            span = float(cycles[-1] - cycles[0])
+            trial = _best_tau(cycles, errors[start:], span)
+            final, amplitude, miss = _tail_fit(cycles, errors[start:], trial)
+            if not 0 < trial <= span:
+                refusal = f"its time constant of {trial:.3g} cycles is longer than its span of {span:.0f} cycles"
+            elif miss > residual_limit:
+                refusal = f"it misses an error by {miss * 1e12:.4f} ps, more than {residual_limit * 1e12:.4f} ps"
+            else:
+                found = start, trial, final, amplitude, miss
+                break
+        if found is None:
+            raise MeasureError(f"no exponential fits the tail past cycle {first}: on its last {min_points} errors "
+                               f"{refusal}")
     else:
         tau = _scalar("tau", tau)
         if tau <= 0:
             raise MeasureError(f"the tail's time constant must be positive, got {tau:.3g} cycles")
-    final, amplitude, miss = _tail_fit(cycles, tail, tau)
-    if miss > residual_limit:
-        raise MeasureError(f"the tail fit misses an error by {miss * 1e12:.4f} ps, more than "
-                           f"{residual_limit * 1e12:.4f} ps")
-    reach = final - float(tail[-1])
+        cycles = np.arange(first, errors.size, dtype=float)
+        final, amplitude, miss = _tail_fit(cycles, errors[first:], tau)
+        if miss > residual_limit:
+            raise MeasureError(f"the tail fit with a time constant of {tau:.3g} cycles misses an error by "
+                               f"{miss * 1e12:.4f} ps, more than {residual_limit * 1e12:.4f} ps")
+        found = first, tau, final, amplitude, miss
+
+    start, tau, final, amplitude, miss = found
+    reach = final - float(errors[-1])
     if reach_limit is not None and abs(reach) > _scalar("reach limit", reach_limit):
         raise MeasureError(f"the fitted final value lies {reach * 1e12:.3f} ps past the last error, more than "
                            f"{reach_limit * 1e12:.3f} ps, so the tail has not died enough to read")
     return {"final": final, "amplitude": amplitude, "tau": float(tau), "residual": miss, "reach": reach,
-            "start": int(start), "points": int(tail.size)}
-
-
-def settled_tail(errors, tau=None, window=TAIL_WINDOW, skip=TAIL_SKIP, **limits):
-    """tail_fit over the last `window` errors, none of them earlier than `skip` cycles past the undershoot's extreme.
-
-    The skip lets the fast part of the loop's answer die before the fit starts.
-    limits go to tail_fit.
-    """
-    errors = _series("errors", errors)
-    for name, number in (("window", window), ("skip", skip)):
-        if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
-            raise MeasureError(f"{name} must be a whole number, got {number!r}")
-    start = max(undershoot_extreme(errors) + skip, errors.size - window)
-    return tail_fit(errors, start, tau=tau, **limits)
+            "start": int(start), "points": int(errors.size - start)}

@@ -13,7 +13,6 @@ from measure import (
     read_table,
     settled_phase_error,
     settled_tail,
-    tail_fit,
     three_sigma,
     undershoot_extreme,
     worst,
@@ -391,15 +390,20 @@ def test_known_tail():
     fit = settled_tail(stepped())
     assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-4 * PS)
     assert fit["tau"] == pytest.approx(12.0, rel=1e-3)
-    assert fit["start"] == 40
-    assert fit["points"] == 20
+    assert fit["start"] == 18
+    assert fit["points"] == 42
     assert fit["residual"] < 1e-4 * PS
 
 
-def test_tail_starts_past_the_extreme():
-    fit = settled_tail(stepped(cycles=35))
-    assert fit["start"] == 18
-    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-4 * PS)
+def test_shrinking_tau_read_on_its_end():
+    # The tail quickens from 30 to 12 cycles at cycle 40, and only the end fits one exponential
+    errors = stepped(tau=30.0, cycles=41)
+    k = np.arange(41, 90)
+    errors = np.concatenate([errors, -1.4 * PS + (errors[-1] + 1.4 * PS) * np.exp(-(k - 40) / 12.0)])
+    fit = settled_tail(errors)
+    assert fit["start"] >= 40
+    assert fit["tau"] == pytest.approx(12.0, rel=1e-2)
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-3 * PS)
 
 
 def test_tau_doubled():
@@ -417,7 +421,7 @@ def test_other_sign():
 
 def test_given_tau_on_few_points():
     errors = stepped(cycles=22)
-    fit = settled_tail(errors, tau=12.0, window=errors.size, min_points=4, residual_limit=0.05 * PS)
+    fit = settled_tail(errors, tau=12.0, min_points=4, residual_limit=0.05 * PS)
     assert fit["points"] == 4
     assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-6 * PS)
     assert fit["reach"] == pytest.approx(-1.4 * PS - errors[-1])
@@ -425,14 +429,14 @@ def test_given_tau_on_few_points():
 
 def test_too_few_points():
     with pytest.raises(MeasureError, match="at least 8"):
-        settled_tail(stepped(cycles=24))
+        settled_tail(stepped(cycles=25))
     with pytest.raises(MeasureError, match="at least 4"):
         settled_tail(stepped(cycles=21), tau=12.0, min_points=4)
 
 
 def test_tau_past_the_span():
-    with pytest.raises(MeasureError, match="longer than the fitted span"):
-        settled_tail(stepped(tau=100.0))
+    with pytest.raises(MeasureError, match="longer than its span"):
+        settled_tail(stepped(tau=100.0, cycles=30))
 
 
 def test_far_reach():
@@ -459,7 +463,6 @@ def test_tail_garbled():
     with pytest.raises(MeasureError, match="exactly zero"):
         settled_tail(np.concatenate([[0.0], stepped()[1:]]))
     with pytest.raises(MeasureError):
-        tail_fit(stepped(), -1)
+        settled_tail(stepped(), skip=-1)
     with pytest.raises(MeasureError):
-        tail_fit(stepped(), 40, tau=-3.0)
-
+        settled_tail(stepped(), tau=-3.0)
