@@ -210,12 +210,78 @@ Behavioural ring ran backwards at ff
   the bias's nodeset, as the transistor decks did, and the same deck then advances at 5 GHz from the start.
   Seen in ``lock_corner`` at ff in a clean-clone CI run and a hand rerun of its deck.
 
+Settle point set by the integral pump's follower (fixed in part)
+  Run to 120 cycles, the settling run ended at -1.46, -2.42 and -1.45 ps at tt, ss and ff, while ``pfd_pump``
+  read a static offset of -0.27, -0.24 and -0.49 ps and the model settled at -0.16 ps. A hand deck of the same
+  blocks at tt held vint at the settled 0.3395 V through 10 ohm, kept the fitted ring on vring and drove fb with
+  the settling run's own edge at a set skew. The holding source's charge per event crosses zero at -1.42 ps at
+  the pins, so the loop settles where the integral pump's net charge balances. Each candidate was then changed
+  in that deck alone, at -1.5 and 0 ps of skew:
+
+  - proportional pump held off: -0.0015 against -0.0010 fC an event at -1.5 ps, about 0.04 ps
+  - no edges at all: -0.0007 fC a cycle of leakage into vint, about 0.05 ps
+  - integral code 8 in place of 3: the zero moves to -0.88 ps, so most of the offset is a fixed charge of about
+    7 aC an event, which weighs 2.7 times more at code 3 than in ``pfd_pump`` at code 8
+  - the pump's dummy node held at vint by an ideal source: the zero moves to -0.67 ps
+  - edges: ``qn_ref`` falls 9.88 ps after ``ref_pin`` crosses half supply and ``qn_fb`` 10.22 ps after fb, so
+    the detector sees fb 0.33 ps later than the pins do (0.48 ps at zero skew). ``ref_pin`` carries the lock
+    detector's clock gates and rises more slowly, and the set stages trip below half supply.
+
+  The follower that holds the dummy node sat 1.11 mV above vint at tt (``op`` of bias and pump: 2.6 mV at vint
+  0.20 V falling to 0 at 0.45 V, and 1.5 mV at ss near 0.35 V). The source nodes carry that difference into vint
+  at every event. The follower's nmos output is now 3 % wider than four times its side (264 and 66 fins), which
+  centres its offset on vint = 0.35 V (0.01, 0.13 and 0.23 mV there at tt, ss and ff, +1.6 to +2.2 mV at 0.20 V
+  and -0.7 to -1.2 mV at 0.45 V). The hand deck then balances at -0.82 ps, and ``pfd_pump`` at ss reads
+  ``pump_match_pct`` 2.58 % as before and a static offset of +0.39 ps. ``lock_corner`` settles at -1.04, -1.46 and
+  -1.17 ps at tt, ss and ff (fitted tail, see below), and ``closed_loop`` at -1.04 ps at tt. What is left comes from
+  the input edges and the detector's own asymmetry, which the model does not hold. Seen in hand decks built from
+  the settling deck of ``lock_corner`` at tt, ``op`` decks of bias and pump at each corner, and ``signoff sim``
+  runs of ``lock_corner``, ``closed_loop`` and ``pfd_pump``.
+
+Model's static offset (open)
+  The model settles at -0.18, -0.73 and -0.32 ps at tt, ss and ff from the committed parameters
+  (``lock_corner``) and at -0.16 ps at tt with the keys that ``closed_loop`` measured, against -1.04, -1.46 and
+  -1.17 ps on transistors, so it misses them by 0.86, 0.73 and 0.85 ps. A
+  measurement of the integral balance for ``loop_model`` was tried, with ``ref`` through the bench driver and
+  the lock detector's clock gates and fb through a 2-fin inverter with the counter's gates on it. At tt it
+  balanced at +1.6 ps (-4.27, -3.25 and -2.19 ps of skew gave -0.049, -0.042 and -0.031 fC an event), against
+  -0.82 ps with the counter's fitted edge, because the detector's set stages trip below half supply and weigh
+  the edge rates. The figure at the pins therefore rests on the real fb edge, which only the counter gives, and
+  the measurement was not kept. Seen in hand runs of that deck at tt.
+
+Settling read on the undershoot (fixed)
+  The settling test (the error moves less than 0.02 ps a cycle over ten cycles) also fired at the flat bottom
+  of the undershoot. ``closed_loop`` at tt read -3.00 ps over cycles 14 to 23 around its -3.06 ps minimum, and
+  ``lock_corner`` at ss stopped at -2.68 ps on its way back to -2.42 ps. Both benches now read the settled
+  error as the final value of e_inf + A exp(-k/tau), fitted past the undershoot's extreme. One exponential
+  from the extreme to cycle 62 of the CI run's tt settling deck read -1.16 ps against -1.46 ps after 120
+  cycles, with a miss of only 0.027 ps, because the tail quickens as it nears its end. Fits over the last 15
+  cycles ending at cycle 45, 50, 55, 58 and 62 read tau 33, 25, 19, 16 and 14 cycles and finals of -0.98,
+  -1.20, -1.35, -1.40 and -1.43 ps. The fit therefore takes the longest stretch up to the last error that one
+  exponential holds within 0.002 ps with tau inside its span, and ``lock_corner`` refuses a final value more
+  than 0.35 ps past the last error. On that tt run it reads -1.41 ps at cycle 62. At ss the tail is one
+  exponential of 30 cycles, and the reading at 66 cycles (-1.45 ps) lies within 0.03 ps of that at 120.
+
+  The settling run now stops once the first, middle and last error past the undershoot put the tail's end
+  within 0.3 ps of the last error. ``closed_loop`` ends 6 cycles past its extreme, too soon for a time
+  constant of its own, so it takes the model's from its run of the same step (20.5 cycles at tt). On the first
+  24 cycles of the CI run's tt settling deck that reading gives -1.29 ps against -1.46 ps, so it can land short.
+  Seen in the settling runs of ``lock_corner`` at tt and ss and in ``closed_loop`` at tt.
+
 Settling figure and time step (open)
   At tt the settled error read -1.41 ps at cycle 22 with a 5 ps step and -1.53 ps at cycle 51 with 3 ps, and the
   undershoot deepened from -1.44 to -2.46 ps. The CI run's settling deck rerun by hand at 1.5 ps undershoots to
   -3.02 ps, and its settling test fires at the bottom of the undershoot, at cycle 26 and -2.93 ps. At cycle 26 the
   3 ps and 1.5 ps runs differ by 0.81 ps, so the figure still moves with the step, as in ``closed_loop``. Both
   meet the row. Each run took about 185 CPU-s. Seen in hand runs of the settling deck of ``lock_corner`` at tt.
+
+  The halving was repeated with the trimmed follower and the fitted tail. At 3 ps the settling deck undershoots
+  to -2.45 ps at cycle 14, stops after 49 cycles and reads -1.04 ps (tau 11.4 cycles, largest miss 0.0017 ps,
+  0.13 ps past the last error, 196 CPU-s). At 1.5 ps it undershoots to -2.97 ps at cycle 17, stops after 59
+  cycles and reads -1.92 ps (tau 20.5 cycles, largest miss 0.0017 ps, 0.18 ps past the last error, 542 CPU-s).
+  The two runs part by 0.25 ps at cycle 10 and by 1.04 ps at cycle 40, and the settled errors differ by 0.88 ps,
+  so the figure still moves with the step by more than 0.5 ps. Seen in hand runs at tt of the settling deck that
+  ``lock_corner`` writes, with the step halved.
 
 Loop rows of the model
 ----------------------
