@@ -260,13 +260,16 @@ Settling read on the undershoot (fixed)
   -1.20, -1.35, -1.40 and -1.43 ps. The fit therefore takes the longest stretch up to the last error that one
   exponential holds within 0.002 ps with tau inside its span, and ``lock_corner`` refuses a final value more
   than 0.35 ps past the last error. On that tt run it reads -1.41 ps at cycle 62. At ss the tail is one
-  exponential of 30 cycles, and the reading at 66 cycles (-1.45 ps) lies within 0.03 ps of that at 120.
+  exponential of 30 cycles, and the reading after 64 cycles (-1.46 ps) lies 0.03 ps from that of a run to 120
+  cycles (-1.43 ps).
 
   The settling run now stops once the first, middle and last error past the undershoot put the tail's end
   within 0.3 ps of the last error. ``closed_loop`` ends 6 cycles past its extreme, too soon for a time
   constant of its own, so it takes the model's from its run of the same step (20.5 cycles at tt). On the first
   24 cycles of the CI run's tt settling deck that reading gives -1.29 ps against -1.46 ps, so it can land short.
-  Seen in the settling runs of ``lock_corner`` at tt and ss and in ``closed_loop`` at tt.
+  The settling run took 244, 326 and 152 CPU-s at tt, ss and ff, against 292, 223 and 263 s before. At ss it
+  grew because the old test stopped on the undershoot at cycle 41, and its 30-cycle tail needs 64 cycles to
+  read. Seen in the settling runs of ``lock_corner`` at every corner and in ``closed_loop`` at tt.
 
 Settling figure and time step (open)
   At tt the settled error read -1.41 ps at cycle 22 with a 5 ps step and -1.53 ps at cycle 51 with 3 ps, and the
