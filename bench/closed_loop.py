@@ -49,6 +49,8 @@ PULSE_EVENTS = (("zero", 0.0), ("up", PULSE_WIDTH), ("dn", -PULSE_WIDTH))
 # Model run, long enough for the integral path to settle
 MODEL_CYCLES = 400
 MODEL_SETTLED_DRIFT = 0.02e-12
+MODEL_FILES = ("bocquad_model_params.sv", "bocquad_analog.sv", "bocquad_model_lock_detect.sv",
+               "bocquad_model_monitor.sv", "bocquad_step_tb.sv")
 
 # Settled error
 # The run ends a few cycles past the undershoot, too soon to fit the tail's time
@@ -57,8 +59,6 @@ MODEL_SETTLED_DRIFT = 0.02e-12
 # at tt), and later it quickens, so this reading can land short of the final value.
 TAIL_POINTS = 4
 TAIL_RESIDUAL = 0.05e-12
-MODEL_FILES = ("bocquad_model_params.sv", "bocquad_analog.sv", "bocquad_model_lock_detect.sv",
-               "bocquad_model_monitor.sv", "bocquad_step_tb.sv")
 
 PUMP_TABLE = ROOT / "rtl" / "bocquad_pump_table.sv"
 MODEL_PARAMS = ROOT / "model" / "params"
@@ -778,7 +778,7 @@ def main():
     print(f"settled_phase_error_ps = {abs(tail['final']) * 1e12:.3f}")
     print(f"settled_phase_error_signed_ps = {tail['final'] * 1e12:.3f}")
     print(f"settled_tau_cycles = {tail['tau']:.2f}")
-    print(f"settled_tau_from_model = 1")
+    print("settled_tau_from_model = 1")
     print(f"settled_fit_residual_ps = {tail['residual'] * 1e12:.4f}")
     print(f"settled_fit_reach_ps = {tail['reach'] * 1e12:.3f}")
     print(f"settled_fit_points = {tail['points']}")
