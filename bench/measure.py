@@ -248,16 +248,6 @@ def edge_offsets(reference, feedback):
     return offsets
 
 
-def settled_phase_error(reference, feedback, cycles=10):
-    """Mean of the last `cycles` edge offsets, in s."""
-    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
-        raise MeasureError(f"cycles must be a positive integer, got {cycles!r}")
-    offsets = edge_offsets(reference, feedback)
-    if offsets.size < cycles:
-        raise MeasureError(f"need {cycles} edge offsets, got {offsets.size}")
-    return float(np.mean(offsets[-cycles:]))
-
-
 # POWER
 
 def mean_power(time, current, supply, start, stop):

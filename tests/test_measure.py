@@ -11,7 +11,6 @@ from measure import (
     frequency,
     mean_power,
     read_table,
-    settled_phase_error,
     settled_tail,
     three_sigma,
     undershoot_extreme,
@@ -152,32 +151,17 @@ REFERENCE = 1 * NS + 3.2 * NS * np.arange(20)
 def test_late_feedback_is_positive():
     feedback = REFERENCE + 20 * PS
     np.testing.assert_allclose(edge_offsets(REFERENCE, feedback), 20 * PS, rtol=0, atol=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback) == pytest.approx(20 * PS, abs=1e-6 * PS)
 
 
 def test_early_feedback_is_negative():
     feedback = REFERENCE - 20 * PS
     np.testing.assert_allclose(edge_offsets(REFERENCE, feedback), -20 * PS, rtol=0, atol=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback) == pytest.approx(-20 * PS, abs=1e-6 * PS)
-
-
-def test_settled_error_uses_last_cycles():
-    transient = np.where(np.arange(20) < 10, 300 * PS * np.exp(-np.arange(20) / 3), 0.0)
-    feedback = REFERENCE + 20 * PS + transient
-    assert settled_phase_error(REFERENCE, feedback, cycles=10) == pytest.approx(20 * PS, abs=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback, cycles=20) > 30 * PS
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback, cycles=21)
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback, cycles=0)
 
 
 def test_missing_feedback_edge_raises():
     feedback = np.delete(REFERENCE + 20 * PS, 7)
     with pytest.raises(MeasureError):
         edge_offsets(REFERENCE, feedback)
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback)
 
 
 def test_extra_feedback_edge_raises():
