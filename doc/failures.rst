@@ -231,8 +231,9 @@ Settle point set by the integral pump's follower (fixed in part)
   0.20 V falling to 0 at 0.45 V, and 1.5 mV at ss near 0.35 V). The source nodes carry that difference into vint
   at every event. The follower's nmos output is now 3 % wider than four times its side (264 and 66 fins), which
   centres its offset on vint = 0.35 V (0.01, 0.13 and 0.23 mV there at tt, ss and ff, +1.6 to +2.2 mV at 0.20 V
-  and -0.7 to -1.2 mV at 0.45 V). The hand deck then balances at -0.82 ps, and ``pfd_pump`` at ss reads
-  ``pump_match_pct`` 2.58 % as before and a static offset of +0.39 ps. ``lock_corner`` settles at -1.04, -1.46 and
+  and -0.7 to -1.2 mV at 0.45 V). The hand deck then balances at -0.82 ps. ``pfd_pump`` reads ``pump_match_pct`` 2.07, 2.58 and
+  2.45 % and a static offset of +0.23, +0.39 and -0.07 ps at tt, ss and ff, and ``phase_hit`` 0.009 and
+  0.135 ps at tt and ss. ``lock_corner`` settles at -1.04, -1.46 and
   -1.17 ps at tt, ss and ff (fitted tail, see below), and ``closed_loop`` at -1.04 ps at tt. What is left comes from
   the input edges and the detector's own asymmetry, which the model does not hold. Seen in hand decks built from
   the settling deck of ``lock_corner`` at tt, ``op`` decks of bias and pump at each corner, and ``signoff sim``
