@@ -284,8 +284,17 @@ Settling figure and time step (open)
   0.13 ps past the last error, 196 CPU-s). At 1.5 ps it undershoots to -2.97 ps at cycle 17, stops after 59
   cycles and reads -1.92 ps (tau 20.5 cycles, largest miss 0.0017 ps, 0.18 ps past the last error, 542 CPU-s).
   The two runs part by 0.25 ps at cycle 10 and by 1.04 ps at cycle 40, and the settled errors differ by 0.88 ps,
-  so the figure still moves with the step by more than 0.5 ps. Seen in hand runs at tt of the settling deck that
-  ``lock_corner`` writes, with the step halved.
+  so the figure still moves with the step by more than 0.5 ps. At 0.75 ps the same deck undershoots to -3.08 ps
+  at cycle 17, stops after 54 cycles and reads -2.13 ps (tau 21.5 cycles, largest miss 0.0016 ps, 0.21 ps past
+  the last error, 975 CPU-s). The steps from 3 to 1.5 and from 1.5 to 0.75 ps move the figure by 0.88 and 0.21
+  ps, so it converges near -2.2 ps at tt, about twice what the 3 ps step of the bench reads.
+
+  The decks of the ``lock_corner`` runs at ss and ff were also run at 1.5 ps. At ss the errors follow those at
+  3 ps within 0.02 ps, and the reading is -1.56 ps against -1.46 ps (tau 23.1 against 28.7 cycles, 59 against 64
+  cycles, 416 CPU-s), a difference that comes from where the fit stops. At ff the undershoot deepens from -2.41
+  to -3.37 ps and the reading moves from -1.17 to -1.86 ps (tau 11.9 cycles, 44 cycles, 315 CPU-s). Seen in hand
+  runs of the settling decks that ``lock_corner`` writes at each corner, with the step halved, and at tt
+  quartered.
 
 Loop rows of the model
 ----------------------
