@@ -248,16 +248,6 @@ def edge_offsets(reference, feedback):
     return offsets
 
 
-def settled_phase_error(reference, feedback, cycles=10):
-    """Mean of the last `cycles` edge offsets, in s."""
-    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
-        raise MeasureError(f"cycles must be a positive integer, got {cycles!r}")
-    offsets = edge_offsets(reference, feedback)
-    if offsets.size < cycles:
-        raise MeasureError(f"need {cycles} edge offsets, got {offsets.size}")
-    return float(np.mean(offsets[-cycles:]))
-
-
 # POWER
 
 def mean_power(time, current, supply, start, stop):
@@ -314,3 +304,118 @@ def worst(values):
     if values.size == 0:
         raise MeasureError("no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+
+# SETTLING TAIL
+
+TAIL_SKIP = 3
+TAIL_POINTS = 8
+TAIL_RESIDUAL = 0.002e-12
+
+
+def undershoot_extreme(errors):
+    """Index of the error furthest past zero on the side away from the first error."""
+    errors = _series("errors", errors)
+    if errors.size < 2:
+        raise MeasureError(f"need at least two errors, got {errors.size}")
+    if errors[0] == 0:
+        raise MeasureError("the first error is exactly zero, so no side can be told")
+    index = int(np.argmax(-np.sign(errors[0]) * errors))
+    if np.sign(errors[index]) == np.sign(errors[0]):
+        raise MeasureError("the errors never cross zero, so there is no undershoot to read past")
+    return index
+
+
+def _tail_fit(cycles, errors, tau):
+    basis = np.column_stack([np.ones_like(cycles), np.exp(-(cycles - cycles[0]) / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    miss = float(np.max(np.abs(basis @ np.array([final, amplitude]) - errors)))
+    return float(final), float(amplitude), miss
+
+
+def _best_tau(cycles, errors, span):
+    # Coarse grid in log tau, then golden-section refinement about its best point
+    grid = np.geomspace(0.2, 10.0 * span, 400)
+    misses = [_tail_fit(cycles, errors, value)[2] for value in grid]
+    best = int(np.argmin(misses))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _tail_fit(cycles, errors, left)[2] < _tail_fit(cycles, errors, right)[2]:
+            high = right
+        else:
+            low = left
+    return 0.5 * (low + high)
+
+
+def _whole(name, number):
+    if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < 0:
+        raise MeasureError(f"{name} must be a whole number, got {number!r}")
+    return int(number)
+
+
+def settled_tail(errors, tau=None, skip=TAIL_SKIP, min_points=TAIL_POINTS, residual_limit=TAIL_RESIDUAL,
+                 reach_limit=None):
+    """Final value of e_inf + A exp(-k/tau) fitted to the errors past the undershoot's extreme, k counting cycles.
+
+    No error earlier than `skip` cycles after the extreme is used, so the fast
+    part of the loop's answer has died. With tau searched, the fit takes the
+    longest run of errors up to the last one whose tau lies within its span and
+    whose largest miss is within residual_limit. A tail whose time constant
+    shrinks as it nears its end is then read on its end. With tau given, every
+    error from the skip on is used. The reading is refused when fewer than
+    min_points errors are left, when no such fit exists, or when e_inf lies more
+    than reach_limit past the last error. Returns a dict with final,
+    amplitude, tau, residual (the largest miss), reach (e_inf less the last
+    error), start and points.
+    """
+    errors = _series("errors", errors)
+    skip = _whole("skip", skip)
+    min_points = _whole("min_points", min_points)
+    if min_points < 3:
+        raise MeasureError(f"min_points must be at least 3 for two fitted values, got {min_points}")
+    residual_limit = _scalar("residual limit", residual_limit)
+    extreme = undershoot_extreme(errors)
+    first = extreme + skip
+    if errors.size - first < min_points:
+        raise MeasureError(f"{max(errors.size - first, 0)} errors past the undershoot at cycle {extreme}, "
+                           f"at least {min_points} needed")
+
+    found = None
+    if tau is None:
+        refusal = ""
+        for start in range(first, errors.size - min_points + 1):
+            cycles = np.arange(start, errors.size, dtype=float)
+            span = float(cycles[-1] - cycles[0])
+            trial = _best_tau(cycles, errors[start:], span)
+            final, amplitude, miss = _tail_fit(cycles, errors[start:], trial)
+            if not 0 < trial <= span:
+                refusal = f"its time constant of {trial:.3g} cycles is longer than its span of {span:.0f} cycles"
+            elif miss > residual_limit:
+                refusal = f"it misses an error by {miss * 1e12:.4f} ps, more than {residual_limit * 1e12:.4f} ps"
+            else:
+                found = start, trial, final, amplitude, miss
+                break
+        if found is None:
+            raise MeasureError(f"no exponential fits the tail past cycle {first}: on its last {min_points} errors "
+                               f"{refusal}")
+    else:
+        tau = _scalar("tau", tau)
+        if tau <= 0:
+            raise MeasureError(f"the tail's time constant must be positive, got {tau:.3g} cycles")
+        cycles = np.arange(first, errors.size, dtype=float)
+        final, amplitude, miss = _tail_fit(cycles, errors[first:], tau)
+        if miss > residual_limit:
+            raise MeasureError(f"the tail fit with a time constant of {tau:.3g} cycles misses an error by "
+                               f"{miss * 1e12:.4f} ps, more than {residual_limit * 1e12:.4f} ps")
+        found = first, tau, final, amplitude, miss
+
+    start, tau, final, amplitude, miss = found
+    reach = final - float(errors[-1])
+    if reach_limit is not None and abs(reach) > _scalar("reach limit", reach_limit):
+        raise MeasureError(f"the fitted final value lies {reach * 1e12:.3f} ps past the last error, more than "
+                           f"{reach_limit * 1e12:.3f} ps, so the tail has not died enough to read")
+    return {"final": final, "amplitude": amplitude, "tau": float(tau), "residual": miss, "reach": reach,
+            "start": int(start), "points": int(errors.size - start)}

@@ -11,8 +11,9 @@ from measure import (
     frequency,
     mean_power,
     read_table,
-    settled_phase_error,
+    settled_tail,
     three_sigma,
+    undershoot_extreme,
     worst,
 )
 
@@ -150,32 +151,17 @@ REFERENCE = 1 * NS + 3.2 * NS * np.arange(20)
 def test_late_feedback_is_positive():
     feedback = REFERENCE + 20 * PS
     np.testing.assert_allclose(edge_offsets(REFERENCE, feedback), 20 * PS, rtol=0, atol=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback) == pytest.approx(20 * PS, abs=1e-6 * PS)
 
 
 def test_early_feedback_is_negative():
     feedback = REFERENCE - 20 * PS
     np.testing.assert_allclose(edge_offsets(REFERENCE, feedback), -20 * PS, rtol=0, atol=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback) == pytest.approx(-20 * PS, abs=1e-6 * PS)
-
-
-def test_settled_error_uses_last_cycles():
-    transient = np.where(np.arange(20) < 10, 300 * PS * np.exp(-np.arange(20) / 3), 0.0)
-    feedback = REFERENCE + 20 * PS + transient
-    assert settled_phase_error(REFERENCE, feedback, cycles=10) == pytest.approx(20 * PS, abs=1e-6 * PS)
-    assert settled_phase_error(REFERENCE, feedback, cycles=20) > 30 * PS
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback, cycles=21)
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback, cycles=0)
 
 
 def test_missing_feedback_edge_raises():
     feedback = np.delete(REFERENCE + 20 * PS, 7)
     with pytest.raises(MeasureError):
         edge_offsets(REFERENCE, feedback)
-    with pytest.raises(MeasureError):
-        settled_phase_error(REFERENCE, feedback)
 
 
 def test_extra_feedback_edge_raises():
@@ -366,3 +352,101 @@ def test_read_table_missing_file(tmp_path):
 def test_read_table_bad_file_raises(tmp_path, text, reason):
     with pytest.raises(MeasureError, match=reason):
         read_table(write(tmp_path, text))
+
+
+# SETTLING TAIL
+
+def stepped(first=20 * PS, extreme=-3 * PS, final=-1.4 * PS, tau=12.0, turn=15, cycles=60):
+    """A step that falls linearly to its undershoot at cycle turn, then returns on one exponential."""
+    fall = np.linspace(first, extreme, turn + 1)
+    k = np.arange(turn + 1, cycles)
+    tail = final + (extreme - final) * np.exp(-(k - turn) / tau)
+    return np.concatenate([fall, tail])
+
+
+def test_extreme_either_order():
+    assert undershoot_extreme([20 * PS, -3 * PS, -2.9 * PS, -2 * PS]) == 1
+    assert undershoot_extreme([20 * PS, -2.9 * PS, -3 * PS, -2 * PS]) == 2
+    assert undershoot_extreme([-20 * PS, 3 * PS, 2.9 * PS]) == 1
+
+
+def test_known_tail():
+    fit = settled_tail(stepped())
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-4 * PS)
+    assert fit["tau"] == pytest.approx(12.0, rel=1e-3)
+    assert fit["start"] == 18
+    assert fit["points"] == 42
+    assert fit["residual"] < 1e-4 * PS
+
+
+def test_shrinking_tau_read_on_its_end():
+    # The tail quickens from 30 to 12 cycles at cycle 40, and only the end fits one exponential
+    errors = stepped(tau=30.0, cycles=41)
+    k = np.arange(41, 90)
+    errors = np.concatenate([errors, -1.4 * PS + (errors[-1] + 1.4 * PS) * np.exp(-(k - 40) / 12.0)])
+    fit = settled_tail(errors)
+    assert fit["start"] >= 40
+    assert fit["tau"] == pytest.approx(12.0, rel=1e-2)
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-3 * PS)
+
+
+def test_tau_doubled():
+    assert settled_tail(stepped(tau=9.0))["tau"] == pytest.approx(9.0, rel=1e-3)
+    assert settled_tail(stepped(tau=18.0))["tau"] == pytest.approx(18.0, rel=1e-3)
+    with pytest.raises(MeasureError, match="misses"):
+        settled_tail(stepped(tau=9.0), tau=18.0)
+
+
+def test_other_sign():
+    fit = settled_tail(stepped(first=-20 * PS, extreme=3 * PS, final=1.4 * PS))
+    assert fit["final"] == pytest.approx(1.4 * PS, abs=1e-4 * PS)
+    assert fit["amplitude"] > 0
+
+
+def test_given_tau_on_few_points():
+    errors = stepped(cycles=22)
+    fit = settled_tail(errors, tau=12.0, min_points=4, residual_limit=0.05 * PS)
+    assert fit["points"] == 4
+    assert fit["final"] == pytest.approx(-1.4 * PS, abs=1e-6 * PS)
+    assert fit["reach"] == pytest.approx(-1.4 * PS - errors[-1])
+
+
+def test_too_few_points():
+    with pytest.raises(MeasureError, match="at least 8"):
+        settled_tail(stepped(cycles=25))
+    with pytest.raises(MeasureError, match="at least 4"):
+        settled_tail(stepped(cycles=21), tau=12.0, min_points=4)
+
+
+def test_tau_past_the_span():
+    with pytest.raises(MeasureError, match="longer than its span"):
+        settled_tail(stepped(tau=100.0, cycles=30))
+
+
+def test_far_reach():
+    errors = stepped(cycles=35)
+    assert abs(settled_tail(errors)["reach"]) > 0.2 * PS
+    with pytest.raises(MeasureError, match="not died"):
+        settled_tail(errors, reach_limit=0.2 * PS)
+
+
+def test_no_undershoot():
+    with pytest.raises(MeasureError, match="never cross"):
+        settled_tail(20 * PS * np.exp(-np.arange(60) / 10.0) + 1 * PS)
+
+
+def test_tail_garbled():
+    errors = stepped()
+    errors[50] = np.nan
+    with pytest.raises(MeasureError):
+        settled_tail(errors)
+    with pytest.raises(MeasureError):
+        settled_tail(["a"] * 60)
+    with pytest.raises(MeasureError):
+        settled_tail(np.zeros((2, 30)))
+    with pytest.raises(MeasureError, match="exactly zero"):
+        settled_tail(np.concatenate([[0.0], stepped()[1:]]))
+    with pytest.raises(MeasureError):
+        settled_tail(stepped(), skip=-1)
+    with pytest.raises(MeasureError):
+        settled_tail(stepped(), tau=-3.0)
