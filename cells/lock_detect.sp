@@ -2,15 +2,13 @@
 
 * INPUT INVERTERS
 Nn_clear clearb clear vss vss nmos_lvt l=20n nfin=2
-Np_clear clearb clear vdd vdd pmos_lvt l=20n nfin=2   $ four reset gates
-Nn_upb upb up vss vss nmos_lvt l=20n nfin=1   $ light load on the detector
-Np_upb upb up vdd vdd pmos_lvt l=20n nfin=1
-Nn_dnb dnb dn vss vss nmos_lvt l=20n nfin=1
-Np_dnb dnb dn vdd vdd pmos_lvt l=20n nfin=1
+Np_clear clearb clear vdd vdd pmos_lvt l=20n nfin=2   $ five reset gates
+Nn_pd pdb pd vss vss nmos_lvt l=20n nfin=1
+Np_pd pdb pd vdd vdd pmos_lvt l=20n nfin=1
 
 * CLOCKS
 * clkb and clkd stop in power-down. clkw also stops during clear, because
-* the window comparators then see exactly equal inputs at vdd, and such an
+* the window comparators then see exactly equal inputs, and such an
 * evaluation makes ngspice lose convergence.
 Nn_clkb_1 clkb clk vss vss nmos_lvt l=20n nfin=2
 Nn_clkb_2 clkb pd vss vss nmos_lvt l=20n nfin=2
@@ -25,12 +23,97 @@ Np_clkw_1 clkw_m1 clear vdd vdd pmos_lvt l=20n nfin=4
 Np_clkw_2 clkw_m2 pd clkw_m1 vdd pmos_lvt l=20n nfin=4
 Np_clkw_3 clkw clk clkw_m2 vdd pmos_lvt l=20n nfin=4   $ two comparators
 
-* PUMP BIAS
-Np_bias_on bias_top pd vdd vdd pmos_lvt l=20n nfin=1
-Rbias bias_top nbias {620k*res_scale}   $ about 0.7 uA
-Nn_bias_1 nbias nbias bias_m vss nmos_lvt l=20n nfin=7   $ sets the sinks at 15/7 of its current
-Nn_bias_2 bias_m nbias vss vss nmos_lvt l=20n nfin=7
+* CHOP PHASE
+* phase toggles on every falling clk edge, away from the pulses, and clear
+* holds it at 0. The first pulse after clear is integrated in phase 0.
+Nn_tog_d1 tog_d phase vss vss nmos_lvt l=20n nfin=1   $ minimum-size toggle
+Nn_tog_d2 tog_d clear vss vss nmos_lvt l=20n nfin=1
+Np_tog_d1 tog_dm phase vdd vdd pmos_lvt l=20n nfin=1
+Np_tog_d2 tog_d clear tog_dm vdd pmos_lvt l=20n nfin=1
+Nn_tog_m_tg tog_m_in clkd tog_d vss nmos_lvt l=20n nfin=1
+Np_tog_m_tg tog_m_in clkb tog_d vdd pmos_lvt l=20n nfin=1
+Nn_tog_m_inv tog_m tog_m_in vss vss nmos_lvt l=20n nfin=1
+Np_tog_m_inv tog_m tog_m_in vdd vdd pmos_lvt l=20n nfin=1
+Nn_tog_m_fb1 tog_m_in tog_m tog_m_fn vss nmos_lvt l=20n nfin=1
+Nn_tog_m_fb2 tog_m_fn clkb vss vss nmos_lvt l=20n nfin=1
+Np_tog_m_fb1 tog_m_in tog_m tog_m_fp vdd pmos_lvt l=20n nfin=1
+Np_tog_m_fb2 tog_m_fp clkd vdd vdd pmos_lvt l=20n nfin=1
+Nn_tog_s_tg tog_s_in clkb tog_m vss nmos_lvt l=20n nfin=1
+Np_tog_s_tg tog_s_in clkd tog_m vdd pmos_lvt l=20n nfin=1
+Nn_tog_s_inv phase tog_s_in vss vss nmos_lvt l=20n nfin=1
+Np_tog_s_inv phase tog_s_in vdd vdd pmos_lvt l=20n nfin=1
+Nn_tog_s_fb1 tog_s_in phase tog_s_fn vss nmos_lvt l=20n nfin=1
+Nn_tog_s_fb2 tog_s_fn clkd vss vss nmos_lvt l=20n nfin=1
+Np_tog_s_fb1 tog_s_in phase tog_s_fp vdd pmos_lvt l=20n nfin=1
+Np_tog_s_fb2 tog_s_fp clkb vdd vdd pmos_lvt l=20n nfin=1
+Nn_phb phb phase vss vss nmos_lvt l=20n nfin=2   $ eight pass gates a line
+Np_phb phb phase vdd vdd pmos_lvt l=20n nfin=2
+Nn_ph ph phb vss vss nmos_lvt l=20n nfin=2
+Np_ph ph phb vdd vdd pmos_lvt l=20n nfin=2
+
+* INPUT MULTIPLEXER
+* steer_a carries up in phase 0 and dn in phase 1, steer_b the other one.
+* These pass gates are the only part of the pulse path that is not chopped,
+* so they are small and drive one inverter each.
+Nn_mux_a_up steer_a phb up vss nmos_lvt l=20n nfin=1
+Np_mux_a_up steer_a ph up vdd pmos_lvt l=20n nfin=1
+Nn_mux_a_dn steer_a ph dn vss nmos_lvt l=20n nfin=1
+Np_mux_a_dn steer_a phb dn vdd pmos_lvt l=20n nfin=1
+Nn_mux_b_dn steer_b phb dn vss nmos_lvt l=20n nfin=1
+Np_mux_b_dn steer_b ph dn vdd pmos_lvt l=20n nfin=1
+Nn_mux_b_up steer_b ph up vss nmos_lvt l=20n nfin=1
+Np_mux_b_up steer_b phb up vdd pmos_lvt l=20n nfin=1
+
+* STEERING DRIVERS
+* on_* is high during a pulse and off_* low. Each line drives two switch gates.
+Nn_off_a off_a steer_a vss vss nmos_lvt l=20n nfin=2
+Np_off_a off_a steer_a vdd vdd pmos_lvt l=20n nfin=2
+Nn_on_a on_a off_a vss vss nmos_lvt l=20n nfin=2
+Np_on_a on_a off_a vdd vdd pmos_lvt l=20n nfin=2
+Nn_off_b off_b steer_b vss vss nmos_lvt l=20n nfin=2
+Np_off_b off_b steer_b vdd vdd pmos_lvt l=20n nfin=2
+Nn_on_b on_b off_b vss vss nmos_lvt l=20n nfin=2
+Np_on_b on_b off_b vdd vdd pmos_lvt l=20n nfin=2
+
+* UNIT BIAS
+* Every current device is a stack of eight, for output resistance and for the
+* matching of the 2-fin reference unit. pbias is mirrored from the nmos side,
+* so sources and sinks track over the corners.
+Np_bias_on bias_top pd vdd vdd pmos_lvt l=20n nfin=2
+Rbias bias_top nbias {40k*res_scale}   $ about 4 uA
+Nn_bias_1 n_bias_s1 nbias vss vss nmos_lvt l=20n nfin=7   $ a quarter of a unit
+Nn_bias_2 n_bias_s2 nbias n_bias_s1 vss nmos_lvt l=20n nfin=7
+Nn_bias_3 n_bias_s3 nbias n_bias_s2 vss nmos_lvt l=20n nfin=7
+Nn_bias_4 n_bias_s4 nbias n_bias_s3 vss nmos_lvt l=20n nfin=7
+Nn_bias_5 n_bias_s5 nbias n_bias_s4 vss nmos_lvt l=20n nfin=7
+Nn_bias_6 n_bias_s6 nbias n_bias_s5 vss nmos_lvt l=20n nfin=7
+Nn_bias_7 n_bias_s7 nbias n_bias_s6 vss nmos_lvt l=20n nfin=7
+Nn_bias_8 nbias nbias n_bias_s7 vss nmos_lvt l=20n nfin=7
+Nn_mirror_1 n_mirror_s1 nbias vss vss nmos_lvt l=20n nfin=7
+Nn_mirror_2 n_mirror_s2 nbias n_mirror_s1 vss nmos_lvt l=20n nfin=7
+Nn_mirror_3 n_mirror_s3 nbias n_mirror_s2 vss nmos_lvt l=20n nfin=7
+Nn_mirror_4 n_mirror_s4 nbias n_mirror_s3 vss nmos_lvt l=20n nfin=7
+Nn_mirror_5 n_mirror_s5 nbias n_mirror_s4 vss nmos_lvt l=20n nfin=7
+Nn_mirror_6 n_mirror_s6 nbias n_mirror_s5 vss nmos_lvt l=20n nfin=7
+Nn_mirror_7 n_mirror_s7 nbias n_mirror_s6 vss nmos_lvt l=20n nfin=7
+Nn_mirror_8 pbias nbias n_mirror_s7 vss nmos_lvt l=20n nfin=7
+Np_bias_1 p_bias_s1 pbias vdd vdd pmos_lvt l=20n nfin=7
+Np_bias_2 p_bias_s2 pbias p_bias_s1 vdd pmos_lvt l=20n nfin=7
+Np_bias_3 p_bias_s3 pbias p_bias_s2 vdd pmos_lvt l=20n nfin=7
+Np_bias_4 p_bias_s4 pbias p_bias_s3 vdd pmos_lvt l=20n nfin=7
+Np_bias_5 p_bias_s5 pbias p_bias_s4 vdd pmos_lvt l=20n nfin=7
+Np_bias_6 p_bias_s6 pbias p_bias_s5 vdd pmos_lvt l=20n nfin=7
+Np_bias_7 p_bias_s7 pbias p_bias_s6 vdd pmos_lvt l=20n nfin=7
+Np_bias_8 pbias pbias p_bias_s7 vdd pmos_lvt l=20n nfin=7
 Nn_bias_off nbias pd vss vss nmos_lvt l=20n nfin=1
+Np_bias_off pbias pdb vdd vdd pmos_lvt l=20n nfin=1
+
+* COMMON NODE
+* Every integrating capacitor is reset to vcm during clear.
+Np_vcm_on vcm_top pd vdd vdd pmos_lvt l=20n nfin=1
+Rvcm_top vcm_top vcm {100k*res_scale}
+Rvcm_bottom vcm vss {100k*res_scale}
+Cvcm vcm vss {100f*cap_scale}
 
 * REFERENCE WINDOW
 * Three latches turn clear into one full clk period, from the first falling
@@ -72,58 +155,109 @@ Np_ref_nand_2 ref_enb hold_c_in vdd vdd pmos_lvt l=20n nfin=1
 Nn_ref_inv ref_en ref_enb vss vss nmos_lvt l=20n nfin=1
 Np_ref_inv ref_en ref_enb vdd vdd pmos_lvt l=20n nfin=1
 
-* INTEGRATORS
-* Each pulse only discharges its own capacitor through a steered NMOS sink,
-* so up and dn meet identical devices and no systematic pump mismatch enters
-* the difference. The sum_*_ref nodes also take the reference charge, 1/15
-* of the sink current for one clk period, which sets the window.
-* Random mismatch between the sinks is not cancelled. It multiplies the
-* common pulse width of about 40 ps, so the sinks must be chopped or much
-* larger before this cell can hold a 3.5 ps window in silicon.
+* INTEGRATOR
+* sig_p and sig_n start at vcm. A unit takes its pulse's charge from one
+* capacitor and puts it into the other, so the common width moves only the
+* common mode. Unit a sources into bus_x and sinks from bus_y, unit b the
+* reverse, and the swap pass gates connect the buses to sig_p, sig_n in phase 0
+* and to sig_n, sig_p in phase 1. Over a window each unit then carries up and
+* dn equally often with opposite signs, so its mismatch cancels.
+* Every node that the swap or the steering moves between the two capacitors
+* leaks a little of their difference each cycle, about 2 % at tt. The
+* reference is kept on its own pair for that reason.
+* Source and sink mismatch moves the common mode of sig_p and sig_n by tens of
+* mV over a window. cm_sense follows it through the divider, and the
+* reference pair hangs on cm_sense, so both comparator pairs see one common
+* mode. With the reference pair on ground, the comparators were more than
+* 16 mV off at tt.
+Nn_a_sink_1 n_a_sink_s1 nbias vss vss nmos_lvt l=20n nfin=28   $ a unit, 14 times the reference unit
+Nn_a_sink_2 n_a_sink_s2 nbias n_a_sink_s1 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_3 n_a_sink_s3 nbias n_a_sink_s2 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_4 n_a_sink_s4 nbias n_a_sink_s3 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_5 n_a_sink_s5 nbias n_a_sink_s4 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_6 n_a_sink_s6 nbias n_a_sink_s5 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_7 n_a_sink_s7 nbias n_a_sink_s6 vss nmos_lvt l=20n nfin=28
+Nn_a_sink_8 a_sink nbias n_a_sink_s7 vss nmos_lvt l=20n nfin=28
+Nn_a_on bus_y on_a a_sink vss nmos_rvt l=20n nfin=2   $ steering pairs
+Nn_a_off a_park off_a a_sink vss nmos_lvt l=20n nfin=2
+Np_a_source_1 p_a_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=36   $ 36 fins match the sinks at mid-supply, which holds the common mode
+Np_a_source_2 p_a_source_s2 pbias p_a_source_s1 vdd pmos_lvt l=20n nfin=36
+Np_a_source_3 p_a_source_s3 pbias p_a_source_s2 vdd pmos_lvt l=20n nfin=36
+Np_a_source_4 p_a_source_s4 pbias p_a_source_s3 vdd pmos_lvt l=20n nfin=36
+Np_a_source_5 p_a_source_s5 pbias p_a_source_s4 vdd pmos_lvt l=20n nfin=36
+Np_a_source_6 p_a_source_s6 pbias p_a_source_s5 vdd pmos_lvt l=20n nfin=36
+Np_a_source_7 p_a_source_s7 pbias p_a_source_s6 vdd pmos_lvt l=20n nfin=36
+Np_a_source_8 a_source pbias p_a_source_s7 vdd pmos_lvt l=20n nfin=36
+Np_a_on bus_x off_a a_source vdd pmos_rvt l=20n nfin=2
+Np_a_off a_park on_a a_source vdd pmos_lvt l=20n nfin=2
+Nn_b_sink_1 n_b_sink_s1 nbias vss vss nmos_lvt l=20n nfin=28
+Nn_b_sink_2 n_b_sink_s2 nbias n_b_sink_s1 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_3 n_b_sink_s3 nbias n_b_sink_s2 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_4 n_b_sink_s4 nbias n_b_sink_s3 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_5 n_b_sink_s5 nbias n_b_sink_s4 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_6 n_b_sink_s6 nbias n_b_sink_s5 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_7 n_b_sink_s7 nbias n_b_sink_s6 vss nmos_lvt l=20n nfin=28
+Nn_b_sink_8 b_sink nbias n_b_sink_s7 vss nmos_lvt l=20n nfin=28
+Nn_b_on bus_x on_b b_sink vss nmos_rvt l=20n nfin=2
+Nn_b_off b_park off_b b_sink vss nmos_lvt l=20n nfin=2
+Np_b_source_1 p_b_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=36
+Np_b_source_2 p_b_source_s2 pbias p_b_source_s1 vdd pmos_lvt l=20n nfin=36
+Np_b_source_3 p_b_source_s3 pbias p_b_source_s2 vdd pmos_lvt l=20n nfin=36
+Np_b_source_4 p_b_source_s4 pbias p_b_source_s3 vdd pmos_lvt l=20n nfin=36
+Np_b_source_5 p_b_source_s5 pbias p_b_source_s4 vdd pmos_lvt l=20n nfin=36
+Np_b_source_6 p_b_source_s6 pbias p_b_source_s5 vdd pmos_lvt l=20n nfin=36
+Np_b_source_7 p_b_source_s7 pbias p_b_source_s6 vdd pmos_lvt l=20n nfin=36
+Np_b_source_8 b_source pbias p_b_source_s7 vdd pmos_lvt l=20n nfin=36
+Np_b_on bus_y off_b b_source vdd pmos_rvt l=20n nfin=2
+Np_b_off b_park on_b b_source vdd pmos_lvt l=20n nfin=2
+Nn_swap_xp bus_x phb sig_p vss nmos_rvt l=20n nfin=1   $ in series with the units, so minimum size
+Np_swap_xp bus_x ph sig_p vdd pmos_rvt l=20n nfin=1
+Nn_swap_yn bus_y phb sig_n vss nmos_rvt l=20n nfin=1
+Np_swap_yn bus_y ph sig_n vdd pmos_rvt l=20n nfin=1
+Nn_swap_xn bus_x ph sig_n vss nmos_rvt l=20n nfin=1
+Np_swap_xn bus_x phb sig_n vdd pmos_rvt l=20n nfin=1
+Nn_swap_yp bus_y ph sig_p vss nmos_rvt l=20n nfin=1
+Np_swap_yp bus_y phb sig_p vdd pmos_rvt l=20n nfin=1
+Nn_sig_p_reset sig_p clear vcm vss nmos_rvt l=20n nfin=1
+Np_sig_p_reset sig_p clearb vcm vdd pmos_rvt l=20n nfin=1
+Nn_sig_n_reset sig_n clear vcm vss nmos_rvt l=20n nfin=1
+Np_sig_n_reset sig_n clearb vcm vdd pmos_rvt l=20n nfin=1
+Csig_p sig_p vss {40f*cap_scale}
+Csig_n sig_n vss {40f*cap_scale}
+Csense_p sig_p cm_sense {30f*cap_scale}   $ large against the reference pair's parasitics
+Csense_n sig_n cm_sense {30f*cap_scale}
+Nn_cm_sense_reset cm_sense clear vcm vss nmos_rvt l=20n nfin=1
+Np_cm_sense_reset cm_sense clearb vcm vdd pmos_rvt l=20n nfin=1
 
-* up
-Nn_up_s1 tail_up nbias up_m vss nmos_lvt l=20n nfin=15   $ about 1.7 uA at tt, stacked for output resistance
-Nn_up_s2 up_m nbias vss vss nmos_lvt l=20n nfin=15
-Nn_up_sw sum_up up tail_up vss nmos_lvt l=20n nfin=1
-Nn_up_dump vdd upb tail_up vss nmos_lvt l=20n nfin=1
-Nn_up_rsw sum_up ref_en rtail_up vss nmos_lvt l=20n nfin=1   $ dummy, matches the injection of the reference switch
-Nn_up_rdump vdd ref_enb rtail_up vss nmos_lvt l=20n nfin=1
-Np_up_reset sum_up clearb vdd vdd pmos_rvt l=20n nfin=2   $ rvt, low leakage into the sum
-Cup sum_up vss {30f*cap_scale}
-
-* dn
-Nn_dn_s1 tail_dn nbias dn_m vss nmos_lvt l=20n nfin=15
-Nn_dn_s2 dn_m nbias vss vss nmos_lvt l=20n nfin=15
-Nn_dn_sw sum_dn dn tail_dn vss nmos_lvt l=20n nfin=1
-Nn_dn_dump vdd dnb tail_dn vss nmos_lvt l=20n nfin=1
-Nn_dn_rsw sum_dn ref_en rtail_dn vss nmos_lvt l=20n nfin=1
-Nn_dn_rdump vdd ref_enb rtail_dn vss nmos_lvt l=20n nfin=1
-Np_dn_reset sum_dn clearb vdd vdd pmos_rvt l=20n nfin=2
-Cdn sum_dn vss {30f*cap_scale}
-
-* up with reference
-Nn_upr_s1 tail_upr nbias upr_m vss nmos_lvt l=20n nfin=15
-Nn_upr_s2 upr_m nbias vss vss nmos_lvt l=20n nfin=15
-Nn_upr_sw sum_up_ref up tail_upr vss nmos_lvt l=20n nfin=1
-Nn_upr_dump vdd upb tail_upr vss nmos_lvt l=20n nfin=1
-Nn_upr_r1 rtail_upr nbias rupr_m vss nmos_lvt l=20n nfin=1   $ 1/15 of the sink
-Nn_upr_r2 rupr_m nbias vss vss nmos_lvt l=20n nfin=1
-Nn_upr_rsw sum_up_ref ref_en rtail_upr vss nmos_lvt l=20n nfin=1
-Nn_upr_rdump vdd ref_enb rtail_upr vss nmos_lvt l=20n nfin=1
-Np_upr_reset sum_up_ref clearb vdd vdd pmos_rvt l=20n nfin=2
-Cupr sum_up_ref vss {30f*cap_scale}
-
-* dn with reference
-Nn_dnr_s1 tail_dnr nbias dnr_m vss nmos_lvt l=20n nfin=15
-Nn_dnr_s2 dnr_m nbias vss vss nmos_lvt l=20n nfin=15
-Nn_dnr_sw sum_dn_ref dn tail_dnr vss nmos_lvt l=20n nfin=1
-Nn_dnr_dump vdd dnb tail_dnr vss nmos_lvt l=20n nfin=1
-Nn_dnr_r1 rtail_dnr nbias rdnr_m vss nmos_lvt l=20n nfin=1
-Nn_dnr_r2 rdnr_m nbias vss vss nmos_lvt l=20n nfin=1
-Nn_dnr_rsw sum_dn_ref ref_en rtail_dnr vss nmos_lvt l=20n nfin=1
-Nn_dnr_rdump vdd ref_enb rtail_dnr vss nmos_lvt l=20n nfin=1
-Np_dnr_reset sum_dn_ref clearb vdd vdd pmos_rvt l=20n nfin=2
-Cdnr sum_dn_ref vss {30f*cap_scale}
+* REFERENCE
+* One clk period of the reference unit charges ref_p above ref_n. The window
+* edge is where the integrated difference meets it.
+Nn_ref_sink_1 n_ref_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_2 n_ref_sink_s2 nbias n_ref_sink_s1 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_3 n_ref_sink_s3 nbias n_ref_sink_s2 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_4 n_ref_sink_s4 nbias n_ref_sink_s3 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_5 n_ref_sink_s5 nbias n_ref_sink_s4 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_6 n_ref_sink_s6 nbias n_ref_sink_s5 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_7 n_ref_sink_s7 nbias n_ref_sink_s6 vss nmos_lvt l=20n nfin=2
+Nn_ref_sink_8 ref_sink nbias n_ref_sink_s7 vss nmos_lvt l=20n nfin=2
+Nn_ref_on ref_n ref_en ref_sink vss nmos_rvt l=20n nfin=1
+Nn_ref_off ref_park ref_enb ref_sink vss nmos_lvt l=20n nfin=1
+Np_ref_source_1 p_ref_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
+Np_ref_source_2 p_ref_source_s2 pbias p_ref_source_s1 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_3 p_ref_source_s3 pbias p_ref_source_s2 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_4 p_ref_source_s4 pbias p_ref_source_s3 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_5 p_ref_source_s5 pbias p_ref_source_s4 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_6 p_ref_source_s6 pbias p_ref_source_s5 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_7 p_ref_source_s7 pbias p_ref_source_s6 vdd pmos_lvt l=20n nfin=2
+Np_ref_source_8 ref_source pbias p_ref_source_s7 vdd pmos_lvt l=20n nfin=2
+Np_ref_on ref_p ref_enb ref_source vdd pmos_rvt l=20n nfin=1
+Np_ref_off ref_park ref_en ref_source vdd pmos_lvt l=20n nfin=1
+Nn_ref_p_reset ref_p clear vcm vss nmos_rvt l=20n nfin=1
+Np_ref_p_reset ref_p clearb vcm vdd pmos_rvt l=20n nfin=1
+Nn_ref_n_reset ref_n clear vcm vss nmos_rvt l=20n nfin=1
+Np_ref_n_reset ref_n clearb vcm vdd pmos_rvt l=20n nfin=1
+Cref_p ref_p cm_sense {140f*cap_scale}   $ sets the window with the unit ratio
+Cref_n ref_n cm_sense {140f*cap_scale}
 
 * VINT REFERENCES
 * The diode runs near 13 uA, where its voltage moves least over the corners.
@@ -136,14 +270,16 @@ Rdiv_bottom ref_low vss {203k*res_scale}
 Cref_high ref_high vss {100f*cap_scale}   $ absorbs kickback
 Cref_low ref_low vss {100f*cap_scale}
 
-* POSITIVE COMPARATOR (high while sum_up is above sum_dn_ref)
-Nn_pos_tail pos_t clkw vss vss nmos_lvt l=20n nfin=2
-Nn_pos_in1 pos_x1 sum_up pos_t vss nmos_lvt l=20n nfin=2   $ input pair, small to limit kickback on the sums
-Nn_pos_in2 pos_x2 sum_dn_ref pos_t vss nmos_lvt l=20n nfin=2
-Nn_pos_c1 pos_a pos_b pos_x1 vss nmos_lvt l=20n nfin=1
-Nn_pos_c2 pos_b pos_a pos_x2 vss nmos_lvt l=20n nfin=1
-Np_pos_c1 pos_a pos_b vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_c2 pos_b pos_a vdd vdd pmos_lvt l=20n nfin=1
+* POSITIVE COMPARATOR (high while sig_p - sig_n is below ref_p - ref_n)
+Nn_pos_tail pos_t clkw vss vss nmos_lvt l=20n nfin=4
+Nn_pos_in1 pos_x1 sig_n pos_t vss nmos_slvt l=20n nfin=48   $ slvt at mid-supply, wide for a small offset
+Nn_pos_in1r pos_x1 ref_p pos_t vss nmos_slvt l=20n nfin=48
+Nn_pos_in2 pos_x2 sig_p pos_t vss nmos_slvt l=20n nfin=48
+Nn_pos_in2r pos_x2 ref_n pos_t vss nmos_slvt l=20n nfin=48
+Nn_pos_c1 pos_a pos_b pos_x1 vss nmos_lvt l=20n nfin=2   $ 2-fin latch keeps its offset below the input pairs'
+Nn_pos_c2 pos_b pos_a pos_x2 vss nmos_lvt l=20n nfin=2
+Np_pos_c1 pos_a pos_b vdd vdd pmos_lvt l=20n nfin=2
+Np_pos_c2 pos_b pos_a vdd vdd pmos_lvt l=20n nfin=2
 Np_pos_r1 pos_a clkw vdd vdd pmos_lvt l=20n nfin=1
 Np_pos_r2 pos_b clkw vdd vdd pmos_lvt l=20n nfin=1
 Np_pos_r3 pos_x1 clkw vdd vdd pmos_lvt l=20n nfin=1
@@ -163,19 +299,22 @@ Np_pos_l4 pos_qb pos_q pos_l2m vdd pmos_lvt l=20n nfin=1
 Nn_pos_l3 pos_qb pos_an vss vss nmos_lvt l=20n nfin=1
 Nn_pos_l4 pos_qb pos_q vss vss nmos_lvt l=20n nfin=1
 
-* NEGATIVE COMPARATOR (high while sum_dn is above sum_up_ref)
-Nn_neg_tail neg_t clkw vss vss nmos_lvt l=20n nfin=2
-Nn_neg_in1 neg_x1 sum_dn neg_t vss nmos_lvt l=20n nfin=2
-Nn_neg_in2 neg_x2 sum_up_ref neg_t vss nmos_lvt l=20n nfin=2
-Nn_neg_c1 neg_a neg_b neg_x1 vss nmos_lvt l=20n nfin=1
-Nn_neg_c2 neg_b neg_a neg_x2 vss nmos_lvt l=20n nfin=1
-Np_neg_c1 neg_a neg_b vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_c2 neg_b neg_a vdd vdd pmos_lvt l=20n nfin=1
+* NEGATIVE COMPARATOR (high while sig_p - sig_n is above ref_n - ref_p)
+Nn_neg_tail neg_t clkw vss vss nmos_lvt l=20n nfin=4
+Nn_neg_in1 neg_x1 sig_p neg_t vss nmos_slvt l=20n nfin=48
+Nn_neg_in1r neg_x1 ref_p neg_t vss nmos_slvt l=20n nfin=48
+Nn_neg_in2 neg_x2 sig_n neg_t vss nmos_slvt l=20n nfin=48
+Nn_neg_in2r neg_x2 ref_n neg_t vss nmos_slvt l=20n nfin=48
+Nn_neg_c1 neg_a neg_b neg_x1 vss nmos_lvt l=20n nfin=2
+Nn_neg_c2 neg_b neg_a neg_x2 vss nmos_lvt l=20n nfin=2
+Np_neg_c1 neg_a neg_b vdd vdd pmos_lvt l=20n nfin=2
+Np_neg_c2 neg_b neg_a vdd vdd pmos_lvt l=20n nfin=2
 Np_neg_r1 neg_a clkw vdd vdd pmos_lvt l=20n nfin=1
 Np_neg_r2 neg_b clkw vdd vdd pmos_lvt l=20n nfin=1
 Np_neg_r3 neg_x1 clkw vdd vdd pmos_lvt l=20n nfin=1
 Np_neg_r4 neg_x2 clkw vdd vdd pmos_lvt l=20n nfin=1
-* buffers and set-reset latch
+* The set-reset latch loads a and b unequally, depending on its state,
+* which gave several mV of hysteresis. Inverters buffer both sides.
 Nn_neg_ia neg_an neg_a vss vss nmos_lvt l=20n nfin=1
 Np_neg_ia neg_an neg_a vdd vdd pmos_lvt l=20n nfin=1
 Nn_neg_ib neg_bn neg_b vss vss nmos_lvt l=20n nfin=1
@@ -256,17 +395,57 @@ Np_vlow vlow low_qb vdd vdd pmos_lvt l=20n nfin=2
 
 * WIRE LOADS
 Cw_clearb clearb vss {cwire}
-Cw_upb upb vss {cwire}
-Cw_dnb dnb vss {cwire}
+Cw_pdb pdb vss {cwire}
 Cw_clkb clkb vss {cwire}
 Cw_clkb_m clkb_m vss {cwire}
 Cw_clkd clkd vss {cwire}
 Cw_clkw clkw vss {cwire}
 Cw_clkw_m1 clkw_m1 vss {cwire}
 Cw_clkw_m2 clkw_m2 vss {cwire}
+Cw_tog_d tog_d vss {cwire}
+Cw_tog_dm tog_dm vss {cwire}
+Cw_tog_m_in tog_m_in vss {cwire}
+Cw_tog_m tog_m vss {cwire}
+Cw_tog_m_fn tog_m_fn vss {cwire}
+Cw_tog_m_fp tog_m_fp vss {cwire}
+Cw_tog_s_in tog_s_in vss {cwire}
+Cw_phase phase vss {cwire}
+Cw_tog_s_fn tog_s_fn vss {cwire}
+Cw_tog_s_fp tog_s_fp vss {cwire}
+Cw_phb phb vss {cwire}
+Cw_ph ph vss {cwire}
+Cw_steer_a steer_a vss {cwire}
+Cw_steer_b steer_b vss {cwire}
+Cw_off_a off_a vss {cwire}
+Cw_on_a on_a vss {cwire}
+Cw_off_b off_b vss {cwire}
+Cw_on_b on_b vss {cwire}
 Cw_bias_top bias_top vss {cwire}
 Cw_nbias nbias vss {cwire}
-Cw_bias_m bias_m vss {cwire}
+Cw_pbias pbias vss {cwire}
+Cw_n_bias_s1 n_bias_s1 vss {cwire}
+Cw_n_bias_s2 n_bias_s2 vss {cwire}
+Cw_n_bias_s3 n_bias_s3 vss {cwire}
+Cw_n_bias_s4 n_bias_s4 vss {cwire}
+Cw_n_bias_s5 n_bias_s5 vss {cwire}
+Cw_n_bias_s6 n_bias_s6 vss {cwire}
+Cw_n_bias_s7 n_bias_s7 vss {cwire}
+Cw_n_mirror_s1 n_mirror_s1 vss {cwire}
+Cw_n_mirror_s2 n_mirror_s2 vss {cwire}
+Cw_n_mirror_s3 n_mirror_s3 vss {cwire}
+Cw_n_mirror_s4 n_mirror_s4 vss {cwire}
+Cw_n_mirror_s5 n_mirror_s5 vss {cwire}
+Cw_n_mirror_s6 n_mirror_s6 vss {cwire}
+Cw_n_mirror_s7 n_mirror_s7 vss {cwire}
+Cw_p_bias_s1 p_bias_s1 vss {cwire}
+Cw_p_bias_s2 p_bias_s2 vss {cwire}
+Cw_p_bias_s3 p_bias_s3 vss {cwire}
+Cw_p_bias_s4 p_bias_s4 vss {cwire}
+Cw_p_bias_s5 p_bias_s5 vss {cwire}
+Cw_p_bias_s6 p_bias_s6 vss {cwire}
+Cw_p_bias_s7 p_bias_s7 vss {cwire}
+Cw_vcm_top vcm_top vss {cwire}
+Cw_vcm vcm vss {cwire}
 Cw_hold_a_in hold_a_in vss {cwire}
 Cw_hold_a hold_a vss {cwire}
 Cw_hold_a_fn hold_a_fn vss {cwire}
@@ -282,24 +461,64 @@ Cw_hold_c_fp hold_c_fp vss {cwire}
 Cw_ref_enb ref_enb vss {cwire}
 Cw_ref_nand_m ref_nand_m vss {cwire}
 Cw_ref_en ref_en vss {cwire}
-Cw_tail_up tail_up vss {cwire}
-Cw_up_m up_m vss {cwire}
-Cw_sum_up sum_up vss {cwire}
-Cw_rtail_up rtail_up vss {cwire}
-Cw_tail_dn tail_dn vss {cwire}
-Cw_dn_m dn_m vss {cwire}
-Cw_sum_dn sum_dn vss {cwire}
-Cw_rtail_dn rtail_dn vss {cwire}
-Cw_tail_upr tail_upr vss {cwire}
-Cw_upr_m upr_m vss {cwire}
-Cw_sum_up_ref sum_up_ref vss {cwire}
-Cw_rtail_upr rtail_upr vss {cwire}
-Cw_rupr_m rupr_m vss {cwire}
-Cw_tail_dnr tail_dnr vss {cwire}
-Cw_dnr_m dnr_m vss {cwire}
-Cw_sum_dn_ref sum_dn_ref vss {cwire}
-Cw_rtail_dnr rtail_dnr vss {cwire}
-Cw_rdnr_m rdnr_m vss {cwire}
+Cw_n_a_sink_s1 n_a_sink_s1 vss {cwire}
+Cw_n_a_sink_s2 n_a_sink_s2 vss {cwire}
+Cw_n_a_sink_s3 n_a_sink_s3 vss {cwire}
+Cw_n_a_sink_s4 n_a_sink_s4 vss {cwire}
+Cw_n_a_sink_s5 n_a_sink_s5 vss {cwire}
+Cw_n_a_sink_s6 n_a_sink_s6 vss {cwire}
+Cw_n_a_sink_s7 n_a_sink_s7 vss {cwire}
+Cw_p_a_source_s1 p_a_source_s1 vss {cwire}
+Cw_p_a_source_s2 p_a_source_s2 vss {cwire}
+Cw_p_a_source_s3 p_a_source_s3 vss {cwire}
+Cw_p_a_source_s4 p_a_source_s4 vss {cwire}
+Cw_p_a_source_s5 p_a_source_s5 vss {cwire}
+Cw_p_a_source_s6 p_a_source_s6 vss {cwire}
+Cw_p_a_source_s7 p_a_source_s7 vss {cwire}
+Cw_a_sink a_sink vss {cwire}
+Cw_a_source a_source vss {cwire}
+Cw_a_park a_park vss {cwire}
+Cw_n_b_sink_s1 n_b_sink_s1 vss {cwire}
+Cw_n_b_sink_s2 n_b_sink_s2 vss {cwire}
+Cw_n_b_sink_s3 n_b_sink_s3 vss {cwire}
+Cw_n_b_sink_s4 n_b_sink_s4 vss {cwire}
+Cw_n_b_sink_s5 n_b_sink_s5 vss {cwire}
+Cw_n_b_sink_s6 n_b_sink_s6 vss {cwire}
+Cw_n_b_sink_s7 n_b_sink_s7 vss {cwire}
+Cw_p_b_source_s1 p_b_source_s1 vss {cwire}
+Cw_p_b_source_s2 p_b_source_s2 vss {cwire}
+Cw_p_b_source_s3 p_b_source_s3 vss {cwire}
+Cw_p_b_source_s4 p_b_source_s4 vss {cwire}
+Cw_p_b_source_s5 p_b_source_s5 vss {cwire}
+Cw_p_b_source_s6 p_b_source_s6 vss {cwire}
+Cw_p_b_source_s7 p_b_source_s7 vss {cwire}
+Cw_b_sink b_sink vss {cwire}
+Cw_b_source b_source vss {cwire}
+Cw_b_park b_park vss {cwire}
+Cw_bus_x bus_x vss {cwire}
+Cw_bus_y bus_y vss {cwire}
+Cw_sig_p sig_p vss {cwire}
+Cw_sig_n sig_n vss {cwire}
+Cw_cm_sense cm_sense vss {cwire}
+Cw_n_ref_sink_s1 n_ref_sink_s1 vss {cwire}
+Cw_n_ref_sink_s2 n_ref_sink_s2 vss {cwire}
+Cw_n_ref_sink_s3 n_ref_sink_s3 vss {cwire}
+Cw_n_ref_sink_s4 n_ref_sink_s4 vss {cwire}
+Cw_n_ref_sink_s5 n_ref_sink_s5 vss {cwire}
+Cw_n_ref_sink_s6 n_ref_sink_s6 vss {cwire}
+Cw_n_ref_sink_s7 n_ref_sink_s7 vss {cwire}
+Cw_p_ref_source_s1 p_ref_source_s1 vss {cwire}
+Cw_p_ref_source_s2 p_ref_source_s2 vss {cwire}
+Cw_p_ref_source_s3 p_ref_source_s3 vss {cwire}
+Cw_p_ref_source_s4 p_ref_source_s4 vss {cwire}
+Cw_p_ref_source_s5 p_ref_source_s5 vss {cwire}
+Cw_p_ref_source_s6 p_ref_source_s6 vss {cwire}
+Cw_p_ref_source_s7 p_ref_source_s7 vss {cwire}
+Cw_ref_sink ref_sink vss {cwire}
+Cw_ref_source ref_source vss {cwire}
+Cw_ref_park ref_park vss {cwire}
+Cw_ref_p ref_p vss {cwire}
+Cw_ref_n ref_n vss {cwire}
 Cw_vref_top vref_top vss {cwire}
 Cw_ref_high ref_high vss {cwire}
 Cw_ref_low ref_low vss {cwire}
@@ -343,8 +562,8 @@ Cw_low_a low_a vss {cwire}
 Cw_low_b low_b vss {cwire}
 Cw_low_an low_an vss {cwire}
 Cw_low_bn low_bn vss {cwire}
-Cw_low_q low_q vss {cwire}
 Cw_low_l1m low_l1m vss {cwire}
+Cw_low_q low_q vss {cwire}
 Cw_low_qb low_qb vss {cwire}
 Cw_low_l2m low_l2m vss {cwire}
 Cw_inside_b inside_b vss {cwire}
