@@ -604,6 +604,27 @@ Attempt 2: reference pair on ground
   differences with different gm. A capacitive divider now senses the signal pair's common mode, and the
   reference capacitors hang on it. Seen in ``lock_window`` at tt with two seeds.
 
+Attempt 3: reference pair on the sensed common mode (best, rows missed)
+  The cell as it stands. Over ten seeds at tt the upper edge reads 8.84 ps at 3 sigma (sigma 1.54 ps, nominal
+  4.63 ps, worst seed 6.47 ps) and the lower edge -8.42 ps (sigma 1.17 ps, nominal -4.43 ps, worst seed
+  -6.70 ps), against 5 ps. The window gain is 13.6 mV/ps, because the leak of about 3 % a cycle weights a
+  63-pulse window to about half. The comparators' decision levels spread from -4.6 to -53 mV between seeds
+  (upper edge), far more than the 48-fin input pairs' threshold mismatch, and fall into two groups; the cause
+  is not found. The offsets a pulse that no chop cancels (taps and multiplexer) reach 0.2 to 0.4 mV, about
+  0.5 ps. The bench extrapolates the leak, which grows with the signal: the same cell read a nominal window of
+  3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps of method error. A square
+  wave of phase error with a 5 ps mean kept inside high. Seen in ``lock_window`` at tt (hand run, 1637 CPU-s).
+
+Comparators at a faster clock
+  The bench first walked the signal through the comparators' levels at a 400 ps clock to save time. There the
+  comparators never changed state, and the integrator gave 0.22 mV/ps and 0.9 mV a pulse against 0.52 mV/ps
+  and no offset at the reference period. The walks now run at the reference period. Seen in ``lock_window``
+  at tt with two seeds.
+
+Walks too short for the spread
+  With walks over 5 ps of mean error, 4 of 10 seeds at tt never crossed one of their comparator levels, and
+  the bench stopped. The walks now cover 8 ps in 16 cycles. Seen in ``lock_window`` at tt.
+
 Behavioural loop
 ----------------
 
