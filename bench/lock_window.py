@@ -43,7 +43,7 @@ VHIGH_RAMP = (0.41, 0.45)  # V, during the walk down
 # the common reset.
 PULSE_DELAY = 80e-12
 COMMON_WIDTH = 40e-12
-TAP_EDGE = 15e-12
+TAP_EDGE = 25e-12  # 15 ps stopped on a too-small step at ff, at the end of the first pulse
 TAP_FINS = {"n": 2, "p": 2}  # as the pfd's sense taps
 
 # MISMATCH

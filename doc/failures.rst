@@ -621,6 +621,11 @@ Comparators at a faster clock
   and no offset at the reference period. The walks now run at the reference period. Seen in ``lock_window``
   at tt with two seeds.
 
+Step collapse at ff on the first pulse
+  At ff every deck stopped with "timestep too small" at 0.641 ns, where the first tap pulses end. The bench's
+  tap drive now has 25 ps edges instead of 15 ps; a 2 ps step also passed but costs 1.6 times the CPU. Seen in
+  ``lock_window`` at ff and in short one-copy runs.
+
 Walks too short for the spread
   With walks over 5 ps of mean error, 4 of 10 seeds at tt never crossed one of their comparator levels, and
   the bench stopped. The walks now cover 8 ps in 16 cycles. Seen in ``lock_window`` at tt.
