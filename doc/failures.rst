@@ -605,15 +605,25 @@ Attempt 2: reference pair on ground
   reference capacitors hang on it. Seen in ``lock_window`` at tt with two seeds.
 
 Attempt 3: reference pair on the sensed common mode (best, rows missed)
-  The cell as it stands. Over ten seeds at tt the upper edge reads 8.84 ps at 3 sigma (sigma 1.54 ps, nominal
-  4.63 ps, worst seed 6.47 ps) and the lower edge -8.42 ps (sigma 1.17 ps, nominal -4.43 ps, worst seed
-  -6.70 ps), against 5 ps. The window gain is 13.6 mV/ps, because the leak of about 3 % a cycle weights a
-  63-pulse window to about half. The comparators' decision levels spread from -4.6 to -53 mV between seeds
-  (upper edge), far more than the 48-fin input pairs' threshold mismatch, and fall into two groups; the cause
-  is not found. The offsets a pulse that no chop cancels (taps and multiplexer) reach 0.2 to 0.4 mV, about
-  0.5 ps. The bench extrapolates the leak, which grows with the signal: the same cell read a nominal window of
-  3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps of method error. A square
-  wave of phase error with a 5 ps mean kept inside high. Seen in ``lock_window`` at tt (hand run, 1637 CPU-s).
+  The cell as it stands. Over ten seeds the upper and lower edges read at 3 sigma:
+
+  ====== ============== ================ ============== ============= ======== =========
+  corner upper (ps)     lower (ps)       nominal (ps)   sigma (ps)    leak     gain
+  ====== ============== ================ ============== ============= ======== =========
+  tt     8.84           -8.42            4.63, -4.43    1.54, 1.17    3.0 %    13.6 mV/ps
+  ss     7.72           -8.36            4.59, -4.41    1.26, 1.12    2.0 %    9.4 mV/ps
+  ff     13.02          -12.04           5.94, -5.99    2.68, 1.68    4.5 %    18.7 mV/ps
+  ====== ============== ================ ============== ============= ======== =========
+
+  The leak of 2 to 4.5 % a cycle weights a 63-pulse window to about half and ties the window to the ratio of
+  parasitic to integrating capacitance, so the nominal window moves from 4.4 to 6.0 ps over the corners. The
+  comparators' decision levels spread by tens of mV between seeds, far more than the 48-fin input pairs'
+  threshold mismatch, and fall into two groups (seeds 2, 5, 7 and 9 near zero, the others 15 to 95 mV inside)
+  at every corner; the cause is not found. The offsets a pulse that no chop cancels (taps and multiplexer)
+  reach 0.2 to 0.4 mV, about 0.5 ps. The bench extrapolates a leak that grows with the signal: at tt the same
+  cell read a nominal window of 3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps
+  of method error. A square wave of phase error with a 5 ps mean kept inside high at every corner. Seen in
+  ``lock_window`` (hand runs; tt and ss with 15 ps tap edges, ff with 25 ps).
 
 Comparators at a faster clock
   The bench first walked the signal through the comparators' levels at a 400 ps clock to save time. There the
@@ -625,6 +635,11 @@ Step collapse at ff on the first pulse
   At ff every deck stopped with "timestep too small" at 0.641 ns, where the first tap pulses end. The bench's
   tap drive now has 25 ps edges instead of 15 ps; a 2 ps step also passed but costs 1.6 times the CPU. Seen in
   ``lock_window`` at ff and in short one-copy runs.
+
+Cost of the seeded bench
+  Each corner takes 1640 to 1770 CPU-seconds (ten seeds and the nominal copy, 40 cycles each at a 4 ps step,
+  about 12 minutes on three cores), against 240 CPU-seconds planned. The walks at the reference period set
+  it. Seen in ``lock_window`` at the three corners.
 
 Walks too short for the spread
   With walks over 5 ps of mean error, 4 of 10 seeds at tt never crossed one of their comparator levels, and
