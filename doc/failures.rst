@@ -607,13 +607,13 @@ Attempt 2: reference pair on ground
 Attempt 3: reference pair on the sensed common mode (best, rows missed)
   The cell as it stands. Over ten seeds the upper and lower edges read at 3 sigma:
 
-  ====== ============== ================ ============== ============= ======== =========
+  ====== ============== ================ ============== ============= ======== ==========
   corner upper (ps)     lower (ps)       nominal (ps)   sigma (ps)    leak     gain
-  ====== ============== ================ ============== ============= ======== =========
+  ====== ============== ================ ============== ============= ======== ==========
   tt     8.84           -8.42            4.63, -4.43    1.54, 1.17    3.0 %    13.6 mV/ps
   ss     7.72           -8.36            4.59, -4.41    1.26, 1.12    2.0 %    9.4 mV/ps
   ff     13.02          -12.04           5.94, -5.99    2.68, 1.68    4.5 %    18.7 mV/ps
-  ====== ============== ================ ============== ============= ======== =========
+  ====== ============== ================ ============== ============= ======== ==========
 
   The leak of 2 to 4.5 % a cycle weights a 63-pulse window to about half and ties the window to the ratio of
   parasitic to integrating capacitance, so the nominal window moves from 4.4 to 6.0 ps over the corners. The
