@@ -610,7 +610,7 @@ Attempt 3: reference pair on the sensed common mode (best, rows missed)
   ====== ============== ================ ============== ============= ======== ==========
   corner upper (ps)     lower (ps)       nominal (ps)   sigma (ps)    leak     gain
   ====== ============== ================ ============== ============= ======== ==========
-  tt     8.84           -8.42            4.63, -4.43    1.54, 1.17    3.0 %    13.6 mV/ps
+  tt     8.90           -8.83            4.44, -4.15    1.82, 1.18    2.8 %    14.4 mV/ps
   ss     7.72           -8.36            4.59, -4.41    1.26, 1.12    2.0 %    9.4 mV/ps
   ff     13.02          -12.04           5.94, -5.99    2.68, 1.68    4.5 %    18.7 mV/ps
   ====== ============== ================ ============== ============= ======== ==========
@@ -622,8 +622,9 @@ Attempt 3: reference pair on the sensed common mode (best, rows missed)
   at every corner; the cause is not found. The offsets a pulse that no chop cancels (taps and multiplexer)
   reach 0.2 to 0.4 mV, about 0.5 ps. The bench extrapolates a leak that grows with the signal: at tt the same
   cell read a nominal window of 3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps
-  of method error. A square wave of phase error with a 5 ps mean kept inside high at every corner. Seen in
-  ``lock_window`` (hand runs; tt and ss with 15 ps tap edges, ff with 25 ps).
+  of method error. A square wave of phase error with a 5 ps mean dropped inside at tt but kept it high at ss
+  and ff. Seen in ``lock_window`` (hand runs; tt and ff with 25 ps tap edges, ss with 15 ps, where tt read
+  8.84 and -8.42 ps).
 
 Comparators at a faster clock
   The bench first walked the signal through the comparators' levels at a 400 ps clock to save time. There the
@@ -637,7 +638,7 @@ Step collapse at ff on the first pulse
   ``lock_window`` at ff and in short one-copy runs.
 
 Cost of the seeded bench
-  Each corner takes 1640 to 1770 CPU-seconds (ten seeds and the nominal copy, 40 cycles each at a 4 ps step,
+  Each corner takes 1350 to 1770 CPU-seconds (ten seeds and the nominal copy, 40 cycles each at a 4 ps step,
   about 12 minutes on three cores), against 240 CPU-seconds planned. The walks at the reference period set
   it. Seen in ``lock_window`` at the three corners.
 
