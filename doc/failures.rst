@@ -688,10 +688,84 @@ Hysteresis of the window
   inside stayed high at -4.5 ps because the set-reset latch loaded the comparator outputs unequally. Buffer
   inverters now sit before the latch. Seen in ``lock_window`` at tt.
 
-Window lost to mismatch (open)
+Window lost to mismatch
   With seeded threshold mismatch on the sinks (20 mV per fin, scaled by fin count) one run at tt moved the
   window edges to -6.6 and -0.7 ps, so inside never rose. The sinks integrate the 40 ps common width, and
-  nothing cancels their mismatch. This is open, and it stands in the open items.
+  nothing cancels their mismatch. The cell was redesigned, see the attempts below.
+
+Detector view off the phase error
+  In the review's hand run of the settled loop the detector read -10.2 ps at tt, -14.6 ps at ss and -7.6 ps
+  at ff over a 64-cycle window, while the error at the pins was -1.4 ps, so inside never rose. It integrated
+  the pfd's up and dn drivers, which are skewed on purpose for the pumps' switch pairs (32.8 and 43.0 ps wide
+  at half supply at tt). The pfd now has balanced sense taps from its set stages, identical on both sides and
+  ended by the same reset, and the lock detector takes those. With 2-fin taps ``pfd_pump`` at tt read a reset
+  width of 36.8 ps against 33.6 ps before and a static offset of -0.47 ps against -0.27 ps, and
+  ``phase_hit`` at tt read 0.047 ps against 0.010 ps (hand runs before and after the change). 4-fin taps
+  raised the reset width to 40.8 ps at tt (``pfd_pump``, hand run), which at ss would come close to the
+  planned 50 ps, so the taps stay at 2 fins.
+
+The rows ``lock_window_high`` and ``lock_window_low`` (3 sigma over ten seeds within 5 ps) took the attempts
+below. All runs are hand runs of ``bench/lock_window.py`` or of its deck with one nominal copy.
+
+Attempt 1: chopped integrator, reference on each comparison's pair
+  Each comparison had its own capacitor pair, two chopped units and a reference unit, as planned. The
+  difference leaked 3.2 % a reference cycle at tt (0.9 % with no pulses), and the cell took 105 uW. Off lvt
+  switches across the pair (a shorting switch, the resets to the common node and the off swap gates) and the
+  units' tails, which meet one capacitor in phase 0 and the other in phase 1, act as a resistor between the
+  two. The reference charge, added at the start of the window, would keep 13 % of its value by the decision
+  at that leak, which ties the window to the ratio of parasitic to integrating capacitance. The shorting
+  switch went (the common reset node already zeroes the pair), the switches on the pair became rvt, both
+  comparisons now share one signal pair and one pair of units, and the reference sits on its own pair that
+  nothing switches. Seen in one-copy runs at tt.
+
+Attempt 2: reference pair on ground
+  With four-input comparators (the signal pair against the reference pair) neither comparator changed state
+  over a walk of the signal from 17 mV inside to 17 mV outside its edge. Source and sink mismatch had moved the
+  signal pair's common mode 23 mV below the reference pair's, and the two input pairs then weigh their
+  differences with different gm. A capacitive divider now senses the signal pair's common mode, and the
+  reference capacitors hang on it. Seen in ``lock_window`` at tt with two seeds.
+
+Attempt 3: reference pair on the sensed common mode (best, rows missed)
+  The cell as it stands. Over ten seeds the upper and lower edges read at 3 sigma:
+
+  ====== ============== ================ ============== ============= ======== ==========
+  corner upper (ps)     lower (ps)       nominal (ps)   sigma (ps)    leak     gain
+  ====== ============== ================ ============== ============= ======== ==========
+  tt     8.90           -8.83            4.44, -4.15    1.82, 1.18    2.8 %    14.4 mV/ps
+  ss     7.72           -8.36            4.59, -4.41    1.26, 1.12    2.0 %    9.4 mV/ps
+  ff     13.02          -12.04           5.94, -5.99    2.68, 1.68    4.5 %    18.7 mV/ps
+  ====== ============== ================ ============== ============= ======== ==========
+
+  The leak of 2 to 4.5 % a cycle weights a 63-pulse window to about half and ties the window to the ratio of
+  parasitic to integrating capacitance, so the nominal window moves from 4.4 to 6.0 ps over the corners. The
+  comparators' decision levels spread by tens of mV between seeds, far more than the 48-fin input pairs'
+  threshold mismatch, and fall into two groups (seeds 2, 5, 7 and 9 near zero, the others 15 to 95 mV inside)
+  at every corner; the cause is not found. The offsets a pulse that no chop cancels (taps and multiplexer)
+  reach 0.2 to 0.4 mV, about 0.5 ps. The bench extrapolates a leak that grows with the signal: at tt the same
+  cell read a nominal window of 3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps
+  of method error. A square wave of phase error with a 5 ps mean dropped inside at tt but kept it high at ss
+  and ff. Seen in ``lock_window`` (hand runs; tt and ff with 25 ps tap edges, ss with 15 ps, where tt read
+  8.84 and -8.42 ps).
+
+Comparators at a faster clock
+  The bench first walked the signal through the comparators' levels at a 400 ps clock to save time. There the
+  comparators never changed state, and the integrator gave 0.22 mV/ps and 0.9 mV a pulse against 0.52 mV/ps
+  and no offset at the reference period. The walks now run at the reference period. Seen in ``lock_window``
+  at tt with two seeds.
+
+Step collapse at ff on the first pulse
+  At ff every deck stopped with "timestep too small" at 0.641 ns, where the first tap pulses end. The bench's
+  tap drive now has 25 ps edges instead of 15 ps; a 2 ps step also passed but costs 1.6 times the CPU. Seen in
+  ``lock_window`` at ff and in short one-copy runs.
+
+Cost of the seeded bench
+  Each corner takes 1350 to 1770 CPU-seconds (ten seeds and the nominal copy, 40 cycles each at a 4 ps step,
+  about 12 minutes on three cores), against 240 CPU-seconds planned. The walks at the reference period set
+  it. Seen in ``lock_window`` at the three corners.
+
+Walks too short for the spread
+  With walks over 5 ps of mean error, 4 of 10 seeds at tt never crossed one of their comparator levels, and
+  the bench stopped. The walks now cover 8 ps in 16 cycles. Seen in ``lock_window`` at tt.
 
 Behavioural loop
 ----------------
