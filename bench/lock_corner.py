@@ -10,6 +10,7 @@ import sys
 
 import numpy as np
 
+import lock_flag
 import measure
 import loop_model
 from closed_loop import (EDGE, FREQUENCY_TOLERANCE, MODEL_SETTLED_DRIFT, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD,
@@ -246,7 +247,7 @@ def loop_blocks(setting, en):
         f"xpump_prop up upb dn dnb nbias pbias vtail {code_prop} vdd vring vdd 0 pump_prop",
         f"xpump_int up upb dn dnb nbias pbias {code_int} 0 vmid vint vdd 0 pump_int",
         "xbias vint 0 vtail nbias pbias vmid vdd 0 bias",
-        "xlock up dn vint ref_pin vdd 0 lock_load",
+        "xlock sense_up sense_dn vint ref_pin vdd 0 lock_load",
     ]
 
 
@@ -350,7 +351,8 @@ def settling_deck(env, setting, parameters, vint, phase, edges, stop):
     ]
     control = [
         *settling_control(env, edges[0], stop),
-        "wrdata settling.txt v(ref_pin) v(fb) v(vint) v(vring) v(up) v(dn)",
+        "wrdata settling.txt v(ref_pin) v(fb) v(vint) v(vring) v(up) v(dn) v(phase)",
+        f"wrnodev {lock_flag.STATE_FILE}",
     ]
     return deck(env, "settling", body, control, klu=True)
 
@@ -853,6 +855,9 @@ def main():
     tail = settled["tail"]
     model_final, cpu_model = model_settling(env, setting, center, errors[0])
 
+    # Lock flag on the settled loop and held off
+    flag = lock_flag.lock_flag(env, setting, fit, divider, tail["final"], found["driver"], cpu)
+
     print(f"settling_first_error_ps = {errors[0] * 1e12:.3f}")
     print(f"settling_cycles = {errors.size}")
     print(f"settling_extreme_ps = {errors[measure.undershoot_extreme(errors)] * 1e12:.3f}")
@@ -881,6 +886,7 @@ def main():
     print(f"probe_cpu_s = {sum(value for name, value in cpu.items() if name.startswith('probe')):.1f}")
     print(f"settling_cpu_s = {cpu['settling']:.1f}")
     print(f"ten_cycles_cpu_s = {cpu['ten_cycles']:.1f}")
+    lock_flag.print_figures(flag, cpu)
     print(f"model_cpu_s = {cpu_model:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()) + cpu_model:.1f}")
     first = cycles["errors"][0]
