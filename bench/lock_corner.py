@@ -856,7 +856,7 @@ def main():
     model_final, cpu_model = model_settling(env, setting, center, errors[0])
 
     # Lock flag on the settled loop and held off
-    flag = lock_flag.lock_flag(env, setting, fit, divider, tail["final"], found["driver"], cpu)
+    flag = lock_flag.flag_windows(env, setting, fit, divider, tail["final"], found["driver"], cpu)
 
     print(f"settling_first_error_ps = {errors[0] * 1e12:.3f}")
     print(f"settling_cycles = {errors.size}")

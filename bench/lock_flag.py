@@ -215,8 +215,8 @@ def window_reading(table, vdd, period, cycles=WINDOW_CYCLES):
     rises = measure.crossings(time, table["v(clear)"], level, "rise")
     if falls.size != 1 or rises.size != 0 or sampled_flag(time, table["v(clear)"], time[0], vdd) != 1:
         raise measure.MeasureError(f"clear must start high and fall once, it fell {falls.size} and rose {rises.size} times")
-    starts = [measure.crossings(time, table[name], level, "rise") for name in ("v(sense_up)", "v(sense_dn)")]
-    first_pulse = min(rises[rises > integrated[0] - period / 2][0] for rises in starts)
+    pulses = [measure.crossings(time, table[name], level, "rise") for name in ("v(sense_up)", "v(sense_dn)")]
+    first_pulse = min(edges[edges > integrated[0] - period / 2][0] for edges in pulses)
     return {
         "inside": sampled_flag(time, table["v(inside)"], end - SAMPLE_LEAD, vdd),
         "clear_lead": float(first_pulse - falls[0]),
@@ -397,7 +397,7 @@ def timing_points(timing, shift):
     return [(time, level) for time, level in points if time <= timing["stop"] + REFERENCE_PERIOD]
 
 
-def lock_flag(env, setting, fit, divider, settled_error, driver, cpu):
+def flag_windows(env, setting, fit, divider, settled_error, driver, cpu):
     """The window on the settled loop and the held-off case, side by side."""
     if settled_error == 0:
         raise Failure("the settled error is exactly zero, so it gives the held-off case no side")
@@ -412,9 +412,10 @@ def lock_flag(env, setting, fit, divider, settled_error, driver, cpu):
     readings = {}
     for name, _ in jobs:
         table = measure.read_table(env["folder"] / f"{name}.txt")
-        readings[name] = window_reading(table, env["vdd"], REFERENCE_PERIOD)
-        np.savetxt(env["folder"] / f"{name}_errors.txt", np.column_stack([readings[name]["pin_errors"], readings[name]["tap_errors"]]),
+        reading = window_reading(table, env["vdd"], REFERENCE_PERIOD)
+        np.savetxt(env["folder"] / f"{name}_errors.txt", np.column_stack([reading["pin_errors"], reading["tap_errors"]]),
                    header="pins_fb_less_ref_s detector_up_less_dn_s")
+        readings[name] = reading
     for name, reading in readings.items():
         if not CLEAR_RANGE[0] <= reading["clear_delay"] <= CLEAR_RANGE[1]:
             raise Failure(f"clear fell {reading['clear_delay'] * 1e12:.1f} ps after the reference edge in {name}")
