@@ -217,6 +217,67 @@ Settling figure and time step (open)
   3 ps and 1.5 ps runs differ by 0.81 ps, so the figure still moves with the step, as in ``closed_loop``. Both
   meet the row. Each run took about 185 CPU-s. Seen in hand runs of the settling deck of ``lock_corner`` at tt.
 
+Lock detector load on the pump nets
+  The settling run hung ``lock_load``, which stands for the lock detector's input gates, on up and dn, while
+  the top connects the lock detector to the sense taps. Moving it to the sense taps and the taps themselves
+  moved the settle point at tt: a run of the bench before both changes fitted -1.04 ps, and the run on this
+  branch fits +0.50 ps and ends at +0.41 ps after 76 cycles. At ss the tail then slowed to a time constant of
+  32.7 cycles, the run reached its cap of 120 cycles at -0.81 ps, and the tail could not be read. At ff the run
+  stopped after 46 cycles at +0.70 ps, past an overshoot to +0.74 ps, and the fitted tail missed an error by
+  0.13 ps. At both corners the bench stopped before the lock flag's windows. tt, ss and ff (``signoff sim``).
+
+Settle point of the window deck
+  With the present lock detector in place of ``lock_load`` the loop moves to another settle point during the
+  window: from +0.41 to +0.29 ps at tt, and from -0.81 to -1.40 ps at ss within ten cycles. ``lock_load``
+  copies the input gates of the chopped lock detector that is being designed, not those of the present cell.
+  tt (``signoff sim``) and ss (hand run of the bench's windows on the settled state of the ss run).
+
+Settled state in six digits
+  ``wrnodev`` prints six significant digits, which puts the ring's phase (about 1000 V after 76 cycles) up to
+  0.1 ps off and vint 0.5 uV off. The window deck takes phase, vint and vring from the last row of the settling
+  run's waveforms. A 30-cycle hand settling run continued with ``lock_load`` in place picked up within 0.1 ps of
+  its last error and went on along the same tail. Hand runs at tt.
+
+Held-off window stopped at the first reset
+  The held-off deck, with the pumps' gates in place of the pumps, stopped with too small a time step at the
+  detector's first reset after the start ("trouble with node ref_mid", singular matrix at ``xpfd.up_c``), with
+  and without KLU and at abstol 1 nA. The stand-ins for the pumps' first driver stages had bare outputs. With
+  1 fF on them for the drivers behind, the deck runs. Hand runs at tt.
+
+No operating point for the held-off window at ff
+  Started with the detector's nodes held at the settled loop's values, the held-off deck found no operating
+  point at ff ("Transient op failed, timestep too small", trouble with node ref_mid). It now starts from its
+  own operating point, which converges at ff, and the cycle under clear puts the detector and the lock
+  detector in order before the window. Hand run of the bench's windows on the settled state of the ff run.
+
+Applied error of the held-off window
+  With the ref and fb sources 6 ps apart the pins read -7.85 ps, because ref_pin also drives the lock
+  detector's clock gates and fb drove the detector alone. fb now carries ``lock_load``'s clock gates as well,
+  and the pins read 6.34 ps at tt. Hand runs at tt and ``signoff sim``.
+
+First integrated pulse under clear (open)
+  The sense pulses begin 19.5 ps after the rising edge of ref_pin at tt and clear falls 30.2 ps after it, so
+  the first pulses of a window start about 11 ps before clear is released and end about 35 ps after. The lock
+  detector's own window bench starts its pulses 80 ps after the edge. In the same cycle the pins read 1.17 ps
+  against 0.31 ps in the next cycle, and the detector less the pins 1.44 ps against 0.88 ps, so the clear edge
+  also disturbs the loop's first comparison. The cause was not traced. tt (``signoff sim``).
+
+Detector view at ss, attempt 1 at ``detector_view``
+  The sense taps' width difference less the pins' error reads 0.885 ps at tt, 1.199 ps at ss and 0.809 ps at
+  ff against 1 ps, steady over the window, with the pfd's 2-fin sense taps and the present lock detector on
+  them. In the held-off window, where ref and fb come from equal drivers with equal loads, the same
+  difference reads 0.310 ps at +6.34 ps (tt), -0.350 ps at -5.50 ps (ss) and 0.266 ps at +6.27 ps (ff). This suggests that most of the window's figure comes with
+  the fitted ring's fb edge, whose shape differs from that of ref_pin at the detector's inputs, rather than
+  from the taps, but no run has tested that alone. tt
+  (``signoff sim``), ss and ff (hand runs of the bench's windows on the settled states of the ss and ff runs).
+
+CPU of the lock flag's windows (open)
+  The window on the settled loop took 491.5 CPU-s and the held-off window 281.7 CPU-s at tt, 773 CPU-s
+  together against about 450 planned. In the hand runs the window took 361.4 CPU-s at ss and 389.7 CPU-s at
+  ff, and the held-off window, started from its own operating point, 195.4 CPU-s at tt and 198.4 CPU-s at ff. The window runs at the settling run's 3 ps step to keep its settle
+  point, and the lock detector nearly doubles the loop's cost a cycle (7.7 against 4.2 CPU-s). tt
+  (``signoff sim``).
+
 Loop rows of the model
 ----------------------
 
