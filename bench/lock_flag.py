@@ -322,10 +322,13 @@ PUMP_GATES = [
 ]
 
 
-def held_off_deck(env, timing, vint, offset):
+def held_off_deck(env, timing, state, offset):
     """Detector, pump gates and lock detector, fb held `offset` from ref by its own source, for one window."""
     vdd = env["vdd"]
     fb_points = timing_points(timing, timing["end"] - offset)
+    detector = {node: value for node, value in state.items()
+                if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "sense_up", "sense_dn", "ref_mid",
+                                                        "ref_pin", "fb")}
     body = [
         "* SUPPLIES",
         "vdd vdd 0 {vdd}",
@@ -334,7 +337,7 @@ def held_off_deck(env, timing, vint, offset):
         *fb_driver(),
         f"vfb fb_source 0 {pwl_text(fb_points, vdd)}",
         *clear_driver(timing["clear_edge"], vdd),
-        f"vint vint 0 {vint:.9g}",
+        f"vint vint 0 {state['vint']:.9g}",
         "",
         "* DETECTOR AND LOCK DETECTOR",
         "xpfd ref_pin fb vdd up upb dn dnb sense_up sense_dn vdd 0 pfd",
@@ -344,9 +347,10 @@ def held_off_deck(env, timing, vint, offset):
         *PUMP_GATES,
         LOCK_DETECT,
         *flag_loads(),
+        "",
+        "* START",
+        *initial_lines(detector),
     ]
-    # The deck starts from its own operating point. Held at the settled loop's
-    # detector nodes, the operating point at ff found no solution.
     return lock_corner.deck(env, "held_off", body, window_control("held_off", timing["stop"]), klu=True)
 
 
@@ -400,7 +404,7 @@ def flag_windows(env, setting, fit, divider, settled_error, driver, cpu):
     timing, state = window_timing(env, driver)
     offset = math.copysign(OFFSET, settled_error)
     jobs = [("window", window_deck(env, setting, fit, divider, timing, state)),
-            ("held_off", held_off_deck(env, timing, state["vint"], offset))]
+            ("held_off", held_off_deck(env, timing, state, offset))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=lock_corner.WORKERS) as pool:
         futures = {name: pool.submit(run, env, name, text) for name, text in jobs}
         for name, future in futures.items():
