@@ -244,11 +244,13 @@ Held-off window stopped at the first reset
   and without KLU and at abstol 1 nA. The stand-ins for the pumps' first driver stages had bare outputs. With
   1 fF on them for the drivers behind, the deck runs. Hand runs at tt.
 
-No operating point for the held-off window at ff
+No operating point for the held-off window at ff (open)
   Started with the detector's nodes held at the settled loop's values, the held-off deck found no operating
-  point at ff ("Transient op failed, timestep too small", trouble with node ref_mid). It now starts from its
-  own operating point, which converges at ff, and the cycle under clear puts the detector and the lock
-  detector in order before the window. Hand run of the bench's windows on the settled state of the ff run.
+  point at ff ("Transient op failed, timestep too small", trouble with node ref_mid). Started from its own
+  operating point it converged at ff and read 0 with the pins at +6.27 ps, and at tt it read the same figures
+  as the held start (6.344 ps at the pins, 6.654 ps at the taps), but at ss gmin and source stepping then
+  failed. The deck keeps the held start, which serves tt and ss. Hand runs of the held-off deck on the settled
+  states of the tt, ss and ff runs.
 
 Applied error of the held-off window
   With the ref and fb sources 6 ps apart the pins read -7.85 ps, because ref_pin also drives the lock
@@ -274,7 +276,7 @@ Detector view at ss, attempt 1 at ``detector_view``
 CPU of the lock flag's windows (open)
   The window on the settled loop took 491.5 CPU-s and the held-off window 281.7 CPU-s at tt, 773 CPU-s
   together against about 450 planned. In the hand runs the window took 361.4 CPU-s at ss and 389.7 CPU-s at
-  ff, and the held-off window, started from its own operating point, 195.4 CPU-s at tt and 198.4 CPU-s at ff. The window runs at the settling run's 3 ps step to keep its settle
+  ff, and the held-off window 194.4 CPU-s at ss and, started from its own operating point, 198.4 CPU-s at ff. The window runs at the settling run's 3 ps step to keep its settle
   point, and the lock detector nearly doubles the loop's cost a cycle (7.7 against 4.2 CPU-s). tt
   (``signoff sim``).
 
