@@ -276,9 +276,9 @@ Detector view at ss, attempt 1 at ``detector_view``
 CPU of the lock flag's windows (open)
   The window on the settled loop took 491.5 CPU-s and the held-off window 281.7 CPU-s at tt, 773 CPU-s
   together against about 450 planned. In the hand runs the window took 361.4 CPU-s at ss and 389.7 CPU-s at
-  ff, and the held-off window 194.4 CPU-s at ss and, started from its own operating point, 198.4 CPU-s at ff. The window runs at the settling run's 3 ps step to keep its settle
-  point, and the lock detector nearly doubles the loop's cost a cycle (7.7 against 4.2 CPU-s). tt
-  (``signoff sim``).
+  ff, and the held-off window 194.4 CPU-s at ss and, started from its own operating point, 198.4 CPU-s at ff.
+  The window runs at the settling run's 3 ps step to keep its settle point, and the lock detector nearly
+  doubles the loop's cost a cycle (7.7 against 4.2 CPU-s). tt (``signoff sim``), ss and ff (hand runs).
 
 Loop rows of the model
 ----------------------
