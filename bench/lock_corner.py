@@ -13,6 +13,8 @@ import numpy as np
 import lock_flag
 import measure
 import spice_frame
+from lock_decks import (BEHAVIOURAL, N, SETTLING_STEP, WORKERS, behavioural_parameters, deck, loop_blocks,
+                        pulse_widths, rails, reference_driver)
 from closed_loop import (EDGE, FREQUENCY_TOLERANCE, MODEL_SETTLED_DRIFT, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD,
                          SETTLE_CYCLES, SETTLED_FREQUENCY, bits, build_model, check_vint, drift_per_cycle, model_step)
 from loop_model import step_time_constant
@@ -30,11 +32,8 @@ from spice_frame import (
 )
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BEHAVIOURAL = ROOT / "bench" / "ring_behavioural.sp"
-N = 16
 TARGET = N * REFERENCE_HZ
 STEP = "3p"
-WORKERS = 2
 
 # Fit runs
 FIT_SPAN = 0.025
@@ -52,8 +51,6 @@ POLE_TOLERANCE = 0.15
 DELAY_RANGE = (20e-12, 150e-12)
 
 # Settling run
-# Steps of 4 ps and more collapse at the detector's events at ff.
-SETTLING_STEP = "3p"
 FIRST_FB = 1.0e-9
 SETTLING_ERROR = 20e-12
 CAP_CYCLES = 120
@@ -110,20 +107,6 @@ def window_charges(time, current, starts, stops):
     return np.interp(stops, time, integral) - np.interp(starts, time, integral)
 
 
-def pulse_widths(time, value, level, starts, stops):
-    """Width of the one high pulse that rises inside each window [start, stop), in s."""
-    rises = measure.crossings(time, value, level, "rise")
-    falls = measure.crossings(time, value, level, "fall")
-    widths = []
-    for start, stop in zip(starts, stops):
-        inside = rises[(rises >= start) & (rises < stop)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{inside.size} rising edges between {start:.6g} and {stop:.6g} s, expected one")
-        after = falls[falls > inside[0]]
-        if after.size == 0 or after[0] >= stop:
-            raise measure.MeasureError(f"the pulse at {inside[0]:.6g} s does not fall before {stop:.6g} s")
-        widths.append(after[0] - inside[0])
-    return np.array(widths)
 
 
 def correction_sign(errors, charges, vint_change, cycles):
@@ -158,14 +141,8 @@ def quadratic_root(coefficients, target, low, high):
 
 # DECKS
 
-# At ff the loop's operating point came out as NaN with rshunt at 1e12. 1e10 leaks
-# 33 pA from vint, about 0.01 ps of static error against the integral pump.
-def deck(env, title, body, control, klu=False):
-    return spice_frame.deck(env, title, body, control, klu=klu, bench="lock_corner", includes=[BEHAVIOURAL])
 
 
-def rails(bits_list):
-    return " ".join("vdd" if bit else "0" for bit in bits_list)
 
 
 def tap_loads(prescaler):
@@ -212,15 +189,6 @@ def fit_deck(env, name, setting, vint, behavioural, inject=False):
     return deck(env, name, body, control)
 
 
-def reference_driver():
-    return [
-        "* REFERENCE DRIVER",
-        "vdd_drive vdd_drive 0 {vdd}",
-        "Nmp_ref_a ref_mid ref_source vdd_drive vdd_drive pmos_lvt l=20n nfin=2",
-        "Nmn_ref_a ref_mid ref_source 0 0 nmos_lvt l=20n nfin=2",
-        "Nmp_ref_b ref_pin ref_mid vdd_drive vdd_drive pmos_lvt l=20n nfin=4",
-        "Nmn_ref_b ref_pin ref_mid 0 0 nmos_lvt l=20n nfin=4",
-    ]
 
 
 def reference_source(edges):
@@ -235,18 +203,6 @@ def reference_source(edges):
     return f"vref ref_source 0 pwl({text})"
 
 
-def loop_blocks(setting, en):
-    """Detector, pumps and bias as in the top, with the lock detector's input load."""
-    code_prop = rails(bits(setting["prop"], 4))
-    code_int = rails(bits(setting["int"], 4))
-    return [
-        "* DETECTOR, PUMPS AND BIAS",
-        f"xpfd ref_pin fb {en} up upb dn dnb sense_up sense_dn vdd 0 pfd",
-        f"xpump_prop up upb dn dnb nbias pbias vtail {code_prop} vdd vring vdd 0 pump_prop",
-        f"xpump_int up upb dn dnb nbias pbias {code_int} 0 vmid vint vdd 0 pump_int",
-        "xbias vint 0 vtail nbias pbias vmid vdd 0 bias",
-        "xlock sense_up sense_dn vint ref_pin vdd 0 lock_load",
-    ]
 
 
 def settling_control(env, first, stop):
@@ -539,10 +495,6 @@ def vring_pole(table, rises):
     return step_time_constant(middle[keep], means[keep], INJECT_TIME)
 
 
-def behavioural_parameters(fit, divider):
-    lines = [".param " + " ".join(f"{name}={value:.9g}" for name, value in fit.items())]
-    lines += [f".param div_n={N} div_edge={divider['edge']:.6g} div_delay={divider['delay']:.6g}"]
-    return lines
 
 
 def lock_setting(env):

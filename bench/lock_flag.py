@@ -5,10 +5,10 @@ import re
 
 import numpy as np
 
-import lock_corner
+import lock_decks
 import measure
 from closed_loop import EDGE, REFERENCE_PERIOD
-from loop_model import BenchError, run, spice_number
+from spice_frame import BenchError, run, spice_number
 
 # WINDOW
 # The logic holds clear for the first reference cycle of a window, drops it 30 ps
@@ -164,8 +164,8 @@ def tap_errors(time, sense_up, sense_dn, level, reference, period):
     """
     reference = measure._edge_list("reference edges", reference)
     starts, stops = reference - period / 2, reference + period / 2
-    up = lock_corner.pulse_widths(time, sense_up, level, starts, stops)
-    dn = lock_corner.pulse_widths(time, sense_dn, level, starts, stops)
+    up = lock_decks.pulse_widths(time, sense_up, level, starts, stops)
+    dn = lock_decks.pulse_widths(time, sense_dn, level, starts, stops)
     return up - dn
 
 
@@ -260,13 +260,13 @@ SIGNALS = "v(ref_pin) v(fb) v(sense_up) v(sense_dn) v(clear) v(inside)"
 
 
 def window_control(name, stop):
-    return [f"save {SIGNALS}", f"tran 1p {stop:.9e} 0 {lock_corner.SETTLING_STEP}", f"wrdata {name}.txt {SIGNALS}"]
+    return [f"save {SIGNALS}", f"tran 1p {stop:.9e} 0 {lock_decks.SETTLING_STEP}", f"wrdata {name}.txt {SIGNALS}"]
 
 
 def window_deck(env, setting, fit, divider, timing, state):
     """The settled loop with the lock detector in place of its input load, for one window."""
     vdd = env["vdd"]
-    blocks = lock_corner.loop_blocks(setting, "vdd")
+    blocks = lock_decks.loop_blocks(setting, "vdd")
     loads = [index for index, line in enumerate(blocks) if line.split()[-1:] == ["lock_load"]]
     if len(loads) != 1:
         raise Failure(f"the loop's blocks hold {len(loads)} lock detector loads, expected one")
@@ -276,7 +276,7 @@ def window_deck(env, setting, fit, divider, timing, state):
     body = [
         "* SUPPLIES",
         "vdd vdd 0 {vdd}",
-        *lock_corner.reference_driver(),
+        *lock_decks.reference_driver(),
         f"vref ref_source 0 {pwl_text(timing_points(timing, timing['end']), vdd)}",
         *clear_driver(timing["clear_edge"], vdd),
         "",
@@ -285,16 +285,16 @@ def window_deck(env, setting, fit, divider, timing, state):
         "",
         "* RING AND DIVIDER",
         "xring vtail vring phase fb vdd 0 ring_behavioural",
-        *lock_corner.behavioural_parameters(fit, divider),
+        *lock_decks.behavioural_parameters(fit, divider),
         "",
         "* SETTLED START",
         *initial_lines(held),
     ]
-    return lock_corner.deck(env, "window", body, window_control("window", timing["stop"]), klu=True)
+    return lock_decks.deck(env, "window", body, window_control("window", timing["stop"]), klu=True)
 
 
 def fb_driver():
-    lines = [line.replace("ref_pin", "fb").replace("ref", "fb") for line in lock_corner.reference_driver()[2:]]
+    lines = [line.replace("ref_pin", "fb").replace("ref", "fb") for line in lock_decks.reference_driver()[2:]]
     return ["* FB DRIVER", *lines]
 
 
@@ -332,7 +332,7 @@ def held_off_deck(env, timing, state, offset):
     body = [
         "* SUPPLIES",
         "vdd vdd 0 {vdd}",
-        *lock_corner.reference_driver(),
+        *lock_decks.reference_driver(),
         f"vref ref_source 0 {pwl_text(timing_points(timing, timing['end']), vdd)}",
         *fb_driver(),
         f"vfb fb_source 0 {pwl_text(fb_points, vdd)}",
@@ -351,7 +351,7 @@ def held_off_deck(env, timing, state, offset):
         "* START",
         *initial_lines(detector),
     ]
-    return lock_corner.deck(env, "held_off", body, window_control("held_off", timing["stop"]), klu=True)
+    return lock_decks.deck(env, "held_off", body, window_control("held_off", timing["stop"]), klu=True)
 
 
 # RUNS
@@ -405,7 +405,7 @@ def flag_windows(env, setting, fit, divider, settled_error, driver, cpu):
     offset = math.copysign(OFFSET, settled_error)
     jobs = [("window", window_deck(env, setting, fit, divider, timing, state)),
             ("held_off", held_off_deck(env, timing, state, offset))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_corner.WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_decks.WORKERS) as pool:
         futures = {name: pool.submit(run, env, name, text) for name, text in jobs}
         for name, future in futures.items():
             cpu[name] = future.result()

@@ -5,9 +5,9 @@ import re
 
 import numpy as np
 
-import loop_model
+import spice_frame
 import measure
-from loop_model import BenchError
+from spice_frame import BenchError
 
 # WINDOW TIMING
 # clk is the reference. clear covers cycle 0, so a 64-cycle window integrates
@@ -137,7 +137,7 @@ def clock_source(schedule, vdd):
         fall = rise + period / 2
         points += [(rise - CLK_EDGE / 2, vdd), (rise + CLK_EDGE / 2, 0.0),
                    (fall - CLK_EDGE / 2, 0.0), (fall + CLK_EDGE / 2, vdd)]
-    return loop_model.pwl(points)
+    return spice_frame.pwl(points)
 
 
 def tap_input(schedule, side, vdd):
@@ -147,7 +147,7 @@ def tap_input(schedule, side, vdd):
         start = rise + PULSE_DELAY + (max(-error, 0.0) if side == "up" else max(error, 0.0))
         end = rise + PULSE_DELAY + abs(error) + COMMON_WIDTH
         points += [(start, vdd), (start + TAP_EDGE, 0.0), (end, 0.0), (end + TAP_EDGE, vdd)]
-    return loop_model.pwl(points)
+    return spice_frame.pwl(points)
 
 
 # DECKS
@@ -217,7 +217,7 @@ def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop):
     body = [
         "* CLOCK AND CLEAR",
         f"vclk clk_src 0 {clock_source(schedule, vdd)}",
-        f"vclear clear_src 0 {loop_model.pwl([(0, 0), (clear_end - 5e-12, 0), (clear_end + 5e-12, vdd)])}",
+        f"vclear clear_src 0 {spice_frame.pwl([(0, 0), (clear_end - 5e-12, 0), (clear_end + 5e-12, vdd)])}",
         "",
     ]
     cells = []
@@ -246,7 +246,7 @@ def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop):
         f"tran 1p {stop:.6e} 0 {STEP}",
         f"wrdata {title}.txt " + " ".join(vectors),
     ]
-    return loop_model.deck(env, title, cells + [""] + body, control, klu=True, bench="lock_window")
+    return spice_frame.deck(env, title, cells + [""] + body, control, klu=True, bench="lock_window")
 
 
 # READING
@@ -433,7 +433,7 @@ def nominal_vint(schedule):
     up = schedule[SHORT + 1][0]
     down = schedule[SHORT + 1 + WALK_CYCLES + SLEW_CYCLES][0]
     end = stop_time(schedule)
-    return loop_model.pwl([(0, VLOW_RAMP[0]), (up, VLOW_RAMP[0]), (down - PERIOD / 2, VLOW_RAMP[1]),
+    return spice_frame.pwl([(0, VLOW_RAMP[0]), (up, VLOW_RAMP[0]), (down - PERIOD / 2, VLOW_RAMP[1]),
                            (down - PERIOD / 2 + 20e-12, VHIGH_RAMP[0]), (down, VHIGH_RAMP[0]), (end, VHIGH_RAMP[1])])
 
 
@@ -442,7 +442,7 @@ def walk_stage(env, netlist_text, sigma_fin, seeds):
     copies = [{"tag": "nominal", "seed": None, "vint": nominal_vint(schedule)}]
     copies += [{"tag": f"seed{seed}", "seed": seed} for seed in range(seeds)]
     jobs = []
-    for index, group in enumerate(groups(copies, loop_model.WORKERS)):
+    for index, group in enumerate(groups(copies, spice_frame.WORKERS)):
         title = f"walk{index}"
         jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop_time(schedule)),
                      group))
@@ -478,7 +478,7 @@ def case_stage(env, netlist_text, sigma_fin, scale):
         errors = [0.0] + [first * scale * 1e-12] * half + [second * scale * 1e-12] * half + [0.0] * tail
         copy = {"tag": tag, "seed": None, "errors": errors}
         if tag == "zero_mean":
-            copy["pd"] = loop_model.pwl([(0, 0), (sample_time + 100e-12, 0), (sample_time + 110e-12, vdd)])
+            copy["pd"] = spice_frame.pwl([(0, 0), (sample_time + 100e-12, 0), (sample_time + 110e-12, vdd)])
         copies.append(copy)
     end = stop_time(schedule) + 1e-9
     return schedule, ("cases", window_deck(env, "cases", copies, netlist_text, sigma_fin, schedule, end), copies)
@@ -536,9 +536,9 @@ def main():
     arguments = parser.parse_args()
     if arguments.seeds < 2:
         raise BenchError("--seeds must be 2 or more")
-    env = loop_model.environment()
+    env = spice_frame.environment()
     netlist_text = pathlib.Path(env["netlist"]).read_text()
-    params = loop_model.header_params(pathlib.Path(env["header"]).read_text())
+    params = spice_frame.header_params(pathlib.Path(env["header"]).read_text())
     if "vt_sigma_fin" not in params:
         raise BenchError("the header sets no vt_sigma_fin")
     sigma_fin = params["vt_sigma_fin"]
@@ -546,7 +546,7 @@ def main():
     cpu = {}
 
     schedule, jobs = walk_stage(env, netlist_text, sigma_fin, arguments.seeds)
-    loop_model.run_all(env, [(title, text) for title, text, _ in jobs], cpu)
+    spice_frame.run_all(env, [(title, text) for title, text, _ in jobs], cpu)
     runs = {}
     for title, _, group in jobs:
         table = read_run(env["folder"] / f"{title}.txt")
@@ -570,7 +570,7 @@ def main():
     short_gain = window_signal(fit, 0.0, 1.0, count=SHORT) - window_signal(fit, 0.0, 0.0, count=SHORT)
     scale = runs["nominal"]["gain_mv_ps"] / short_gain
     case_schedule, (title, text, _) = case_stage(env, netlist_text, sigma_fin, scale)
-    loop_model.run_all(env, [(title, text)], cpu)
+    spice_frame.run_all(env, [(title, text)], cpu)
     figures.update(read_cases(read_run(env["folder"] / f"{title}.txt"), case_schedule, vdd))
     figures["lock_detect_power_mw"] = 1e3 * figures_power
     figures.update(flags)
@@ -582,9 +582,9 @@ def main():
             handle.write(f"{tag} {run['pos']:.4f} {run['neg']:.4f} {run['gain_mv_ps']:.4f} {run['reference_mv']:.3f} "
                          f"{run['level_pos_mv']:.3f} {run['level_neg_mv']:.3f} {run['bracket_ps']:.4f} "
                          f"{run['residual_mv']:.4f} {run['leak_pct']:.3f}\n")
-    loop_model.print_figures(figures)
+    spice_frame.print_figures(figures)
     print(f"lock_window_cpu_s = {sum(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":
-    loop_model.run_main(main, "lock_window")
+    spice_frame.run_main(main, "lock_window")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import lock_window
-from loop_model import BenchError
+from spice_frame import BenchError
 from measure import MeasureError
 
 VDD = 0.7
