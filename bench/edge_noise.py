@@ -163,12 +163,14 @@ def detector_path(vdd):
     sources = [f"vref_src ref_src 0 {pulse}", f"vfb_src fb_src 0 {pulse}"]
     ports = "ref_src fb_src vdd 0"
     # up and dn rise apart until the reset, so a run kicks one node on each
-    # side. Taken are the flop output and the two nodes of the pass gate on
-    # each side, which peaked at 24 to 43 ps/fC at tt. The drivers (up_c,
-    # up, dn_c, dn) stayed under 10 ps/fC.
+    # side. The flop output and the two nodes of the pass gate on each side
+    # peaked at 24 to 43 ps/fC at tt, and the input buffer's output is taken with
+    # them. The drivers (up_c, up, dn_c, dn) stayed under 10 ps/fC.
     kicked = {
-        "xpfd.qn_ref": ("up", "fall"), "sense_up": ("up", "rise"), "xpfd.up_b": ("up", "rise"),
-        "xpfd.qn_fb": ("dn", "fall"), "sense_dn": ("dn", "rise"), "xpfd.dn_b": ("dn", "rise"),
+        "xpfd.ref_in": ("up", "rise"), "xpfd.qn_ref": ("up", "fall"), "sense_up": ("up", "rise"),
+        "xpfd.up_b": ("up", "rise"),
+        "xpfd.fb_in": ("dn", "rise"), "xpfd.qn_fb": ("dn", "fall"), "sense_dn": ("dn", "rise"),
+        "xpfd.dn_b": ("dn", "rise"),
     }
     return Path("detector", {"up": ("up", "rise"), "dn": ("dn", "rise")}, kicked, subckt, sources, ports,
                 settle=2 * period, span=0.8 * period)

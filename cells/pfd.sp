@@ -1,5 +1,19 @@
 .subckt pfd ref fb en up upb dn dnb sense_up sense_dn vdd vss
 
+* INPUT BUFFERS
+* Two balanced inverters regenerate each input, so both set stages see the same
+* edge and the detector decides near the half-supply crossings at the pins. With
+* the set stages on the pins, a slower fb edge read 0.8 to 1.2 ps later at the
+* detector than at the pins, because their nmos trip well below half supply.
+Nref_buffer1_n ref_b ref vss vss nmos_lvt l=20n nfin=2 $ 4 fins of load on each pin
+Nref_buffer1_p ref_b ref vdd vdd pmos_lvt l=20n nfin=2
+Nref_buffer2_n ref_in ref_b vss vss nmos_lvt l=20n nfin=2
+Nref_buffer2_p ref_in ref_b vdd vdd pmos_lvt l=20n nfin=2
+Nfb_buffer1_n fb_b fb vss vss nmos_lvt l=20n nfin=2
+Nfb_buffer1_p fb_b fb vdd vdd pmos_lvt l=20n nfin=2
+Nfb_buffer2_n fb_in fb_b vss vss nmos_lvt l=20n nfin=2
+Nfb_buffer2_p fb_in fb_b vdd vdd pmos_lvt l=20n nfin=2
+
 * SET STAGES
 * Each side is a TSPC stage with its data tied high. x is armed (high) while the
 * clock is low and reset is low. The rising clock edge pulls qn low through the
@@ -7,21 +21,21 @@
 * the clock has fallen and x is armed once more.
 * The keeper holds qn high between edges, which also gives the idle state a
 * unique operating point with ref and fb low.
-* ref and fb each see 3 fins. The stack at 2 fins sets qn against the 1-fin
+* ref_in and fb_in each drive 3 fins. The stack at 2 fins sets qn against the 1-fin
 * keeper, and the 1-fin reset devices add to the reset delay.
 Nref_arm_p1 ref_top reset vdd vdd pmos_lvt l=20n nfin=1
-Nref_arm_p2 ref_x ref ref_top vdd pmos_lvt l=20n nfin=1
+Nref_arm_p2 ref_x ref_in ref_top vdd pmos_lvt l=20n nfin=1
 Nref_arm_n ref_x reset vss vss nmos_lvt l=20n nfin=1
 Nref_set_p qn_ref ref_x vdd vdd pmos_lvt l=20n nfin=1
-Nref_set_n1 qn_ref ref ref_mid vss nmos_lvt l=20n nfin=2
+Nref_set_n1 qn_ref ref_in ref_mid vss nmos_lvt l=20n nfin=2
 Nref_set_n2 ref_mid ref_x vss vss nmos_lvt l=20n nfin=2
 Nref_keep qn_ref sense_up vdd vdd pmos_lvt l=20n nfin=1
 
 Nfb_arm_p1 fb_top reset vdd vdd pmos_lvt l=20n nfin=1
-Nfb_arm_p2 fb_x fb fb_top vdd pmos_lvt l=20n nfin=1
+Nfb_arm_p2 fb_x fb_in fb_top vdd pmos_lvt l=20n nfin=1
 Nfb_arm_n fb_x reset vss vss nmos_lvt l=20n nfin=1
 Nfb_set_p qn_fb fb_x vdd vdd pmos_lvt l=20n nfin=1
-Nfb_set_n1 qn_fb fb fb_mid vss nmos_lvt l=20n nfin=2
+Nfb_set_n1 qn_fb fb_in fb_mid vss nmos_lvt l=20n nfin=2
 Nfb_set_n2 fb_mid fb_x vss vss nmos_lvt l=20n nfin=2
 Nfb_keep qn_fb sense_dn vdd vdd pmos_lvt l=20n nfin=1
 
@@ -102,6 +116,10 @@ Ndnb_drive_n dnb dn_e vss vss nmos_lvt l=20n nfin=3
 Ndnb_drive_p dnb dn_e vdd vdd pmos_lvt l=20n nfin=8
 
 * WIRE LOAD
+Cw_ref_b ref_b vss {cwire}
+Cw_ref_in ref_in vss {cwire}
+Cw_fb_b fb_b vss {cwire}
+Cw_fb_in fb_in vss {cwire}
 Cw_ref_top ref_top vss {cwire}
 Cw_ref_x ref_x vss {cwire}
 Cw_ref_mid ref_mid vss {cwire}
