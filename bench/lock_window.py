@@ -11,32 +11,57 @@ from loop_model import BenchError
 
 # WINDOW TIMING
 # clk is the reference. clear covers cycle 0, so a 64-cycle window integrates
-# the pulses of cycles 1 to 63, 32 in phase 0 and 31 in phase 1, and the
-# comparators decide on the falling edge of cycle 63.
+# the pulses of cycles 1 to 63 and the comparators decide on the falling edge
+# of cycle 63.
 PERIOD = 3.2e-9
-FIRST_EDGE = 0.5e-9  # rising clk edge of cycle 0
+FIRST_EDGE = 0.3e-9  # rising clk edge of cycle 0
+FIRST_PERIOD = 1.6e-9  # cycle 0 only needs its falling edge under clear
 CLK_EDGE = 10e-12
 CLEAR_DELAY = 30e-12  # from the rising edge, as from a flop of the logic
+SETTLE = 0.3e-9  # from a falling clk edge to reading the comparators' latches and inside
 INTEGRATED = 63
 
-# SHORT WINDOW AND WALKS
-# Each copy integrates a short window of SHORT cycles (both chop phases
-# equally often) at a scaled error that leaves it inside the expected upper
-# edge. Small pulses then walk the signal up through the positive
-# comparator's decision level, one evaluation a cycle, a few large pulses take
-# it inside the lower edge, and a second walk crosses the negative
-# comparator's level. The walks give each comparator's level, and the whole
-# trajectory gives the integrator's gain, offset per pulse and leak, from
-# which the 63-pulse window is computed. Every cycle runs at the reference
-# period, because at a faster clock the comparators do not finish.
+# COMPRESSED WINDOW
+# The runs integrate SHORT pulses, two in each chop phase, with the error and
+# the common width scaled by INTEGRATED/SHORT, so the charge of every unit, the
+# common-mode drift and any loss that goes with the pulse width match a full
+# window. Charge and loss that come with each pulse edge or each chop swap are
+# counted SHORT times instead of 63.
 SHORT = 4
-WALK_CYCLES = 16
-SLEW_CYCLES = 3
-DESIGN_EDGE_PS = 3.75  # the design's nominal window, where the walks are centred
-WALK_SPAN_PS = 8.0  # mean error each walk crosses
-WEIGHT = 0.52  # design estimate of the leak's weighting of a 63-pulse window
-VLOW_RAMP = (0.20, 0.24)  # V, nominal copy's vint during the walk up
-VHIGH_RAMP = (0.41, 0.45)  # V, during the walk down
+SCALE = INTEGRATED / SHORT
+ERRORS_PS = (-5.0, 5.0)  # mean error of the nominal copy's two runs
+AGREE_PS = 0.3  # a window run this close to a computed edge may decide either way
+
+# SEEDED RUNS
+# Each seed runs one window whose first half and second half differ in error,
+# so its own gain comes from its signal trajectory. Even seeds sit just
+# outside the nominal upper edge and odd seeds outside the lower one, so their
+# decisions check the computed edges.
+SEED_HALVES_PS = (9.5, -0.5)
+
+# EDGE LOSS
+# The signal pair loses a fraction of its difference at every falling clk edge
+# (the chop swap moves the bus nodes between the pair, and the comparators
+# kick back). A full window has 62 such edges between its first pulse and its
+# decision and the compressed one SHORT - 1, so the bench reads that loss from
+# the nominal copy's signal across each edge and weights the signal of a full
+# window by it. The reference charge on the floating capacitors is not lost.
+EDGE_READ = 0.3e-9  # after the falling edge
+
+# COMPARATOR RAMPS
+# Every comparator copy sees its inputs move along the line that the window
+# runs give, one step of mean error a clk cycle at the reference period,
+# across the error where its two inputs meet.
+RAMP_HALF_PS = 1.2
+RAMP_STEP_PS = 0.16
+RAMP_CYCLES = 17
+RAMP_STEP = "10p"
+
+# VINT FLAGS
+# vint steps across the vlow threshold in the case copies and across vhigh in
+# the window runs' nominal copies. The copies interleave their steps.
+VLOW_RANGE = (0.20, 0.24)
+VHIGH_RANGE = (0.41, 0.45)
 
 # PULSES
 # The sense taps fall 80 ps after the reference edge, and both pulses end on
@@ -51,18 +76,63 @@ BASE_SEED = 20261222
 SEEDS = 10
 
 # RUN
-STEP = "4p"  # larger steps stopped on the first tap edges
+STEP = "5p"  # 8 ps stopped on a clock edge
 
 
 # CELL COPIES
 
+def subcircuits(netlist_text):
+    """Every subcircuit of a netlist by name, from .subckt to .ends."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*$", netlist_text,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        found[match.group(1).lower()] = match.group(0)
+    return found
+
+
 def cell_text(netlist_text):
-    """The lock_detect subcircuit of a netlist, from .subckt to .ends."""
-    match = re.search(r"^\.subckt\s+lock_detect\s.*?^\.ends\b[^\n]*$", netlist_text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
+    """The lock_detect subcircuit of a netlist."""
+    text = subcircuits(netlist_text).get("lock_detect")
+    if text is None:
         raise BenchError("the netlist holds no lock_detect subcircuit")
-    return match.group(0)
+    return text
+
+
+def ports(text):
+    """Port names of a subcircuit text."""
+    return text.splitlines()[0].split()[2:]
+
+
+def instances(text):
+    """(name, nets, subcircuit) of every subcircuit instance in a subcircuit text."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "Xx":
+            if len(fields) < 3:
+                raise BenchError(f"instance line {line!r} has no nets")
+            found.append((fields[0], fields[1:-1], fields[-1].lower()))
+    return found
+
+
+def comparators(netlist_text):
+    """Each comparator instance of the cell: its subcircuit text and, by port, the cell net it is wired to."""
+    library = subcircuits(netlist_text)
+    found = {}
+    for name, nets, subcircuit in instances(cell_text(netlist_text)):
+        if subcircuit not in library:
+            raise BenchError(f"instance {name} uses {subcircuit}, which the netlist does not hold")
+        text = library[subcircuit]
+        names = ports(text)
+        if len(names) != len(nets):
+            raise BenchError(f"instance {name} has {len(nets)} nets for {len(names)} ports of {subcircuit}")
+        for port in ("clk", "q", "vdd", "vss"):
+            if port not in names:
+                raise BenchError(f"{subcircuit} has no port {port}")
+        found[name] = {"subcircuit": subcircuit, "text": text, "nets": dict(zip(names, nets))}
+    if set(found) != {"Xpos", "Xneg"}:
+        raise BenchError(f"the cell's comparators are {sorted(found)}, expected Xneg and Xpos")
+    return found
 
 
 def devices(text):
@@ -81,16 +151,17 @@ def devices(text):
     return found
 
 
-def shifts(names_fins, sigma_fin, seed):
-    """delvtrand of each device of one seed, sigma_fin/sqrt(nfin), in device order."""
+def shifts(names_fins, sigma_fin, seed, stream=0):
+    """delvtrand of each device of one seed and stream, sigma_fin/sqrt(nfin), in device order."""
     if sigma_fin <= 0:
         raise BenchError(f"vt_sigma_fin is {sigma_fin}")
-    rng = np.random.default_rng([BASE_SEED, seed])
+    rng = np.random.default_rng([BASE_SEED, seed, stream])
     return {name: float(rng.normal(0.0, sigma_fin / math.sqrt(nfin))) for name, nfin in names_fins}
 
 
-def seeded_copy(text, name, delta):
-    """The subcircuit renamed, with each device's delvtrand set."""
+def seeded_copy(text, name, delta, renamed=None):
+    """The subcircuit renamed, with each device's delvtrand set and its instances pointed at renamed subcircuits."""
+    renamed = renamed or {}
     lines = []
     for line in text.splitlines():
         head, _, comment = line.partition("$")
@@ -101,8 +172,27 @@ def seeded_copy(text, name, delta):
             if fields[0] not in delta:
                 raise BenchError(f"no shift for device {fields[0]}")
             head = head.rstrip() + f" delvtrand={delta[fields[0]]:.6e} "
+        elif fields and fields[0][0] in "Xx":
+            if fields[0] not in renamed:
+                raise BenchError(f"no seeded subcircuit for instance {fields[0]}")
+            head = " ".join(fields[:-1] + [renamed[fields[0]]]) + " "
         lines.append(head + ("$" + comment if comment else ""))
     return "\n".join(lines)
+
+
+def seeded_cell(netlist_text, seed, sigma_fin):
+    """Subcircuit texts of one seed: its comparators first, then the cell, and the names of each."""
+    cell = cell_text(netlist_text)
+    found = comparators(netlist_text)
+    renamed, texts = {}, []
+    for stream, (instance, comparator) in enumerate(sorted(found.items()), start=2):
+        name = f"{comparator['subcircuit']}_seed{seed}_{instance.lower()}"
+        delta = shifts(devices(comparator["text"]), sigma_fin, seed, stream)
+        texts.append(seeded_copy(comparator["text"], name, delta))
+        renamed[instance] = name
+    name = f"lock_detect_seed{seed}"
+    texts.append(seeded_copy(cell, name, shifts(devices(cell), sigma_fin, seed), renamed))
+    return texts, name, renamed
 
 
 def tap_fins(netlist_text):
@@ -117,37 +207,53 @@ def tap_fins(netlist_text):
 # SCHEDULE
 
 def cycles(errors):
-    """(rise, period, error) of every clk cycle, cycle 0 (under clear) first."""
-    return [(FIRST_EDGE + index * PERIOD, PERIOD, error) for index, error in enumerate(errors)]
+    """(rise, period, error) of every clk cycle, cycle 0 (under clear, shorter) first."""
+    return [(FIRST_EDGE + (FIRST_PERIOD + (index - 1) * PERIOD if index else 0.0),
+             PERIOD if index else FIRST_PERIOD, error) for index, error in enumerate(errors)]
 
 
-def walk_errors():
-    """Errors per pulse of a walking copy, cycle 0 first: short window, walk up, slew, walk down."""
-    scale = INTEGRATED * WEIGHT * 1e-12
-    short = (DESIGN_EDGE_PS - WALK_SPAN_PS / 2) * scale / SHORT
-    step = WALK_SPAN_PS * scale / WALK_CYCLES
-    slew = -2 * DESIGN_EDGE_PS * scale / SLEW_CYCLES
-    return [0.0] + [short] * SHORT + [step] * WALK_CYCLES + [slew] * SLEW_CYCLES + [-step] * WALK_CYCLES
+def window_errors(mean_ps):
+    """Per-pulse errors (s) of a compressed window of one mean error, cycle 0 and the sampling cycle at zero."""
+    return [0.0] + [mean_ps * SCALE * 1e-12] * SHORT + [0.0]
 
 
-def clock_source(schedule, vdd):
-    """clk_src, which the copies' inverters turn into clk: it falls on each rising clk edge."""
-    points = [(0.0, vdd)]
+def clock_source(schedule, vdd, inverted=True):
+    """clk_src, which an inverter turns into clk: it falls on each rising clk edge (or rises, not inverted)."""
+    high, low = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, high)]
     for rise, period, _ in schedule:
         fall = rise + period / 2
-        points += [(rise - CLK_EDGE / 2, vdd), (rise + CLK_EDGE / 2, 0.0),
-                   (fall - CLK_EDGE / 2, 0.0), (fall + CLK_EDGE / 2, vdd)]
+        points += [(rise - CLK_EDGE / 2, high), (rise + CLK_EDGE / 2, low),
+                   (fall - CLK_EDGE / 2, low), (fall + CLK_EDGE / 2, high)]
     return loop_model.pwl(points)
 
 
-def tap_input(schedule, side, vdd):
+def tap_input(schedule, side, vdd, common=COMMON_WIDTH):
     """Active-low drive of one sense tap: a pulse after every rising edge."""
     points = [(0.0, vdd)]
     for rise, _, error in schedule:
         start = rise + PULSE_DELAY + (max(-error, 0.0) if side == "up" else max(error, 0.0))
-        end = rise + PULSE_DELAY + abs(error) + COMMON_WIDTH
+        end = rise + PULSE_DELAY + abs(error) + common
         points += [(start, vdd), (start + TAP_EDGE, 0.0), (end, 0.0), (end + TAP_EDGE, vdd)]
     return loop_model.pwl(points)
+
+
+def staircase(schedule, values, settle=50e-12):
+    """PWL that takes one value a cycle, stepping just after each rising clk edge."""
+    if len(values) != len(schedule):
+        raise BenchError(f"{len(values)} values for {len(schedule)} cycles")
+    points = [(0.0, values[0])]
+    for (rise, _, _), previous, value in zip(schedule[1:], values[:-1], values[1:]):
+        points += [(rise + settle, previous), (rise + settle + 10e-12, value)]
+    return loop_model.pwl(points)
+
+
+def flag_steps(span, copies, count):
+    """vint of each of several copies over count cycles, interleaved steps across span."""
+    if copies < 1 or count < 1:
+        raise BenchError(f"no flag steps for {copies} copies of {count} cycles")
+    values = np.linspace(span[0], span[1], copies * count)
+    return [[float(value) for value in values[index::copies]] for index in range(copies)]
 
 
 # DECKS
@@ -175,18 +281,18 @@ def tap_shifts(tag, seed, fins, sigma_fin):
 def copy_block(copy, cell, schedule, fins, vdd, sigma_fin):
     """One copy of the cell with its own supply, tap inverters, clock and clear drivers and loads."""
     tag = copy["tag"]
-    if "errors" in copy:
-        if len(copy["errors"]) != len(schedule):
-            raise BenchError(f"copy {tag} has {len(copy['errors'])} errors for {len(schedule)} cycles")
-        schedule = [(rise, period, error) for (rise, period, _), error in zip(schedule, copy["errors"])]
+    if len(copy["errors"]) != len(schedule):
+        raise BenchError(f"copy {tag} has {len(copy['errors'])} errors for {len(schedule)} cycles")
+    own = [(rise, period, error) for (rise, period, _), error in zip(schedule, copy["errors"])]
     supply = f"vdd_{tag}"
     two = {"n": 2, "p": 2}
     delta = tap_shifts(tag, copy["seed"], fins, sigma_fin)
+    common = COMMON_WIDTH * copy.get("width_scale", SCALE)
     lines = [
         f"* COPY {tag}",
         f"vdd_{tag} {supply} 0 {vdd}",
-        f"vqn_up_{tag} qn_up_{tag} 0 {tap_input(schedule, 'up', vdd)}",
-        f"vqn_dn_{tag} qn_dn_{tag} 0 {tap_input(schedule, 'dn', vdd)}",
+        f"vqn_up_{tag} qn_up_{tag} 0 {tap_input(own, 'up', vdd, common)}",
+        f"vqn_dn_{tag} qn_dn_{tag} 0 {tap_input(own, 'dn', vdd, common)}",
         f"vvint_{tag} vint_{tag} 0 {copy.get('vint', '0.33')}",
         f"vpd_{tag} pd_{tag} 0 {copy.get('pd', '0')}",
     ]
@@ -204,14 +310,9 @@ def copy_block(copy, cell, schedule, fins, vdd, sigma_fin):
     return lines
 
 
-NODES = ("sig_p", "sig_n", "ref_p", "ref_n", "pos_q", "neg_q")
-
-
-def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop):
+def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop, nets):
     """One transient of several copies on one clock and clear, each with its own taps and supply."""
     vdd = env["vdd"]
-    text = cell_text(netlist_text)
-    names_fins = devices(text)
     fins = tap_fins(netlist_text)
     clear_end = schedule[1][0] + CLEAR_DELAY
     body = [
@@ -225,8 +326,8 @@ def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop):
         if copy["seed"] is None:
             name = "lock_detect"
         else:
-            name = f"lock_detect_seed{copy['seed']}"
-            cells.append(seeded_copy(text, name, shifts(names_fins, sigma_fin, copy["seed"])))
+            texts, name, _ = seeded_cell(netlist_text, copy["seed"], sigma_fin)
+            cells += texts
         body += copy_block(copy, name, schedule, fins, vdd, sigma_fin) + [""]
     # Every latch starts on a defined side, because the operating point of a
     # latch in hold can settle on its metastable solution.
@@ -240,10 +341,66 @@ def window_deck(env, title, copies, netlist_text, sigma_fin, schedule, stop):
     vectors = []
     for copy in copies:
         tag = copy["tag"]
-        vectors += [f"v(x{tag}.{node})" for node in NODES]
+        vectors += [f"v(x{tag}.{node})" for node in nets]
         vectors += [f"v(inside_{tag})", f"v(vlow_{tag})", f"v(vhigh_{tag})", f"v(vint_{tag})", f"i(vdd_{tag})"]
     control = [
         f"tran 1p {stop:.6e} 0 {STEP}",
+        f"wrdata {title}.txt " + " ".join(vectors),
+    ]
+    return loop_model.deck(env, title, cells + [""] + body, control, klu=True, bench="lock_window")
+
+
+def ramp_deck(env, title, ramps, netlist_text, sigma_fin, schedule):
+    """Copies of each comparator, seeded as in their cells, whose inputs walk along their window lines."""
+    vdd = env["vdd"]
+    found = comparators(netlist_text)
+    two = {"n": 2, "p": 2}
+    body = [
+        "* CLOCK",
+        f"vclk clkw_src 0 {clock_source(schedule, vdd, inverted=False)}",
+        f"vdd_ramp vdd_ramp 0 {vdd}",
+        "",
+    ]
+    cells, vectors = [], []
+    seeded = {}
+    for ramp in ramps:
+        instance, seed, tag = ramp["instance"], ramp["seed"], ramp["tag"]
+        if seed is None:
+            name = found[instance]["subcircuit"]
+        else:
+            if seed not in seeded:
+                texts, _, renamed = seeded_cell(netlist_text, seed, sigma_fin)
+                cells += texts[:-1]
+                seeded[seed] = renamed
+            name = seeded[seed][instance]
+        names = ports(found[instance]["text"])
+        wiring = []
+        body.append(f"* RAMP {tag}")
+        for port in names:
+            if port == "clk":
+                body += inverter(f"clk_{tag}", "clkw_src", f"clk_{tag}", "vdd_ramp", two)
+                wiring.append(f"clk_{tag}")
+            elif port == "q":
+                body += inverter(f"load_{tag}", f"q_{tag}", f"load_{tag}", "vdd_ramp", {"n": 2, "p": 1})
+                body.append(f"Cload_{tag} load_{tag} 0 1f")
+                wiring.append(f"q_{tag}")
+            elif port == "vdd":
+                wiring.append("vdd_ramp")
+            elif port == "vss":
+                wiring.append("0")
+            else:
+                offset, slope = ramp["lines"][port]
+                levels = [offset + slope * value for value in ramp["errors"]]
+                body.append(f"v{port}_{tag} {port}_{tag} 0 {staircase(schedule, levels)}")
+                wiring.append(f"{port}_{tag}")
+        body.append(f"x{tag} {' '.join(wiring)} {name}")
+        body.append(f".ic v(q_{tag})={vdd if ramp['start_high'] else 0}")
+        body.append("")
+        vectors.append(f"v(q_{tag})")
+    body.append(".options abstol=1e-9")
+    stop = schedule[-1][0] + PERIOD
+    control = [
+        f"tran 1p {stop:.6e} 0 {RAMP_STEP}",
         f"wrdata {title}.txt " + " ".join(vectors),
     ]
     return loop_model.deck(env, title, cells + [""] + body, control, klu=True, bench="lock_window")
@@ -278,65 +435,139 @@ def sample(time, values, at):
     return float(np.interp(at, time, values))
 
 
-def trace(table, tag, schedule, vdd):
-    """Per cycle of one copy: signal and reference differences (mV) before each
-    evaluation, both comparators' decisions after it, and the signal at release."""
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"the run holds no {name}")
+    return table[name]
+
+
+def window_reading(table, tag, schedule, vdd, nets):
+    """One copy's window run: each comparator net before the last evaluation, the signal difference
+    before every evaluation and at release, both comparator decisions and inside at the sample."""
     time = table["time"]
-
-    def column(name):
-        if name not in table:
-            raise BenchError(f"the run holds no {name}")
-        return table[name]
-
-    sig = column(f"v(x{tag}.sig_p)") - column(f"v(x{tag}.sig_n)")
-    ref = column(f"v(x{tag}.ref_p)") - column(f"v(x{tag}.ref_n)")
-    result = {"signal": [], "reference": [], "pos": [], "neg": [], "error": []}
-    for rise, period, error in schedule[1:]:
-        fall = rise + period / 2
-        result["signal"].append(1e3 * sample(time, sig, fall - 5e-12))
-        result["reference"].append(1e3 * sample(time, ref, fall - 5e-12))
-        result["pos"].append(sample(time, column(f"v(x{tag}.pos_q)"), fall + 0.45 * period) > vdd / 2)
-        result["neg"].append(sample(time, column(f"v(x{tag}.neg_q)"), fall + 0.45 * period) > vdd / 2)
-        result["error"].append(error * 1e12)
-    release = schedule[1][0] + PULSE_DELAY - 10e-12
-    result["start"] = 1e3 * sample(time, sig, release)
-    result["decision_time"] = [rise + period / 2 for rise, period, _ in schedule[1:]]
-    return {name: (np.array(value) if isinstance(value, list) else value) for name, value in result.items()}
+    decision = decision_time(schedule)
+    reading = {"nets": {net: sample(time, column(table, f"v(x{tag}.{net})"), decision - 5e-12) for net in nets}}
+    signal = column(table, f"v(x{tag}.sig_p)") - column(table, f"v(x{tag}.sig_n)")
+    reading["signal"] = np.array([1e3 * sample(time, signal, rise + period / 2 - 5e-12)
+                                  for rise, period, _ in schedule[1:SHORT + 1]])
+    reading["after"] = np.array([1e3 * sample(time, signal, rise + period / 2 + EDGE_READ)
+                                 for rise, period, _ in schedule[1:SHORT]])
+    reading["start"] = 1e3 * sample(time, signal, schedule[1][0] + PULSE_DELAY - 10e-12)
+    for node in ("pos_q", "neg_q"):
+        reading[node] = sample(time, column(table, f"v(x{tag}.{node})"), decision + SETTLE) > vdd / 2
+    reading["inside"] = sample(time, column(table, f"v(inside_{tag})"), decision + SETTLE) > vdd / 2
+    return reading
 
 
-# INTEGRATOR MODEL
+def line_through(errors, values):
+    """(offset, slope) of the straight line through two (error, value) points."""
+    errors = measure._series("errors", errors)
+    values = measure._series("values", values)
+    if errors.size != 2 or values.size != 2:
+        raise BenchError("a line takes exactly two points")
+    if errors[0] == errors[1]:
+        raise BenchError("a line needs two distinct errors")
+    slope = (values[1] - values[0]) / (errors[1] - errors[0])
+    return float(values[0] - slope * errors[0]), float(slope)
 
-def fit_integrator(start, signal, errors):
-    """Least-squares fit of the signal difference cycle by cycle, every cycle one reference period:
-    S[j] - S[j-1] = -leak*S[j-1] + gain[phase]*error[j] + offset[phase],
-    with the phase alternating from 0 on the first pulse. Units: mV and ps."""
+
+def fit_gain(start, signal, errors, leak):
+    """Gain and offsets of one trajectory at a known leak:
+    S[j] - S[j-1] = -leak*S[j-1] + gain*error[j] + offset[phase]. Units: mV and ps."""
     signal = measure._series("signal", signal)
     errors = measure._series("errors", errors)
     start = measure._scalar("start", start)
+    leak = measure._scalar("leak", leak)
     if signal.size != errors.size:
         raise BenchError("signal and errors differ in length")
-    if signal.size < 8:
-        raise BenchError(f"need at least 8 cycles to fit, got {signal.size}")
     previous = np.concatenate([[start], signal[:-1]])
     phase = np.arange(signal.size) % 2
-    columns = [-previous, errors * (phase == 0), errors * (phase == 1),
-               (phase == 0).astype(float), (phase == 1).astype(float)]
-    matrix = np.column_stack(columns)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise BenchError("the trajectory cannot separate leak, gain and offset (too few distinct errors)")
-    solution, *_ = np.linalg.lstsq(matrix, signal - previous, rcond=None)
-    residual = signal - previous - matrix @ solution
-    return {"leak": solution[0], "gain": solution[1:3], "offset": solution[3:5],
+    matrix = np.column_stack([errors, (phase == 0).astype(float), (phase == 1).astype(float)])
+    if signal.size < 4 or np.linalg.matrix_rank(matrix) < 3:
+        raise BenchError("the trajectory cannot separate gain and offsets (too few cycles or distinct errors)")
+    target = signal - previous + leak * previous
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    return {"gain": float(solution[0]), "offset": solution[1:3],
             "residual_mv": float(np.sqrt(np.mean(residual ** 2)))}
 
 
-def window_signal(fit, start, error_ps, count=INTEGRATED):
-    """Signal difference (mV) after count pulses of one error, phase 0 first."""
-    value = start
-    for pulse in range(count):
-        phase = pulse % 2
-        value = (1.0 - fit["leak"]) * value + fit["gain"][phase] * error_ps + fit["offset"][phase]
-    return value
+def equivalent_error(errors, leak):
+    """Constant error that ends a window of per-pulse errors at the same signal, given the leak a cycle."""
+    errors = measure._series("errors", errors)
+    leak = measure._scalar("leak", leak)
+    weights = (1 - leak) ** np.arange(errors.size - 1, -1, -1)
+    return float(np.sum(weights * errors) / np.sum(weights))
+
+
+def seed_lines(nominal_lines, values, error, ratio):
+    """(offset, slope) by port for a seed: its own values at one error, the nominal slopes times its gain ratio."""
+    lines = {}
+    for port, (_, slope) in nominal_lines.items():
+        if port not in values:
+            raise BenchError(f"no value for port {port}")
+        lines[port] = (values[port] - ratio * slope * error, ratio * slope)
+    return lines
+
+
+def edge_loss(before, after):
+    """Fraction of the signal lost across a falling edge, least squares over (before, after) pairs."""
+    before = measure._series("before", before)
+    after = measure._series("after", after)
+    if before.size != after.size or before.size == 0:
+        raise BenchError("the signal before and after the edges differ in count or are empty")
+    power = float(np.sum(before ** 2))
+    if power == 0:
+        raise BenchError("no signal to read an edge loss from")
+    return 1.0 - float(np.sum(before * after)) / power
+
+
+def loss_weight(loss, pulses):
+    """Mean weight at the decision of pulses 1 to pulses, where pulse j crosses pulses - j lossy edges."""
+    loss = measure._scalar("loss", loss)
+    if pulses < 1:
+        raise BenchError(f"a window needs a pulse, got {pulses}")
+    if not -1 < loss < 1:
+        raise BenchError(f"an edge loss of {loss}")
+    return float(np.mean((1 - loss) ** np.arange(pulses)))
+
+
+def full_edge(compressed, signal_line, factor):
+    """Error (ps) at which a full window gives the comparator the signal that the compressed window gives
+    at its edge, from the seed's signal line (offset, slope) and the full window's weight against the
+    compressed one's."""
+    offset, slope = signal_line
+    if slope <= 0 or factor <= 0:
+        raise BenchError(f"a signal slope of {slope} mV/ps and a window weight of {factor}")
+    return ((offset + slope * compressed) / factor - offset) / slope
+
+
+def fit_leak(trajectories):
+    """Least-squares fit of the signal difference over several window runs, cycle by cycle:
+    S[j] - S[j-1] = -leak*S[j-1] + gain[phase]*error + offset[phase], the phase alternating from 0 on the
+    first pulse of each run. trajectories holds (start, signal, error) with the signal in mV and the error
+    of every pulse of that run."""
+    rows, targets = [], []
+    for start, signal, error in trajectories:
+        signal = measure._series("signal", signal)
+        start = measure._scalar("start", start)
+        error = measure._scalar("error", error)
+        previous = np.concatenate([[start], signal[:-1]])
+        phase = np.arange(signal.size) % 2
+        rows.append(np.column_stack([-previous, error * (phase == 0), error * (phase == 1),
+                                     (phase == 0).astype(float), (phase == 1).astype(float)]))
+        targets.append(signal - previous)
+    if not rows:
+        raise BenchError("no trajectory to fit")
+    matrix, target = np.vstack(rows), np.concatenate(targets)
+    if matrix.shape[0] < 8:
+        raise BenchError(f"need at least 8 cycles to fit, got {matrix.shape[0]}")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BenchError("the runs cannot separate leak, gain and offset (too few distinct errors)")
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    return {"leak": float(solution[0]), "gain": solution[1:3], "offset": solution[3:5],
+            "residual_mv": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 def decision_level(margins, inside, inside_below):
@@ -353,49 +584,46 @@ def decision_level(margins, inside, inside_below):
         raise BenchError("the decisions do not bracket the comparator's level")
     low, high = float(np.max(low_side)), float(np.min(high_side))
     if low >= high:
-        raise BenchError(f"the decisions disagree with any single level ({low:.3f} mV on the low side, "
-                         f"{high:.3f} mV on the high side)")
+        raise BenchError(f"the decisions disagree with any single level ({low:.3f} on the low side, "
+                         f"{high:.3f} on the high side)")
     return (low + high) / 2, high - low
 
 
-def linear_time_fit(times, values):
-    """Slope and value at the first time of a straight line through (time, value)."""
-    times = measure._series("times", times)
-    values = measure._series("values", values)
-    if times.size < 2 or times.size != values.size:
-        raise BenchError("a line needs two or more points of equal count")
-    slope, intercept = np.polyfit(times - times[0], values, 1)
-    return float(slope), float(intercept)
+def ramp_errors(center, sign):
+    """Mean error (ps) of every cycle of a comparator ramp across center, from inside the window outwards."""
+    return [center + sign * (RAMP_STEP_PS * max(index - 1, 0) - RAMP_HALF_PS) for index in range(RAMP_CYCLES)]
 
 
-def copy_edges(run):
-    """Both window edges (ps of mean error over a 64-cycle window) of one traced copy."""
-    fit = fit_integrator(run["start"], run["signal"], run["error"])
-    settled = slice(2, None)  # evaluations from the third on, after the reference period
-    level_pos, width_pos = decision_level((run["signal"] - run["reference"])[settled], run["pos"][settled], True)
-    level_neg, width_neg = decision_level((run["signal"] + run["reference"])[settled], run["neg"][settled], False)
+def crossing(lines):
+    """Error where a comparator's two input lines meet, from (offset, slope) by port inp and inn."""
+    if set(lines) != {"inp", "inn"}:
+        raise BenchError(f"a comparator with inputs {sorted(lines)}, expected inp and inn")
+    offset = lines["inp"][0] - lines["inn"][0]
+    slope = lines["inp"][1] - lines["inn"][1]
+    if slope == 0:
+        raise BenchError("the comparator's input difference does not move with the error")
+    return -offset / slope
 
-    times = np.asarray(run["decision_time"])[settled]
-    slope, first = linear_time_fit(times, run["reference"][settled])
-    reference = first + slope * (INTEGRATED - 3) * PERIOD
 
-    base = window_signal(fit, run["start"], 0.0)
-    gain = window_signal(fit, run["start"], 1.0) - base
-    if gain <= 0:
-        raise BenchError(f"the integrator's window gain is {gain:.4g} mV/ps")
-    return {
-        "pos": (level_pos + reference - base) / gain,
-        "neg": (level_neg - reference - base) / gain,
-        "gain_mv_ps": gain,
-        "reference_mv": reference,
-        "level_pos_mv": level_pos,
-        "level_neg_mv": level_neg,
-        "bracket_mv": max(width_pos, width_neg),
-        "bracket_ps": max(width_pos, width_neg) / gain,
-        "residual_mv": fit["residual_mv"],
-        "leak_pct": 100 * fit["leak"],
-        "fit": fit,
-    }
+def ramp_edge(table, tag, schedule, errors, sign, vdd):
+    """Window edge (ps) where a comparator copy's decisions turn from inside to outside."""
+    decisions = [sample(table["time"], column(table, f"v(q_{tag})"), rise + period / 2 + SETTLE) > vdd / 2
+                 for rise, period, _ in schedule]
+    level, _ = decision_level(errors[1:], decisions[1:], inside_below=sign > 0)
+    return level
+
+
+def agreement(reading, error, edges, tolerance=AGREE_PS):
+    """Messages for every decision of a window run that contradicts the computed edges by more than tolerance."""
+    problems = []
+    for node, edge, inside in (("pos_q", edges["pos"], error < edges["pos"]),
+                               ("neg_q", edges["neg"], error > edges["neg"])):
+        if abs(error - edge) > tolerance and reading[node] != inside:
+            problems.append(f"{node} is {int(reading[node])} at {error:+.2f} ps against an edge at {edge:+.3f} ps")
+    expected = reading["pos_q"] and reading["neg_q"]
+    if reading["inside"] != expected:
+        problems.append(f"inside is {int(reading['inside'])} while pos_q and neg_q give {int(expected)}")
+    return problems
 
 
 def spread(edges, sign):
@@ -412,15 +640,46 @@ def flag_threshold(levels, flags, set_below):
     return middle
 
 
+def seed_figures(edges):
+    """Figures over the seeds from each seed's (pos, neg) edges, by seed number."""
+    if len(edges) < 2:
+        raise BenchError(f"need two or more seeds, got {len(edges)}")
+    seeds = sorted(edges)
+    high = np.array([edges[seed][0] for seed in seeds])
+    low = np.array([edges[seed][1] for seed in seeds])
+    if np.any(high <= 0) or np.any(low >= 0):
+        raise BenchError("a seed's window does not hold zero error")
+    figures = {}
+    figures["lock_window_pos_ps"], figures["lock_window_pos_inner_ps"] = spread(high, 1.0)
+    figures["lock_window_neg_ps"], figures["lock_window_neg_inner_ps"] = spread(low, -1.0)
+    figures["lock_window_pos_worst_ps"] = float(np.max(high))
+    figures["lock_window_pos_worst_seed"] = float(seeds[int(np.argmax(high))])
+    figures["lock_window_pos_worst_inner_ps"] = float(np.min(high))
+    figures["lock_window_neg_worst_ps"] = float(np.min(low))
+    figures["lock_window_neg_worst_seed"] = float(seeds[int(np.argmin(low))])
+    figures["lock_window_neg_worst_inner_ps"] = float(np.max(low))
+    figures["lock_window_pos_sigma_ps"] = float(np.std(high, ddof=1))
+    figures["lock_window_neg_sigma_ps"] = float(np.std(low, ddof=1))
+    figures["seeds"] = float(len(seeds))
+    return figures
+
+
 # CASES
 
+PD_TAIL = 1.2e-9  # run after power-down, the current read over the last PD_WINDOW
+PD_WINDOW = 0.6e-9
 SQUARES = {"square_up": (12.0, -2.0), "square_down": (-12.0, 2.0)}  # ps, first half then second
 ZERO_MEAN = (6.0, -6.0)
 
 
+def decision_time(schedule):
+    """Falling clk edge of the last pulse's cycle, where the window is decided."""
+    rise, period, _ = schedule[SHORT]
+    return rise + period / 2
+
+
 def stop_time(schedule):
-    rise, period, _ = schedule[-1]
-    return rise + period + 0.1e-9
+    return decision_time(schedule) + SETTLE + 0.05e-9
 
 
 def groups(items, count):
@@ -428,64 +687,25 @@ def groups(items, count):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def nominal_vint(schedule):
-    """vint of the nominal copy: across the vlow threshold during the walk up, across vhigh during the walk down."""
-    up = schedule[SHORT + 1][0]
-    down = schedule[SHORT + 1 + WALK_CYCLES + SLEW_CYCLES][0]
-    end = stop_time(schedule)
-    return loop_model.pwl([(0, VLOW_RAMP[0]), (up, VLOW_RAMP[0]), (down - PERIOD / 2, VLOW_RAMP[1]),
-                           (down - PERIOD / 2 + 20e-12, VHIGH_RAMP[0]), (down, VHIGH_RAMP[0]), (end, VHIGH_RAMP[1])])
-
-
-def walk_stage(env, netlist_text, sigma_fin, seeds):
-    schedule = cycles(walk_errors())
-    copies = [{"tag": "nominal", "seed": None, "vint": nominal_vint(schedule)}]
-    copies += [{"tag": f"seed{seed}", "seed": seed} for seed in range(seeds)]
-    jobs = []
-    for index, group in enumerate(groups(copies, loop_model.WORKERS)):
-        title = f"walk{index}"
-        jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop_time(schedule)),
-                     group))
-    return schedule, jobs
-
-
-def flag_thresholds(table, schedule, vdd):
-    """vlow and vhigh thresholds of the nominal copy from its decisions on each walk."""
-    time = table["time"]
-    up = range(SHORT + 1, SHORT + 1 + WALK_CYCLES)
-    down = range(SHORT + 1 + WALK_CYCLES + SLEW_CYCLES, len(schedule))
-    figures = {}
-    for name, indices, set_below in (("vlow", up, True), ("vhigh", down, False)):
-        levels, flags = [], []
-        for index in indices:
-            rise, period, _ = schedule[index]
-            fall = rise + period / 2
-            levels.append(sample(time, table["v(vint_nominal)"], fall))
-            flags.append(sample(time, table[f"v({name}_nominal)"], fall + 0.45 * period) > vdd / 2)
-        figures[f"{name}_threshold_v"] = flag_threshold(levels, flags, set_below)
-    return figures
-
-
-def case_stage(env, netlist_text, sigma_fin, scale):
-    """The square cases and a zero-mean case with power-down after it, on short windows."""
+def case_copies(vdd, schedule):
+    """The square cases and a zero-mean case with power-down after its sample, as compressed windows.
+    Their vint steps across the vlow threshold."""
     half = SHORT // 2
-    tail = 1
-    schedule = cycles([0.0] * (SHORT + 1 + tail))
-    sample_time = schedule[SHORT + 1][0]
-    vdd = env["vdd"]
+    sample_time = decision_time(schedule) + SETTLE
+    names = list(SQUARES) + ["zero_mean"]
+    steps = flag_steps(VLOW_RANGE, len(names), len(schedule))
     copies = []
-    for tag, (first, second) in list(SQUARES.items()) + [("zero_mean", ZERO_MEAN)]:
-        errors = [0.0] + [first * scale * 1e-12] * half + [second * scale * 1e-12] * half + [0.0] * tail
-        copy = {"tag": tag, "seed": None, "errors": errors}
+    for (tag, (first, second)), vint in zip(list(SQUARES.items()) + [("zero_mean", ZERO_MEAN)], steps):
+        errors = [0.0] + [first * SCALE * 1e-12] * half + [second * SCALE * 1e-12] * half + [0.0]
+        copy = {"tag": tag, "seed": None, "errors": errors, "vint": staircase(schedule, vint), "steps": vint}
         if tag == "zero_mean":
-            copy["pd"] = loop_model.pwl([(0, 0), (sample_time + 100e-12, 0), (sample_time + 110e-12, vdd)])
+            copy["pd"] = loop_model.pwl([(0, 0), (sample_time + 40e-12, 0), (sample_time + 50e-12, vdd)])
         copies.append(copy)
-    end = stop_time(schedule) + 1e-9
-    return schedule, ("cases", window_deck(env, "cases", copies, netlist_text, sigma_fin, schedule, end), copies)
+    return copies
 
 
 def inside_at_sample(table, tag, schedule, vdd):
-    return sample(table["time"], table[f"v(inside_{tag})"], schedule[SHORT + 1][0] + 50e-12) > vdd / 2
+    return sample(table["time"], column(table, f"v(inside_{tag})"), decision_time(schedule) + SETTLE) > vdd / 2
 
 
 def read_cases(table, schedule, vdd):
@@ -496,38 +716,45 @@ def read_cases(table, schedule, vdd):
         raise BenchError("inside fell for the zero-mean case, so the window or the bench is broken")
     time = table["time"]
     end = time[-1]
-    figures["pd_current_ua"] = 1e6 * measure.mean_power(time, -table["i(vdd_zero_mean)"], 1.0, end - 2e-9, end)
+    figures["pd_current_ua"] = 1e6 * measure.mean_power(time, -column(table, "i(vdd_zero_mean)"), 1.0,
+                                                        end - PD_WINDOW, end)
     return figures
 
 
-def walk_figures(runs):
-    """Figures over the seeds from each copy's edges, and the nominal edges."""
-    nominal = runs["nominal"]
-    seeds = {tag: run for tag, run in runs.items() if tag != "nominal"}
-    if len(seeds) < 2:
-        raise BenchError(f"need two or more seeds, got {len(seeds)}")
-    high = np.array([run["pos"] for run in seeds.values()])
-    low = np.array([run["neg"] for run in seeds.values()])
-    if np.any(high <= 0) or np.any(low >= 0):
-        raise BenchError("a seed's window does not hold zero error")
-    figures = {}
-    figures["lock_window_pos_ps"], figures["lock_window_pos_inner_ps"] = spread(high, 1.0)
-    figures["lock_window_neg_ps"], figures["lock_window_neg_inner_ps"] = spread(low, -1.0)
-    figures["lock_window_pos_nominal_ps"] = nominal["pos"]
-    figures["lock_window_neg_nominal_ps"] = nominal["neg"]
-    figures["lock_window_pos_worst_ps"] = float(np.max(high))
-    figures["lock_window_pos_worst_inner_ps"] = float(np.min(high))
-    figures["lock_window_neg_worst_ps"] = float(np.min(low))
-    figures["lock_window_neg_worst_inner_ps"] = float(np.max(low))
-    figures["lock_window_pos_sigma_ps"] = float(np.std(high, ddof=1))
-    figures["lock_window_neg_sigma_ps"] = float(np.std(low, ddof=1))
-    figures["seeds"] = float(len(seeds))
-    figures["lock_window_gain_mv_ps"] = nominal["gain_mv_ps"]
-    figures["lock_window_reference_mv"] = nominal["reference_mv"]
-    figures["lock_window_leak_pct"] = nominal["leak_pct"]
-    figures["lock_window_bracket_ps"] = max(run["bracket_ps"] for run in runs.values())
-    figures["lock_window_fit_residual_mv"] = max(run["residual_mv"] for run in runs.values())
-    return figures
+# STAGES
+
+def copy_tag(seed, run):
+    return f"{'nom' if seed is None else f's{seed}'}_e{run}"
+
+
+def seed_errors(seed):
+    """Per-pulse errors (s) of a seed's window, cycle 0 and the sampling cycle at zero."""
+    sign = 1.0 if seed % 2 == 0 else -1.0
+    half = SHORT // 2
+    first, second = (sign * value * SCALE * 1e-12 for value in SEED_HALVES_PS)
+    return [0.0] + [first] * half + [second] * half + [0.0]
+
+
+def window_copies(seeds, schedule):
+    """The nominal copy at each error of ERRORS_PS, its vint stepping across the vhigh threshold, and every seed."""
+    steps = flag_steps(VHIGH_RANGE, len(ERRORS_PS), len(schedule))
+    copies = []
+    for run, error in enumerate(ERRORS_PS):
+        copies.append({"tag": copy_tag(None, run), "seed": None, "run": run, "errors": window_errors(error),
+                       "vint": staircase(schedule, steps[run]), "steps": steps[run]})
+    for seed in range(seeds):
+        copies.append({"tag": copy_tag(seed, 0), "seed": seed, "run": 0, "errors": seed_errors(seed)})
+    return copies
+
+
+def flag_decisions(table, tag, name, steps, schedule, vdd):
+    """(vint, flag) of one copy at every evaluation up to the window's sample."""
+    levels, decisions = [], []
+    for (rise, period, _), level in zip(schedule[:SHORT + 1], steps):
+        read = rise + period / 2 + SETTLE
+        levels.append(level)
+        decisions.append(sample(table["time"], column(table, f"v({name}_{tag})"), read) > vdd / 2)
+    return levels, decisions
 
 
 def main():
@@ -544,44 +771,120 @@ def main():
     sigma_fin = params["vt_sigma_fin"]
     vdd = env["vdd"]
     cpu = {}
+    found = comparators(netlist_text)
+    inputs = {instance: {port: net for port, net in comparator["nets"].items()
+                         if port not in ("clk", "q", "vdd", "vss")} for instance, comparator in found.items()}
+    nets = sorted({"sig_p", "sig_n", "pos_q", "neg_q"} | {net for wired in inputs.values() for net in wired.values()})
+    seeds = [None] + list(range(arguments.seeds))
 
-    schedule, jobs = walk_stage(env, netlist_text, sigma_fin, arguments.seeds)
+    # WINDOW RUNS AND CASES
+    schedule = cycles([0.0] * (SHORT + 2))
+    copies = window_copies(arguments.seeds, schedule)
+    jobs = []
+    for index, group in enumerate(groups(copies, loop_model.WORKERS)):
+        title = f"window{index}"
+        jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop_time(schedule), nets),
+                     group))
+    cases = case_copies(vdd, schedule)
+    case_stop = stop_time(schedule) + PD_TAIL
+    jobs.append(("cases", window_deck(env, "cases", cases, netlist_text, sigma_fin, schedule, case_stop, nets), cases))
     loop_model.run_all(env, [(title, text) for title, text, _ in jobs], cpu)
-    runs = {}
+
+    readings, flags = {}, {"vlow": ([], []), "vhigh": ([], [])}
     for title, _, group in jobs:
         table = read_run(env["folder"] / f"{title}.txt")
         for copy in group:
             tag = copy["tag"]
-            run = trace(table, tag, schedule, vdd)
-            both = run["pos"][SHORT - 1] and run["neg"][SHORT - 1]
-            if inside_at_sample(table, tag, schedule, vdd) != both:
-                raise BenchError(f"inside of copy {tag} disagrees with its comparators at the end of the short window")
-            runs[tag] = copy_edges(run)
-            if tag == "nominal":
-                start = schedule[1][0]
-                figures_power = measure.mean_power(table["time"], -table["i(vdd_nominal)"], vdd,
-                                                    start, schedule[SHORT + 1][0])
-                flags = flag_thresholds(table, schedule, vdd)
-    figures = walk_figures(runs)
+            if "run" in copy:
+                readings[tag] = window_reading(table, tag, schedule, vdd, nets)
+            if "steps" in copy:
+                name = "vhigh" if "run" in copy else "vlow"
+                levels, decisions = flag_decisions(table, tag, name, copy["steps"], schedule, vdd)
+                flags[name][0].extend(levels)
+                flags[name][1].extend(decisions)
+        if title == "cases":
+            figures = read_cases(table, schedule, vdd)
+        if any(copy["tag"] == copy_tag(None, 0) for copy in group):
+            first = table
+    figures["vlow_threshold_v"] = flag_threshold(*flags["vlow"], set_below=True)
+    figures["vhigh_threshold_v"] = flag_threshold(*flags["vhigh"], set_below=False)
+    tag = copy_tag(None, 0)
+    figures["lock_detect_power_mw"] = 1e3 * measure.mean_power(first["time"], -column(first, f"i(vdd_{tag})"), vdd,
+                                                               schedule[1][0], schedule[SHORT][0])
 
-    # The cases run a short window whose scaled error gives the signal that a
-    # 63-pulse window of the listed mean error gives.
-    fit = runs["nominal"]["fit"]
-    short_gain = window_signal(fit, 0.0, 1.0, count=SHORT) - window_signal(fit, 0.0, 0.0, count=SHORT)
-    scale = runs["nominal"]["gain_mv_ps"] / short_gain
-    case_schedule, (title, text, _) = case_stage(env, netlist_text, sigma_fin, scale)
-    loop_model.run_all(env, [(title, text)], cpu)
-    figures.update(read_cases(read_run(env["folder"] / f"{title}.txt"), case_schedule, vdd))
-    figures["lock_detect_power_mw"] = 1e3 * figures_power
-    figures.update(flags)
-    figures["case_scale"] = scale
+    # LINES AND RAMPS
+    # The nominal copy gives the leak and every port's slope, each seed its own
+    # gain and its ports' values at its one error.
+    nominal_runs = [readings[copy_tag(None, run)] for run in range(len(ERRORS_PS))]
+    leak = fit_leak([(reading["start"], reading["signal"], error * SCALE)
+                     for reading, error in zip(nominal_runs, ERRORS_PS)])
+    nominal_gain = float(np.mean(leak["gain"]))
+    loss = edge_loss(np.concatenate([reading["signal"][:SHORT - 1] for reading in nominal_runs]),
+                     np.concatenate([reading["after"] for reading in nominal_runs]))
+    factor = loss_weight(loss, INTEGRATED) / loss_weight(loss, SHORT)
+    nominal_signal = line_through(ERRORS_PS, [1e3 * (reading["nets"]["sig_p"] - reading["nets"]["sig_n"])
+                                              for reading in nominal_runs])
+    signal_lines = {None: nominal_signal}
+    ramp_schedule = cycles([0.0] * RAMP_CYCLES)
+    ramps, fits, run_errors = [], {None: leak}, {}
+    for seed in seeds:
+        for instance, sign in (("Xpos", 1.0), ("Xneg", -1.0)):
+            nominal_lines = {port: line_through(ERRORS_PS, [reading["nets"][net] for reading in nominal_runs])
+                             for port, net in inputs[instance].items()}
+            if seed is None:
+                lines = nominal_lines
+            else:
+                reading = readings[copy_tag(seed, 0)]
+                pulses = np.array(seed_errors(seed)[1:SHORT + 1]) * 1e12
+                fits[seed] = fit_gain(reading["start"], reading["signal"], pulses, leak["leak"])
+                run_errors[seed] = equivalent_error(pulses, leak["leak"]) / SCALE
+                values = {port: reading["nets"][net] for port, net in inputs[instance].items()}
+                ratio = fits[seed]["gain"] / nominal_gain
+                lines = seed_lines(nominal_lines, values, run_errors[seed], ratio)
+                signal = 1e3 * (reading["nets"]["sig_p"] - reading["nets"]["sig_n"])
+                signal_lines[seed] = seed_lines({"s": nominal_signal}, {"s": signal}, run_errors[seed], ratio)["s"]
+            ramps.append({"instance": instance, "seed": seed, "sign": sign, "lines": lines,
+                          "tag": f"{instance.lower()}_{'nom' if seed is None else f's{seed}'}",
+                          "errors": ramp_errors(crossing(lines), sign), "start_high": True})
+    loop_model.run_all(env, [("ramps", ramp_deck(env, "ramps", ramps, netlist_text, sigma_fin, ramp_schedule))], cpu)
+    table = read_run(env["folder"] / "ramps.txt")
+
+    edges, compressed, problems = {}, {}, []
+    for seed in seeds:
+        found_edges = {}
+        for ramp in ramps:
+            if ramp["seed"] == seed:
+                key = "pos" if ramp["instance"] == "Xpos" else "neg"
+                found_edges[key] = ramp_edge(table, ramp["tag"], ramp_schedule, ramp["errors"], ramp["sign"], vdd)
+        checks = enumerate(ERRORS_PS) if seed is None else [(0, run_errors[seed])]
+        for run, error in checks:
+            problems += [f"copy {copy_tag(seed, run)}: {text}"
+                         for text in agreement(readings[copy_tag(seed, run)], error, found_edges)]
+        edges[seed] = tuple(full_edge(found_edges[key], signal_lines[seed], factor) for key in ("pos", "neg"))
+        compressed[seed] = (found_edges["pos"], found_edges["neg"])
+    if problems:
+        raise BenchError("the cell's decisions disagree with the computed edges: " + "; ".join(problems))
+
+    nominal = edges.pop(None)
+    figures.update(seed_figures(edges))
+    figures["lock_window_pos_nominal_ps"] = nominal[0]
+    figures["lock_window_neg_nominal_ps"] = nominal[1]
+    figures["lock_window_pos_compressed_nominal_ps"] = compressed[None][0]
+    figures["lock_window_neg_compressed_nominal_ps"] = compressed[None][1]
+    figures["lock_window_edge_loss_pct"] = 100 * loss
+    figures["lock_window_full_weight"] = factor
+    figures["lock_window_gain_mv_ps"] = nominal_gain * INTEGRATED
+    figures["lock_window_gain_spread_pct"] = 100 * float(np.std([fits[seed]["gain"] for seed in edges], ddof=1)) / nominal_gain
+    figures["lock_window_compressed_leak_pct"] = 100 * leak["leak"]
+    figures["lock_window_fit_residual_mv"] = max(fit["residual_mv"] for fit in fits.values())
 
     with open(env["folder"] / "lock_window_seeds.txt", "w") as handle:
-        handle.write("copy pos_ps neg_ps gain_mv_ps reference_mv level_pos_mv level_neg_mv bracket_ps residual_mv leak_pct\n")
-        for tag, run in runs.items():
-            handle.write(f"{tag} {run['pos']:.4f} {run['neg']:.4f} {run['gain_mv_ps']:.4f} {run['reference_mv']:.3f} "
-                         f"{run['level_pos_mv']:.3f} {run['level_neg_mv']:.3f} {run['bracket_ps']:.4f} "
-                         f"{run['residual_mv']:.4f} {run['leak_pct']:.3f}\n")
+        handle.write("seed pos_ps neg_ps compressed_pos_ps compressed_neg_ps gain_mv_ps run_error_ps\n")
+        handle.write(f"nominal {nominal[0]:.4f} {nominal[1]:.4f} {compressed[None][0]:.4f} {compressed[None][1]:.4f} "
+                     f"{nominal_gain * INTEGRATED:.4f} -\n")
+        for seed, (high, low) in sorted(edges.items()):
+            handle.write(f"{seed} {high:.4f} {low:.4f} {compressed[seed][0]:.4f} {compressed[seed][1]:.4f} "
+                         f"{fits[seed]['gain'] * INTEGRATED:.4f} {run_errors[seed]:.4f}\n")
     loop_model.print_figures(figures)
     print(f"lock_window_cpu_s = {sum(cpu.values()):.1f}")
 

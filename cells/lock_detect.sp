@@ -1,3 +1,48 @@
+.subckt lock_compare inp inn clk q vdd vss
+
+* STRONGARM
+* q is high while inp was above inn at the last evaluation.
+Nn_tail t clk vss vss nmos_lvt l=20n nfin=4
+Nn_in1 x1 inp t vss nmos_slvt l=20n nfin=48   $ slvt at mid-supply, wide for a small offset
+Nn_in2 x2 inn t vss nmos_slvt l=20n nfin=48
+Nn_c1 a b x1 vss nmos_lvt l=20n nfin=2   $ 2-fin latch keeps its offset below the input pair's
+Nn_c2 b a x2 vss nmos_lvt l=20n nfin=2
+Np_c1 a b vdd vdd pmos_lvt l=20n nfin=2
+Np_c2 b a vdd vdd pmos_lvt l=20n nfin=2
+Np_r1 a clk vdd vdd pmos_lvt l=20n nfin=1
+Np_r2 b clk vdd vdd pmos_lvt l=20n nfin=1
+Np_r3 x1 clk vdd vdd pmos_lvt l=20n nfin=1
+Np_r4 x2 clk vdd vdd pmos_lvt l=20n nfin=1
+
+* OUTPUT LATCH
+* The set-reset latch loads a and b unequally, depending on its state,
+* which gave several mV of hysteresis. Inverters buffer both sides.
+Nn_ia an a vss vss nmos_lvt l=20n nfin=1
+Np_ia an a vdd vdd pmos_lvt l=20n nfin=1
+Nn_ib bn b vss vss nmos_lvt l=20n nfin=1
+Np_ib bn b vdd vdd pmos_lvt l=20n nfin=1
+Np_l1 l1m bn vdd vdd pmos_lvt l=20n nfin=1
+Np_l2 q qb l1m vdd pmos_lvt l=20n nfin=1
+Nn_l1 q bn vss vss nmos_lvt l=20n nfin=1
+Nn_l2 q qb vss vss nmos_lvt l=20n nfin=1
+Np_l3 l2m an vdd vdd pmos_lvt l=20n nfin=1
+Np_l4 qb q l2m vdd pmos_lvt l=20n nfin=1
+Nn_l3 qb an vss vss nmos_lvt l=20n nfin=1
+Nn_l4 qb q vss vss nmos_lvt l=20n nfin=1
+
+* WIRE LOADS
+Cw_t t vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_a a vss {cwire}
+Cw_b b vss {cwire}
+Cw_an an vss {cwire}
+Cw_bn bn vss {cwire}
+Cw_l1m l1m vss {cwire}
+Cw_qb qb vss {cwire}
+Cw_l2m l2m vss {cwire}
+.ends
+
 .subckt lock_detect up dn vint clk clear pd inside vlow vhigh vdd vss
 
 * INPUT INVERTERS
@@ -163,13 +208,7 @@ Np_ref_inv ref_en ref_enb vdd vdd pmos_lvt l=20n nfin=1
 * and to sig_n, sig_p in phase 1. Over a window each unit then carries up and
 * dn equally often with opposite signs, so its mismatch cancels.
 * Every node that the swap or the steering moves between the two capacitors
-* leaks a little of their difference each cycle, about 2 % at tt. The
-* reference is kept on its own pair for that reason.
-* Source and sink mismatch moves the common mode of sig_p and sig_n by tens of
-* mV over a window. cm_sense follows it through the divider, and the
-* reference pair hangs on cm_sense, so both comparator pairs see one common
-* mode. With the reference pair on ground, the comparators were more than
-* 16 mV off at tt.
+* leaks a little of their difference each cycle.
 Nn_a_sink_1 n_a_sink_s1 nbias vss vss nmos_lvt l=20n nfin=28   $ a unit, 14 times the reference unit
 Nn_a_sink_2 n_a_sink_s2 nbias n_a_sink_s1 vss nmos_lvt l=20n nfin=28
 Nn_a_sink_3 n_a_sink_s3 nbias n_a_sink_s2 vss nmos_lvt l=20n nfin=28
@@ -222,42 +261,69 @@ Nn_sig_p_reset sig_p clear vcm vss nmos_rvt l=20n nfin=1
 Np_sig_p_reset sig_p clearb vcm vdd pmos_rvt l=20n nfin=1
 Nn_sig_n_reset sig_n clear vcm vss nmos_rvt l=20n nfin=1
 Np_sig_n_reset sig_n clearb vcm vdd pmos_rvt l=20n nfin=1
-Csig_p sig_p vss {40f*cap_scale}
-Csig_n sig_n vss {40f*cap_scale}
-Csense_p sig_p cm_sense {30f*cap_scale}   $ large against the reference pair's parasitics
-Csense_n sig_n cm_sense {30f*cap_scale}
-Nn_cm_sense_reset cm_sense clear vcm vss nmos_rvt l=20n nfin=1
-Np_cm_sense_reset cm_sense clearb vcm vdd pmos_rvt l=20n nfin=1
+Csig_p sig_p vss {80f*cap_scale}   $ large against the switched nodes, for a small leak
+Csig_n sig_n vss {80f*cap_scale}
 
-* REFERENCE
-* One clk period of the reference unit charges ref_p above ref_n. The window
-* edge is where the integrated difference meets it.
-Nn_ref_sink_1 n_ref_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_2 n_ref_sink_s2 nbias n_ref_sink_s1 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_3 n_ref_sink_s3 nbias n_ref_sink_s2 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_4 n_ref_sink_s4 nbias n_ref_sink_s3 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_5 n_ref_sink_s5 nbias n_ref_sink_s4 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_6 n_ref_sink_s6 nbias n_ref_sink_s5 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_7 n_ref_sink_s7 nbias n_ref_sink_s6 vss nmos_lvt l=20n nfin=2
-Nn_ref_sink_8 ref_sink nbias n_ref_sink_s7 vss nmos_lvt l=20n nfin=2
-Nn_ref_on ref_n ref_en ref_sink vss nmos_rvt l=20n nfin=1
-Nn_ref_off ref_park ref_enb ref_sink vss nmos_lvt l=20n nfin=1
-Np_ref_source_1 p_ref_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
-Np_ref_source_2 p_ref_source_s2 pbias p_ref_source_s1 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_3 p_ref_source_s3 pbias p_ref_source_s2 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_4 p_ref_source_s4 pbias p_ref_source_s3 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_5 p_ref_source_s5 pbias p_ref_source_s4 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_6 p_ref_source_s6 pbias p_ref_source_s5 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_7 p_ref_source_s7 pbias p_ref_source_s6 vdd pmos_lvt l=20n nfin=2
-Np_ref_source_8 ref_source pbias p_ref_source_s7 vdd pmos_lvt l=20n nfin=2
-Np_ref_on ref_p ref_enb ref_source vdd pmos_rvt l=20n nfin=1
-Np_ref_off ref_park ref_en ref_source vdd pmos_lvt l=20n nfin=1
-Nn_ref_p_reset ref_p clear vcm vss nmos_rvt l=20n nfin=1
-Np_ref_p_reset ref_p clearb vcm vdd pmos_rvt l=20n nfin=1
-Nn_ref_n_reset ref_n clear vcm vss nmos_rvt l=20n nfin=1
-Np_ref_n_reset ref_n clearb vcm vdd pmos_rvt l=20n nfin=1
-Cref_p ref_p cm_sense {140f*cap_scale}   $ sets the window with the unit ratio
-Cref_n ref_n cm_sense {140f*cap_scale}
+
+* REFERENCES
+* Each comparator sees the signal pair through its own pair of floating
+* capacitors, hi over sig_p and sig_n for the upper edge, lo for the lower one.
+* One clk period of a reference unit moves hi_p below sig_p and hi_n above
+* sig_n, and lo the opposite way, so hi_p - hi_n carries the signal less the
+* reference and lo_p - lo_n the signal plus it, both at the signal pair's own
+* common mode. The two units' charges on the signal pair cancel.
+Nn_hi_sink_1 n_hi_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2   $ a fourteenth of a unit, sets the window with the capacitor ratio
+Nn_hi_sink_2 n_hi_sink_s2 nbias n_hi_sink_s1 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_3 n_hi_sink_s3 nbias n_hi_sink_s2 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_4 n_hi_sink_s4 nbias n_hi_sink_s3 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_5 n_hi_sink_s5 nbias n_hi_sink_s4 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_6 n_hi_sink_s6 nbias n_hi_sink_s5 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_7 n_hi_sink_s7 nbias n_hi_sink_s6 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_8 hi_sink nbias n_hi_sink_s7 vss nmos_lvt l=20n nfin=2
+Nn_hi_on hi_p ref_en hi_sink vss nmos_rvt l=20n nfin=1
+Nn_hi_off hi_park ref_enb hi_sink vss nmos_lvt l=20n nfin=1
+Np_hi_source_1 p_hi_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
+Np_hi_source_2 p_hi_source_s2 pbias p_hi_source_s1 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_3 p_hi_source_s3 pbias p_hi_source_s2 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_4 p_hi_source_s4 pbias p_hi_source_s3 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_5 p_hi_source_s5 pbias p_hi_source_s4 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_6 p_hi_source_s6 pbias p_hi_source_s5 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_7 p_hi_source_s7 pbias p_hi_source_s6 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_8 hi_source pbias p_hi_source_s7 vdd pmos_lvt l=20n nfin=2
+Np_hi_on hi_n ref_enb hi_source vdd pmos_rvt l=20n nfin=1
+Np_hi_off hi_park ref_en hi_source vdd pmos_lvt l=20n nfin=1
+Nn_lo_sink_1 n_lo_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_2 n_lo_sink_s2 nbias n_lo_sink_s1 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_3 n_lo_sink_s3 nbias n_lo_sink_s2 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_4 n_lo_sink_s4 nbias n_lo_sink_s3 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_5 n_lo_sink_s5 nbias n_lo_sink_s4 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_6 n_lo_sink_s6 nbias n_lo_sink_s5 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_7 n_lo_sink_s7 nbias n_lo_sink_s6 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_8 lo_sink nbias n_lo_sink_s7 vss nmos_lvt l=20n nfin=2
+Nn_lo_on lo_n ref_en lo_sink vss nmos_rvt l=20n nfin=1
+Nn_lo_off lo_park ref_enb lo_sink vss nmos_lvt l=20n nfin=1
+Np_lo_source_1 p_lo_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
+Np_lo_source_2 p_lo_source_s2 pbias p_lo_source_s1 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_3 p_lo_source_s3 pbias p_lo_source_s2 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_4 p_lo_source_s4 pbias p_lo_source_s3 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_5 p_lo_source_s5 pbias p_lo_source_s4 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_6 p_lo_source_s6 pbias p_lo_source_s5 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_7 p_lo_source_s7 pbias p_lo_source_s6 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_8 lo_source pbias p_lo_source_s7 vdd pmos_lvt l=20n nfin=2
+Np_lo_on lo_p ref_enb lo_source vdd pmos_rvt l=20n nfin=1
+Np_lo_off lo_park ref_en lo_source vdd pmos_lvt l=20n nfin=1
+Nn_hi_p_reset hi_p clear vcm vss nmos_rvt l=20n nfin=1
+Np_hi_p_reset hi_p clearb vcm vdd pmos_rvt l=20n nfin=1
+Nn_hi_n_reset hi_n clear vcm vss nmos_rvt l=20n nfin=1
+Np_hi_n_reset hi_n clearb vcm vdd pmos_rvt l=20n nfin=1
+Nn_lo_p_reset lo_p clear vcm vss nmos_rvt l=20n nfin=1
+Np_lo_p_reset lo_p clearb vcm vdd pmos_rvt l=20n nfin=1
+Nn_lo_n_reset lo_n clear vcm vss nmos_rvt l=20n nfin=1
+Np_lo_n_reset lo_n clearb vcm vdd pmos_rvt l=20n nfin=1
+Chi_p hi_p sig_p {72f*cap_scale}   $ sets the window with the unit ratio
+Chi_n hi_n sig_n {72f*cap_scale}
+Clo_p lo_p sig_p {72f*cap_scale}
+Clo_n lo_n sig_n {72f*cap_scale}
 
 * VINT REFERENCES
 * The diode runs near 13 uA, where its voltage moves least over the corners.
@@ -270,64 +336,11 @@ Rdiv_bottom ref_low vss {203k*res_scale}
 Cref_high ref_high vss {100f*cap_scale}   $ absorbs kickback
 Cref_low ref_low vss {100f*cap_scale}
 
-* POSITIVE COMPARATOR (high while sig_p - sig_n is below ref_p - ref_n)
-Nn_pos_tail pos_t clkw vss vss nmos_lvt l=20n nfin=4
-Nn_pos_in1 pos_x1 sig_n pos_t vss nmos_slvt l=20n nfin=48   $ slvt at mid-supply, wide for a small offset
-Nn_pos_in1r pos_x1 ref_p pos_t vss nmos_slvt l=20n nfin=48
-Nn_pos_in2 pos_x2 sig_p pos_t vss nmos_slvt l=20n nfin=48
-Nn_pos_in2r pos_x2 ref_n pos_t vss nmos_slvt l=20n nfin=48
-Nn_pos_c1 pos_a pos_b pos_x1 vss nmos_lvt l=20n nfin=2   $ 2-fin latch keeps its offset below the input pairs'
-Nn_pos_c2 pos_b pos_a pos_x2 vss nmos_lvt l=20n nfin=2
-Np_pos_c1 pos_a pos_b vdd vdd pmos_lvt l=20n nfin=2
-Np_pos_c2 pos_b pos_a vdd vdd pmos_lvt l=20n nfin=2
-Np_pos_r1 pos_a clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_r2 pos_b clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_r3 pos_x1 clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_r4 pos_x2 clkw vdd vdd pmos_lvt l=20n nfin=1
-* The set-reset latch loads a and b unequally, depending on its state,
-* which gave several mV of hysteresis. Inverters buffer both sides.
-Nn_pos_ia pos_an pos_a vss vss nmos_lvt l=20n nfin=1
-Np_pos_ia pos_an pos_a vdd vdd pmos_lvt l=20n nfin=1
-Nn_pos_ib pos_bn pos_b vss vss nmos_lvt l=20n nfin=1
-Np_pos_ib pos_bn pos_b vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_l1 pos_l1m pos_bn vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_l2 pos_q pos_qb pos_l1m vdd pmos_lvt l=20n nfin=1
-Nn_pos_l1 pos_q pos_bn vss vss nmos_lvt l=20n nfin=1
-Nn_pos_l2 pos_q pos_qb vss vss nmos_lvt l=20n nfin=1
-Np_pos_l3 pos_l2m pos_an vdd vdd pmos_lvt l=20n nfin=1
-Np_pos_l4 pos_qb pos_q pos_l2m vdd pmos_lvt l=20n nfin=1
-Nn_pos_l3 pos_qb pos_an vss vss nmos_lvt l=20n nfin=1
-Nn_pos_l4 pos_qb pos_q vss vss nmos_lvt l=20n nfin=1
-
-* NEGATIVE COMPARATOR (high while sig_p - sig_n is above ref_n - ref_p)
-Nn_neg_tail neg_t clkw vss vss nmos_lvt l=20n nfin=4
-Nn_neg_in1 neg_x1 sig_p neg_t vss nmos_slvt l=20n nfin=48
-Nn_neg_in1r neg_x1 ref_p neg_t vss nmos_slvt l=20n nfin=48
-Nn_neg_in2 neg_x2 sig_n neg_t vss nmos_slvt l=20n nfin=48
-Nn_neg_in2r neg_x2 ref_n neg_t vss nmos_slvt l=20n nfin=48
-Nn_neg_c1 neg_a neg_b neg_x1 vss nmos_lvt l=20n nfin=2
-Nn_neg_c2 neg_b neg_a neg_x2 vss nmos_lvt l=20n nfin=2
-Np_neg_c1 neg_a neg_b vdd vdd pmos_lvt l=20n nfin=2
-Np_neg_c2 neg_b neg_a vdd vdd pmos_lvt l=20n nfin=2
-Np_neg_r1 neg_a clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_r2 neg_b clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_r3 neg_x1 clkw vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_r4 neg_x2 clkw vdd vdd pmos_lvt l=20n nfin=1
-* The set-reset latch loads a and b unequally, depending on its state,
-* which gave several mV of hysteresis. Inverters buffer both sides.
-Nn_neg_ia neg_an neg_a vss vss nmos_lvt l=20n nfin=1
-Np_neg_ia neg_an neg_a vdd vdd pmos_lvt l=20n nfin=1
-Nn_neg_ib neg_bn neg_b vss vss nmos_lvt l=20n nfin=1
-Np_neg_ib neg_bn neg_b vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_l1 neg_l1m neg_bn vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_l2 neg_q neg_qb neg_l1m vdd pmos_lvt l=20n nfin=1
-Nn_neg_l1 neg_q neg_bn vss vss nmos_lvt l=20n nfin=1
-Nn_neg_l2 neg_q neg_qb vss vss nmos_lvt l=20n nfin=1
-Np_neg_l3 neg_l2m neg_an vdd vdd pmos_lvt l=20n nfin=1
-Np_neg_l4 neg_qb neg_q neg_l2m vdd pmos_lvt l=20n nfin=1
-Nn_neg_l3 neg_qb neg_an vss vss nmos_lvt l=20n nfin=1
-Nn_neg_l4 neg_qb neg_q vss vss nmos_lvt l=20n nfin=1
-
+* WINDOW COMPARATORS
+* pos_q is high while the signal is below the upper edge, neg_q while it is
+* above the lower one.
+Xpos hi_n hi_p clkw pos_q vdd vss lock_compare
+Xneg lo_p lo_n clkw neg_q vdd vss lock_compare
 * HIGH COMPARATOR (high while vint is above ref_high)
 Nn_high_tail high_t clkb vss vss nmos_lvt l=20n nfin=2
 Nn_high_in1 high_x1 vint high_t vss nmos_lvt l=20n nfin=2
@@ -499,51 +512,49 @@ Cw_bus_x bus_x vss {cwire}
 Cw_bus_y bus_y vss {cwire}
 Cw_sig_p sig_p vss {cwire}
 Cw_sig_n sig_n vss {cwire}
-Cw_cm_sense cm_sense vss {cwire}
-Cw_n_ref_sink_s1 n_ref_sink_s1 vss {cwire}
-Cw_n_ref_sink_s2 n_ref_sink_s2 vss {cwire}
-Cw_n_ref_sink_s3 n_ref_sink_s3 vss {cwire}
-Cw_n_ref_sink_s4 n_ref_sink_s4 vss {cwire}
-Cw_n_ref_sink_s5 n_ref_sink_s5 vss {cwire}
-Cw_n_ref_sink_s6 n_ref_sink_s6 vss {cwire}
-Cw_n_ref_sink_s7 n_ref_sink_s7 vss {cwire}
-Cw_p_ref_source_s1 p_ref_source_s1 vss {cwire}
-Cw_p_ref_source_s2 p_ref_source_s2 vss {cwire}
-Cw_p_ref_source_s3 p_ref_source_s3 vss {cwire}
-Cw_p_ref_source_s4 p_ref_source_s4 vss {cwire}
-Cw_p_ref_source_s5 p_ref_source_s5 vss {cwire}
-Cw_p_ref_source_s6 p_ref_source_s6 vss {cwire}
-Cw_p_ref_source_s7 p_ref_source_s7 vss {cwire}
-Cw_ref_sink ref_sink vss {cwire}
-Cw_ref_source ref_source vss {cwire}
-Cw_ref_park ref_park vss {cwire}
-Cw_ref_p ref_p vss {cwire}
-Cw_ref_n ref_n vss {cwire}
+Cw_n_hi_sink_s1 n_hi_sink_s1 vss {cwire}
+Cw_n_hi_sink_s2 n_hi_sink_s2 vss {cwire}
+Cw_n_hi_sink_s3 n_hi_sink_s3 vss {cwire}
+Cw_n_hi_sink_s4 n_hi_sink_s4 vss {cwire}
+Cw_n_hi_sink_s5 n_hi_sink_s5 vss {cwire}
+Cw_n_hi_sink_s6 n_hi_sink_s6 vss {cwire}
+Cw_n_hi_sink_s7 n_hi_sink_s7 vss {cwire}
+Cw_p_hi_source_s1 p_hi_source_s1 vss {cwire}
+Cw_p_hi_source_s2 p_hi_source_s2 vss {cwire}
+Cw_p_hi_source_s3 p_hi_source_s3 vss {cwire}
+Cw_p_hi_source_s4 p_hi_source_s4 vss {cwire}
+Cw_p_hi_source_s5 p_hi_source_s5 vss {cwire}
+Cw_p_hi_source_s6 p_hi_source_s6 vss {cwire}
+Cw_p_hi_source_s7 p_hi_source_s7 vss {cwire}
+Cw_hi_sink hi_sink vss {cwire}
+Cw_hi_source hi_source vss {cwire}
+Cw_hi_park hi_park vss {cwire}
+Cw_hi_p hi_p vss {cwire}
+Cw_hi_n hi_n vss {cwire}
+Cw_n_lo_sink_s1 n_lo_sink_s1 vss {cwire}
+Cw_n_lo_sink_s2 n_lo_sink_s2 vss {cwire}
+Cw_n_lo_sink_s3 n_lo_sink_s3 vss {cwire}
+Cw_n_lo_sink_s4 n_lo_sink_s4 vss {cwire}
+Cw_n_lo_sink_s5 n_lo_sink_s5 vss {cwire}
+Cw_n_lo_sink_s6 n_lo_sink_s6 vss {cwire}
+Cw_n_lo_sink_s7 n_lo_sink_s7 vss {cwire}
+Cw_p_lo_source_s1 p_lo_source_s1 vss {cwire}
+Cw_p_lo_source_s2 p_lo_source_s2 vss {cwire}
+Cw_p_lo_source_s3 p_lo_source_s3 vss {cwire}
+Cw_p_lo_source_s4 p_lo_source_s4 vss {cwire}
+Cw_p_lo_source_s5 p_lo_source_s5 vss {cwire}
+Cw_p_lo_source_s6 p_lo_source_s6 vss {cwire}
+Cw_p_lo_source_s7 p_lo_source_s7 vss {cwire}
+Cw_lo_sink lo_sink vss {cwire}
+Cw_lo_source lo_source vss {cwire}
+Cw_lo_park lo_park vss {cwire}
+Cw_lo_p lo_p vss {cwire}
+Cw_lo_n lo_n vss {cwire}
 Cw_vref_top vref_top vss {cwire}
 Cw_ref_high ref_high vss {cwire}
 Cw_ref_low ref_low vss {cwire}
-Cw_pos_t pos_t vss {cwire}
-Cw_pos_x1 pos_x1 vss {cwire}
-Cw_pos_x2 pos_x2 vss {cwire}
-Cw_pos_a pos_a vss {cwire}
-Cw_pos_b pos_b vss {cwire}
-Cw_pos_an pos_an vss {cwire}
-Cw_pos_bn pos_bn vss {cwire}
-Cw_pos_l1m pos_l1m vss {cwire}
 Cw_pos_q pos_q vss {cwire}
-Cw_pos_qb pos_qb vss {cwire}
-Cw_pos_l2m pos_l2m vss {cwire}
-Cw_neg_t neg_t vss {cwire}
-Cw_neg_x1 neg_x1 vss {cwire}
-Cw_neg_x2 neg_x2 vss {cwire}
-Cw_neg_a neg_a vss {cwire}
-Cw_neg_b neg_b vss {cwire}
-Cw_neg_an neg_an vss {cwire}
-Cw_neg_bn neg_bn vss {cwire}
-Cw_neg_l1m neg_l1m vss {cwire}
 Cw_neg_q neg_q vss {cwire}
-Cw_neg_qb neg_qb vss {cwire}
-Cw_neg_l2m neg_l2m vss {cwire}
 Cw_high_t high_t vss {cwire}
 Cw_high_x1 high_x1 vss {cwire}
 Cw_high_x2 high_x2 vss {cwire}

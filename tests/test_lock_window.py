@@ -11,9 +11,15 @@ CELL = """* cells
 .subckt other a b
 Nx a b 0 0 nmos_lvt l=20n nfin=1
 .ends
+.subckt lock_compare inp inn clk q vdd vss
+Nn_in1 x1 inp t vss nmos_slvt l=20n nfin=48
+Nn_in2 x2 inn t vss nmos_slvt l=20n nfin=48
+.ends
 .subckt lock_detect up dn vdd vss
 Nn_one x up vss vss nmos_lvt l=20n nfin=4   $ a reason
 Np_two x dn vdd vdd pmos_lvt l=20n nfin=1
+Xpos hi_n hi_p clkw pos_q vdd vss lock_compare
+Xneg lo_p lo_n clkw neg_q vdd vss lock_compare
 Cw_x x vss {cwire}
 .ends
 """
@@ -53,12 +59,38 @@ def test_shifts_scale_with_fins_and_repeat_by_seed():
 
 def test_seeded_copy_renames_and_shifts_every_device():
     text = lock_window.cell_text(CELL)
-    copy = lock_window.seeded_copy(text, "lock_detect_seed7", {"Nn_one": 0.01, "Np_two": -0.02})
+    renamed = {"Xpos": "cmp_a", "Xneg": "cmp_b"}
+    copy = lock_window.seeded_copy(text, "lock_detect_seed7", {"Nn_one": 0.01, "Np_two": -0.02}, renamed)
     assert copy.startswith(".subckt lock_detect_seed7 up dn vdd vss")
     assert "nfin=4 delvtrand=1.000000e-02 $ a reason" in copy
     assert "nfin=1 delvtrand=-2.000000e-02" in copy
+    assert "Xpos hi_n hi_p clkw pos_q vdd vss cmp_a" in copy and "neg_q vdd vss cmp_b" in copy
     with pytest.raises(BenchError):
-        lock_window.seeded_copy(text, "x", {"Nn_one": 0.01})
+        lock_window.seeded_copy(text, "x", {"Nn_one": 0.01}, renamed)
+    with pytest.raises(BenchError):
+        lock_window.seeded_copy(text, "x", {"Nn_one": 0.01, "Np_two": -0.02})
+
+
+def test_comparators_follow_their_instances():
+    found = lock_window.comparators(CELL)
+    assert found["Xpos"]["nets"] == {"inp": "hi_n", "inn": "hi_p", "clk": "clkw", "q": "pos_q",
+                                     "vdd": "vdd", "vss": "vss"}
+    assert found["Xneg"]["nets"]["inp"] == "lo_p"
+    with pytest.raises(BenchError):
+        lock_window.comparators(CELL.replace("Xneg lo_p lo_n clkw", "Xneg lo_p clkw"))
+    with pytest.raises(BenchError):
+        lock_window.comparators(CELL.replace(".subckt lock_compare", ".subckt lock_other"))
+    with pytest.raises(BenchError):
+        lock_window.comparators(CELL.replace("Xneg", "Xthird"))
+
+
+def test_seeded_cell_gives_each_comparator_its_own_shifts():
+    texts, name, renamed = lock_window.seeded_cell(CELL, 3, 0.02)
+    assert name == "lock_detect_seed3" and set(renamed) == {"Xpos", "Xneg"}
+    pos = next(text for text in texts if text.startswith(f".subckt {renamed['Xpos']}"))
+    neg = next(text for text in texts if text.startswith(f".subckt {renamed['Xneg']}"))
+    assert pos != neg.replace(renamed["Xneg"], renamed["Xpos"])
+    assert texts == lock_window.seeded_cell(CELL, 3, 0.02)[0]
 
 
 def test_tap_fins_follow_the_pfd():
@@ -85,6 +117,44 @@ def test_tap_pulses_carry_the_error_on_the_leading_side():
     assert width(dn) == pytest.approx(lock_window.COMMON_WIDTH, abs=1e-16)
 
 
+# STIMULUS TIMING
+
+def test_cycles_shorten_only_the_first():
+    schedule = lock_window.cycles([0.0, 1.0, 2.0])
+    assert schedule[0] == (lock_window.FIRST_EDGE, lock_window.FIRST_PERIOD, 0.0)
+    assert schedule[1][0] == pytest.approx(lock_window.FIRST_EDGE + lock_window.FIRST_PERIOD)
+    assert schedule[2][0] - schedule[1][0] == pytest.approx(lock_window.PERIOD)
+
+
+def test_window_and_seed_errors_scale_and_pair_the_phases():
+    errors = lock_window.window_errors(4.0)
+    assert len(errors) == lock_window.SHORT + 2 and errors[0] == 0.0 and errors[-1] == 0.0
+    assert errors[1] == pytest.approx(4e-12 * 63 / lock_window.SHORT)
+    even, odd = lock_window.seed_errors(0), lock_window.seed_errors(1)
+    half = lock_window.SHORT // 2
+    assert even[1] == pytest.approx(9.5e-12 * lock_window.SCALE) and even[half + 1] < 0
+    assert odd[1:-1] == pytest.approx([-value for value in even[1:-1]])
+    assert half % 2 == 0
+
+
+def test_staircase_steps_after_each_rise():
+    schedule = lock_window.cycles([0.0, 0.0])
+    text = lock_window.staircase(schedule, [1.0, 2.0], settle=50e-12)
+    values = [float(item) for item in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [1.0, 1.0, 2.0]
+    assert times[1] == pytest.approx(schedule[1][0] + 50e-12)
+    with pytest.raises(BenchError):
+        lock_window.staircase(schedule, [1.0])
+
+
+def test_flag_steps_interleave_across_the_span():
+    steps = lock_window.flag_steps((0.2, 0.3), 2, 3)
+    assert steps[0] == pytest.approx([0.2, 0.24, 0.28]) and steps[1] == pytest.approx([0.22, 0.26, 0.3])
+    with pytest.raises(BenchError):
+        lock_window.flag_steps((0.2, 0.3), 0, 3)
+
+
 # INTEGRATOR MODEL
 
 def trajectory(start, errors, leak, gain, offset):
@@ -96,41 +166,97 @@ def trajectory(start, errors, leak, gain, offset):
     return np.array(signal)
 
 
-ERRORS = [23.0] * 4 + [10.0] * 12 + [-90.0] * 3 + [-10.0] * 12
-
-
-def test_fit_recovers_leak_gain_and_offset():
-    signal = trajectory(0.5, ERRORS, 0.012, (0.52, 0.50), (0.8, -0.6))
-    fit = lock_window.fit_integrator(0.5, signal, ERRORS)
-    assert fit["leak"] == pytest.approx(0.012, abs=1e-9)
-    assert list(fit["gain"]) == pytest.approx([0.52, 0.50], abs=1e-9)
+def test_fit_leak_recovers_leak_gain_and_offset_over_runs():
+    runs = [(0.5, trajectory(0.5, [error] * 4, 0.03, (0.26, 0.25), (0.8, -0.6)), error) for error in (-39.0, 39.0)]
+    fit = lock_window.fit_leak(runs)
+    assert fit["leak"] == pytest.approx(0.03, abs=1e-9)
+    assert list(fit["gain"]) == pytest.approx([0.26, 0.25], abs=1e-9)
     assert list(fit["offset"]) == pytest.approx([0.8, -0.6], abs=1e-9)
     assert fit["residual_mv"] < 1e-9
 
 
-def test_fit_fails_on_too_little_or_garbled_data():
-    signal = trajectory(0.0, ERRORS, 0.01, (0.5, 0.5), (0.0, 0.0))
+def test_fit_leak_fails_on_one_error_or_garbled_data():
+    signal = trajectory(0.0, [39.0] * 4, 0.03, (0.25, 0.25), (0.0, 0.0))
     with pytest.raises(BenchError):
-        lock_window.fit_integrator(0.0, signal[:5], ERRORS[:5])
+        lock_window.fit_leak([(0.0, signal, 39.0), (0.0, signal, 39.0)])
     with pytest.raises(BenchError):
-        lock_window.fit_integrator(0.0, signal, ERRORS[:-1])
-    with pytest.raises(BenchError):
-        lock_window.fit_integrator(0.0, signal, [10.0] * len(signal))
+        lock_window.fit_leak([])
     garbled = signal.copy()
-    garbled[3] = np.nan
+    garbled[2] = np.nan
     with pytest.raises(MeasureError):
-        lock_window.fit_integrator(0.0, garbled, ERRORS)
+        lock_window.fit_leak([(0.0, garbled, 39.0), (0.0, signal, -39.0)])
 
 
-def test_window_signal_without_leak_counts_each_phase():
-    fit = {"leak": 0.0, "gain": (0.5, 0.25), "offset": (1.0, -3.0)}
-    assert lock_window.window_signal(fit, 2.0, 4.0) == pytest.approx(2 + 32 * (2 + 1) + 31 * (1 - 3))
+def test_fit_gain_at_a_known_leak():
+    errors = [75.0, 75.0, -4.0, -4.0]
+    signal = trajectory(0.2, errors, 0.03, (0.3, 0.3), (1.5, -1.2))
+    fit = lock_window.fit_gain(0.2, signal, errors, 0.03)
+    assert fit["gain"] == pytest.approx(0.3) and list(fit["offset"]) == pytest.approx([1.5, -1.2])
+    assert lock_window.fit_gain(0.2, -signal, errors, 0.03)["gain"] < 0
+    with pytest.raises(BenchError):
+        lock_window.fit_gain(0.2, signal, [75.0] * 4, 0.03)
+    with pytest.raises(BenchError):
+        lock_window.fit_gain(0.2, signal[:3], errors, 0.03)
 
 
-def test_window_signal_with_leak_is_geometric():
-    fit = {"leak": 0.01, "gain": (0.5, 0.5), "offset": (0.0, 0.0)}
-    expected = 0.5 * 2.0 * (1 - 0.99 ** 63) / 0.01
-    assert lock_window.window_signal(fit, 0.0, 2.0) == pytest.approx(expected)
+def test_equivalent_error_weights_late_pulses_more():
+    assert lock_window.equivalent_error([2.0, 2.0, 2.0], 0.05) == pytest.approx(2.0)
+    assert lock_window.equivalent_error([9.0, 1.0], 0.0) == pytest.approx(5.0)
+    assert lock_window.equivalent_error([9.0, 1.0], 0.1) == pytest.approx((0.9 * 9 + 1) / 1.9)
+    assert lock_window.equivalent_error([1.0, 9.0], 0.1) > lock_window.equivalent_error([9.0, 1.0], 0.1)
+
+
+# LINES AND EDGES
+
+def test_line_through_two_points_in_either_order():
+    assert lock_window.line_through([-5.0, 5.0], [0.1, 0.3]) == pytest.approx((0.2, 0.02))
+    assert lock_window.line_through([5.0, -5.0], [0.3, 0.1]) == pytest.approx((0.2, 0.02))
+    with pytest.raises(BenchError):
+        lock_window.line_through([5.0, 5.0], [0.1, 0.3])
+    with pytest.raises(BenchError):
+        lock_window.line_through([1.0, 2.0, 3.0], [0.1, 0.2, 0.3])
+    with pytest.raises(MeasureError):
+        lock_window.line_through([1.0, "x"], [0.1, 0.2])
+
+
+def test_seed_lines_keep_the_seed_value_and_scale_the_slope():
+    nominal = {"inp": (0.35, 0.008), "inn": (0.35, -0.008)}
+    lines = lock_window.seed_lines(nominal, {"inp": 0.40, "inn": 0.31}, 4.0, 1.1)
+    assert lines["inp"][1] == pytest.approx(0.0088) and lines["inn"][1] == pytest.approx(-0.0088)
+    assert lines["inp"][0] + 4.0 * lines["inp"][1] == pytest.approx(0.40)
+    with pytest.raises(BenchError):
+        lock_window.seed_lines(nominal, {"inp": 0.40}, 4.0, 1.0)
+
+
+def test_crossing_of_the_input_lines():
+    lines = {"inp": (0.35 + 0.06, -0.008), "inn": (0.35, 0.008)}
+    assert lock_window.crossing(lines) == pytest.approx(3.75)
+    swapped = {"inp": lines["inn"], "inn": lines["inp"]}
+    assert lock_window.crossing(swapped) == pytest.approx(3.75)
+    with pytest.raises(BenchError):
+        lock_window.crossing({"inp": (0.3, 0.01), "inn": (0.2, 0.01)})
+    with pytest.raises(BenchError):
+        lock_window.crossing({"in1": (0.3, 0.01), "inn": (0.2, 0.02)})
+
+
+def test_ramp_errors_run_outwards_across_the_center():
+    up = lock_window.ramp_errors(3.75, 1.0)
+    down = lock_window.ramp_errors(-3.75, -1.0)
+    assert up[0] == up[1] == pytest.approx(3.75 - lock_window.RAMP_HALF_PS)
+    assert np.all(np.diff(up[1:]) > 0) and np.all(np.diff(down[1:]) < 0)
+    assert up[-1] > 3.75 + lock_window.RAMP_HALF_PS * 0.8 and down[-1] < -3.75 - lock_window.RAMP_HALF_PS * 0.8
+
+
+def test_agreement_checks_both_comparators_and_inside():
+    edges = {"pos": 3.8, "neg": -3.6}
+    outside = {"pos_q": False, "neg_q": True, "inside": False}
+    assert lock_window.agreement(outside, 4.5, edges) == []
+    assert lock_window.agreement(outside, 3.0, edges) != []
+    assert lock_window.agreement(outside, 3.7, edges) == []
+    low = {"pos_q": True, "neg_q": False, "inside": False}
+    assert lock_window.agreement(low, -4.5, edges) == []
+    assert lock_window.agreement(low, 4.5, edges) != []
+    assert lock_window.agreement(dict(outside, inside=True), 4.5, edges) != []
 
 
 # DECISIONS
@@ -157,34 +283,17 @@ def test_decision_level_fails_on_a_swapped_sign_or_no_bracket():
         lock_window.decision_level([1.0, "x"], [True, False], True)
 
 
-def run_from_model(level_pos, level_neg, reference=80.0, gain=(0.5, 0.5), offset=(0.3, 0.1), leak=0.01):
-    errors = list(ERRORS)
-    signal = trajectory(0.0, errors, leak, gain, offset)
-    references = np.array([0.0] + [reference] * (len(errors) - 1))
-    return {
-        "start": 0.0, "signal": signal, "reference": references,
-        "pos": signal - references < level_pos, "neg": signal + references > level_neg,
-        "error": np.array(errors),
-        "decision_time": [1e-9 + 3.2e-9 * k for k in range(len(errors))],
-    }, errors
-
-
-def test_copy_edges_meet_the_model():
-    run, _ = run_from_model(2.0, -3.0)
-    edges = lock_window.copy_edges(run)
-    fit = {"leak": 0.01, "gain": (0.5, 0.5), "offset": (0.3, 0.1)}
-    base = lock_window.window_signal(fit, 0.0, 0.0)
-    gain = lock_window.window_signal(fit, 0.0, 1.0) - base
-    assert edges["gain_mv_ps"] == pytest.approx(gain, rel=1e-6)
-    assert edges["pos"] == pytest.approx((2.0 + 80.0 - base) / gain, abs=edges["bracket_ps"])
-    assert edges["neg"] == pytest.approx((-3.0 - 80.0 - base) / gain, abs=edges["bracket_ps"])
-    assert edges["pos"] > 0 > edges["neg"]
-
-
-def test_copy_edges_follow_a_comparator_offset_in_sign():
-    low, _ = run_from_model(-4.0, -3.0)
-    high, _ = run_from_model(4.0, -3.0)
-    assert lock_window.copy_edges(high)["pos"] > lock_window.copy_edges(low)["pos"]
+def test_ramp_edge_reads_each_cycle():
+    schedule = lock_window.cycles([0.0] * 6)
+    errors = [1.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    time = np.linspace(0, schedule[-1][0] + 3.2e-9, 4001)
+    flip = schedule[3][0] + 1.6e-9 + 0.1e-9
+    table = {"time": time, "v(q_a)": np.where(time < flip, VDD, 0.0)}
+    assert lock_window.ramp_edge(table, "a", schedule, errors, 1.0, VDD) == pytest.approx(2.5)
+    with pytest.raises(BenchError):
+        lock_window.ramp_edge(table, "a", schedule, errors, -1.0, VDD)
+    with pytest.raises(BenchError):
+        lock_window.ramp_edge(table, "b", schedule, errors, 1.0, VDD)
 
 
 # STATISTICS
@@ -199,18 +308,17 @@ def test_spread_keeps_the_sign_and_orders():
         lock_window.spread([3.0], 1.0)
 
 
-def test_walk_figures_pick_the_worst_seeds():
-    runs = {"nominal": {"pos": 3.7, "neg": -3.8, "gain_mv_ps": 20.0, "reference_mv": 75.0, "leak_pct": 1.0,
-                        "bracket_ps": 0.1, "residual_mv": 0.01}}
-    for index, (pos, neg) in enumerate([(3.5, -4.1), (4.2, -3.3)]):
-        runs[f"seed{index}"] = dict(runs["nominal"], pos=pos, neg=neg)
-    figures = lock_window.walk_figures(runs)
-    assert figures["lock_window_pos_worst_ps"] == 4.2 and figures["lock_window_pos_worst_inner_ps"] == 3.5
-    assert figures["lock_window_neg_worst_ps"] == -4.1 and figures["lock_window_neg_worst_inner_ps"] == -3.3
-    assert figures["seeds"] == 2
-    runs["seed1"] = dict(runs["seed1"], neg=0.4)
+def test_seed_figures_pick_the_worst_seeds_in_either_order():
+    for edges in ({0: (3.5, -4.1), 1: (4.2, -3.3)}, {0: (4.2, -3.3), 1: (3.5, -4.1)}):
+        figures = lock_window.seed_figures(edges)
+        assert figures["lock_window_pos_worst_ps"] == 4.2 and figures["lock_window_pos_worst_inner_ps"] == 3.5
+        assert figures["lock_window_neg_worst_ps"] == -4.1 and figures["lock_window_neg_worst_inner_ps"] == -3.3
+        assert figures["lock_window_pos_worst_seed"] == [seed for seed in edges if edges[seed][0] == 4.2][0]
+        assert figures["seeds"] == 2
     with pytest.raises(BenchError):
-        lock_window.walk_figures(runs)
+        lock_window.seed_figures({0: (3.5, -4.1), 1: (4.2, 0.4)})
+    with pytest.raises(BenchError):
+        lock_window.seed_figures({0: (3.5, -4.1)})
 
 
 # READING
@@ -221,26 +329,24 @@ def test_sample_refuses_times_outside_the_run():
         lock_window.sample([0.0, 1.0], [0.0, 2.0], 1.5)
 
 
-def test_trace_reads_before_and_after_each_evaluation():
-    schedule = lock_window.cycles([0.0, 10e-12, -10e-12])
-    time = np.linspace(0, schedule[-1][0] + 3.2e-9, 20001)
+def test_window_reading_before_and_after_the_decision():
+    schedule = lock_window.cycles([0.0] * (lock_window.SHORT + 2))
+    time = np.linspace(0, schedule[-1][0] + 1e-9, 40001)
+    decision = lock_window.decision_time(schedule)
     table = {"time": time}
     table["v(xa.sig_p)"] = 0.35 + 1e6 * time
     table["v(xa.sig_n)"] = np.full_like(time, 0.35)
-    table["v(xa.ref_p)"] = np.full_like(time, 0.40)
-    table["v(xa.ref_n)"] = np.full_like(time, 0.30)
-    second_fall = schedule[2][0] + 1.6e-9
-    table["v(xa.pos_q)"] = np.where(time < second_fall, VDD, 0.0)
+    table["v(xa.pos_q)"] = np.where(time < decision + 0.1e-9, VDD, 0.0)
     table["v(xa.neg_q)"] = np.full_like(time, VDD)
-    run = lock_window.trace(table, "a", schedule, VDD)
-    falls = np.array([schedule[k][0] + 1.6e-9 - 5e-12 for k in (1, 2)])
-    assert run["signal"] == pytest.approx(1e3 * 1e6 * falls)
-    assert run["reference"] == pytest.approx([100.0, 100.0])
-    assert list(run["pos"]) == [True, False] and list(run["neg"]) == [True, True]
-    assert list(run["error"]) == pytest.approx([10.0, -10.0])
+    table["v(inside_a)"] = table["v(xa.pos_q)"]
+    reading = lock_window.window_reading(table, "a", schedule, VDD, ["sig_p", "sig_n", "pos_q", "neg_q"])
+    assert reading["nets"]["sig_p"] == pytest.approx(0.35 + 1e6 * (decision - 5e-12), abs=1e-6)
+    assert len(reading["signal"]) == lock_window.SHORT
+    assert reading["signal"][-1] == pytest.approx(1e9 * (decision - 5e-12), rel=1e-4)
+    assert not reading["pos_q"] and reading["neg_q"] and not reading["inside"]
     del table["v(xa.neg_q)"]
     with pytest.raises(BenchError):
-        lock_window.trace(table, "a", schedule, VDD)
+        lock_window.window_reading(table, "a", schedule, VDD, ["sig_p", "sig_n", "pos_q", "neg_q"])
 
 
 def test_read_run_drops_repeated_times(tmp_path):
