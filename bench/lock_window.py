@@ -29,7 +29,6 @@ INTEGRATED = 63
 # counted SHORT times instead of 63.
 SHORT = 4
 SCALE = INTEGRATED / SHORT
-ERRORS_PS = (-5.0, 5.0)  # mean error of the nominal copy's two runs
 AGREE_PS = 0.3  # a window run this close to a computed edge may decide either way
 
 # SEEDED RUNS
@@ -55,13 +54,12 @@ EDGE_READ = 0.3e-9  # after the falling edge
 RAMP_HALF_PS = 1.2
 RAMP_STEP_PS = 0.16
 RAMP_CYCLES = 17
-RAMP_STEP = "10p"
 
 # VINT FLAGS
-# vint steps across the vlow threshold in the case copies and across vhigh in
-# the window runs' nominal copies. The copies interleave their steps.
-VLOW_RANGE = (0.20, 0.24)
-VHIGH_RANGE = (0.41, 0.45)
+# vint steps across the vlow threshold in two of the nominal copies and across
+# vhigh in the third. Two copies interleave their steps.
+VLOW_RANGE = (0.21, 0.23)
+VHIGH_RANGE = (0.42, 0.44)
 
 # PULSES
 # The sense taps fall 80 ps after the reference edge, and both pulses end on
@@ -210,11 +208,6 @@ def cycles(errors):
     """(rise, period, error) of every clk cycle, cycle 0 (under clear, shorter) first."""
     return [(FIRST_EDGE + (FIRST_PERIOD + (index - 1) * PERIOD if index else 0.0),
              PERIOD if index else FIRST_PERIOD, error) for index, error in enumerate(errors)]
-
-
-def window_errors(mean_ps):
-    """Per-pulse errors (s) of a compressed window of one mean error, cycle 0 and the sampling cycle at zero."""
-    return [0.0] + [mean_ps * SCALE * 1e-12] * SHORT + [0.0]
 
 
 def clock_source(schedule, vdd, inverted=True):
@@ -400,7 +393,7 @@ def ramp_deck(env, title, ramps, netlist_text, sigma_fin, schedule):
     body.append(".options abstol=1e-9")
     stop = schedule[-1][0] + PERIOD
     control = [
-        f"tran 1p {stop:.6e} 0 {RAMP_STEP}",
+        f"tran 1p {stop:.6e} 0 {STEP}",
         f"wrdata {title}.txt " + " ".join(vectors),
     ]
     return loop_model.deck(env, title, cells + [""] + body, control, klu=True, bench="lock_window")
@@ -545,13 +538,15 @@ def full_edge(compressed, signal_line, factor):
 def fit_leak(trajectories):
     """Least-squares fit of the signal difference over several window runs, cycle by cycle:
     S[j] - S[j-1] = -leak*S[j-1] + gain[phase]*error + offset[phase], the phase alternating from 0 on the
-    first pulse of each run. trajectories holds (start, signal, error) with the signal in mV and the error
-    of every pulse of that run."""
+    first pulse of each run. trajectories holds (start, signal, errors) with the signal in mV and the
+    error of each pulse in ps."""
     rows, targets = [], []
     for start, signal, error in trajectories:
         signal = measure._series("signal", signal)
         start = measure._scalar("start", start)
-        error = measure._scalar("error", error)
+        error = measure._series("errors", error)
+        if error.size != signal.size:
+            raise BenchError("signal and errors differ in length")
         previous = np.concatenate([[start], signal[:-1]])
         phase = np.arange(signal.size) % 2
         rows.append(np.column_stack([-previous, error * (phase == 0), error * (phase == 1),
@@ -595,11 +590,14 @@ def ramp_errors(center, sign):
 
 
 def crossing(lines):
-    """Error where a comparator's two input lines meet, from (offset, slope) by port inp and inn."""
-    if set(lines) != {"inp", "inn"}:
-        raise BenchError(f"a comparator with inputs {sorted(lines)}, expected inp and inn")
-    offset = lines["inp"][0] - lines["inn"][0]
-    slope = lines["inp"][1] - lines["inn"][1]
+    """Error where a comparator's two sides meet, from (offset, slope) by port: inp (and refp) on one
+    side, inn (and refn) on the other."""
+    if set(lines) not in ({"inp", "inn"}, {"inp", "refp", "inn", "refn"}):
+        raise BenchError(f"a comparator with inputs {sorted(lines)}, expected inp and inn, or those and refp and refn")
+    plus = [port for port in ("inp", "refp") if port in lines]
+    minus = [port for port in ("inn", "refn") if port in lines]
+    offset = sum(lines[port][0] for port in plus) - sum(lines[port][0] for port in minus)
+    slope = sum(lines[port][1] for port in plus) - sum(lines[port][1] for port in minus)
     if slope == 0:
         raise BenchError("the comparator's input difference does not move with the error")
     return -offset / slope
@@ -688,16 +686,19 @@ def groups(items, count):
 
 
 def case_copies(vdd, schedule):
-    """The square cases and a zero-mean case with power-down after its sample, as compressed windows.
-    Their vint steps across the vlow threshold."""
+    """The nominal copies: the square cases, whose mean errors also give the nominal lines, and a zero-mean
+    case with power-down after its sample."""
     half = SHORT // 2
     sample_time = decision_time(schedule) + SETTLE
-    names = list(SQUARES) + ["zero_mean"]
-    steps = flag_steps(VLOW_RANGE, len(names), len(schedule))
+    low = flag_steps(VLOW_RANGE, 2, len(schedule))
+    high = flag_steps(VHIGH_RANGE, 1, len(schedule))
+    steps = {"square_up": ("vlow", low[0]), "zero_mean": ("vlow", low[1]), "square_down": ("vhigh", high[0])}
     copies = []
-    for (tag, (first, second)), vint in zip(list(SQUARES.items()) + [("zero_mean", ZERO_MEAN)], steps):
+    for tag, (first, second) in list(SQUARES.items()) + [("zero_mean", ZERO_MEAN)]:
         errors = [0.0] + [first * SCALE * 1e-12] * half + [second * SCALE * 1e-12] * half + [0.0]
-        copy = {"tag": tag, "seed": None, "errors": errors, "vint": staircase(schedule, vint), "steps": vint}
+        flag, vint = steps[tag]
+        copy = {"tag": tag, "seed": None, "errors": errors, "vint": staircase(schedule, vint), "steps": vint,
+                "flag": flag}
         if tag == "zero_mean":
             copy["pd"] = loop_model.pwl([(0, 0), (sample_time + 40e-12, 0), (sample_time + 50e-12, vdd)])
         copies.append(copy)
@@ -708,10 +709,12 @@ def inside_at_sample(table, tag, schedule, vdd):
     return sample(table["time"], column(table, f"v(inside_{tag})"), decision_time(schedule) + SETTLE) > vdd / 2
 
 
-def read_cases(table, schedule, vdd):
+def read_cases(tables, schedule, vdd):
+    """Square and zero-mean figures, and the current in power-down, from the tables that hold each case."""
     figures = {}
-    square = [inside_at_sample(table, tag, schedule, vdd) for tag in SQUARES]
+    square = [inside_at_sample(tables[tag], tag, schedule, vdd) for tag in SQUARES]
     figures["square_inside"] = float(any(square))
+    table = tables["zero_mean"]
     if not inside_at_sample(table, "zero_mean", schedule, vdd):
         raise BenchError("inside fell for the zero-mean case, so the window or the bench is broken")
     time = table["time"]
@@ -723,8 +726,8 @@ def read_cases(table, schedule, vdd):
 
 # STAGES
 
-def copy_tag(seed, run):
-    return f"{'nom' if seed is None else f's{seed}'}_e{run}"
+def copy_tag(seed):
+    return f"s{seed}"
 
 
 def seed_errors(seed):
@@ -735,16 +738,9 @@ def seed_errors(seed):
     return [0.0] + [first] * half + [second] * half + [0.0]
 
 
-def window_copies(seeds, schedule):
-    """The nominal copy at each error of ERRORS_PS, its vint stepping across the vhigh threshold, and every seed."""
-    steps = flag_steps(VHIGH_RANGE, len(ERRORS_PS), len(schedule))
-    copies = []
-    for run, error in enumerate(ERRORS_PS):
-        copies.append({"tag": copy_tag(None, run), "seed": None, "run": run, "errors": window_errors(error),
-                       "vint": staircase(schedule, steps[run]), "steps": steps[run]})
-    for seed in range(seeds):
-        copies.append({"tag": copy_tag(seed, 0), "seed": seed, "run": 0, "errors": seed_errors(seed)})
-    return copies
+def pulse_errors(copy):
+    """Per-pulse errors (ps) of a copy's window."""
+    return np.array(copy["errors"][1:SHORT + 1]) * 1e12
 
 
 def flag_decisions(table, tag, name, steps, schedule, vdd):
@@ -775,66 +771,62 @@ def main():
     inputs = {instance: {port: net for port, net in comparator["nets"].items()
                          if port not in ("clk", "q", "vdd", "vss")} for instance, comparator in found.items()}
     nets = sorted({"sig_p", "sig_n", "pos_q", "neg_q"} | {net for wired in inputs.values() for net in wired.values()})
-    seeds = [None] + list(range(arguments.seeds))
+    seeds = list(range(arguments.seeds))
 
-    # WINDOW RUNS AND CASES
+    # WINDOW RUNS
     schedule = cycles([0.0] * (SHORT + 2))
-    copies = window_copies(arguments.seeds, schedule)
+    nominal_copies = case_copies(vdd, schedule)
+    copies = nominal_copies + [{"tag": copy_tag(seed), "seed": seed, "errors": seed_errors(seed)} for seed in seeds]
     jobs = []
     for index, group in enumerate(groups(copies, loop_model.WORKERS)):
         title = f"window{index}"
-        jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop_time(schedule), nets),
-                     group))
-    cases = case_copies(vdd, schedule)
-    case_stop = stop_time(schedule) + PD_TAIL
-    jobs.append(("cases", window_deck(env, "cases", cases, netlist_text, sigma_fin, schedule, case_stop, nets), cases))
+        stop = stop_time(schedule) + (PD_TAIL if any("pd" in copy for copy in group) else 0.0)
+        jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop, nets), group))
     loop_model.run_all(env, [(title, text) for title, text, _ in jobs], cpu)
 
-    readings, flags = {}, {"vlow": ([], []), "vhigh": ([], [])}
+    readings, tables, flags = {}, {}, {"vlow": ([], []), "vhigh": ([], [])}
     for title, _, group in jobs:
         table = read_run(env["folder"] / f"{title}.txt")
         for copy in group:
             tag = copy["tag"]
-            if "run" in copy:
-                readings[tag] = window_reading(table, tag, schedule, vdd, nets)
-            if "steps" in copy:
-                name = "vhigh" if "run" in copy else "vlow"
-                levels, decisions = flag_decisions(table, tag, name, copy["steps"], schedule, vdd)
-                flags[name][0].extend(levels)
-                flags[name][1].extend(decisions)
-        if title == "cases":
-            figures = read_cases(table, schedule, vdd)
-        if any(copy["tag"] == copy_tag(None, 0) for copy in group):
-            first = table
+            readings[tag] = window_reading(table, tag, schedule, vdd, nets)
+            tables[tag] = table
+            if "flag" in copy:
+                levels, decisions = flag_decisions(table, tag, copy["flag"], copy["steps"], schedule, vdd)
+                flags[copy["flag"]][0].extend(levels)
+                flags[copy["flag"]][1].extend(decisions)
+    figures = read_cases(tables, schedule, vdd)
     figures["vlow_threshold_v"] = flag_threshold(*flags["vlow"], set_below=True)
     figures["vhigh_threshold_v"] = flag_threshold(*flags["vhigh"], set_below=False)
-    tag = copy_tag(None, 0)
-    figures["lock_detect_power_mw"] = 1e3 * measure.mean_power(first["time"], -column(first, f"i(vdd_{tag})"), vdd,
+    zero = tables["zero_mean"]
+    figures["lock_detect_power_mw"] = 1e3 * measure.mean_power(zero["time"], -column(zero, "i(vdd_zero_mean)"), vdd,
                                                                schedule[1][0], schedule[SHORT][0])
 
     # LINES AND RAMPS
-    # The nominal copy gives the leak and every port's slope, each seed its own
-    # gain and its ports' values at its one error.
-    nominal_runs = [readings[copy_tag(None, run)] for run in range(len(ERRORS_PS))]
-    leak = fit_leak([(reading["start"], reading["signal"], error * SCALE)
-                     for reading, error in zip(nominal_runs, ERRORS_PS)])
+    # The square cases give the leak, the nominal gain and every port's slope,
+    # each seed its own gain and its ports' values at its one error.
+    squares = [copy for copy in nominal_copies if copy["tag"] in SQUARES]
+    leak = fit_leak([(readings[copy["tag"]]["start"], readings[copy["tag"]]["signal"], pulse_errors(copy))
+                     for copy in squares])
     nominal_gain = float(np.mean(leak["gain"]))
-    loss = edge_loss(np.concatenate([reading["signal"][:SHORT - 1] for reading in nominal_runs]),
-                     np.concatenate([reading["after"] for reading in nominal_runs]))
+    square_errors = [equivalent_error(pulse_errors(copy), leak["leak"]) / SCALE for copy in squares]
+    square_readings = [readings[copy["tag"]] for copy in squares]
+    loss = edge_loss(np.concatenate([reading["signal"][:SHORT - 1] for reading in square_readings]),
+                     np.concatenate([reading["after"] for reading in square_readings]))
     factor = loss_weight(loss, INTEGRATED) / loss_weight(loss, SHORT)
-    nominal_signal = line_through(ERRORS_PS, [1e3 * (reading["nets"]["sig_p"] - reading["nets"]["sig_n"])
-                                              for reading in nominal_runs])
+    nominal_signal = line_through(square_errors, [1e3 * (reading["nets"]["sig_p"] - reading["nets"]["sig_n"])
+                                                  for reading in square_readings])
     signal_lines = {None: nominal_signal}
     ramp_schedule = cycles([0.0] * RAMP_CYCLES)
     ramps, fits, run_errors = [], {None: leak}, {}
-    for seed in seeds:
+    for seed in [None] + seeds:
         for instance, sign in (("Xpos", 1.0), ("Xneg", -1.0)):
-            nominal_lines = {port: line_through(ERRORS_PS, [reading["nets"][net] for reading in nominal_runs])
+            nominal_lines = {port: line_through(square_errors, [reading["nets"][net] for reading in square_readings])
                              for port, net in inputs[instance].items()}
             if seed is None:
                 lines = nominal_lines
             else:
-                reading = readings[copy_tag(seed, 0)]
+                reading = readings[copy_tag(seed)]
                 pulses = np.array(seed_errors(seed)[1:SHORT + 1]) * 1e12
                 fits[seed] = fit_gain(reading["start"], reading["signal"], pulses, leak["leak"])
                 run_errors[seed] = equivalent_error(pulses, leak["leak"]) / SCALE
@@ -850,16 +842,15 @@ def main():
     table = read_run(env["folder"] / "ramps.txt")
 
     edges, compressed, problems = {}, {}, []
-    for seed in seeds:
+    for seed in [None] + seeds:
         found_edges = {}
         for ramp in ramps:
             if ramp["seed"] == seed:
                 key = "pos" if ramp["instance"] == "Xpos" else "neg"
                 found_edges[key] = ramp_edge(table, ramp["tag"], ramp_schedule, ramp["errors"], ramp["sign"], vdd)
-        checks = enumerate(ERRORS_PS) if seed is None else [(0, run_errors[seed])]
-        for run, error in checks:
-            problems += [f"copy {copy_tag(seed, run)}: {text}"
-                         for text in agreement(readings[copy_tag(seed, run)], error, found_edges)]
+        checks = zip(SQUARES, square_errors) if seed is None else [(copy_tag(seed), run_errors[seed])]
+        for tag, error in checks:
+            problems += [f"copy {tag}: {text}" for text in agreement(readings[tag], error, found_edges)]
         edges[seed] = tuple(full_edge(found_edges[key], signal_lines[seed], factor) for key in ("pos", "neg"))
         compressed[seed] = (found_edges["pos"], found_edges["neg"])
     if problems:
@@ -874,7 +865,7 @@ def main():
     figures["lock_window_edge_loss_pct"] = 100 * loss
     figures["lock_window_full_weight"] = factor
     figures["lock_window_gain_mv_ps"] = nominal_gain * INTEGRATED
-    figures["lock_window_gain_spread_pct"] = 100 * float(np.std([fits[seed]["gain"] for seed in edges], ddof=1)) / nominal_gain
+    figures["lock_window_gain_spread_pct"] = 100 * float(np.std([fits[seed]["gain"] for seed in seeds], ddof=1)) / nominal_gain
     figures["lock_window_compressed_leak_pct"] = 100 * leak["leak"]
     figures["lock_window_fit_residual_mv"] = max(fit["residual_mv"] for fit in fits.values())
 

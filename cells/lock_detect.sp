@@ -272,44 +272,44 @@ Csig_n sig_n vss {80f*cap_scale}
 * sig_n, and lo the opposite way, so hi_p - hi_n carries the signal less the
 * reference and lo_p - lo_n the signal plus it, both at the signal pair's own
 * common mode. The two units' charges on the signal pair cancel.
-Nn_hi_sink_1 n_hi_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2   $ a fourteenth of a unit, sets the window with the capacitor ratio
-Nn_hi_sink_2 n_hi_sink_s2 nbias n_hi_sink_s1 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_3 n_hi_sink_s3 nbias n_hi_sink_s2 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_4 n_hi_sink_s4 nbias n_hi_sink_s3 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_5 n_hi_sink_s5 nbias n_hi_sink_s4 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_6 n_hi_sink_s6 nbias n_hi_sink_s5 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_7 n_hi_sink_s7 nbias n_hi_sink_s6 vss nmos_lvt l=20n nfin=2
-Nn_hi_sink_8 hi_sink nbias n_hi_sink_s7 vss nmos_lvt l=20n nfin=2
+Nn_hi_sink_1 n_hi_sink_s1 nbias vss vss nmos_lvt l=20n nfin=1   $ a 28th of a unit, sets the window with the capacitor ratio
+Nn_hi_sink_2 n_hi_sink_s2 nbias n_hi_sink_s1 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_3 n_hi_sink_s3 nbias n_hi_sink_s2 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_4 n_hi_sink_s4 nbias n_hi_sink_s3 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_5 n_hi_sink_s5 nbias n_hi_sink_s4 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_6 n_hi_sink_s6 nbias n_hi_sink_s5 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_7 n_hi_sink_s7 nbias n_hi_sink_s6 vss nmos_lvt l=20n nfin=1
+Nn_hi_sink_8 hi_sink nbias n_hi_sink_s7 vss nmos_lvt l=20n nfin=1
 Nn_hi_on hi_p ref_en hi_sink vss nmos_rvt l=20n nfin=1
 Nn_hi_off hi_park ref_enb hi_sink vss nmos_lvt l=20n nfin=1
-Np_hi_source_1 p_hi_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
-Np_hi_source_2 p_hi_source_s2 pbias p_hi_source_s1 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_3 p_hi_source_s3 pbias p_hi_source_s2 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_4 p_hi_source_s4 pbias p_hi_source_s3 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_5 p_hi_source_s5 pbias p_hi_source_s4 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_6 p_hi_source_s6 pbias p_hi_source_s5 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_7 p_hi_source_s7 pbias p_hi_source_s6 vdd pmos_lvt l=20n nfin=2
-Np_hi_source_8 hi_source pbias p_hi_source_s7 vdd pmos_lvt l=20n nfin=2
+Np_hi_source_1 p_hi_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=1
+Np_hi_source_2 p_hi_source_s2 pbias p_hi_source_s1 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_3 p_hi_source_s3 pbias p_hi_source_s2 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_4 p_hi_source_s4 pbias p_hi_source_s3 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_5 p_hi_source_s5 pbias p_hi_source_s4 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_6 p_hi_source_s6 pbias p_hi_source_s5 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_7 p_hi_source_s7 pbias p_hi_source_s6 vdd pmos_lvt l=20n nfin=1
+Np_hi_source_8 hi_source pbias p_hi_source_s7 vdd pmos_lvt l=20n nfin=1
 Np_hi_on hi_n ref_enb hi_source vdd pmos_rvt l=20n nfin=1
 Np_hi_off hi_park ref_en hi_source vdd pmos_lvt l=20n nfin=1
-Nn_lo_sink_1 n_lo_sink_s1 nbias vss vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_2 n_lo_sink_s2 nbias n_lo_sink_s1 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_3 n_lo_sink_s3 nbias n_lo_sink_s2 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_4 n_lo_sink_s4 nbias n_lo_sink_s3 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_5 n_lo_sink_s5 nbias n_lo_sink_s4 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_6 n_lo_sink_s6 nbias n_lo_sink_s5 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_7 n_lo_sink_s7 nbias n_lo_sink_s6 vss nmos_lvt l=20n nfin=2
-Nn_lo_sink_8 lo_sink nbias n_lo_sink_s7 vss nmos_lvt l=20n nfin=2
+Nn_lo_sink_1 n_lo_sink_s1 nbias vss vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_2 n_lo_sink_s2 nbias n_lo_sink_s1 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_3 n_lo_sink_s3 nbias n_lo_sink_s2 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_4 n_lo_sink_s4 nbias n_lo_sink_s3 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_5 n_lo_sink_s5 nbias n_lo_sink_s4 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_6 n_lo_sink_s6 nbias n_lo_sink_s5 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_7 n_lo_sink_s7 nbias n_lo_sink_s6 vss nmos_lvt l=20n nfin=1
+Nn_lo_sink_8 lo_sink nbias n_lo_sink_s7 vss nmos_lvt l=20n nfin=1
 Nn_lo_on lo_n ref_en lo_sink vss nmos_rvt l=20n nfin=1
 Nn_lo_off lo_park ref_enb lo_sink vss nmos_lvt l=20n nfin=1
-Np_lo_source_1 p_lo_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=2
-Np_lo_source_2 p_lo_source_s2 pbias p_lo_source_s1 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_3 p_lo_source_s3 pbias p_lo_source_s2 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_4 p_lo_source_s4 pbias p_lo_source_s3 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_5 p_lo_source_s5 pbias p_lo_source_s4 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_6 p_lo_source_s6 pbias p_lo_source_s5 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_7 p_lo_source_s7 pbias p_lo_source_s6 vdd pmos_lvt l=20n nfin=2
-Np_lo_source_8 lo_source pbias p_lo_source_s7 vdd pmos_lvt l=20n nfin=2
+Np_lo_source_1 p_lo_source_s1 pbias vdd vdd pmos_lvt l=20n nfin=1
+Np_lo_source_2 p_lo_source_s2 pbias p_lo_source_s1 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_3 p_lo_source_s3 pbias p_lo_source_s2 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_4 p_lo_source_s4 pbias p_lo_source_s3 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_5 p_lo_source_s5 pbias p_lo_source_s4 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_6 p_lo_source_s6 pbias p_lo_source_s5 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_7 p_lo_source_s7 pbias p_lo_source_s6 vdd pmos_lvt l=20n nfin=1
+Np_lo_source_8 lo_source pbias p_lo_source_s7 vdd pmos_lvt l=20n nfin=1
 Np_lo_on lo_p ref_enb lo_source vdd pmos_rvt l=20n nfin=1
 Np_lo_off lo_park ref_en lo_source vdd pmos_lvt l=20n nfin=1
 Nn_hi_p_reset hi_p clear vcm vss nmos_rvt l=20n nfin=1
@@ -320,10 +320,10 @@ Nn_lo_p_reset lo_p clear vcm vss nmos_rvt l=20n nfin=1
 Np_lo_p_reset lo_p clearb vcm vdd pmos_rvt l=20n nfin=1
 Nn_lo_n_reset lo_n clear vcm vss nmos_rvt l=20n nfin=1
 Np_lo_n_reset lo_n clearb vcm vdd pmos_rvt l=20n nfin=1
-Chi_p hi_p sig_p {72f*cap_scale}   $ sets the window with the unit ratio
-Chi_n hi_n sig_n {72f*cap_scale}
-Clo_p lo_p sig_p {72f*cap_scale}
-Clo_n lo_n sig_n {72f*cap_scale}
+Chi_p hi_p sig_p {280f*cap_scale}   $ sets the window with the unit ratio
+Chi_n hi_n sig_n {280f*cap_scale}
+Clo_p lo_p sig_p {280f*cap_scale}
+Clo_n lo_n sig_n {280f*cap_scale}
 
 * VINT REFERENCES
 * The diode runs near 13 uA, where its voltage moves least over the corners.

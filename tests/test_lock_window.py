@@ -126,10 +126,7 @@ def test_cycles_shorten_only_the_first():
     assert schedule[2][0] - schedule[1][0] == pytest.approx(lock_window.PERIOD)
 
 
-def test_window_and_seed_errors_scale_and_pair_the_phases():
-    errors = lock_window.window_errors(4.0)
-    assert len(errors) == lock_window.SHORT + 2 and errors[0] == 0.0 and errors[-1] == 0.0
-    assert errors[1] == pytest.approx(4e-12 * 63 / lock_window.SHORT)
+def test_seed_errors_scale_and_pair_the_phases():
     even, odd = lock_window.seed_errors(0), lock_window.seed_errors(1)
     half = lock_window.SHORT // 2
     assert even[1] == pytest.approx(9.5e-12 * lock_window.SCALE) and even[half + 1] < 0
@@ -167,7 +164,8 @@ def trajectory(start, errors, leak, gain, offset):
 
 
 def test_fit_leak_recovers_leak_gain_and_offset_over_runs():
-    runs = [(0.5, trajectory(0.5, [error] * 4, 0.03, (0.26, 0.25), (0.8, -0.6)), error) for error in (-39.0, 39.0)]
+    runs = [(0.5, trajectory(0.5, [error] * 4, 0.03, (0.26, 0.25), (0.8, -0.6)), [error] * 4)
+            for error in (-39.0, 39.0)]
     fit = lock_window.fit_leak(runs)
     assert fit["leak"] == pytest.approx(0.03, abs=1e-9)
     assert list(fit["gain"]) == pytest.approx([0.26, 0.25], abs=1e-9)
@@ -178,13 +176,15 @@ def test_fit_leak_recovers_leak_gain_and_offset_over_runs():
 def test_fit_leak_fails_on_one_error_or_garbled_data():
     signal = trajectory(0.0, [39.0] * 4, 0.03, (0.25, 0.25), (0.0, 0.0))
     with pytest.raises(BenchError):
-        lock_window.fit_leak([(0.0, signal, 39.0), (0.0, signal, 39.0)])
+        lock_window.fit_leak([(0.0, signal, [39.0] * 4), (0.0, signal, [39.0] * 4)])
+    with pytest.raises(BenchError):
+        lock_window.fit_leak([(0.0, signal, [39.0] * 3), (0.0, signal, [-39.0] * 3)])
     with pytest.raises(BenchError):
         lock_window.fit_leak([])
     garbled = signal.copy()
     garbled[2] = np.nan
     with pytest.raises(MeasureError):
-        lock_window.fit_leak([(0.0, garbled, 39.0), (0.0, signal, -39.0)])
+        lock_window.fit_leak([(0.0, garbled, [39.0] * 4), (0.0, signal, [-39.0] * 4)])
 
 
 def test_fit_gain_at_a_known_leak():
@@ -237,6 +237,10 @@ def test_crossing_of_the_input_lines():
         lock_window.crossing({"inp": (0.3, 0.01), "inn": (0.2, 0.01)})
     with pytest.raises(BenchError):
         lock_window.crossing({"in1": (0.3, 0.01), "inn": (0.2, 0.02)})
+    four = {"inp": (0.35, -0.008), "refp": (0.40, 0.0), "inn": (0.35, 0.008), "refn": (0.34, 0.0)}
+    assert lock_window.crossing(four) == pytest.approx(3.75)
+    with pytest.raises(BenchError):
+        lock_window.crossing({"inp": (0.35, -0.008), "refp": (0.40, 0.0), "inn": (0.35, 0.008)})
 
 
 def test_ramp_errors_run_outwards_across_the_center():
@@ -245,6 +249,30 @@ def test_ramp_errors_run_outwards_across_the_center():
     assert up[0] == up[1] == pytest.approx(3.75 - lock_window.RAMP_HALF_PS)
     assert np.all(np.diff(up[1:]) > 0) and np.all(np.diff(down[1:]) < 0)
     assert up[-1] > 3.75 + lock_window.RAMP_HALF_PS * 0.8 and down[-1] < -3.75 - lock_window.RAMP_HALF_PS * 0.8
+
+
+def test_edge_loss_and_full_window_weight():
+    before = np.array([20.0, -40.0, 60.0])
+    assert lock_window.edge_loss(before, 0.96 * before) == pytest.approx(0.04)
+    assert lock_window.edge_loss(before, 1.02 * before) == pytest.approx(-0.02)
+    with pytest.raises(BenchError):
+        lock_window.edge_loss(before, before[:2])
+    with pytest.raises(BenchError):
+        lock_window.edge_loss([0.0, 0.0], [0.0, 0.0])
+    assert lock_window.loss_weight(0.0, 63) == pytest.approx(1.0)
+    assert lock_window.loss_weight(0.1, 2) == pytest.approx(0.95)
+    assert lock_window.loss_weight(0.04, 63) < lock_window.loss_weight(0.04, 4) < 1.0
+    with pytest.raises(BenchError):
+        lock_window.loss_weight(1.5, 4)
+
+
+def test_full_edge_scales_the_signal_not_the_reference():
+    line = (2.0, 20.0)
+    assert lock_window.full_edge(3.0, line, 1.0) == pytest.approx(3.0)
+    assert lock_window.full_edge(3.0, line, 0.5) == pytest.approx((62.0 / 0.5 - 2.0) / 20.0)
+    assert lock_window.full_edge(-3.0, line, 0.5) == pytest.approx((-58.0 / 0.5 - 2.0) / 20.0)
+    with pytest.raises(BenchError):
+        lock_window.full_edge(3.0, (2.0, -20.0), 0.5)
 
 
 def test_agreement_checks_both_comparators_and_inside():
