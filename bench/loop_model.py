@@ -68,7 +68,7 @@ CHECK_STEP = 20e-12
 
 # Design values for what this bench does not measure
 DESIGN = {
-    "lock_window_s": 4.5e-12,
+    "lock_window_s": 4.0e-12,
     "vlow_threshold_v": 0.22,
     "vhigh_threshold_v": 0.43,
     "monitor_offset_deg": 0.81,
