@@ -51,8 +51,8 @@ EDGE_READ = 0.3e-9  # after the falling edge
 # Every comparator copy sees its inputs move along the line that the window
 # runs give, one step of mean error a clk cycle at the reference period,
 # across the error where its two inputs meet.
-RAMP_HALF_PS = 1.2
-RAMP_STEP_PS = 0.16
+RAMP_HALF_PS = 2.0  # 1.2 ps missed a seed's lower edge at ss
+RAMP_STEP_PS = 0.25
 RAMP_CYCLES = 17
 
 # VINT FLAGS
@@ -74,7 +74,7 @@ BASE_SEED = 20261222
 SEEDS = 10
 
 # RUN
-STEP = "5p"  # 8 ps stopped on a clock edge
+STEP = "4p"  # 8 ps stopped at tt on a clock edge
 
 
 # CELL COPIES

@@ -584,7 +584,8 @@ Detector view off the phase error
   planned 50 ps, so the taps stay at 2 fins.
 
 The rows ``lock_window_high`` and ``lock_window_low`` (3 sigma over ten seeds within 5 ps) took the attempts
-below. All runs are hand runs of ``bench/lock_window.py`` or of its deck with one nominal copy.
+below. The runs of attempts 1 to 3 are hand runs of the walking ``bench/lock_window.py`` or of its deck with
+one nominal copy, and those of attempt 4 are ``signoff sim`` runs of the compressed-window bench.
 
 Attempt 1: chopped integrator, reference on each comparison's pair
   Each comparison had its own capacitor pair, two chopped units and a reference unit, as planned. The
@@ -614,6 +615,68 @@ Attempt 3: reference pair on the sensed common mode (best, rows missed)
   0.5 ps. The bench extrapolates the leak, which grows with the signal: the same cell read a nominal window of
   3.74 and -3.54 ps with shorter walks, so the computed edges carry about 0.9 ps of method error. A square
   wave of phase error with a 5 ps mean kept inside high. Seen in ``lock_window`` at tt (hand run, 1637 CPU-s).
+
+Attempt 4: floating reference pairs and two-input comparators (best, rows missed)
+  Each comparator now sees the signal pair through its own pair of floating capacitors (hi over sig_p and
+  sig_n for the upper edge, lo for the lower one), charged for one clk period by a 1-fin reference unit, so
+  both of its inputs sit at the signal pair's common mode and it is an ordinary two-input StrongARM. The
+  cm_sense divider went. The first sizing (2-fin reference units, 72 fF) read a nominal window of 11.1 ps
+  on the compressed window at tt, and 29.5 ps once the loss at each clock edge was weighted in, so the
+  units went to 1 fin and the capacitors to 280 fF. A self-cascode (4-fin last device in every unit stack)
+  was tried against the leak and doubled it, because the short top device lowers the units' output
+  resistance, and it was taken out. The figures below are for the cell as it stands.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - nominal
+       - upper edge, 3 sigma and inner
+       - lower edge, 3 sigma and inner
+       - square
+       - CPU
+     * - tt
+       - 4.02 / -4.02 ps
+       - 8.53 / -0.03 ps
+       - -7.13 / -1.11 ps
+       - 0
+       - 233 s
+     * - ss
+       - 3.35 / -3.35 ps
+       - 7.05 / -0.60 ps
+       - -7.32 / 0.97 ps
+       - 0
+       - 308 s
+     * - ff
+       - not measured
+       -
+       -
+       -
+       -
+
+  The spread is still 1.0 to 1.4 ps sigma, with seed 4 worst on both edges at tt (its gain reads 12 % low).
+  The signal pair loses 2.7 % (ss) to 4.1 % (tt) of its difference at every falling clock edge, where the
+  comparators' 48-fin input pairs kick back through the floating capacitors into the pair (the common mode
+  steps 19 mV at each evaluation at tt) and the chop swap moves the bus nodes across. Over 62 edges that
+  weights a full window's signal to 0.38 (tt) and 0.50 (ss) of the compressed one, so every offset carried
+  by the pulses grows by the same factor against the reference. The next step is a comparator that cannot
+  kick back into the pair (a preamplifier, or evaluation only at the end of the window), and bus nodes that
+  stay at one capacitor. At ff every window deck stops on a too-small step 0.73 ns after the first clk edge,
+  where the taps' first pulses end, at a 4 ps or 5 ps step and with the first edge or the pulse delay moved,
+  so ff is not measured. The tt figures come from a 5 ps step and a ramp of +-1.2 ps, the ss figures from
+  the bench as committed (4 ps, +-2.0 ps, because 1.2 ps missed the lower edge of seed 4 at ss). Seen in
+  ``lock_window`` (``signoff sim``) at tt, ss and ff.
+
+Bench too costly for CI
+  The walking bench took 1637 CPU-s at tt. The bench now integrates compressed windows of four pulses (error
+  and common width scaled by 63/4), runs each seed once with a first half and a second half of different
+  error so that its own gain comes from its trajectory, takes the nominal lines from the square cases, and
+  finds each comparator copy's level on a ramp along its input lines. It took 233 CPU-s at tt and 308 CPU-s at
+  ss, so ss is still above the 240 CPU-s aimed at. Charge and loss that come with each pulse edge or each clock
+  edge are counted four times instead of 63 in a compressed window, so the bench reads the loss at each falling
+  edge from the nominal copies and weights the signal with it. It does not weight the pulse-edge offsets, nor
+  the reference pair's own change at each edge (0.4 mV of 180 mV at one edge at tt, first sizing). Seen in
+  ``lock_window`` at tt and ss.
 
 Comparators at a faster clock
   The bench first walked the signal through the comparators' levels at a 400 ps clock to save time. There the
