@@ -636,11 +636,11 @@ Attempt 4: floating reference pairs and two-input comparators (best, rows missed
        - square
        - CPU
      * - tt
-       - 4.02 / -4.02 ps
-       - 8.53 / -0.03 ps
-       - -7.13 / -1.11 ps
+       - 3.69 / -3.69 ps
+       - 8.19 / 0.33 ps
+       - -7.37 / -0.74 ps
        - 0
-       - 233 s
+       - 320 s
      * - ss
        - 3.35 / -3.35 ps
        - 7.05 / -0.60 ps
@@ -663,16 +663,18 @@ Attempt 4: floating reference pairs and two-input comparators (best, rows missed
   kick back into the pair (a preamplifier, or evaluation only at the end of the window), and bus nodes that
   stay at one capacitor. At ff every window deck stops on a too-small step 0.73 ns after the first clk edge,
   where the taps' first pulses end, at a 4 ps or 5 ps step and with the first edge or the pulse delay moved,
-  so ff is not measured. The tt figures come from a 5 ps step and a ramp of +-1.2 ps, the ss figures from
-  the bench as committed (4 ps, +-2.0 ps, because 1.2 ps missed the lower edge of seed 4 at ss). Seen in
+  so ff is not measured. Both rows come from the bench as committed (4 ps step, ramps of +-2.0 ps, because
+  1.2 ps missed the lower edge of seed 4 at ss). At a 5 ps step and +-1.2 ps, tt read 8.53 and -7.13 ps
+  (nominal 4.02 ps) in 233 CPU-s. Seen in
   ``lock_window`` (``signoff sim``) at tt, ss and ff.
 
 Bench too costly for CI
   The walking bench took 1637 CPU-s at tt. The bench now integrates compressed windows of four pulses (error
   and common width scaled by 63/4), runs each seed once with a first half and a second half of different
   error so that its own gain comes from its trajectory, takes the nominal lines from the square cases, and
-  finds each comparator copy's level on a ramp along its input lines. It took 233 CPU-s at tt and 308 CPU-s at
-  ss, so ss is still above the 240 CPU-s aimed at. Charge and loss that come with each pulse edge or each clock
+  finds each comparator copy's level on a ramp along its input lines. It took 233 CPU-s at tt at a 5 ps step,
+  and 320 CPU-s at tt and 308 CPU-s at ss at the 4 ps step that ss and ff need, so it is still above the
+  240 CPU-s aimed at. Charge and loss that come with each pulse edge or each clock
   edge are counted four times instead of 63 in a compressed window, so the bench reads the loss at each falling
   edge from the nominal copies and weights the signal with it. It does not weight the pulse-edge offsets, nor
   the reference pair's own change at each edge (0.4 mV of 180 mV at one edge at tt, first sizing). Seen in
