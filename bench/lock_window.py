@@ -68,6 +68,7 @@ PULSE_DELAY = 80e-12
 COMMON_WIDTH = 40e-12
 TAP_EDGE = 15e-12
 TAP_FINS = {"n": 2, "p": 2}  # as the pfd's sense taps
+DRIVER_FINS = {"n": 4, "p": 4}  # the pfd's first inverter behind each tap
 
 # MISMATCH
 BASE_SEED = 20261222
@@ -196,9 +197,9 @@ def seeded_cell(netlist_text, seed, sigma_fin):
 def tap_fins(netlist_text):
     """Fins of the tap inverters, which copy the pfd's sense taps; checked against the pfd when the netlist holds it."""
     for side, fins in TAP_FINS.items():
-        match = re.search(rf"^Nsense_up_{side}\s.*?\bnfin\s*=\s*(\d+)", netlist_text, re.MULTILINE | re.IGNORECASE)
+        match = re.search(rf"^Nup_in_{side}\s.*?\bnfin\s*=\s*(\d+)", netlist_text, re.MULTILINE | re.IGNORECASE)
         if match and int(match.group(1)) != fins:
-            raise BenchError(f"the pfd's sense tap Nsense_up_{side} has {match.group(1)} fins, the bench {fins}")
+            raise BenchError(f"the pfd's sense tap Nup_in_{side} has {match.group(1)} fins, the bench {fins}")
     return dict(TAP_FINS)
 
 
@@ -291,6 +292,11 @@ def copy_block(copy, cell, schedule, fins, vdd, sigma_fin):
     ]
     lines += inverter(f"tap_up_{tag}", f"qn_up_{tag}", f"up_{tag}", supply, fins, delta)
     lines += inverter(f"tap_dn_{tag}", f"qn_dn_{tag}", f"dn_{tag}", supply, fins, delta)
+    # The taps also drive the pfd's own output stages. Left with the cell's pass
+    # gates alone, they switched so fast at ff that the step collapsed there.
+    for side in ("up", "dn"):
+        lines += inverter(f"driver_{side}_{tag}", f"{side}_{tag}", f"driver_{side}_{tag}", supply, DRIVER_FINS)
+        lines.append(f"Cdriver_{side}_{tag} driver_{side}_{tag} 0 1f")
     lines += inverter(f"clk_{tag}", "clk_src", f"clk_{tag}", supply, two)
     lines += inverter(f"clear_{tag}", "clear_src", f"clear_{tag}", supply, two)
     lines.append(f"x{tag} up_{tag} dn_{tag} vint_{tag} clk_{tag} clear_{tag} pd_{tag} inside_{tag} vlow_{tag} "

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
 nothing was simulated for it. Each fault below comes with the case that showed it. Cases 1 to 13 come from the
 first review and cases 14 to 18 from a second reading of the plan. Cases R1 to R9 come from a review of the first
 transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. Cases R10 to R15 come from a review of the landed tree, which read its clean-clone CI run and ran
-``closed_loop`` at ss and ff. A status of *covered* means that the named
+``closed_loop`` at ss and ff. Cases R16 to R21 come from a review after lock at every corner, which reran the
+settling deck of ``lock_corner`` with the lock detector in place and ran the clock path over mismatch seeds. A status of *covered* means that the named
 bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
 in ``signoff/pending`` until it is.
 
@@ -129,8 +130,9 @@ in ``signoff/pending`` until it is.
      - serious
      - ``lock_detect`` integrates up minus dn with its sign and compares it with a two-sided window. Cycle slips
        are left to the count check.
-     - ``lock_window`` figure ``tone_inside``, ``logic_bench`` cases ``supply_tone_*``
-     - covered
+     - ``lock_window`` row ``lock_window_square``, ``logic_bench`` cases ``supply_tone_*``
+     - covered (a square wave of error whose mean lies outside the window drops ``inside`` at tt and ss, and
+       ff is pending with the window rows)
    * - 15
      - Duty read as the average of I against that of Ib cannot see a duty error that both share, so a part with
        I and Ib at 53 % reads 50 % and passes self-test.
@@ -188,8 +190,11 @@ in ``signoff/pending`` until it is.
      - serious
      - Chop the sinks and the comparator on alternate windows, or use a scheme whose offset is small against
        the window. Hold both edges within 5 ps at 3 sigma over 20 seeds, with a case that can drop ``inside``.
-     - ``lock_window`` rows over 20 seeds
-     - pending
+     - ``lock_window`` rows ``lock_window_high``, ``lock_window_low`` and ``lock_window_square`` over ten seeds
+       a corner
+     - partly (the lock detector now chops two matched units every reference cycle and its comparators see the
+       signal pair's own common mode, but the 3-sigma edges read 8.2 and -7.4 ps at tt and 7.1 and -7.3 ps at
+       ss after four attempts, and the window decks stop on the time step at ff, so the rows stay pending)
    * - R4
      - At ss with vint at 0.45 V the tail and the proportional pump's up half have about 0.11 V and sit in
        triode, so pushing rests on the replica loop and would give about 35 ps pp for 2 mV.
@@ -220,8 +225,9 @@ in ``signoff/pending`` until it is.
      - moderate
      - Rows for a static offset of at most 2.5 ps and a reset width of at most 50 ps, and the spur at both vint
        ends.
-     - ``pfd_pump`` rows
-     - pending
+     - own rows ``reset_width`` (``pfd_pump``, read where both halves of the integral pump conduct) and
+       ``static_offset`` (``lock_corner``, the settled loop at the pins), and the spur at vint 0.20 and 0.45 V
+     - covered
    * - R8
      - ``pfd_pump`` takes K_v and K_f from single periods at different time steps, which can be 2 times off.
      - moderate
@@ -286,3 +292,54 @@ in ``signoff/pending`` until it is.
        ``inside`` back by the third window.
      - ``logic_bench``
      - covered (``failures`` 0 with one listed miss)
+   * - R16
+     - The lock flag could not rise on the transistor loop. The lock detector integrated the detector's up and
+       dn drivers, which are skewed on purpose for the pumps' switch pairs, so in the settled loop it saw -10.2
+       to -14.6 ps against its 3.5 ps window while the pins read about -1.5 ps.
+     - serious
+     - The lock detector reads the detector's first balanced inverters (``sense_up`` and ``sense_dn``), whose
+       width difference is the phase error, and the detector's inputs are buffered so that it decides near the
+       pins' half-supply crossings. ``lock_corner`` runs a 64-cycle window on the settled loop with the
+       transistor lock detector, and a window held 6 ps off zero.
+     - own rows ``lock_flag_settled``, ``lock_flag_offset`` and ``detector_view`` of ``lock_corner``
+     - covered
+   * - R17
+     - The loop settled 5 to 10 times further from zero than its blocks predicted, and the drift test read the
+       settled error at the bottom of the undershoot.
+     - serious
+     - The integral pump's dummy follower sat 1.1 to 1.5 mV above vint near mid range, which put a fixed charge
+       into vint at every event. It is trimmed to centre on vint 0.35 V. The settled error is the final value of
+       an exponential fitted past the undershoot, with its time constant and residual printed.
+     - own row ``static_offset``, ``lock_every_corner``, ``lock_typical``
+     - partly (the rows are met, but the model still settles 0.5 to 0.9 ps from the transistors, listed as
+       ``model_static_offset``)
+   * - R18
+     - The time-step halving of the settled error was not repeated after the bias changed, and compared two
+       readings on the undershoot.
+     - moderate
+     - The halving is repeated on the settling deck with the fitted reading.
+     - ``lock_step_halving`` in ``signoff/pending``
+     - open (with the trimmed follower the tt figure moved from -1.04 to -1.92 ps at half the step and -2.13 ps
+       at a quarter, before the detector's inputs were buffered)
+   * - R19
+     - The hand-run environment wrote the kit's path into its ngspice init file, so a hand run failed under
+       another ``PDK_ROOT``.
+     - minor
+     - The init file takes the compact model from ``PDK_ROOT`` and stops plainly when it is unset or missing.
+     - unit tests of ``spice_frame.spiceinit``
+     - covered
+   * - R20
+     - ``bench/loop_model.py`` and the four budget benches imported each other in a circle.
+     - moderate
+     - The deck frame is ``bench/spice_frame.py`` and the parameter files are ``bench/model_params.py``, which
+       import no bench. ``lock_corner`` and the lock flag's windows share ``bench/lock_decks.py``.
+     - ``tests/test_bench_imports.py``, which fails on any import circle among the benches
+     - covered
+   * - R21
+     - The ring's latched state was stable in one of 20 mismatch seeds at ff, and the untrimmed quadrature error
+       read 3.89 deg at 3 sigma at ss against 4 deg.
+     - serious
+     - Make the latched state unstable or release the ring from a state that can only oscillate, and size the
+       output path for 2.7 deg.
+     - own row ``ring_start_failures`` of ``quadrature``, ``quadrature_error``
+     - pending

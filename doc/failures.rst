@@ -895,6 +895,14 @@ Walks too short for the spread
   With walks over 5 ps of mean error, 4 of 10 seeds at tt never crossed one of their comparator levels, and
   the bench stopped. The walks now cover 8 ps in 16 cycles. Seen in ``lock_window`` at tt.
 
+Window decks at ff
+  Every window deck of ``lock_window`` stopped at ff on a too-small step where the first tap pulses ended,
+  with trouble at the tap inverters' outputs. Those drove only the lock detector's pass gates, while in the pfd
+  the same inverters also drive the first output stages. With a 4-fin inverter and 1 fF behind each tap
+  inverter the decks run at ff, and tt reads the same edges as before (8.19 and -7.38 ps). inside then falls at
+  ff for the zero-mean square wave of +6 and -6 ps, which the bench checks before anything else, so ff has no
+  figures yet. Seen in ``lock_window`` at ff and tt (``signoff sim``).
+
 Behavioural loop
 ----------------
 

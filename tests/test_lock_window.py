@@ -96,7 +96,7 @@ def test_seeded_cell_gives_each_comparator_its_own_shifts():
 def test_tap_fins_follow_the_pfd():
     assert lock_window.tap_fins("") == lock_window.TAP_FINS
     with pytest.raises(BenchError):
-        lock_window.tap_fins("Nsense_up_n sense_up qn_ref vss vss nmos_lvt l=20n nfin=7\n")
+        lock_window.tap_fins("Nup_in_n sense_up qn_ref vss vss nmos_lvt l=20n nfin=7\n")
 
 
 # STIMULUS
