@@ -8,7 +8,7 @@ import numpy as np
 import lock_decks
 import measure
 from closed_loop import EDGE, REFERENCE_PERIOD
-from spice_frame import BenchError, run, spice_number
+from spice_frame import BenchError, read_node_state, run, spice_number
 
 # WINDOW
 # The logic holds clear for the first reference cycle of a window, drops it 30 ps
@@ -37,8 +37,6 @@ DROPPED_PREFIX = "xlock."
 # 0.5 uV off. These come from the last row of the settling run's waveforms.
 TABLE_NODES = ("phase", "vint", "vring")
 
-_STATE_LINE = re.compile(r"\.ic v\(([^()\s]+)\) = (\S+)")
-_STATE_TIME = re.compile(r"\* Recorded at simulation time: (\S+)")
 _SOURCE_LINE = re.compile(r"^vref ref_source 0 pwl\((.*)\)\s*$", re.MULTILINE)
 
 
@@ -47,40 +45,6 @@ class Failure(BenchError):
 
 
 # SETTLED STATE
-
-def read_state(path):
-    """Recording time and node voltages by node name of an ngspice wrnodev file."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise Failure(f"{path}: cannot read ({error})") from None
-    state, recorded = {}, None
-    for number, line in enumerate(lines, 1):
-        line = line.strip()
-        stamp = _STATE_TIME.fullmatch(line)
-        if stamp:
-            recorded = spice_number(stamp.group(1))
-            continue
-        if not line or line.startswith("*"):
-            continue
-        match = _STATE_LINE.fullmatch(line)
-        if not match:
-            raise Failure(f"{path}: line {number} is not `.ic v(node) = value`")
-        node = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise Failure(f"{path}: line {number}, {node}: {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value) or node in state:
-            raise Failure(f"{path}: line {number}, {node} is {value} or appears twice")
-        state[node] = value
-    if recorded is None:
-        raise Failure(f"{path}: no recording time")
-    if not state:
-        raise Failure(f"{path}: no node voltages")
-    return recorded, state
-
 
 def reference_edges(deck_text):
     """Ramp starts of the rising edges of a deck's reference source, in s."""
@@ -363,7 +327,7 @@ def window_timing(env, driver):
     continues the settling run's sequence of edges.
     """
     folder = env["folder"]
-    recorded, state = read_state(folder / STATE_FILE)
+    recorded, state = read_node_state(folder / STATE_FILE)
     table = measure.read_table(folder / SETTLING_TABLE)
     end = float(table["time"][-1])
     if not math.isclose(recorded, end, rel_tol=1e-5):

@@ -377,8 +377,8 @@ def settle_deck(env, band, vint):
     return SETTLE_NAME, deck(env, "settled ring at the N = 16 lock point", body, control)
 
 
-def read_state(path, time):
-    """Node voltages by node name from an ngspice wrnodev file written at time."""
+def read_node_state(path):
+    """Recording time and node voltages by node name of an ngspice wrnodev file."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -404,7 +404,17 @@ def read_state(path, time):
         if not math.isfinite(value) or node in state:
             raise BenchError(f"{path}: line {number}, {node} is {value} or appears twice")
         state[node] = value
-    if recorded is None or not math.isclose(recorded, time, rel_tol=1e-6):
+    if recorded is None:
+        raise BenchError(f"{path}: no recording time")
+    if not state:
+        raise BenchError(f"{path}: no node voltages")
+    return recorded, state
+
+
+def read_state(path, time):
+    """Node voltages by node name from an ngspice wrnodev file written at time."""
+    recorded, state = read_node_state(path)
+    if not math.isclose(recorded, time, rel_tol=1e-6):
         raise BenchError(f"{path}: written at {recorded} s, expected the end of the run at {time:.6g} s")
     missing = [node for node in [f"xring.n{k}" for k in range(8)] + ["vring"] if node not in state]
     if missing:

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import lock_flag
+import spice_frame
 from lock_flag import Failure
 from measure import MeasureError
 
@@ -58,7 +59,7 @@ STATE = """* Intermediate Transient Solution
 def test_state_known(tmp_path):
     path = tmp_path / "settling.ic"
     path.write_text(STATE)
-    time, state = lock_flag.read_state(path)
+    time, state = spice_frame.read_node_state(path)
     assert time == pytest.approx(9.74642e-8)
     assert state == {"vdd": 0.7, "xpfd.qn_ref": 0.699998, "phase": 482.681}
 
@@ -73,13 +74,13 @@ def test_state_known(tmp_path):
 def test_state_garbled(tmp_path, text):
     path = tmp_path / "settling.ic"
     path.write_text(text)
-    with pytest.raises(Failure):
-        lock_flag.read_state(path)
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.read_node_state(path)
 
 
 def test_state_missing(tmp_path):
-    with pytest.raises(Failure):
-        lock_flag.read_state(tmp_path / "settling.ic")
+    with pytest.raises(spice_frame.BenchError):
+        spice_frame.read_node_state(tmp_path / "settling.ic")
 
 
 # REFERENCE SEQUENCE
