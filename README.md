@@ -56,34 +56,39 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.20 % | ss | ring_bands | met |
 | hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.56 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
-| pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.13 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period | ≤ −35 dBc | −47.3 dBc | tt | pfd_pump | met |
+| pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pump_match | met |
+| reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.3 ps | ss | pfd_pump | met |
+| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
+| reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
-| lock_window_high and lock_window_low (own) | within ±5 ps | ±3.51 ps | ff | lock_window | met |
-| lock_window_tone (own): inside holds for a zero-mean 6 ps square wave | 1 | 1 | all | lock_window | met |
+| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 8.19 and −7.38 ps | tt | lock_window | missed, pending (no figure at ff) |
+| lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 at tt and ss | tt, ss | lock_window | pending (no figure at ff) |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16 | ≤ 5 ps | 3.00 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.35 mW | tt | closed_loop | met |
-| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 11.0 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 2.68 ps | ss | lock_corner | met |
+| lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 1.34 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
+| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 4.93 % | tt | closed_loop | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.19 ps | ss | lock_corner | met |
+| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.19 ps | ss | lock_corner | met |
+| lock_flag_settled (own): inside at the end of a 64-cycle window of the settled loop | 1 | 1 | all | lock_corner | met |
+| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.76 ps | ss | lock_corner | met |
+| lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
-| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.07 MHz | tt | loop_model | met |
-| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.54 MHz | tt | loop_model | met |
-| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 65.9° | ff | loop_model | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.01 MHz | tt | loop_model | met |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.34 MHz | tt | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 66.1° | ff | loop_model | met |
 | lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | all | loop_model | met |
 | lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.55 ps | ss | loop_model | met |
-| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 16.5 % | ff | loop_model | missed, pending |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 11.2 % | ss | loop_model | missed, pending |
 | replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 151 MHz | ss | loop_model | met |
 | params_fresh (own): largest change of a measured parameter from the committed file | ≤ 1 % | 0.00 % | all | loop_model | met |
 | pump_table_fresh (own): table entries that the measured parameters would change | 0 | 0 | all | loop_model | met |
 | logic_bench: failed cases of the logic around the model, listed misses apart | 0 | 0 (1 listed miss) | | logic_bench | met |
 | logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
-| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 4.04 ps | ss | loop_model | met |
-| jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.04 ps | ss | loop_model | missed, printed |
-| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 4.77 ps | ss | loop_model | met |
+| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 4.21 ps | ss | loop_model | met |
+| jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.21 ps | ss | loop_model | missed, printed |
+| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 5.14 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
@@ -92,7 +97,7 @@ found in the plan are in `doc/design_review.rst`, and every failure met on the w
 At 5 GHz and tt the ring runs in band 22 with K_v = 7.8 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
 current of 1.36 mA, and the ring with its bias draws 1.15 mW (ring_bands, tt). The proportional pump's unit is a
 copy of 1/22 of the tail current, 61.4 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
-detector's reset width is 34 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
+detector's reset width at the integral pump is 31 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
 code 11 and the integral pump code 3. A 20 ps pulse then moves the ring by 4.9 ps up and 5.7 ps down at tt, 0.264
 of its width, and 0.252 and 0.256 at ss and ff (phase_hit, band 22).
 
@@ -105,42 +110,80 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt (schematic), plotted by
 `bench/plot_lock.py` as `make lock` does. The whole top starts with its supplies ramped from 0 V, vint preset to
 0.3397 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
-counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error falls by 24 to
-41 % a cycle over the first five (15.1, 11.2, 7.9 ps), crosses zero after eight cycles and undershoots to −3.06 ps at cycles 18 and 19.
-From there the integral path returns it by 0.012 ps a cycle (`settled_drift_ps_per_cycle`, the slope over the last
-ten cycles). The mean over the last ten of 24 cycles is −3.00 ps, and the top draws 2.35 mW. The preset landed
-0.0061 % fast, inside the bench's 0.02 % tolerance, so vint was not corrected.
+counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error crosses zero
+and undershoots to −3.19 ps, and the integral path then returns it. The mean over the last ten of 24 cycles is
+−2.86 ps, still on that return, and the top draws 2.41 mW. The preset landed 0.0065 % fast, inside the bench's
+0.02 % tolerance, so vint was not corrected.
 
-The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.300 and
-0.236) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
+The 24 cycles end before the integral tail has died, so `settled_phase_error_ps` is the final value of an
+exponential e∞ + A·exp(−k/τ) fitted to the errors from three cycles past the undershoot's extreme to the last.
+τ is not free there: it is taken from the model's run of the same step from the same start (19.6 cycles), and the
+bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.0085 ps) and how far e∞ lies past the last
+error (1.20 ps). The reading is −1.34 ps. In the earlier runs the mean of the last ten cycles, read at the flat
+bottom of the undershoot, gave −3.00 ps for the same loop.
+
+The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.301 and
+0.229) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
 (2.57 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
 lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
 is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
 The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from the
-transistors' by at most 2.20 ps, 11.0 % of the step, at the fourth comparison, and over the last ten cycles it
-reads −2.33 ps. Run on for 400 cycles, the model settles to −0.16 ps.
+transistors' by at most 4.93 % of the step, and run on for 400 cycles the model settles to −0.17 ps.
 
-Halving the time step to 1.5 ps in hand runs before the replica loop changed for supply pushing read −3.42 ps
-over the last ten cycles against −2.68 ps at 3 ps, and with the earlier fixed pump at code 13 −4.63 against
-−3.89 ps. Both differences are 0.74 ps, more than the 0.5 ps that would show the figure converged, so the step
-stays listed in `signoff/pending`. The test was not repeated on the changed bias.
+### Where the loop settles
+
+The loop settles where the integral pump's net charge per detector event is zero. An open-loop copy of the
+settling deck at tt, with vint held and fb at a chosen skew, balanced within 0.04 ps of the loop, and changing
+one thing at a time showed what set it:
+
+- The integral pump's dummy follower sat 1.1 mV above vint at tt and 1.5 mV at ss near mid range, and its
+  source nodes carried that into vint at every event, a fixed charge of about 7 aC. Its output sink is now 3 %
+  stronger, which centres the offset on vint 0.35 V (0.01, 0.13 and 0.23 mV at tt, ss and ff).
+- The detector's set stages sat on the pins, and their nmos trip well below half supply, so a slower fb edge
+  reached the detector later than the pins showed. Two balanced inverters now buffer each input.
+- The proportional pump on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
+
+The model settles at −0.18, −0.73 and −0.31 ps at tt, ss and ff against −0.94, −1.19 and −0.15 ps for the
+transistors (`lock_corner`), so it misses by up to 0.76 ps against the 0.5 ps sought. The rest comes from the
+detector's own edges, and a balance measured with a stand-in fb driver moved with the driver by more than the
+offset itself, so the model takes no offset parameter and the gap stays listed in `signoff/pending`.
+
+Every settled figure is read past the undershoot as the final value of a fitted tail. The fit starts three cycles
+past the extreme and takes the longest stretch to the last error that one exponential holds within 0.002 ps, and
+the bench fails when it has fewer than eight points, when τ is not positive or longer than the stretch, or when
+e∞ lies more than 0.35 ps past the last error.
+
+Halving the time step still moves the settled figure. With the trimmed follower, before the inputs were
+buffered, the settling deck at tt read −1.04 ps at 3 ps, −1.92 ps at 1.5 ps and −2.13 ps at 0.75 ps, converging
+near −2.2 ps. At ff it read −1.17 against −1.86 ps, and at ss −1.56 against −1.46 ps with the errors themselves
+within 0.02 ps (hand runs of the decks that `lock_corner` writes). The halving was not repeated with the
+buffered inputs, and `lock_step_halving` stays in `signoff/pending`.
 
 ### Lock at every corner
 
-The whole transistor loop costs 20 to 32 CPU-minutes for its 24 cycles, and running it until the error moves
-less than 0.02 ps a cycle (50 or more cycles) would take about an hour of one core at each corner. CI therefore
-runs it at tt alone and shows lock at every corner with the bench `lock_corner`, in two runs.
+The whole transistor loop costs about 23 CPU-minutes for its 24 cycles, and running it until its tail has died
+would take about an hour of one core at each corner. CI therefore runs it at tt alone and shows lock at every
+corner with the bench `lock_corner`, in four runs.
 
 - Settling run. The detector, both pumps with Cint and the bias are transistors. The ring is
   `ring_behavioural` in `bench/ring_behavioural.sp`: its three tail devices and the restorers' header stay
   transistors, its core is a fitted current draw and capacitor at vring, its phase integrates a frequency
   fitted in vring, and fb comes straight from the phase with the transistor divider's measured delay and edge.
-  The fit comes from transistor runs of the bias, ring and idle proportional pump in the N = 16 band at the
-  same corner, with the taps loaded as in the top. The bench reruns the fitted ring at the same points and
-  fails when it misses the transistors by more than 0.2 % in frequency, 10 % in K_f or 15 % in the vring pole.
-  The loop starts from the table's codes with a 20 ps error and runs, five cycles at a time, until the error
-  moves less than 0.02 ps a cycle over ten cycles (at most 120 cycles). `settled_phase_error_ps` is the error
-  then.
+  `lock_load` stands for the lock detector's input gates on the sense taps and the reference. The fit comes from
+  transistor runs of the bias, ring and idle proportional pump in the N = 16 band at the same corner, with the
+  taps loaded as in the top. The bench reruns the fitted ring at the same points and fails when it misses the
+  transistors by more than 0.2 % in frequency, 10 % in K_f or 15 % in the vring pole. The loop starts from the
+  table's codes with a 20 ps error and runs, five cycles at a time, until three errors past the undershoot put
+  the tail's end within 0.3 ps of the last (at most 120 cycles). `settled_phase_error_ps` and `static_offset_ps`
+  are the fitted tail's final value.
+- Window on the settled loop. The run writes its state at the end, and a second deck goes on from it with the
+  transistor lock detector in place of `lock_load`, the reference edges continued on the same period and
+  `clear` through an inverter, high for one cycle and falling 30 ps after a rising reference edge. `inside` is
+  read 20 ps before the rising edge that ends the 64-cycle window (`settled_inside`). `detector_view_error_ps`
+  is the mean of width(sense_up) − width(sense_dn) over the window's cycles less the mean of fb − ref at the
+  pins over the same cycles.
+- Window held off. The detector with the pumps' input gates and the lock detector, with ref and fb through
+  equal inverters about 6 ps apart on the side of the settled error, over one window (`offset_inside`).
 - Ten cycles on transistors. The loop blocks (detector, both pumps, bias, ring, prescaler and counter) run
   with two-inverter loads in place of the dcc inputs on taps 1, 3, 5 and 7, the top's dummies on taps 0, 4 and 6,
   and the lock detector's input gates. They start from an operating point with vint at its lock
@@ -152,17 +195,21 @@ runs it at tt alone and shows lock at every corner with the bench `lock_corner`,
 
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
-| band, proportional and integral code | 22, 11, 3 | 27, 12, 4 | 14, 12, 3 |
-| settled phase error, cycle at which it settled | −1.56 ps, 57 | −2.68 ps, 41 | −1.48 ps, 47 |
+| band, proportional and integral code | 22, 11, 3 | 27, 11, 4 | 14, 11, 3 |
+| undershoot, cycles run | −2.61 ps, 74 | −3.08 ps, 59 | −2.72 ps, 69 |
+| settled phase error (static offset), τ | −0.94 ps, 21.6 cycles | −1.19 ps, 18.4 cycles | −0.15 ps, 7.0 cycles |
+| model's final error from the same step | −0.18 ps | −0.73 ps | −0.31 ps |
+| window: pins, detector, inside | −1.56, −1.08 ps, 1 | −1.75, −0.99 ps, 1 | −0.18, 0.42 ps, 1 |
+| detector_view_error_ps | 0.47 ps | 0.76 ps | 0.60 ps |
+| held off: pins, detector, inside | −5.64, −7.88 ps, 0 | −5.54, −7.41 ps, 0 | −5.68, −8.43 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
-| error at the start and after ten cycles on transistors | 4.39, −0.58 ps | 5.31, −1.92 ps | 4.96, −2.15 ps |
-| CPU: fit, probe, settling, ten cycles | 47, 37, 292, 262 s | 47, 41, 223, 228 s | 51, 42, 263, 267 s |
+| error at the start and after ten cycles on transistors | 4.52, −0.92 ps | 5.44, −2.29 ps | 5.03, −1.19 ps |
+| CPU: fit and probe, settling, window, held off, ten cycles | 69, 286, 484, 295, 180 s | 65, 229, 494, 294, 175 s | 80, 268, 476, 301, 198 s |
 
-At ss the settling test fires near the bottom of the undershoot, where the integral tail returns slowly, so the
-figure is on the large side. The settling figure moves with the time step. In the CI run before the replica loop
-changed for supply pushing, the settling deck at tt rerun by hand at 1.5 ps undershot to −3.02 ps against
-−2.46 ps and settled at cycle 26 at −2.93 ps against cycle 51 at −1.53 ps, so the step is listed in
-`signoff/pending` with that of `closed_loop`. That test was not repeated on the changed bias.
+With the lock detector in place the loop moves by up to 0.6 ps during the window (−0.94 to −1.56 ps at tt), and
+the cause was not traced. In the held-off window the taps read 1.9 to 2.7 ps beyond the pins, against 0.5 to
+0.8 ps in the settled loop. That case only has to drop `inside`, which it does, and the cause of the gap was not
+traced either.
 
 Before the replica loop changed for supply pushing, the whole transistor loop also ran outside CI at ss with
 `make lock CORNER=ss`, and these runs were not repeated since: band 27, codes 12 and 3, first
@@ -172,31 +219,64 @@ CORNER=ff` at a 1.9 ps step, it ran in band 13 with codes 11 and 3: first compar
 last ten cycles with a drift of +0.084 ps a cycle, 2.86 mW, and the model within 7.76 % (1,666 CPU-s). At ff the
 whole top stopped on a too-small time step at 3, 2 and 1.5 ps, so the bench uses 1.9 ps there.
 
+### Lock detector
+
+The lock detector reads the detector's first balanced inverters on each side (`sense_up` and `sense_dn`),
+whose width difference is the phase error, since the up and dn drivers behind them are skewed on purpose for
+the pumps' switch pairs. A small pass-gate multiplexer, switched by a toggle on the falling reference edge and
+cleared by `clear`, routes up and dn to two current units in turn. Each unit is a matched source and sink that
+takes its pulse's charge from one capacitor of the signal pair and puts it into the other, and a swap network
+turns the units' outputs over with the toggle, so each unit carries up and dn equally often with opposite signs
+and its mismatch cancels over a window. Each comparator sees the signal pair through its own pair of floating
+280 fF capacitors, onto which a 1-fin reference unit puts a charge for one reference period, so both of its
+inputs sit at the signal pair's own common mode. `inside` is the AND of the two comparators, decided on every
+falling reference edge. The cell draws 0.067 mW at tt.
+
+`lock_window` measures the window over ten mismatch seeds a corner, with a threshold shift on every device of
+the cell and of the two inverters that stand in for the sense taps, each comparator instance a seeded copy of
+its own. Each seed runs one window compressed to four pulses with the error and the common width scaled by
+63/4, and its gain comes from its own trajectory. Seeded copies of each comparator are ramped along the seed's
+input lines at the reference period for their decision levels, and the bench fails unless every decision of the
+cell agrees with the computed edges within 0.3 ps. The pair loses about 4 % of its difference at every falling
+edge, mostly to the comparators' kickback through the floating capacitors, and the bench weights a full
+window's signal by the loss that the nominal copies show.
+
+| figure (`signoff sim` of `lock_window`, schematic) | tt | ss | ff |
+|---|---|---|---|
+| nominal edges | ±3.69 ps | ±3.35 ps | not measured |
+| upper edge at 3σ, inner | 8.19, 0.33 ps | 7.05, −0.60 ps | not measured |
+| lower edge at 3σ, inner | −7.38, −0.74 ps | −7.32, 0.97 ps | not measured |
+| square wave with a 5 ps mean (`square_inside`) | 0 | 0 | not measured |
+| CPU | 301 s | 308 s | |
+
+The window rows stay in `signoff/pending` after four attempts (`doc/failures.rst`). The seeds' edges spread by
+1.1 to 1.4 ps σ, because the loss at every edge scales each pulse's unchopped offset up against the reference.
+At ff inside falls for the zero-mean square wave of +6 and −6 ps that the bench checks first, so the bench
+stops there with no figures. The model takes a design window of 4.0 ps.
+
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took 31 minutes on 8 cores, 1,542 s of it in the spec
-check and 250 s in the faults check, and 127.7 CPU-minutes in all (the `times` line at its end), so a 2-core
-machine needs about 65 minutes. Single counts move by up to a half with the load: the pulse decks of
-`loop_model` read 229 to 241 s in a run before the jitter and supply budget, 368 to 372 s in the first run with
-it, and 276 to 299 s in this one. The closed loop at tt sets the length of a run, since it runs on one core for
-about 23 minutes while the other benches share the rest of the machine. The fault `prop_unit_halved` runs
-`loop_model` again at the three corners, budget runs included. The budget's runs take 351 to 367 CPU-s a corner
-in this run, over the 5 CPU-minutes meant for them, and 264 s at ss in a `make model-params` run on a machine
-otherwise idle, before the ISF run and the N = 16 supply step were cut. The CPU of each run in this CI run, from
-the bench's own count (the process's user and system time for the decks, ngspice's count summed over the runs for
-the scripts):
+The last `.ci/run` on a clean clone with an empty HOME took about 37 minutes on 8 cores, 1,870 s of it in the spec
+check and 292 s in the faults check, and 209.3 CPU-minutes in all (208m43s user and 36 s system on the `times`
+line at its end). That is over the 160 CPU-minutes meant for this stage: the lock flag's two windows add about
+780 CPU-s to `lock_corner` at each corner and the seeded `lock_window` about 300 CPU-s, against the 40 CPU-minutes
+that were meant for them, and the machine's load inflated every count (in quieter `signoff sim` runs `lock_corner`
+took 1,261 to 1,326 CPU-s and `lock_window` 301 to 308 CPU-s a corner). A 2-core machine would need about 105
+minutes. The CPU of each run in this CI run, from the bench's own count (the process's user and system time for the
+decks, ngspice's count summed over the runs for the scripts):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 177 s | 170 s | 161 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 107 s | 75 s | 96 s | |
-| phase_hit | 163 s | 148 s | 181 s | |
-| divider | 99 s | 93 s | 89 s | |
-| lock_window | 46 s | 44 s | 44 s | |
-| duty_path | 38 s | 37 s | 61 s | |
-| loop_model | 810 s | 799 s | 870 s | pulse decks 276 to 299 s, the jitter and supply budget 351 to 367 s (supply pushing 189 to 199 s, ring noise 89 to 95 s, edge noise 61 to 66 s, loop noise 8 to 12 s), bands 67 to 70 s |
-| lock_corner | 637 s | 538 s | 623 s | settling 223 to 292 s, ten cycles 228 to 267 s, fit and probe 84 to 94 s |
-| closed_loop | 1,367 s | | | loop 1,022 s, release 214 s, preset with the pulse deck 126 s |
+| ring_bands | 189 s | 187 s | 178 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 106 s | 98 s | 122 s | spur and reset width at both vint ends |
+| pump_match | 3 s | 3 s | 3 s | DC sweeps of the static pumps |
+| phase_hit | 189 s | 180 s | 212 s | |
+| divider | 112 s | 105 s | 105 s | |
+| lock_window | 521 s | 519 s | stops early | ten seeds, comparator ramps and the square cases |
+| duty_path | 45 s | 46 s | 80 s | |
+| loop_model | 888 s | 874 s | 936 s | pulse decks, the jitter and supply budget, bands |
+| lock_corner | 1,817 s | 1,767 s | 1,867 s | fit and probe, settling, the two windows, ten cycles |
+| closed_loop | 1,696 s | | | loop 1,302 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
@@ -216,6 +296,11 @@ netlist, writes the corner's parameter file, and evaluates the loop at every N f
 whose usable vint range reaches N times f_ref, at the vint that gives it. It then runs the model's cold starts at
 every N. `make model-params CORNER=...` copies the parameter file to `model/params/`, and `make pump-table`
 builds `rtl/bocquad_pump_table.sv` from the tt, ss and ff files. Both are committed as generated files.
+
+The benches share their deck frame (environment, hand-run setup, deck writer, run and log check) from
+`bench/spice_frame.py` and the parameter files and lock points from `bench/model_params.py`, which import no
+bench, so `loop_model` only measures and orchestrates, and `tests/test_bench_imports.py` fails on any import
+circle among the benches. A hand run of a bench takes the compact model from `$PDK_ROOT`.
 
 The table aims every entry at a 14 MHz crossover with the zero six times lower. The band that reaches a given N
 moves by about ten bands between corners, so each (N, band) entry takes the geometric mean of the codes that the
@@ -329,6 +414,10 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 | K_vdd of the sine at 250 and 500 MHz against the step's transform | 1.022, 1.008 | 1.008, 1.006 | 0.999, 1.013 |
 | delay pushing of taps, divider and output path, ps per volt | −11.6, −70.1, −60.5 | −9.7, −100.1, −91.8 | −11.1, −47.5, −31.0 |
 | peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 2.60 ps, vint 0.20 V at 56 MHz | 4.77 ps, vint 0.20 V at 6.3 MHz | 2.06 ps, vint 0.20 V at 63 MHz |
+
+The table above comes from the clean-clone run before the detector's inputs were buffered. In the last one
+`jitter_rms_ps` reads 4.21 ps and `supply_dj_pp_ps` 5.14 ps at ss, both still met, and the per-source figures
+were not copied here.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
