@@ -44,7 +44,7 @@ class Failure(BenchError):
     pass
 
 
-# SETTLED STATE
+# REFERENCE EDGES
 
 def reference_edges(deck_text):
     """Ramp starts of the rising edges of a deck's reference source, in s."""

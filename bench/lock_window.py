@@ -470,17 +470,22 @@ def line_through(errors, values):
     return float(values[0] - slope * errors[0]), float(slope)
 
 
-def fit_gain(start, signal, errors, leak):
-    """Gain and offsets of one trajectory at a known leak:
-    S[j] - S[j-1] = -leak*S[j-1] + gain*error[j] + offset[phase]. Units: mV and ps."""
+def trajectory(start, signal, errors):
+    """Checked signal and errors of one window run, the signal before each pulse, and each pulse's chop phase."""
     signal = measure._series("signal", signal)
     errors = measure._series("errors", errors)
     start = measure._scalar("start", start)
-    leak = measure._scalar("leak", leak)
     if signal.size != errors.size:
         raise BenchError("signal and errors differ in length")
     previous = np.concatenate([[start], signal[:-1]])
-    phase = np.arange(signal.size) % 2
+    return signal, errors, previous, np.arange(signal.size) % 2
+
+
+def fit_gain(start, signal, errors, leak):
+    """Gain and offsets of one trajectory at a known leak:
+    S[j] - S[j-1] = -leak*S[j-1] + gain*error[j] + offset[phase]. Units: mV and ps."""
+    leak = measure._scalar("leak", leak)
+    signal, errors, previous, phase = trajectory(start, signal, errors)
     matrix = np.column_stack([errors, (phase == 0).astype(float), (phase == 1).astype(float)])
     if signal.size < 4 or np.linalg.matrix_rank(matrix) < 3:
         raise BenchError("the trajectory cannot separate gain and offsets (too few cycles or distinct errors)")
@@ -548,13 +553,7 @@ def fit_leak(trajectories):
     error of each pulse in ps."""
     rows, targets = [], []
     for start, signal, error in trajectories:
-        signal = measure._series("signal", signal)
-        start = measure._scalar("start", start)
-        error = measure._series("errors", error)
-        if error.size != signal.size:
-            raise BenchError("signal and errors differ in length")
-        previous = np.concatenate([[start], signal[:-1]])
-        phase = np.arange(signal.size) % 2
+        signal, error, previous, phase = trajectory(start, signal, error)
         rows.append(np.column_stack([-previous, error * (phase == 0), error * (phase == 1),
                                      (phase == 0).astype(float), (phase == 1).astype(float)]))
         targets.append(signal - previous)

@@ -119,8 +119,8 @@ The 24 cycles end before the integral tail has died, so `settled_phase_error_ps`
 exponential e∞ + A·exp(−k/τ) fitted to the errors from three cycles past the undershoot's extreme to the last.
 τ is not free there: it is taken from the model's run of the same step from the same start (19.6 cycles), and the
 bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.0085 ps) and how far e∞ lies past the last
-error (1.20 ps). The reading is −1.34 ps. In the earlier runs the mean of the last ten cycles, read at the flat
-bottom of the undershoot, gave −3.00 ps for the same loop.
+error (1.20 ps). The reading is −1.34 ps. Before the follower trim and the buffered inputs, the mean of the last ten
+cycles, read at the flat bottom of the undershoot, gave −3.00 ps.
 
 The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.301 and
 0.229) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
