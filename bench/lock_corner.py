@@ -52,7 +52,10 @@ DELAY_RANGE = (20e-12, 150e-12)
 
 # Settling run
 FIRST_FB = 1.0e-9
-SETTLING_ERROR = 20e-12
+# A 5 ps step reaches the stop test after 59, 44 and 24 cycles at tt, ss and ff
+# against 74, 59 and 69 for 20 ps, and reads the same tail within 0.03 ps at tt
+# and ff. At ss the 20 ps run stopped 0.24 ps short of a 100-cycle run.
+SETTLING_ERROR = 5e-12
 CAP_CYCLES = 120
 PAUSE_CYCLES = 5
 # The run stops once the first, middle and last error past the undershoot put
@@ -794,7 +797,7 @@ def main():
                       f"{FREQUENCY_RESIDUAL * 100:.1f} % in frequency, {KF_TOLERANCE * 100:.0f} % in K_f "
                       f"or {POLE_TOLERANCE * 100:.0f} % in the vring pole")
 
-    # Settling run and ten cycles side by side
+    # Settling run and ten cycles
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         slow = pool.submit(settling, env, setting, fit, divider, model_vint, TARGET, found["driver"], cpu)
         fast = pool.submit(ten_cycles, env, setting, start, vint, first_fb, found["driver"], cpu)

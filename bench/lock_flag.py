@@ -362,7 +362,7 @@ def timing_points(timing, shift):
 
 
 def flag_windows(env, setting, fit, divider, settled_error, driver, cpu):
-    """The window on the settled loop and the held-off case, side by side."""
+    """The window on the settled loop and the held-off case."""
     if settled_error == 0:
         raise Failure("the settled error is exactly zero, so it gives the held-off case no side")
     timing, state = window_timing(env, driver)

@@ -14,7 +14,9 @@ import measure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 STEP = "3p"
-WORKERS = 3
+# signoff runs the benches side by side, so each bench runs its decks one at a
+# time and the machine is not oversubscribed.
+WORKERS = 1
 PROP_CODE = 13  # the idle proportional pump of the oscillator decks
 OSDI = pathlib.Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 
