@@ -247,7 +247,9 @@ in ``signoff/pending`` until it is.
      - serious
      - ``loop_model`` measures five bands per vint and fits the rest with the period linear in the band code,
        measures K_f at three N, and shares a supply deck. The short benches run with fewer events and coarser
-       steps where their figures hold. The whole CI is held to 150 CPU-minutes by its ``times`` line.
+       steps where their figures hold. The fault ``prop_unit_halved`` is caught by the row ``prop_unit`` of
+       ``pump_match``, a DC deck, so it no longer reruns ``loop_model``. Each bench runs its decks one at a time,
+       because ``signoff`` already runs the benches side by side.
      - the ``times`` line of the clean-clone CI run, the README's CPU table
      - covered (92.9 CPU-minutes and 27 minutes on 8 cores in the last clean-clone CI run, 117 in the run before it; ``loop_model`` 370 to 391 CPU-s a corner, and 577 to 621 in the run before)
    * - R11

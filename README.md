@@ -57,6 +57,7 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.56 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pump_match | met |
+| prop_unit (own): one proportional pump unit at vint 0.325 V | ≥ 44 µA | 53.8 µA | ss | pump_match | met |
 | reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.3 ps | ss | pfd_pump | met |
 | phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
@@ -287,7 +288,7 @@ it is a deliberate test bug, and the check named must fail on the copy.
 | fault | what the patch plants | caught by |
 |---|---|---|
 | band_search_reversed | the band search keeps a band bit when the ring is slow instead of fast | `logic_bench` cold starts at tt, through `--fail-on-miss` |
-| prop_unit_halved | the proportional pump's up reference diode drawn with twice the fins of one unit, so every unit and every sink carries half its current | row bandwidth_low of `loop_model` |
+| prop_unit_halved | the proportional pump's up reference diode drawn with twice the fins of one unit, so every unit and every sink carries half its current | row prop_unit of `pump_match` (31.5, 27.9 and 37.7 µA at tt, ss and ff in `signoff sim` runs of a patched copy) |
 
 ## Loop model
 
