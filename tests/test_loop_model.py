@@ -1,6 +1,7 @@
 import argparse
 import math
 import pathlib
+import tomllib
 
 import numpy as np
 import pytest
@@ -668,6 +669,48 @@ def test_loop_figures_need_every_code():
     del codes[12, band]
     with pytest.raises(spice_frame.BenchError):
         lm.loop_figures(gains_, codes)
+
+
+# JITTER AND SUPPLY BUDGET
+
+def test_budget_runs_the_noise_at_the_jitter_corner_alone():
+    assert lm.budget_blocks("ss") == ("ring_noise", "loop_noise", "edge_noise", "supply_push")
+    assert lm.budget_blocks("tt") == ("supply_push",)
+    assert lm.budget_blocks("ff") == ("supply_push",)
+    for corner in ("", "SS", "sf"):
+        with pytest.raises(spice_frame.BenchError):
+            lm.budget_blocks(corner)
+
+
+def test_jitter_corner_is_where_the_locked_jitter_rows_sit():
+    with open(spice_frame.ROOT / "signoff" / "bocquad.limits.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["figure"] == "loop_model.jitter_rms_ps"]
+    assert rows
+    assert all(row.get("corners") == [lm.JITTER_CORNER] for row in rows)
+
+
+def budget_results(blocks):
+    gains_ = lm.Gains(synthetic_params(gain=0.3))
+    case = {"name": "n16", "n": 16, "k_dc": 0.01, "step": [[0.0, 1e-10, 0.02], [1e-10, 2e-10, 0.01]]}
+    results = {"blocks": blocks, "supply_push": {"ring_cases": [case], "divider_delay_s_per_v": -7e-11,
+                                                 "tap_delay_s_per_v": -1e-11, "output_delay_s_per_v": -6e-11}}
+    for index, block in enumerate(lm.NOISE_BLOCKS):
+        if block in blocks:
+            results[block] = {"sources": [{"name": f"source_{index}", "block": block}]}
+    return gains_, lm.pump_codes(gains_), results
+
+
+def test_budget_inputs_leave_out_the_noise_where_it_did_not_run():
+    gains_, codes, results = budget_results(("supply_push",))
+    inputs = lm.budget_inputs({"corner": "tt"}, gains_, codes, results)
+    assert set(inputs) == {"corner", "loop", "supply"}
+    assert inputs["supply"]["delays"] == {"divider": -7e-11, "tap": -1e-11, "output": -6e-11}
+
+    gains_, codes, results = budget_results(lm.budget_blocks("ss"))
+    inputs = lm.budget_inputs({"corner": "ss"}, gains_, codes, results)
+    assert [source["name"] for source in inputs["sources"]] == ["source_0", "source_1", "source_2"]
+    assert inputs["ring"]["f0"] == 16 * model_params.REFERENCE_HZ
+    assert inputs["ring"]["kf"] == gains_.params["kf_hz_per_a_16"]
 
 
 # PARAMETER FILE
