@@ -367,10 +367,11 @@ and 39.6 % a cycle over the first five cycles at tt, ss and ff.
 ## Jitter and supply budget
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase
-noise figure below is an estimate from simulated sensitivities and device noise, made by `loop_model` at each
-corner and summed by `model/budget.py`. The reference is taken as noiseless. No noiseless transient is quoted
-as random jitter. `loop_model` writes what the budget reads to `budget.json` in its run folder, and
-`python3 model/budget.py budget.json` prints the same figures again.
+noise figure below is an estimate from simulated sensitivities and device noise, made by `loop_model` at ss,
+where the jitter rows are set, and summed by `model/budget.py`. The reference is taken as noiseless. No noiseless
+transient is quoted as random jitter. At tt and ff `loop_model` runs only the supply pushing, which
+`supply_jitter` needs at every corner, and prints no random-jitter figure. At ss it writes what the budget reads
+to `budget.json` in its run folder, and `python3 model/budget.py budget.json` prints the same figures again.
 
 | source | measured by | from | enters the loop as |
 |---|---|---|---|
@@ -415,7 +416,8 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 | delay pushing of taps, divider and output path, ps per volt | −11.6, −70.1, −60.5 | −9.7, −100.1, −91.8 | −11.1, −47.5, −31.0 |
 | peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 2.60 ps, vint 0.20 V at 56 MHz | 4.77 ps, vint 0.20 V at 6.3 MHz | 2.06 ps, vint 0.20 V at 63 MHz |
 
-The table above comes from the clean-clone run before the detector's inputs were buffered. In the last one
+The table above comes from the clean-clone run before the detector's inputs were buffered, when the noise decks
+still ran at every corner, so its tt and ff noise figures are no longer remade. In the last one
 `jitter_rms_ps` reads 4.21 ps and `supply_dj_pp_ps` 5.14 ps at ss, both still met, and the per-source figures
 were not copied here.
 
