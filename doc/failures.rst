@@ -566,6 +566,11 @@ CPU of the jitter and supply benches (open)
   step, so the stop is now rounded up onto the 1 ps grid. Seen in hand runs of ``loop_model``'s budget at the
   three corners, its ISF deck at tt with four sets of options and the rounded stop, and the clean-clone CI run.
 
+  The noise decks now run only at ss, where the jitter rows are set, and tt and ff run the supply pushing with
+  its settle run. Those decks took 210 and 234 CPU-s at tt and ff in the clean-clone CI run, so the budget is
+  over 300 CPU-s only at ss (379 s there). Seen in ``signoff sim`` runs of ``loop_model`` at tt and ss, whose
+  figures matched the CI run's, and in the deck logs of the CI run.
+
 Proportional path
 -----------------
 

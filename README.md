@@ -279,6 +279,10 @@ decks, ngspice's count summed over the runs for the scripts):
 | closed_loop | 1,696 s | | | loop 1,302 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
+Since that run `loop_model` makes its random-jitter runs at ss alone. The decks it still runs at tt and ff took
+708 and 766 CPU-s of the 888 and 936 s above. In `signoff sim` runs at tt on this machine it read 366 CPU-s against
+580 s for the bench before, while the machine's load moved the decks that both ran by 20 %.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. Its first lines say that
