@@ -280,6 +280,10 @@ decks, ngspice's count summed over the runs for the scripts):
 | closed_loop | 1,696 s | | | loop 1,302 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
+Since that run `loop_model` makes its random-jitter runs at ss alone. The decks it still runs at tt and ff took
+708 and 766 CPU-s of the 888 and 936 s above. In `signoff sim` runs at tt on this machine it read 366 CPU-s against
+580 s for the bench before, while the machine's load moved the decks that both ran by 20 %.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. Its first lines say that
@@ -368,10 +372,11 @@ and 39.6 % a cycle over the first five cycles at tt, ss and ff.
 ## Jitter and supply budget
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase
-noise figure below is an estimate from simulated sensitivities and device noise, made by `loop_model` at each
-corner and summed by `model/budget.py`. The reference is taken as noiseless. No noiseless transient is quoted
-as random jitter. `loop_model` writes what the budget reads to `budget.json` in its run folder, and
-`python3 model/budget.py budget.json` prints the same figures again.
+noise figure below is an estimate from simulated sensitivities and device noise, made by `loop_model` at ss,
+where the jitter rows are set, and summed by `model/budget.py`. The reference is taken as noiseless. No noiseless
+transient is quoted as random jitter. At tt and ff `loop_model` runs only the supply pushing, which
+`supply_jitter` needs at every corner, and prints no random-jitter figure. At ss it writes what the budget reads
+to `budget.json` in its run folder, and `python3 model/budget.py budget.json` prints the same figures again.
 
 | source | measured by | from | enters the loop as |
 |---|---|---|---|
@@ -416,7 +421,8 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 | delay pushing of taps, divider and output path, ps per volt | −11.6, −70.1, −60.5 | −9.7, −100.1, −91.8 | −11.1, −47.5, −31.0 |
 | peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 2.60 ps, vint 0.20 V at 56 MHz | 4.77 ps, vint 0.20 V at 6.3 MHz | 2.06 ps, vint 0.20 V at 63 MHz |
 
-The table above comes from the clean-clone run before the detector's inputs were buffered. In the last one
+The table above comes from the clean-clone run before the detector's inputs were buffered, when the noise decks
+still ran at every corner, so its tt and ff noise figures are no longer remade. In the last one
 `jitter_rms_ps` reads 4.21 ps and `supply_dj_pp_ps` 5.14 ps at ss, both still met, and the per-source figures
 were not copied here.
 
