@@ -637,9 +637,12 @@ def spread(edges, sign):
     return sign * outer, sign * inner
 
 
-def flag_threshold(levels, flags, set_below):
+def flag_threshold(name, levels, flags, set_below):
     """vint threshold of a flag from its decisions: set below the threshold (set_below) or above it."""
-    middle, _ = decision_level(levels, flags, set_below)
+    try:
+        middle, _ = decision_level(levels, flags, set_below)
+    except BenchError as error:
+        raise BenchError(f"{name} flag: {error}") from None
     return middle
 
 
@@ -716,12 +719,14 @@ def inside_at_sample(table, tag, schedule, vdd):
 
 def read_cases(tables, schedule, vdd):
     """Square and zero-mean figures, and the current in power-down, from the tables that hold each case."""
+    for tag in list(SQUARES) + ["zero_mean"]:
+        if tag not in tables:
+            raise BenchError(f"no run holds the {tag} case")
     figures = {}
     square = [inside_at_sample(tables[tag], tag, schedule, vdd) for tag in SQUARES]
     figures["square_inside"] = float(any(square))
     table = tables["zero_mean"]
-    if not inside_at_sample(table, "zero_mean", schedule, vdd):
-        raise BenchError("inside fell for the zero-mean case, so the window or the bench is broken")
+    figures["zero_mean_inside"] = float(inside_at_sample(table, "zero_mean", schedule, vdd))
     time = table["time"]
     end = time[-1]
     figures["pd_current_ua"] = 1e6 * measure.mean_power(time, -column(table, "i(vdd_zero_mean)"), 1.0,
@@ -801,8 +806,8 @@ def main():
                 flags[copy["flag"]][0].extend(levels)
                 flags[copy["flag"]][1].extend(decisions)
     figures = read_cases(tables, schedule, vdd)
-    figures["vlow_threshold_v"] = flag_threshold(*flags["vlow"], set_below=True)
-    figures["vhigh_threshold_v"] = flag_threshold(*flags["vhigh"], set_below=False)
+    figures["vlow_threshold_v"] = flag_threshold("vlow", *flags["vlow"], set_below=True)
+    figures["vhigh_threshold_v"] = flag_threshold("vhigh", *flags["vhigh"], set_below=False)
     zero = tables["zero_mean"]
     figures["lock_detect_power_mw"] = 1e3 * measure.mean_power(zero["time"], -column(zero, "i(vdd_zero_mean)"), vdd,
                                                                schedule[1][0], schedule[SHORT][0])

@@ -311,6 +311,16 @@ def test_decision_level_fails_on_a_swapped_sign_or_no_bracket():
         lock_window.decision_level([1.0, "x"], [True, False], True)
 
 
+def test_flag_threshold_names_the_flag_it_cannot_bracket():
+    levels = [0.42, 0.43, 0.44]
+    assert lock_window.flag_threshold("vhigh", levels, [False, True, True], set_below=False) == pytest.approx(0.425)
+    assert lock_window.flag_threshold("vlow", levels, [True, False, False], set_below=True) == pytest.approx(0.425)
+    with pytest.raises(BenchError, match="vhigh flag"):
+        lock_window.flag_threshold("vhigh", levels, [False, False, False], set_below=False)
+    with pytest.raises(BenchError, match="vlow flag"):
+        lock_window.flag_threshold("vlow", levels, [True, False, False], set_below=False)
+
+
 def test_ramp_edge_reads_each_cycle():
     schedule = lock_window.cycles([0.0] * 6)
     errors = [1.0, 1.0, 2.0, 3.0, 4.0, 5.0]
@@ -387,3 +397,42 @@ def test_read_run_drops_repeated_times(tmp_path):
         lock_window.read_run(path)
     with pytest.raises(BenchError):
         lock_window.read_run(tmp_path / "missing.txt")
+
+
+# CASES
+
+def case_tables(zero_mean_inside, square_up_inside=False):
+    schedule = lock_window.cycles([0.0] * (lock_window.SHORT + 2))
+    sample_time = lock_window.decision_time(schedule) + lock_window.SETTLE
+    time = np.linspace(0, lock_window.stop_time(schedule) + lock_window.PD_TAIL, 20001)
+    tables = {}
+    for tag, inside in (("square_up", square_up_inside), ("square_down", False), ("zero_mean", zero_mean_inside)):
+        table = {"time": time}
+        table[f"v(inside_{tag})"] = np.where(time < sample_time - 0.1e-9, VDD, VDD if inside else 0.0)
+        tables[tag] = table
+    tables["zero_mean"]["i(vdd_zero_mean)"] = np.where(time < sample_time + 0.1e-9, -50e-6, -2e-6)
+    return tables, schedule
+
+
+def test_read_cases_reports_the_zero_mean_case_either_way():
+    tables, schedule = case_tables(zero_mean_inside=True)
+    figures = lock_window.read_cases(tables, schedule, VDD)
+    assert figures["zero_mean_inside"] == 1.0
+    assert figures["square_inside"] == 0.0
+    assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-3)
+    tables, schedule = case_tables(zero_mean_inside=False, square_up_inside=True)
+    figures = lock_window.read_cases(tables, schedule, VDD)
+    assert figures["zero_mean_inside"] == 0.0
+    assert figures["square_inside"] == 1.0
+    assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_read_cases_fails_without_the_zero_mean_inside():
+    tables, schedule = case_tables(zero_mean_inside=True)
+    del tables["zero_mean"]["v(inside_zero_mean)"]
+    with pytest.raises(BenchError):
+        lock_window.read_cases(tables, schedule, VDD)
+    tables, schedule = case_tables(zero_mean_inside=True)
+    del tables["zero_mean"]
+    with pytest.raises(BenchError):
+        lock_window.read_cases(tables, schedule, VDD)
