@@ -59,7 +59,7 @@ RAMP_CYCLES = 17
 # vint steps across the vlow threshold in two of the nominal copies and across
 # vhigh in the third. Two copies interleave their steps.
 VLOW_RANGE = (0.21, 0.23)
-VHIGH_RANGE = (0.42, 0.44)
+VHIGH_RANGE = (0.42, 0.45)  # 0.42 to 0.44 never set vhigh at ff, where ref_high sits at 0.439 V
 
 # PULSES
 # The sense taps fall 80 ps after the reference edge, and both pulses end on
@@ -393,7 +393,11 @@ def ramp_deck(env, title, ramps, netlist_text, sigma_fin, schedule):
                 body.append(f"v{port}_{tag} {port}_{tag} 0 {staircase(schedule, levels)}")
                 wiring.append(f"{port}_{tag}")
         body.append(f"x{tag} {' '.join(wiring)} {name}")
-        body.append(f".ic v(q_{tag})={vdd if ramp['start_high'] else 0}")
+        # The comparator evaluates from the start, so its cross-coupled pair starts on
+        # the side of q. Left to the operating point it sat balanced at ff, and the
+        # first steps collapsed as it resolved.
+        high, low = (vdd, 0) if ramp["start_high"] else (0, vdd)
+        body.append(f".ic v(q_{tag})={high} v(x{tag}.a)={low} v(x{tag}.b)={high}")
         body.append("")
         vectors.append(f"v(q_{tag})")
     body.append(".options abstol=1e-9")
