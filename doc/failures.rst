@@ -832,22 +832,22 @@ Attempt 4: floating reference pairs and two-input comparators (best, rows missed
        - CPU
      * - tt
        - 3.69 / -3.69 ps
-       - 8.19 / 0.33 ps
-       - -7.37 / -0.74 ps
+       - 8.19 / 0.32 ps
+       - -7.38 / -0.76 ps
        - 0
-       - 320 s
+       - 337 s
      * - ss
        - 3.35 / -3.35 ps
-       - 7.05 / -0.60 ps
-       - -7.32 / 0.97 ps
+       - 7.03 / -0.60 ps
+       - -7.33 / 0.95 ps
        - 0
-       - 308 s
+       - 331 s
      * - ff
-       - not measured
-       -
-       -
-       -
-       -
+       - 7.54 / -7.54 ps
+       - 15.30 / 1.14 ps
+       - -13.44 / -2.67 ps
+       - 0
+       - 340 s
 
   The spread is still 1.0 to 1.4 ps sigma, with seed 4 worst on both edges at tt (its gain reads 12 % low).
   The signal pair loses 2.7 % (ss) to 4.1 % (tt) of its difference at every falling clock edge, where the
@@ -856,11 +856,11 @@ Attempt 4: floating reference pairs and two-input comparators (best, rows missed
   weights a full window's signal to 0.38 (tt) and 0.50 (ss) of the compressed one, so every offset carried
   by the pulses grows by the same factor against the reference. The next step is a comparator that cannot
   kick back into the pair (a preamplifier, or evaluation only at the end of the window), and bus nodes that
-  stay at one capacitor. At ff every window deck stops on a too-small step 0.73 ns after the first clk edge,
-  where the taps' first pulses end, at a 4 ps or 5 ps step and with the first edge or the pulse delay moved,
-  so ff is not measured. Both rows come from the bench as committed (4 ps step, ramps of +-2.0 ps, because
-  1.2 ps missed the lower edge of seed 4 at ss). At a 5 ps step and +-1.2 ps, tt read 8.53 and -7.13 ps
-  (nominal 4.02 ps) in 233 CPU-s. Seen in
+  stay at one capacitor. At ff the pair loses 7.0 % at every edge, which weights a full window to 0.25, so the
+  nominal window is twice as wide as at tt and the seeds spread by 2.4 and 1.8 ps sigma. The ff figures came
+  only once the window decks ran there and the bench went past three stops at ff, described below. The rows
+  come from the bench as committed (4 ps step, ramps of +-2.0 ps, because 1.2 ps missed the lower edge of
+  seed 4 at ss). At a 5 ps step and +-1.2 ps, tt read 8.53 and -7.13 ps (nominal 4.02 ps) in 233 CPU-s. Seen in
   ``lock_window`` (``signoff sim``) at tt, ss and ff.
 
 Bench too costly for CI
@@ -899,9 +899,34 @@ Window decks at ff
   Every window deck of ``lock_window`` stopped at ff on a too-small step where the first tap pulses ended,
   with trouble at the tap inverters' outputs. Those drove only the lock detector's pass gates, while in the pfd
   the same inverters also drive the first output stages. With a 4-fin inverter and 1 fF behind each tap
-  inverter the decks run at ff, and tt reads the same edges as before (8.19 and -7.38 ps). inside then falls at
-  ff for the zero-mean square wave of +6 and -6 ps, which the bench checks before anything else, so ff has no
-  figures yet. Seen in ``lock_window`` at ff and tt (``signoff sim``).
+  inverter the decks run at ff, and tt reads the same edges as before (8.19 and -7.38 ps). inside then fell at
+  ff for the zero-mean square wave of +6 and -6 ps, which the bench checked before anything else and took as a
+  broken bench, so ff had no figures. The bench now prints that case as ``zero_mean_inside`` and goes on. Seen
+  in ``lock_window`` at ff and tt (``signoff sim``).
+
+vhigh beyond the bench's vint span at ff
+  The bench then stopped at ff because the vhigh decisions did not bracket a level. vint stepped from 0.420 to
+  0.436 V over the evaluations read, and vhigh never rose. ref_high sits at 0.439 V at ff against 0.431 V at
+  tt and 0.421 V at ss (hand operating points of the reference alone). The span now runs to 0.45 V in 6 mV
+  steps, and vhigh reads 0.441 V at ff, 0.429 V at tt and 0.423 V at ss. Seen in ``lock_window`` at ff
+  (``signoff sim``).
+
+Ramp deck at ff
+  The comparator ramps then stopped at ff on a too-small step at 16.6 ps, at node an of the nominal upper
+  comparator. A ramp's comparator evaluates from the start of the run, and the operating point left its
+  cross-coupled pair balanced. Each pair now starts on the side of its output. The ramp deck then ran at ff
+  in 79 s (hand run of the bench's deck), and tt reads the same seed edges as before to 1e-4 ps. Seen in
+  ``lock_window`` at ff and tt (``signoff sim``).
+
+Zero-mean window lost at ff (open)
+  At ff inside falls for the compressed square wave of +6 then -6 ps, whose mean is zero
+  (``zero_mean_inside`` 0, row ``lock_window_zero_mean``), while tt and ss keep it high. The upper comparator
+  holds and the lower one decides outside, with the signal pair at -46.1 mV against -20.3 mV at tt. The pair's
+  difference decays by 29.8 % a compressed cycle at ff against 17.9 % at tt (the leak fitted to the square
+  cases), with 7.0 % against 4.1 % lost at each falling clock edge, so the later half weighs more. Weighted by
+  that leak, the four pulses equal a constant -2.04 ps, beyond the compressed lower edge at -1.87 ps (tt -1.17
+  against -1.40 ps). A full 64-cycle window was not run, so it is not known whether it loses inside too. No fix
+  yet. Seen in ``lock_window`` at ff, tt and ss (``signoff sim``).
 
 Behavioural loop
 ----------------

@@ -61,8 +61,9 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
-| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 8.19 and −7.38 ps | tt | lock_window | missed, pending (no figure at ff) |
-| lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 at tt and ss | tt, ss | lock_window | pending (no figure at ff) |
+| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 15.30 and −13.44 ps (`signoff sim`) | ff | lock_window | missed, pending |
+| lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 (`signoff sim` at ff) | all | lock_window | met |
+| lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 (`signoff sim`) | ff | lock_window | missed, pending |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
 | lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 1.34 ps | tt | closed_loop | met |
@@ -243,16 +244,21 @@ window's signal by the loss that the nominal copies show.
 
 | figure (`signoff sim` of `lock_window`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| nominal edges | ±3.69 ps | ±3.35 ps | not measured |
-| upper edge at 3σ, inner | 8.19, 0.33 ps | 7.05, −0.60 ps | not measured |
-| lower edge at 3σ, inner | −7.38, −0.74 ps | −7.32, 0.97 ps | not measured |
-| square wave with a 5 ps mean (`square_inside`) | 0 | 0 | not measured |
-| CPU | 301 s | 308 s | |
+| nominal edges | ±3.69 ps | ±3.35 ps | ±7.54 ps |
+| upper edge at 3σ, inner | 8.19, 0.32 ps | 7.03, −0.60 ps | 15.30, 1.14 ps |
+| lower edge at 3σ, inner | −7.38, −0.76 ps | −7.33, 0.95 ps | −13.44, −2.67 ps |
+| loss at each falling edge | 4.1 % | 2.7 % | 7.0 % |
+| square wave with a 5 ps mean (`square_inside`) | 0 | 0 | 0 |
+| square wave of +6 and −6 ps (`zero_mean_inside`) | 1 | 1 | 0 |
+| vhigh and vlow thresholds | 0.429, 0.220 V | 0.423, 0.215 V | 0.441, 0.224 V |
+| CPU | 337 s | 331 s | 340 s |
 
 The window rows stay in `signoff/pending` after four attempts (`doc/failures.rst`). The seeds' edges spread by
 1.1 to 1.4 ps σ, because the loss at every edge scales each pulse's unchopped offset up against the reference.
-At ff inside falls for the zero-mean square wave of +6 and −6 ps that the bench checks first, so the bench
-stops there with no figures. The model takes a design window of 4.0 ps.
+At ff the loss at each edge nearly doubles, so the full window weighs its signal by 0.25 and the window is twice
+as wide as at tt. There inside also falls for the square wave of +6 and −6 ps with a zero mean, because the
+pair's decay over the compressed window lets the later half outweigh the earlier one. The model takes a design
+window of 4.0 ps.
 
 ### Bench run times
 
