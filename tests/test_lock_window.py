@@ -401,12 +401,13 @@ def test_read_run_drops_repeated_times(tmp_path):
 
 # CASES
 
-def case_tables(zero_mean_inside, square_up_inside=False):
+def case_tables(zero_mean_inside, square_up_inside=False, square_down_inside=False):
     schedule = lock_window.cycles([0.0] * (lock_window.SHORT + 2))
     sample_time = lock_window.decision_time(schedule) + lock_window.SETTLE
     time = np.linspace(0, lock_window.stop_time(schedule) + lock_window.PD_TAIL, 20001)
     tables = {}
-    for tag, inside in (("square_up", square_up_inside), ("square_down", False), ("zero_mean", zero_mean_inside)):
+    for tag, inside in (("square_up", square_up_inside), ("square_down", square_down_inside),
+                        ("zero_mean", zero_mean_inside)):
         table = {"time": time}
         table[f"v(inside_{tag})"] = np.where(time < sample_time - 0.1e-9, VDD, VDD if inside else 0.0)
         tables[tag] = table
@@ -425,6 +426,8 @@ def test_read_cases_reports_the_zero_mean_case_either_way():
     assert figures["zero_mean_inside"] == 0.0
     assert figures["square_inside"] == 1.0
     assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-3)
+    tables, schedule = case_tables(zero_mean_inside=True, square_down_inside=True)
+    assert lock_window.read_cases(tables, schedule, VDD)["square_inside"] == 1.0
 
 
 def test_read_cases_fails_without_the_zero_mean_inside():
