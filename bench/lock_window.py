@@ -59,7 +59,7 @@ RAMP_CYCLES = 17
 # vint steps across the vlow threshold in two of the nominal copies and across
 # vhigh in the third. Two copies interleave their steps.
 VLOW_RANGE = (0.21, 0.23)
-VHIGH_RANGE = (0.42, 0.44)
+VHIGH_RANGE = (0.42, 0.45)  # 0.42 to 0.44 never set vhigh at ff, where ref_high sits at 0.439 V
 
 # PULSES
 # The sense taps fall 80 ps after the reference edge, and both pulses end on
@@ -393,7 +393,11 @@ def ramp_deck(env, title, ramps, netlist_text, sigma_fin, schedule):
                 body.append(f"v{port}_{tag} {port}_{tag} 0 {staircase(schedule, levels)}")
                 wiring.append(f"{port}_{tag}")
         body.append(f"x{tag} {' '.join(wiring)} {name}")
-        body.append(f".ic v(q_{tag})={vdd if ramp['start_high'] else 0}")
+        # The comparator evaluates from the start, so its cross-coupled pair starts on
+        # the side of q. Left to the operating point it sat balanced at ff, and the
+        # first steps collapsed as it resolved.
+        high, low = (vdd, 0) if ramp["start_high"] else (0, vdd)
+        body.append(f".ic v(q_{tag})={high} v(x{tag}.a)={low} v(x{tag}.b)={high}")
         body.append("")
         vectors.append(f"v(q_{tag})")
     body.append(".options abstol=1e-9")
@@ -637,9 +641,12 @@ def spread(edges, sign):
     return sign * outer, sign * inner
 
 
-def flag_threshold(levels, flags, set_below):
+def flag_threshold(name, levels, flags, set_below):
     """vint threshold of a flag from its decisions: set below the threshold (set_below) or above it."""
-    middle, _ = decision_level(levels, flags, set_below)
+    try:
+        middle, _ = decision_level(levels, flags, set_below)
+    except BenchError as error:
+        raise BenchError(f"{name} flag: {error}") from None
     return middle
 
 
@@ -716,12 +723,14 @@ def inside_at_sample(table, tag, schedule, vdd):
 
 def read_cases(tables, schedule, vdd):
     """Square and zero-mean figures, and the current in power-down, from the tables that hold each case."""
+    for tag in list(SQUARES) + ["zero_mean"]:
+        if tag not in tables:
+            raise BenchError(f"no run holds the {tag} case")
     figures = {}
     square = [inside_at_sample(tables[tag], tag, schedule, vdd) for tag in SQUARES]
     figures["square_inside"] = float(any(square))
     table = tables["zero_mean"]
-    if not inside_at_sample(table, "zero_mean", schedule, vdd):
-        raise BenchError("inside fell for the zero-mean case, so the window or the bench is broken")
+    figures["zero_mean_inside"] = float(inside_at_sample(table, "zero_mean", schedule, vdd))
     time = table["time"]
     end = time[-1]
     figures["pd_current_ua"] = 1e6 * measure.mean_power(time, -column(table, "i(vdd_zero_mean)"), 1.0,
@@ -801,8 +810,8 @@ def main():
                 flags[copy["flag"]][0].extend(levels)
                 flags[copy["flag"]][1].extend(decisions)
     figures = read_cases(tables, schedule, vdd)
-    figures["vlow_threshold_v"] = flag_threshold(*flags["vlow"], set_below=True)
-    figures["vhigh_threshold_v"] = flag_threshold(*flags["vhigh"], set_below=False)
+    figures["vlow_threshold_v"] = flag_threshold("vlow", *flags["vlow"], set_below=True)
+    figures["vhigh_threshold_v"] = flag_threshold("vhigh", *flags["vhigh"], set_below=False)
     zero = tables["zero_mean"]
     figures["lock_detect_power_mw"] = 1e3 * measure.mean_power(zero["time"], -column(zero, "i(vdd_zero_mean)"), vdd,
                                                                schedule[1][0], schedule[SHORT][0])
