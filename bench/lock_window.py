@@ -76,6 +76,9 @@ SEEDS = 10
 
 # RUN
 STEP = "4p"  # 8 ps stopped at tt on a clock edge
+# Three decks of four or five copies each, because one deck of every copy steps
+# at every copy's edges.
+WINDOW_DECKS = 3
 
 
 # CELL COPIES
@@ -792,7 +795,7 @@ def main():
     nominal_copies = case_copies(vdd, schedule)
     copies = nominal_copies + [{"tag": copy_tag(seed), "seed": seed, "errors": seed_errors(seed)} for seed in seeds]
     jobs = []
-    for index, group in enumerate(groups(copies, spice_frame.WORKERS)):
+    for index, group in enumerate(groups(copies, WINDOW_DECKS)):
         title = f"window{index}"
         stop = stop_time(schedule) + (PD_TAIL if any("pd" in copy for copy in group) else 0.0)
         jobs.append((title, window_deck(env, title, group, netlist_text, sigma_fin, schedule, stop, nets), group))
