@@ -193,8 +193,9 @@ in ``signoff/pending`` until it is.
      - ``lock_window`` rows ``lock_window_high``, ``lock_window_low`` and ``lock_window_square`` over ten seeds
        a corner
      - partly (the lock detector now chops two matched units every reference cycle and its comparators see the
-       signal pair's own common mode, but the 3-sigma edges read 8.2 and -7.4 ps at tt and 7.1 and -7.3 ps at
-       ss after four attempts, and the window decks stop on the time step at ff, so the rows stay pending)
+       signal pair's own common mode, and the square case drops ``inside`` at every corner, but after four
+       attempts the 3-sigma edges read 8.2 and -7.4 ps at tt, 7.0 and -7.3 ps at ss and 15.3 and -13.4 ps at ff,
+       and at ff the zero-mean case also drops ``inside``, so those rows stay pending)
    * - R4
      - At ss with vint at 0.45 V the tail and the proportional pump's up half have about 0.11 V and sit in
        triode, so pushing rests on the replica loop and would give about 35 ps pp for 2 mV.
@@ -313,16 +314,17 @@ in ``signoff/pending`` until it is.
        into vint at every event. It is trimmed to centre on vint 0.35 V. The settled error is the final value of
        an exponential fitted past the undershoot, with its time constant and residual printed.
      - own row ``static_offset``, ``lock_every_corner``, ``lock_typical``
-     - partly (the rows are met, but the model still settles 0.5 to 0.9 ps from the transistors, listed as
-       ``model_static_offset``)
+     - partly (the rows are met, but after three attempts the model still settles 0.74 ps from the
+       transistors at tt, and about 1.7 ps at the converged step, listed as ``model_static_offset``)
    * - R18
      - The time-step halving of the settled error was not repeated after the bias changed, and compared two
        readings on the undershoot.
      - moderate
      - The halving is repeated on the settling deck with the fitted reading.
      - ``lock_step_halving`` in ``signoff/pending``
-     - open (with the trimmed follower the tt figure moved from -1.04 to -1.92 ps at half the step and -2.13 ps
-       at a quarter, before the detector's inputs were buffered)
+     - open (repeated with the buffered inputs, the figure moves from -0.95 to -1.68 and -1.86 ps at tt and
+       from -0.22 to -1.54 and -1.86 ps at ff at half and a quarter of the 3 ps step, and from -0.95 to
+       -1.07 ps at ss at half, in hand runs of the CI run's settling decks)
    * - R19
      - The hand-run environment wrote the kit's path into its ngspice init file, so a hand run failed under
        another ``PDK_ROOT``.

@@ -210,7 +210,7 @@ Behavioural ring ran backwards at ff
   the bias's nodeset, as the transistor decks did, and the same deck then advances at 5 GHz from the start.
   Seen in ``lock_corner`` at ff in a clean-clone CI run and a hand rerun of its deck.
 
-Settle point set by the integral pump's follower (fixed in part)
+Settle point set by the integral pump's follower, attempt 1 at ``model_static_offset`` (fixed in part)
   Run to 120 cycles, the settling run ended at -1.46, -2.42 and -1.45 ps at tt, ss and ff, while ``pfd_pump``
   read a static offset of -0.27, -0.24 and -0.49 ps and the model settled at -0.16 ps. A hand deck of the same
   blocks at tt held vint at the settled 0.3395 V through 10 ohm, kept the fitted ring on vring and drove fb with
@@ -239,7 +239,7 @@ Settle point set by the integral pump's follower (fixed in part)
   the settling deck of ``lock_corner`` at tt, ``op`` decks of bias and pump at each corner, and ``signoff sim``
   runs of ``lock_corner``, ``closed_loop`` and ``pfd_pump``.
 
-Model's static offset (open)
+Balance measured for the model, attempt 2 at ``model_static_offset`` (not kept)
   The model settles at -0.18, -0.73 and -0.32 ps at tt, ss and ff from the committed parameters
   (``lock_corner``) and at -0.16 ps at tt with the keys that ``closed_loop`` measured, against -1.04, -1.46 and
   -1.17 ps on transistors, so it misses them by 0.86, 0.73 and 0.85 ps. A
@@ -249,6 +249,16 @@ Model's static offset (open)
   -0.82 ps with the counter's fitted edge, because the detector's set stages trip below half supply and weigh
   the edge rates. The figure at the pins therefore rests on the real fb edge, which only the counter gives, and
   the measurement was not kept. Seen in hand runs of that deck at tt.
+
+Detector inputs on the pins, attempt 3 at ``model_static_offset`` (open)
+  The detector's set stages sat on ref_pin and fb and trip below half supply, so the slower fb edge reached
+  them 0.33 ps later than the pins showed. Two balanced inverters now buffer each input, and ``lock_corner``
+  read -0.94, -1.19 and -0.15 ps at tt, ss and ff (clean-clone CI run) against the model's -0.18, -0.73 and
+  -0.31 ps. Started 5 ps off, the settling run reads -0.92 ps at tt (``signoff sim``) and -0.93 and -0.21 ps at
+  ss and ff (hand runs of the CI run's decks with the reference moved), so the model misses by 0.74, 0.20 and
+  0.10 ps. At its converged step (see the time step below) the transistors settle near -1.9 ps at tt and
+  -2.0 ps at ff, about 1.7 ps from the model, whose detector has no offset of its own edges. Seen in
+  ``lock_corner`` at tt and hand runs of its settling deck at ss and ff.
 
 Settling read on the undershoot (fixed)
   The settling test (the error moves less than 0.02 ps a cycle over ten cycles) also fired at the flat bottom
@@ -295,6 +305,16 @@ Settling figure and time step (open)
   to -3.37 ps and the reading moves from -1.17 to -1.86 ps (tau 11.9 cycles, 44 cycles, 315 CPU-s). Seen in hand
   runs of the settling decks that ``lock_corner`` writes at each corner, with the step halved, and at tt
   quartered.
+
+  With the detector's inputs buffered the halving was repeated on the settling decks of the last clean-clone CI
+  run, each run for a fixed 100 cycles and read by the fitted tail. At tt the reading moves from -0.95 ps at
+  3 ps to -1.68 ps at 1.5 ps and -1.86 ps at 0.75 ps (0.72 then 0.19 ps), and at ff from -0.22 to -1.54 and
+  -1.86 ps (1.32 then 0.33 ps). At ss it moves from -0.95 to -1.07 ps. The undershoot deepens with the step at
+  tt and ff (-2.61, -2.78 and -2.84 ps at tt, -2.80, -3.13 and -3.33 ps at ff) but not at ss. The figure thus
+  converges near -1.9 ps at tt and near -2.0 ps at ff, and the bench's 3 ps step reads the offset about 1 ps
+  short at tt and 1.7 ps short at ff. The converged figures still meet ``static_offset`` (2.5 ps) by about
+  0.5 ps. The runs took 375, 718 and 1,418 CPU-s at tt, and 374, 735 and 1,605 CPU-s at ff. Seen in hand runs
+  of the CI run's settling decks at each corner, with the step halved, and at tt and ff quartered.
 
 Lock detector load on the pump nets
   The settling run hung ``lock_load``, which stands for the lock detector's input gates, on up and dn, while
@@ -358,6 +378,14 @@ CPU of the lock flag's windows (open)
   ff, and the held-off window 194.4 CPU-s at ss and, started from its own operating point, 198.4 CPU-s at ff.
   The window runs at the settling run's 3 ps step to keep its settle point, and the lock detector nearly
   doubles the loop's cost a cycle (7.7 against 4.2 CPU-s). tt (``signoff sim``), ss and ff (hand runs).
+
+  Longer steps do not serve. The held-off window at 6 and 10 ps and the settled window at 6 ps stopped on a
+  too-small step at ref_mid (tt), and at 4 ps the held-off window ran at tt, with its detector reading moved
+  by 0.46 ps, but stopped at ff at 95.6 ns. Device evaluation takes nine tenths of a run (2.2 Newton
+  iterations a time point, about 4.4 us a device evaluation on the held-off deck), so KLU in the ten-cycle
+  deck and ``bypass`` in the held-off deck changed nothing. The settling run now starts 5 ps off, not 20 ps,
+  and reaches its stop test after 59, 44 and 24 cycles at tt, ss and ff against 74, 59 and 69, and each bench
+  runs one deck at a time. Seen in hand runs of the CI run's decks at tt, ss and ff.
 
 Loop rows of the model
 ----------------------

@@ -155,11 +155,12 @@ past the extreme and takes the longest stretch to the last error that one expone
 the bench fails when it has fewer than eight points, when τ is not positive or longer than the stretch, or when
 e∞ lies more than 0.35 ps past the last error.
 
-Halving the time step still moves the settled figure. With the trimmed follower, before the inputs were
-buffered, the settling deck at tt read −1.04 ps at 3 ps, −1.92 ps at 1.5 ps and −2.13 ps at 0.75 ps, converging
-near −2.2 ps. At ff it read −1.17 against −1.86 ps, and at ss −1.56 against −1.46 ps with the errors themselves
-within 0.02 ps (hand runs of the decks that `lock_corner` writes). The halving was not repeated with the
-buffered inputs, and `lock_step_halving` stays in `signoff/pending`.
+Halving the time step still moves the settled figure. With the buffered inputs, the CI run's settling decks
+run for 100 cycles read −0.95, −1.68 and −1.86 ps at 3, 1.5 and 0.75 ps at tt, −0.22, −1.54 and −1.86 ps at ff,
+and −0.95 against −1.07 ps at ss (hand runs, fitted tail). The figure converges near −1.9 ps at tt and −2.0 ps
+at ff, so the bench's 3 ps step reads the offset about 1 ps short at tt and 1.7 ps short at ff. The converged
+figures still meet `static_offset` by about 0.5 ps. A 1.5 ps settling run would double its CPU, so
+`lock_step_halving` stays in `signoff/pending`.
 
 ### Lock at every corner
 
@@ -175,7 +176,7 @@ corner with the bench `lock_corner`, in four runs.
   transistor runs of the bias, ring and idle proportional pump in the N = 16 band at the same corner, with the
   taps loaded as in the top. The bench reruns the fitted ring at the same points and fails when it misses the
   transistors by more than 0.2 % in frequency, 10 % in K_f or 15 % in the vring pole. The loop starts from the
-  table's codes with a 20 ps error and runs, five cycles at a time, until three errors past the undershoot put
+  table's codes with a 5 ps error and runs, five cycles at a time, until three errors past the undershoot put
   the tail's end within 0.3 ps of the last (at most 120 cycles). `settled_phase_error_ps` and `static_offset_ps`
   are the fitted tail's final value.
 - Window on the settled loop. The run writes its state at the end, and a second deck goes on from it with the
