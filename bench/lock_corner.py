@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -23,7 +22,6 @@ from spice_frame import (
     RING_START,
     BenchError,
     band_sources,
-    check_log,
     environment,
     header_params,
     period_means,
@@ -52,18 +50,14 @@ DELAY_RANGE = (20e-12, 150e-12)
 
 # Settling run
 FIRST_FB = 1.0e-9
-# A 5 ps step reaches the stop test after 59, 44 and 24 cycles at tt, ss and ff
-# against 74, 59 and 69 for 20 ps, and reads the same tail within 0.03 ps at tt
-# and ff. At ss the 20 ps run stopped 0.24 ps short of a 100-cycle run.
+# A 5 ps step settles like a 20 ps one, with an undershoot a quarter as deep, so
+# the window that follows starts within about 0.3 ps of the settled error.
 SETTLING_ERROR = 5e-12
-CAP_CYCLES = 120
-PAUSE_CYCLES = 5
-# The run stops once the first, middle and last error past the undershoot put
-# the tail's end within STOP_REACH of the last one, as an exponential through
-# them would. The fit then reads no further than REACH_LIMIT past the last error.
-STOP_REACH = 0.3e-12
+# The settling run covers the step and its undershoot (cycle 11 to 14), and the
+# window on the settled loop goes on from its end. The tail is read over both.
+SETTLING_CYCLES = 20
+# The fit reads no further than REACH_LIMIT past the last error.
 REACH_LIMIT = 0.35e-12
-STOP_SPACING = 4
 
 # Ten cycles on transistors
 # The replica loop takes about 2 ns to recover from the ring's start, so the
@@ -208,90 +202,6 @@ def reference_source(edges):
 
 
 
-def settling_control(env, first, stop):
-    """A transient that pauses every PAUSE_CYCLES and ends once the tail can be read or at the cap.
-
-    The pause check only decides when to stop. The bench reads the errors again
-    from the written waveforms and fits the tail itself.
-    """
-    skip = measure.TAIL_SKIP
-    return f"""let vth = {env['vdd'] / 2:.6g}
-let cap = {CAP_CYCLES}
-let period = {REFERENCE_PERIOD:.9e}
-let first = {first:.9e}
-let errors = vector(cap)
-let done = 0
-let k = 0
-let last = 0
-let next = first + {2 * STOP_SPACING + skip + 12}*period + 0.5e-9
-stop when time > $&next
-tran 1p {stop:.6e} 0 {SETTLING_STEP}
-while done < 1
-  let now = time[length(time) - 1]
-  if now <= last
-    echo "the transient made no progress after a pause"
-    break
-  end
-  let last = now
-  while k < cap
-    let edge = first + k*period
-    if edge + 0.3e-9 > now
-      break
-    end
-    let window = edge - 1.6e-9
-    if window < 0
-      let window = 0
-    end
-    meas tran offset trig v(ref_pin) val=$&vth rise=1 td=$&window targ v(fb) val=$&vth rise=1 td=$&window
-    let errors[k] = offset
-    let k = k + 1
-  end
-
-  * undershoot extreme
-  let away = 0
-  let extreme = 0
-  let j = 0
-  while j < k
-    let beyond = errors[j]
-    if errors[0] > 0
-      let beyond = -errors[j]
-    end
-    if beyond > away
-      let away = beyond
-      let extreme = j
-    end
-    let j = j + 1
-  end
-
-  * reach of the tail from three errors past it
-  * The ratio test keeps the time constant within the span.
-  let half = floor((k - 1 - extreme - {skip})/2)
-  if away > 0
-    if half >= {STOP_SPACING}
-      let early = errors[k - 1 - half] - errors[k - 1 - 2*half]
-      let late = errors[k - 1] - errors[k - 1 - half]
-      if early*late > 0
-        if abs(late) < {math.exp(-0.5):.9f}*abs(early)
-          let reach = late*late/abs(early - late)
-          if reach < {STOP_REACH:.6e}
-            let done = 1
-          end
-        end
-      end
-    end
-  end
-  if k >= cap
-    let done = 1
-  end
-  if done < 1
-    delete all
-    let next = now + {PAUSE_CYCLES}*period
-    stop when time > $&next
-    resume
-  end
-end""".splitlines()
-
-
 def settling_deck(env, setting, parameters, vint, phase, edges, stop):
     body = [
         "* SUPPLIES",
@@ -307,7 +217,7 @@ def settling_deck(env, setting, parameters, vint, phase, edges, stop):
         f".ic v(vint)={vint:.6f} v(phase)={phase:.6f}",
     ]
     control = [
-        *settling_control(env, edges[0], stop),
+        f"tran 1p {stop:.6e} 0 {SETTLING_STEP}",
         "wrdata settling.txt v(ref_pin) v(fb) v(vint) v(vring) v(up) v(dn) v(phase)",
         f"wrnodev {lock_flag.STATE_FILE}",
     ]
@@ -415,37 +325,6 @@ def run_jobs(env, jobs, cpu):
         futures = {name: pool.submit(run, env, name, text) for name, text in jobs}
         for name, future in futures.items():
             cpu[name] = future.result()
-
-
-def run_paused(env, name, text):
-    """An ngspice run whose transient pauses, with the pause notes left out of the log check."""
-    path = env["folder"] / f"{name}.sp"
-    path.write_text(text)
-    log = env["folder"] / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=env["folder"], stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise Failure(f"ngspice exited with {done.returncode} in {name}, see {log}")
-
-    # Each pause prints "condition met", and ngspice reports the first one as a
-    # failed convergence and the later ones as a requested pause.
-    kept = []
-    pauses = 0
-    for line in log.read_text(errors="replace").splitlines():
-        stripped = line.strip()
-        if stripped == "doAnalyses: pause requested" or (
-                stripped == "doAnalyses: Too many iterations without convergence" and kept and "condition met" in kept[-1]):
-            pauses += 1
-            continue
-        if stripped:
-            kept.append(line)
-    conditions = sum("condition met: stop" in line for line in kept)
-    if pauses != conditions:
-        raise Failure(f"{name} paused {conditions} times but gave {pauses} pause notes, see {log}")
-    try:
-        return check_log(name, "\n".join(kept))
-    except BenchError as error:
-        raise Failure(f"{error}, see {log}") from None
 
 
 def tap_frequency(time, tap, vdd, start, stop):
@@ -694,10 +573,10 @@ def settling(env, setting, fit, divider, vint, frequency, driver, cpu):
     delay_cycles = divider["delay"] * frequency
     phase = delay_cycles - FIRST_FB * frequency
     first_reference = FIRST_FB - SETTLING_ERROR - driver
-    edges = [first_reference + k * REFERENCE_PERIOD for k in range(CAP_CYCLES)]
-    stop = FIRST_FB + (CAP_CYCLES - 1) * REFERENCE_PERIOD + 0.3e-9
+    edges = [first_reference + k * REFERENCE_PERIOD for k in range(SETTLING_CYCLES + 1)]
+    stop = FIRST_FB + (SETTLING_CYCLES - 1) * REFERENCE_PERIOD + 0.3e-9
     text = settling_deck(env, setting, behavioural_parameters(fit, divider), vint, phase, edges, stop)
-    cpu["settling"] = run_paused(env, "settling", text)
+    cpu["settling"] = run(env, "settling", text)
     table = measure.read_table(env["folder"] / "settling.txt")
     level = env["vdd"] / 2
     reference = measure.crossings(table["time"], table["v(ref_pin)"], level, "rise")
@@ -705,13 +584,26 @@ def settling(env, setting, fit, divider, vint, frequency, driver, cpu):
     fb = fb[fb < reference[-1] + REFERENCE_PERIOD / 2]
     errors = measure.edge_offsets(reference, fb)
     np.savetxt(env["folder"] / "settling_phase_error.txt", np.column_stack([fb, errors]), header="fb_time_s phase_error_s")
+    if errors.size != SETTLING_CYCLES:
+        raise Failure(f"the settling run compared {errors.size} edges, expected {SETTLING_CYCLES}")
     if abs(errors[0] - SETTLING_ERROR) > 3e-12:
         raise Failure(f"the first comparison read {errors[0] * 1e12:.2f} ps against {SETTLING_ERROR * 1e12:.0f} ps")
+    return {"errors": errors, "vint_end": float(table["v(vint)"][-1])}
+
+
+def settled_reading(settling_errors, window):
+    """Fitted tail over the settling run's errors and the window's pin errors, which continue them.
+
+    The window's first integrated cycle must be the one after the settling run's last.
+    """
+    if window["first_cycle"] != len(settling_errors):
+        raise Failure(f"the window starts at cycle {window['first_cycle']}, the settling run ended after "
+                      f"{len(settling_errors)} cycles")
+    errors = np.concatenate([settling_errors, window["pin_errors"]])
     try:
-        tail = measure.settled_tail(errors, reach_limit=REACH_LIMIT)
+        return errors, measure.settled_tail(errors, reach_limit=REACH_LIMIT)
     except measure.MeasureError as error:
-        raise Failure(f"the settling run's tail after {errors.size} cycles cannot be read: {error}") from None
-    return {"errors": errors, "tail": tail, "vint_end": float(table["v(vint)"][-1])}
+        raise Failure(f"the tail over {errors.size} cycles cannot be read: {error}") from None
 
 
 def model_settling(env, setting, vint, first_error):
@@ -804,15 +696,17 @@ def main():
         settled = slow.result()
         table = fast.result()
     cycles = read_ten_cycles(env, table, cint)
-    errors = settled["errors"]
-    tail = settled["tail"]
-    model_final, cpu_model = model_settling(env, setting, center, errors[0])
+    model_final, cpu_model = model_settling(env, setting, center, settled["errors"][0])
 
-    # Lock flag on the settled loop and held off
-    flag = lock_flag.flag_windows(env, setting, fit, divider, tail["final"], found["driver"], cpu)
+    # Lock flag on the settled loop, the settled error, and the window held off
+    window, timing, state = lock_flag.settled_window(env, setting, fit, divider, found["driver"], cpu)
+    errors, tail = settled_reading(settled["errors"], window)
+    np.savetxt(env["folder"] / "settled_phase_error.txt", errors, header="phase_error_s")
+    held = lock_flag.held_off_window(env, timing, state, tail["final"], cpu)
 
     print(f"settling_first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"settling_cycles = {errors.size}")
+    print(f"settling_cycles = {settled['errors'].size}")
+    print(f"settled_cycles_read = {errors.size}")
     print(f"settling_extreme_ps = {errors[measure.undershoot_extreme(errors)] * 1e12:.3f}")
     print(f"settling_last_error_ps = {errors[-1] * 1e12:.3f}")
     print(f"settled_phase_error_ps = {abs(tail['final']) * 1e12:.3f}")
@@ -839,7 +733,7 @@ def main():
     print(f"probe_cpu_s = {sum(value for name, value in cpu.items() if name.startswith('probe')):.1f}")
     print(f"settling_cpu_s = {cpu['settling']:.1f}")
     print(f"ten_cycles_cpu_s = {cpu['ten_cycles']:.1f}")
-    lock_flag.print_figures(flag, cpu)
+    lock_flag.print_figures({"window": window, "held_off": held}, cpu)
     print(f"model_cpu_s = {cpu_model:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()) + cpu_model:.1f}")
     first = cycles["errors"][0]

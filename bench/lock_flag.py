@@ -1,4 +1,3 @@
-import concurrent.futures
 import math
 import pathlib
 import re
@@ -24,6 +23,9 @@ STOP_AFTER = 60e-12
 
 # HELD-OFF CASE
 OFFSET = 6e-12
+# 4 ps stopped the held-off window on a too-small step at ff. At tt and ss it
+# moves the detector's mean error by 0.46 and 0.13 ps, far inside the offset.
+HELD_OFF_STEPS = {"tt": "4p", "ss": "4p"}
 
 # SETTLED STATE
 # The settling run writes its last node voltages here. Its lock_load nodes have
@@ -223,8 +225,8 @@ LOCK_DETECT = "xlock sense_up sense_dn vint ref_pin clear 0 inside vlow vhigh vd
 SIGNALS = "v(ref_pin) v(fb) v(sense_up) v(sense_dn) v(clear) v(inside)"
 
 
-def window_control(name, stop):
-    return [f"save {SIGNALS}", f"tran 1p {stop:.9e} 0 {lock_decks.SETTLING_STEP}", f"wrdata {name}.txt {SIGNALS}"]
+def window_control(name, stop, step=lock_decks.SETTLING_STEP):
+    return [f"save {SIGNALS}", f"tran 1p {stop:.9e} 0 {step}", f"wrdata {name}.txt {SIGNALS}"]
 
 
 def window_deck(env, setting, fit, divider, timing, state):
@@ -315,7 +317,8 @@ def held_off_deck(env, timing, state, offset):
         "* START",
         *initial_lines(detector),
     ]
-    return lock_decks.deck(env, "held_off", body, window_control("held_off", timing["stop"]), klu=True)
+    step = HELD_OFF_STEPS.get(env["corner"], lock_decks.SETTLING_STEP)
+    return lock_decks.deck(env, "held_off", body, window_control("held_off", timing["stop"], step), klu=True)
 
 
 # RUNS
@@ -348,6 +351,7 @@ def window_timing(env, driver):
     window = later[:WINDOW_CYCLES] - end
     timing = {
         "edges": edges,
+        "first_cycle": int(np.count_nonzero(edges + driver <= end)),
         "end": end,
         "clear_edge": window[0] + driver,
         "stop": window[-1] + driver + STOP_AFTER,
@@ -361,29 +365,32 @@ def timing_points(timing, shift):
     return [(time, level) for time, level in points if time <= timing["stop"] + REFERENCE_PERIOD]
 
 
-def flag_windows(env, setting, fit, divider, settled_error, driver, cpu):
-    """The window on the settled loop and the held-off case."""
+def window_run(env, name, text, cpu):
+    """One window deck, its reading and its error table, with the clear edge checked."""
+    cpu[name] = run(env, name, text)
+    table = measure.read_table(env["folder"] / f"{name}.txt")
+    reading = window_reading(table, env["vdd"], REFERENCE_PERIOD)
+    np.savetxt(env["folder"] / f"{name}_errors.txt", np.column_stack([reading["pin_errors"], reading["tap_errors"]]),
+               header="pins_fb_less_ref_s detector_up_less_dn_s")
+    if not CLEAR_RANGE[0] <= reading["clear_delay"] <= CLEAR_RANGE[1]:
+        raise Failure(f"clear fell {reading['clear_delay'] * 1e12:.1f} ps after the reference edge in {name}")
+    return reading
+
+
+def settled_window(env, setting, fit, divider, driver, cpu):
+    """The window that goes on from the settling run, with the settling run's cycle count of its first pulse."""
+    timing, state = window_timing(env, driver)
+    reading = window_run(env, "window", window_deck(env, setting, fit, divider, timing, state), cpu)
+    reading["first_cycle"] = timing["first_cycle"]
+    return reading, timing, state
+
+
+def held_off_window(env, timing, state, settled_error, cpu):
+    """The window held OFFSET off zero, on the side of the settled error."""
     if settled_error == 0:
         raise Failure("the settled error is exactly zero, so it gives the held-off case no side")
-    timing, state = window_timing(env, driver)
     offset = math.copysign(OFFSET, settled_error)
-    jobs = [("window", window_deck(env, setting, fit, divider, timing, state)),
-            ("held_off", held_off_deck(env, timing, state, offset))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_decks.WORKERS) as pool:
-        futures = {name: pool.submit(run, env, name, text) for name, text in jobs}
-        for name, future in futures.items():
-            cpu[name] = future.result()
-    readings = {}
-    for name, _ in jobs:
-        table = measure.read_table(env["folder"] / f"{name}.txt")
-        reading = window_reading(table, env["vdd"], REFERENCE_PERIOD)
-        np.savetxt(env["folder"] / f"{name}_errors.txt", np.column_stack([reading["pin_errors"], reading["tap_errors"]]),
-                   header="pins_fb_less_ref_s detector_up_less_dn_s")
-        readings[name] = reading
-    for name, reading in readings.items():
-        if not CLEAR_RANGE[0] <= reading["clear_delay"] <= CLEAR_RANGE[1]:
-            raise Failure(f"clear fell {reading['clear_delay'] * 1e12:.1f} ps after the reference edge in {name}")
-    return readings
+    return window_run(env, "held_off", held_off_deck(env, timing, state, offset), cpu)
 
 
 def print_figures(readings, cpu):

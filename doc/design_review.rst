@@ -314,8 +314,8 @@ in ``signoff/pending`` until it is.
        into vint at every event. It is trimmed to centre on vint 0.35 V. The settled error is the final value of
        an exponential fitted past the undershoot, with its time constant and residual printed.
      - own row ``static_offset``, ``lock_every_corner``, ``lock_typical``
-     - partly (the rows are met, but after three attempts the model still settles 0.74 ps from the
-       transistors at tt, and about 1.7 ps at the converged step, listed as ``model_static_offset``)
+     - partly (the rows are met, but after three attempts the model still settles 1.28 ps from the
+       transistors at tt, with the lock detector in the loop, listed as ``model_static_offset``)
    * - R18
      - The time-step halving of the settled error was not repeated after the bias changed, and compared two
        readings on the undershoot.

@@ -356,6 +356,18 @@ Applied error of the held-off window
   detector's clock gates and fb drove the detector alone. fb now carries ``lock_load``'s clock gates as well,
   and the pins read 6.34 ps at tt. Hand runs at tt and ``signoff sim``.
 
+Lock detector moves the settle point (open)
+  Read over the settling run with ``lock_load`` and the window with the transistor lock detector, the loop
+  moves from the settling run's level to a new one within the window, and the tail fitted past cycle 26 to 35
+  settles at -1.46, -1.70 and -0.18 ps at tt, ss and ff, against -0.92, -1.14 and -0.15 ps for the settling run
+  alone read to its own tail (clean-clone CI run). The window's pins had read -1.56 and -1.75 ps at tt and ss
+  before, so ``lock_load`` does not carry what moves the balance. The real top has the lock detector, so the
+  figure with it stands as the loop's static offset. At tt the pins move from -0.50 to -1.74 ps in the window's
+  first six cycles and then creep back to -1.51 ps by its end. A window deck with the lock detector's vint
+  input held by its own source read the same within 0.01 ps, so the vint comparators do not cause it, and the
+  fast move points at the lock detector's load on the sense taps, which ``lock_load`` copies only in part.
+  Seen in ``lock_corner`` at tt, ss and ff (``signoff sim``) and a hand run of its tt window deck.
+
 First integrated pulse under clear (open)
   The sense pulses begin 19.5 ps after the rising edge of ref_pin at tt and clear falls 30.2 ps after it, so
   the first pulses of a window start about 11 ps before clear is released and end about 35 ps after. The lock
@@ -386,6 +398,11 @@ CPU of the lock flag's windows (open)
   deck and ``bypass`` in the held-off deck changed nothing. The settling run now starts 5 ps off, not 20 ps,
   and reaches its stop test after 59, 44 and 24 cycles at tt, ss and ff against 74, 59 and 69, and each bench
   runs one deck at a time. Seen in hand runs of the CI run's decks at tt, ss and ff.
+
+  That clean-clone CI run took 162.4 CPU-minutes. The settling run now stops after 20 cycles, past its
+  undershoot, and the tail is read over those and the window's 63 cycles that follow, so the window also
+  serves the settled reading. The held-off window runs at 4 ps at tt and ss. ``lock_corner`` then took 941, 933
+  and 1,028 CPU-s at tt, ss and ff (``signoff sim``, three runs side by side).
 
 Loop rows of the model
 ----------------------

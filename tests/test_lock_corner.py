@@ -162,3 +162,40 @@ def test_operating_point(tmp_path):
     log.write_text("Error: no convergence\n")
     with pytest.raises(lock_corner.BenchError):
         lock_corner.read_operating_point(log)
+
+
+# SETTLED READING OVER THE SETTLING RUN AND THE WINDOW
+
+def tail_errors(count, final=-0.9e-12, amplitude=-0.4e-12, tau=20.0, undershoot=12):
+    """A step answer that overshoots to its extreme at `undershoot`, then an exponential tail to final."""
+    cycles = np.arange(count, dtype=float)
+    errors = final + amplitude * np.exp(-(cycles - undershoot) / tau)
+    errors[:undershoot] = np.linspace(5e-12, errors[undershoot] + 0.2e-12, undershoot)
+    return errors
+
+
+def test_settled_reading_joins_both_runs():
+    errors = tail_errors(83)
+    window = {"first_cycle": 20, "pin_errors": errors[20:]}
+    joined, tail = lock_corner.settled_reading(errors[:20], window)
+    assert joined.size == 83
+    assert tail["final"] == pytest.approx(-0.9e-12, abs=0.01e-12)
+
+
+def test_settled_reading_final_in_both_orders():
+    # The sign of the tail and of the final value must both come through.
+    errors = -tail_errors(83, final=-1.8e-12, amplitude=-0.3e-12)
+    _, tail = lock_corner.settled_reading(errors[:20], {"first_cycle": 20, "pin_errors": errors[20:]})
+    assert tail["final"] == pytest.approx(1.8e-12, abs=0.01e-12)
+
+
+def test_settled_reading_gap():
+    errors = tail_errors(83)
+    with pytest.raises(lock_corner.Failure):
+        lock_corner.settled_reading(errors[:20], {"first_cycle": 21, "pin_errors": errors[21:]})
+
+
+def test_settled_reading_short_tail():
+    errors = tail_errors(24)
+    with pytest.raises(lock_corner.Failure):
+        lock_corner.settled_reading(errors[:20], {"first_cycle": 20, "pin_errors": errors[20:]})

@@ -62,18 +62,18 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
-| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 15.30 and −13.44 ps (`signoff sim`) | ff | lock_window | missed, pending |
-| lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 (`signoff sim` at ff) | all | lock_window | met |
-| lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 (`signoff sim`) | ff | lock_window | missed, pending |
+| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 15.30 and −13.44 ps | ff | lock_window | missed, pending |
+| lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 | all | lock_window | met |
+| lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 | ff | lock_window | missed, pending |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
 | lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 1.34 ps | tt | closed_loop | met |
 | power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
 | model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 4.93 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.19 ps | ss | lock_corner | met |
-| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.19 ps | ss | lock_corner | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.70 ps | ss | lock_corner | met |
+| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.70 ps | ss | lock_corner | met |
 | lock_flag_settled (own): inside at the end of a 64-cycle window of the settled loop | 1 | 1 | all | lock_corner | met |
-| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.76 ps | ss | lock_corner | met |
+| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ss | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
@@ -145,10 +145,13 @@ one thing at a time showed what set it:
   reached the detector later than the pins showed. Two balanced inverters now buffer each input.
 - The proportional pump on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
 
-The model settles at −0.18, −0.73 and −0.31 ps at tt, ss and ff against −0.94, −1.19 and −0.15 ps for the
-transistors (`lock_corner`), so it misses by up to 0.76 ps against the 0.5 ps sought. The rest comes from the
-detector's own edges, and a balance measured with a stand-in fb driver moved with the driver by more than the
-offset itself, so the model takes no offset parameter and the gap stays listed in `signoff/pending`.
+The model settles at −0.18, −0.73 and −0.31 ps at tt, ss and ff against −1.46, −1.70 and −0.18 ps for the
+transistors (`lock_corner`), so it misses by up to 1.28 ps against the 0.5 ps sought. About −0.55 ps of that
+comes from the lock detector itself: with `lock_load` in its place the same loop settles at −0.92 and −1.14 ps at
+tt and ss, and within the window's first six cycles the pins move by about 1.2 ps, which points at the detector's
+load on the sense taps (its vint comparators were ruled out by a hand run). The rest comes from the detector's
+own edges, and a balance measured with a stand-in fb driver moved with the driver by more than the offset
+itself, so the model takes no offset parameter and the gap stays listed in `signoff/pending`.
 
 Every settled figure is read past the undershoot as the final value of a fitted tail. The fit starts three cycles
 past the extreme and takes the longest stretch to the last error that one exponential holds within 0.002 ps, and
@@ -159,8 +162,10 @@ Halving the time step still moves the settled figure. With the buffered inputs, 
 run for 100 cycles read −0.95, −1.68 and −1.86 ps at 3, 1.5 and 0.75 ps at tt, −0.22, −1.54 and −1.86 ps at ff,
 and −0.95 against −1.07 ps at ss (hand runs, fitted tail). The figure converges near −1.9 ps at tt and −2.0 ps
 at ff, so the bench's 3 ps step reads the offset about 1 ps short at tt and 1.7 ps short at ff. The converged
-figures still meet `static_offset` by about 0.5 ps. A 1.5 ps settling run would double its CPU, so
-`lock_step_halving` stays in `signoff/pending`.
+figures still meet `static_offset` by about 0.5 ps. These decks carry `lock_load`, and with the lock detector in
+the loop the 3 ps figure at tt is −1.46 ps, so if the step moves it as much, the converged offset there lies near
+−2.4 ps. A 1.5 ps run would double the CPU of the settling run and the window, so `lock_step_halving` stays in
+`signoff/pending`.
 
 ### Lock at every corner
 
@@ -176,9 +181,9 @@ corner with the bench `lock_corner`, in four runs.
   transistor runs of the bias, ring and idle proportional pump in the N = 16 band at the same corner, with the
   taps loaded as in the top. The bench reruns the fitted ring at the same points and fails when it misses the
   transistors by more than 0.2 % in frequency, 10 % in K_f or 15 % in the vring pole. The loop starts from the
-  table's codes with a 5 ps error and runs, five cycles at a time, until three errors past the undershoot put
-  the tail's end within 0.3 ps of the last (at most 120 cycles). `settled_phase_error_ps` and `static_offset_ps`
-  are the fitted tail's final value.
+  table's codes with a 5 ps error and runs 20 cycles, past its undershoot (cycle 11 to 14).
+  `settled_phase_error_ps` and `static_offset_ps` are the final value of the tail fitted over these cycles and
+  the window's 63 that follow them, 83 in all.
 - Window on the settled loop. The run writes its state at the end, and a second deck goes on from it with the
   transistor lock detector in place of `lock_load`, the reference edges continued on the same period and
   `clear` through an inverter, high for one cycle and falling 30 ps after a rising reference edge. `inside` is
@@ -186,7 +191,9 @@ corner with the bench `lock_corner`, in four runs.
   is the mean of width(sense_up) − width(sense_dn) over the window's cycles less the mean of fb − ref at the
   pins over the same cycles.
 - Window held off. The detector with the pumps' input gates and the lock detector, with ref and fb through
-  equal inverters about 6 ps apart on the side of the settled error, over one window (`offset_inside`).
+  equal inverters about 6 ps apart on the side of the settled error, over one window (`offset_inside`). It
+  runs at a 4 ps step at tt and ss, which moves the detector's mean error by 0.46 and 0.13 ps, and at 3 ps at ff,
+  where 4 ps stopped on a too-small step.
 - Ten cycles on transistors. The loop blocks (detector, both pumps, bias, ring, prescaler and counter) run
   with two-inverter loads in place of the dcc inputs on taps 1, 3, 5 and 7, the top's dummies on taps 0, 4 and 6,
   and the lock detector's input gates. They start from an operating point with vint at its lock
@@ -199,12 +206,12 @@ corner with the bench `lock_corner`, in four runs.
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
 | band, proportional and integral code | 22, 11, 3 | 27, 11, 4 | 14, 11, 3 |
-| undershoot, cycles run | −2.61 ps, 74 | −3.08 ps, 59 | −2.72 ps, 69 |
-| settled phase error (static offset), τ | −0.94 ps, 21.6 cycles | −1.19 ps, 18.4 cycles | −0.15 ps, 7.0 cycles |
+| deepest error, cycles read (settling and window) | −1.79 ps, 83 | −2.05 ps, 83 | −0.62 ps, 83 |
+| settled phase error (static offset), τ, fit from cycle | −1.46 ps, 25.1, 32 | −1.70 ps, 17.0, 35 | −0.18 ps, 8.8, 26 |
 | model's final error from the same step | −0.18 ps | −0.73 ps | −0.31 ps |
-| window: pins, detector, inside | −1.56, −1.08 ps, 1 | −1.75, −0.99 ps, 1 | −0.18, 0.42 ps, 1 |
-| detector_view_error_ps | 0.47 ps | 0.76 ps | 0.60 ps |
-| held off: pins, detector, inside | −5.64, −7.88 ps, 0 | −5.54, −7.41 ps, 0 | −5.68, −8.43 ps, 0 |
+| window: pins, detector, inside | −1.59, −1.13 ps, 1 | −1.82, −1.08 ps, 1 | −0.20, 0.39 ps, 1 |
+| detector_view_error_ps | 0.46 ps | 0.74 ps | 0.59 ps |
+| held off: pins, detector, inside | −5.56, −8.34 ps, 0 | −5.43, −7.52 ps, 0 | −5.68, −8.43 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.52, −0.92 ps | 5.44, −2.29 ps | 5.03, −1.19 ps |
 | CPU: fit and probe, settling, window, held off, ten cycles | 69, 286, 484, 295, 180 s | 65, 229, 494, 294, 175 s | 80, 268, 476, 301, 198 s |
