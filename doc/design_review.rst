@@ -252,7 +252,7 @@ in ``signoff/pending`` until it is.
        ``pump_match``, a DC deck, so it no longer reruns ``loop_model``. Each bench runs its decks one at a time,
        because ``signoff`` already runs the benches side by side.
      - the ``times`` line of the clean-clone CI run, the README's CPU table
-     - covered (92.9 CPU-minutes and 27 minutes on 8 cores in the last clean-clone CI run, 117 in the run before it; ``loop_model`` 370 to 391 CPU-s a corner, and 577 to 621 in the run before)
+     - covered (145.0 CPU-minutes and 25 minutes on 8 cores in the last clean-clone CI run, with the lock flag's windows and the seeded lock window, 209.3 in the run before it; ``loop_model`` 379 to 476 CPU-s a corner)
    * - R11
      - ``closed_loop`` at ss stopped at its own settling check, because the bias took about 9 ns to start and
        vtail still moved 2.3 mV before the release at 11.5 ns. At ff the first preset run had no initial

@@ -402,7 +402,9 @@ CPU of the lock flag's windows (open)
   That clean-clone CI run took 162.4 CPU-minutes. The settling run now stops after 20 cycles, past its
   undershoot, and the tail is read over those and the window's 63 cycles that follow, so the window also
   serves the settled reading. The held-off window runs at 4 ps at tt and ss. ``lock_corner`` then took 941, 933
-  and 1,028 CPU-s at tt, ss and ff (``signoff sim``, three runs side by side).
+  and 1,028 CPU-s at tt, ss and ff (``signoff sim``, three runs side by side), and the next clean-clone CI run
+  took 145.0 CPU-minutes. There the two windows took 741, 736 and 812 CPU-s at tt, ss and ff and the seeded
+  ``lock_window`` 317, 313 and 323 CPU-s, 54 CPU-minutes against the 40 meant for them, so this entry stays open.
 
 Loop rows of the model
 ----------------------

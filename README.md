@@ -214,7 +214,7 @@ corner with the bench `lock_corner`, in four runs.
 | held off: pins, detector, inside | −5.56, −8.34 ps, 0 | −5.43, −7.52 ps, 0 | −5.68, −8.43 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.52, −0.92 ps | 5.44, −2.29 ps | 5.03, −1.19 ps |
-| CPU: fit and probe, settling, window, held off, ten cycles | 69, 286, 484, 295, 180 s | 65, 229, 494, 294, 175 s | 80, 268, 476, 301, 198 s |
+| CPU: fit and probe, settling, window, held off, ten cycles | 85, 80, 515, 226, 190 s | 76, 79, 508, 228, 174 s | 90, 84, 510, 302, 200 s |
 
 With the lock detector in place the loop moves by up to 0.6 ps during the window (−0.94 to −1.56 ps at tt), and
 the cause was not traced. In the held-off window the taps read 1.9 to 2.7 ps beyond the pins, against 0.5 to
@@ -271,32 +271,29 @@ window of 4.0 ps.
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 37 minutes on 8 cores, 1,870 s of it in the spec
-check and 292 s in the faults check, and 209.3 CPU-minutes in all (208m43s user and 36 s system on the `times`
-line at its end). That is over the 160 CPU-minutes meant for this stage: the lock flag's two windows add about
-780 CPU-s to `lock_corner` at each corner and the seeded `lock_window` about 300 CPU-s, against the 40 CPU-minutes
-that were meant for them, and the machine's load inflated every count (in quieter `signoff sim` runs `lock_corner`
-took 1,261 to 1,326 CPU-s and `lock_window` 301 to 308 CPU-s a corner). A 2-core machine would need about 105
-minutes. The CPU of each run in this CI run, from the bench's own count (the process's user and system time for the
-decks, ngspice's count summed over the runs for the scripts):
+The last `.ci/run` on a clean clone with an empty HOME took about 25 minutes on 8 cores, 1,442 s of it in the spec
+check and 21 s in the faults check, and 145.0 CPU-minutes in all (144m41s user and 20 s system on the `times`
+line at its end), against the 160 CPU-minutes allowed at this stage. A 2-core machine would need about 73
+minutes. Each bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
+`prop_unit_halved` is caught by a DC deck. The lock flag's windows and the seeded `lock_window` took 54
+CPU-minutes of the run against the 40 meant for them, although the window on the loop now also carries the
+settled reading. The CPU of each run in this CI run, from the bench's own count (the process's user and system
+time for the decks, ngspice's elapsed analysis time summed over the runs for the scripts, which equals its CPU
+time while the machine is not oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 189 s | 187 s | 178 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 106 s | 98 s | 122 s | spur and reset width at both vint ends |
-| pump_match | 3 s | 3 s | 3 s | DC sweeps of the static pumps |
-| phase_hit | 189 s | 180 s | 212 s | |
-| divider | 112 s | 105 s | 105 s | |
-| lock_window | 521 s | 519 s | stops early | ten seeds, comparator ramps and the square cases |
-| duty_path | 45 s | 46 s | 80 s | |
-| loop_model | 888 s | 874 s | 936 s | pulse decks, the jitter and supply budget, bands |
-| lock_corner | 1,817 s | 1,767 s | 1,867 s | fit and probe, settling, the two windows, ten cycles |
-| closed_loop | 1,696 s | | | loop 1,302 s, then release and preset |
+| ring_bands | 159 s | 154 s | 148 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 83 s | 74 s | 107 s | spur and reset width at both vint ends |
+| pump_match | 4 s | 4 s | 4 s | DC sweeps of the static pumps |
+| phase_hit | 176 s | 145 s | 169 s | |
+| divider | 89 s | 89 s | 89 s | |
+| lock_window | 317 s | 313 s | 323 s | ten seeds, comparator ramps and the square cases |
+| duty_path | 42 s | 49 s | 70 s | |
+| loop_model | 379 s | 476 s | 408 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
+| lock_corner | 1,099 s | 1,067 s | 1,189 s | fit and probe, settling, the two windows, ten cycles |
+| closed_loop | 1,358 s | | | loop 1,083 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
-
-Since that run `loop_model` makes its random-jitter runs at ss alone. The decks it still runs at tt and ff took
-708 and 766 CPU-s of the 888 and 936 s above. In `signoff sim` runs at tt on this machine it read 366 CPU-s against
-580 s for the bench before, while the machine's load moved the decks that both ran by 20 %.
 
 ## Planted faults
 
