@@ -50,8 +50,7 @@ DELAY_RANGE = (20e-12, 150e-12)
 
 # Settling run
 FIRST_FB = 1.0e-9
-# A 5 ps step settles like a 20 ps one, with an undershoot a quarter as deep, so
-# the window that follows starts within about 0.3 ps of the settled error.
+# A 5 ps step settles like a 20 ps one, with an undershoot a quarter as deep.
 SETTLING_ERROR = 5e-12
 # The settling run covers the step and its undershoot (cycle 11 to 14), and the
 # window on the settled loop goes on from its end. The tail is read over both.
