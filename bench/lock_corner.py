@@ -1,7 +1,6 @@
 """Lock at one corner: a settling run on a fitted behavioural ring and divider, and ten cycles on transistors."""
 
 import argparse
-import concurrent.futures
 import math
 import pathlib
 import re
@@ -12,7 +11,7 @@ import numpy as np
 import lock_flag
 import measure
 import spice_frame
-from lock_decks import (BEHAVIOURAL, N, SETTLING_STEP, WORKERS, behavioural_parameters, deck, loop_blocks,
+from lock_decks import (BEHAVIOURAL, N, SETTLING_STEP, behavioural_parameters, deck, loop_blocks,
                         pulse_widths, rails, reference_driver)
 from closed_loop import (EDGE, FREQUENCY_TOLERANCE, MODEL_SETTLED_DRIFT, PUMP_TABLE, REFERENCE_HZ, REFERENCE_PERIOD,
                          SETTLE_CYCLES, SETTLED_FREQUENCY, bits, build_model, check_vint, drift_per_cycle, model_step)
@@ -26,6 +25,7 @@ from spice_frame import (
     header_params,
     period_means,
     run,
+    run_all,
     subcircuit_value,
 )
 
@@ -319,13 +319,6 @@ def loop_deck(env, name, setting, start, vint, edges, stop, signals):
 
 # FIT
 
-def run_jobs(env, jobs, cpu):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run, env, name, text) for name, text in jobs}
-        for name, future in futures.items():
-            cpu[name] = future.result()
-
-
 def tap_frequency(time, tap, vdd, start, stop):
     rises = measure.crossings(time, tap, vdd / 2, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
@@ -391,7 +384,7 @@ def lock_setting(env):
 def fit_ring(env, setting, center, cpu):
     """Transistor runs on either side of the expected lock vint, and the lock vint they give."""
     low, high = center - FIT_SPAN, center + FIT_SPAN
-    run_jobs(env, [("fit_low", fit_deck(env, "fit_low", setting, low, None)),
+    run_all(env, [("fit_low", fit_deck(env, "fit_low", setting, low, None)),
                    ("fit_high", fit_deck(env, "fit_high", setting, high, None))], cpu)
     points = {"low": read_transistor(env, "fit_low", FIT_START, FIT_STOP),
               "high": read_transistor(env, "fit_high", FIT_START, FIT_STOP)}
@@ -630,7 +623,7 @@ def main():
     # Band and transistor fit
     setting, center = lock_setting(env)
     points, guess, slope = fit_ring(env, setting, center, cpu)
-    run_jobs(env, [("fit_lock", fit_deck(env, "fit_lock", setting, guess, None, inject=True)),
+    run_all(env, [("fit_lock", fit_deck(env, "fit_lock", setting, guess, None, inject=True)),
                    ("start", start_deck(env, setting, guess))], cpu)
     fit, transistor = fit_lock(env, setting, points, center, guess)
     start = read_operating_point(env["folder"] / "start.log")
@@ -653,10 +646,10 @@ def main():
 
     # Behavioural fit check, with the vring capacitance corrected once
     vints = transistor["vints"]
-    run_jobs(env, behavioural_jobs(env, setting, fit, divider, vints, ""), cpu)
+    run_all(env, behavioural_jobs(env, setting, fit, divider, vints, ""), cpu)
     model, pushed, tau = read_model(env, vints, "")
     fit["core_c"] += (transistor["tau"] - tau) * INJECT / (pushed["vring"] - model["lock"]["vring"])
-    run_jobs(env, behavioural_jobs(env, setting, fit, divider, vints, "_final"), cpu)
+    run_all(env, behavioural_jobs(env, setting, fit, divider, vints, "_final"), cpu)
     model, pushed, tau = read_model(env, vints, "_final")
     misses = [abs(model[key]["frequency"] / transistor["points"][key]["frequency"] - 1) for key in vints]
     misses.append(abs(pushed["frequency"] / transistor["pushed"]["frequency"] - 1))
@@ -689,11 +682,8 @@ def main():
                       f"or {POLE_TOLERANCE * 100:.0f} % in the vring pole")
 
     # Settling run and ten cycles
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        slow = pool.submit(settling, env, setting, fit, divider, model_vint, TARGET, found["driver"], cpu)
-        fast = pool.submit(ten_cycles, env, setting, start, vint, first_fb, found["driver"], cpu)
-        settled = slow.result()
-        table = fast.result()
+    settled = settling(env, setting, fit, divider, model_vint, TARGET, found["driver"], cpu)
+    table = ten_cycles(env, setting, start, vint, first_fb, found["driver"], cpu)
     cycles = read_ten_cycles(env, table, cint)
     model_final, cpu_model = model_settling(env, setting, center, settled["errors"][0])
 

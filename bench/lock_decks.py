@@ -9,7 +9,6 @@ from closed_loop import bits
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BEHAVIOURAL = ROOT / "bench" / "ring_behavioural.sp"
 N = 16
-WORKERS = spice_frame.WORKERS
 
 # Steps of 4 ps and more collapse at the detector's events at ff.
 SETTLING_STEP = "3p"

@@ -808,8 +808,8 @@ def budget_report(inputs, results):
     if "sources" in inputs:
         print(f"loop_model: jitter and supply figures are {budget.ESTIMATE}", file=sys.stderr)
     else:
-        print(f"loop_model: no random-jitter runs at {inputs['corner']}, they are made at {JITTER_CORNER} only",
-              file=sys.stderr)
+        print(f"loop_model: supply figures are {budget.ESTIMATE}; no random-jitter runs at {inputs['corner']}, "
+              f"they are made at {JITTER_CORNER} only", file=sys.stderr)
 
 
 def json_ready(value):

@@ -362,10 +362,13 @@ Lock detector moves the settle point (open)
   settles at -1.46, -1.70 and -0.18 ps at tt, ss and ff, against -0.92, -1.14 and -0.15 ps for the settling run
   alone read to its own tail (clean-clone CI run). The window's pins had read -1.56 and -1.75 ps at tt and ss
   before, so ``lock_load`` does not carry what moves the balance. The real top has the lock detector, so the
-  figure with it stands as the loop's static offset. At tt the pins move from -0.50 to -1.74 ps in the window's
-  first six cycles and then creep back to -1.51 ps by its end. A window deck with the lock detector's vint
-  input held by its own source read the same within 0.01 ps, so the vint comparators do not cause it, and the
-  fast move points at the lock detector's load on the sense taps, which ``lock_load`` copies only in part.
+  figure with it stands as the loop's static offset. At tt the settling run ends at -1.25 ps, the window's first
+  cycle, where clear is released, reads -0.50 ps, and the pins then reach -1.74 ps four cycles later and creep
+  back to -1.51 ps by the window's end. A kick at the window's start alone would have died to about 0.05 ps by
+  then at the loop's time constant of 25 cycles, so the level itself has moved, by about 0.6 ps. A window
+  deck with the lock detector's vint input held by its own source read the same within 0.01 ps, so the vint
+  comparators do not cause it. The lock detector's load on the sense taps, which ``lock_load`` copies only in
+  part, remains the likely cause, and it was not tested alone.
   Seen in ``lock_corner`` at tt, ss and ff (``signoff sim``) and a hand run of its tt window deck.
 
 First integrated pulse under clear (open)

@@ -72,7 +72,7 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 4.93 % | tt | closed_loop | met |
 | lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.70 ps | ss | lock_corner | met |
 | static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.70 ps | ss | lock_corner | met |
-| lock_flag_settled (own): inside at the end of a 64-cycle window of the settled loop | 1 | 1 | all | lock_corner | met |
+| lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot | 1 | 1 | all | lock_corner | met |
 | detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ss | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
@@ -148,10 +148,12 @@ one thing at a time showed what set it:
 The model settles at −0.18, −0.73 and −0.31 ps at tt, ss and ff against −1.46, −1.70 and −0.18 ps for the
 transistors (`lock_corner`), so it misses by up to 1.28 ps against the 0.5 ps sought. About −0.55 ps of that
 comes from the lock detector itself: with `lock_load` in its place the same loop settles at −0.92 and −1.14 ps at
-tt and ss, and within the window's first six cycles the pins move by about 1.2 ps, which points at the detector's
-load on the sense taps (its vint comparators were ruled out by a hand run). The rest comes from the detector's
-own edges, and a balance measured with a stand-in fb driver moved with the driver by more than the offset
-itself, so the model takes no offset parameter and the gap stays listed in `signoff/pending`.
+tt and ss. At tt the pins move from −1.25 ps before the window to −1.74 ps five cycles into it, after a one-cycle
+blip to −0.50 ps where clear is released, and end the window at −1.51 ps, where a kick at its start would have
+died. This points at the detector's load on the sense taps (its vint comparators were ruled out by a hand run).
+The rest comes from the detector's own edges, and a balance measured with a stand-in fb driver moved with the
+driver by more than the offset itself, so the model takes no offset parameter and the gap stays listed in
+`signoff/pending`.
 
 Every settled figure is read past the undershoot as the final value of a fitted tail. The fit starts three cycles
 past the extreme and takes the longest stretch to the last error that one exponential holds within 0.002 ps, and
