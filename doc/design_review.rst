@@ -252,7 +252,7 @@ in ``signoff/pending`` until it is.
        ``pump_match``, a DC deck, so it no longer reruns ``loop_model``. Each bench runs its decks one at a time,
        because ``signoff`` already runs the benches side by side.
      - the ``times`` line of the clean-clone CI run, the README's CPU table
-     - covered (145.0 CPU-minutes and 25 minutes on 8 cores in the last clean-clone CI run, with the lock flag's windows and the seeded lock window, 209.3 in the run before it; ``loop_model`` 379 to 476 CPU-s a corner)
+     - covered (158.7 CPU-minutes and 26 minutes on 8 cores in the last clean-clone CI run and 145.0 in the one before it with the same simulations, with the lock flag's windows and the seeded lock window, against 209.3 before they were shortened; ``loop_model`` 390 to 504 CPU-s a corner)
    * - R11
      - ``closed_loop`` at ss stopped at its own settling check, because the bias took about 9 ns to start and
        vtail still moved 2.3 mV before the release at 11.5 ns. At ff the first preset run had no initial

@@ -408,6 +408,8 @@ CPU of the lock flag's windows (open)
   and 1,028 CPU-s at tt, ss and ff (``signoff sim``, three runs side by side), and the next clean-clone CI run
   took 145.0 CPU-minutes. There the two windows took 741, 736 and 812 CPU-s at tt, ss and ff and the seeded
   ``lock_window`` 317, 313 and 323 CPU-s, 54 CPU-minutes against the 40 meant for them, so this entry stays open.
+  The next clean-clone run made the same simulations in 158.7 CPU-minutes, with 60 of them in the windows and
+  seeds, so the machine alone moves the count by about a tenth.
   The seeded window's decks from that run, rerun at 6 ps in place of 4 ps, stopped on a too-small step in all
   three window decks at ff and in the ramp deck at tt (hand runs).
 

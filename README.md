@@ -216,7 +216,7 @@ corner with the bench `lock_corner`, in four runs.
 | held off: pins, detector, inside | −5.56, −8.34 ps, 0 | −5.43, −7.52 ps, 0 | −5.68, −8.43 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.52, −0.92 ps | 5.44, −2.29 ps | 5.03, −1.19 ps |
-| CPU: fit and probe, settling, window, held off, ten cycles | 85, 80, 515, 226, 190 s | 76, 79, 508, 228, 174 s | 90, 84, 510, 302, 200 s |
+| CPU: fit and probe, settling, window, held off, ten cycles | 73, 82, 592, 233, 226 s | 67, 84, 593, 230, 210 s | 83, 84, 585, 294, 244 s |
 
 With the lock detector in place the loop moves by up to 0.6 ps during the window (−0.94 to −1.56 ps at tt), and
 the cause was not traced. In the held-off window the taps read 1.9 to 2.7 ps beyond the pins, against 0.5 to
@@ -273,28 +273,30 @@ window of 4.0 ps.
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 25 minutes on 8 cores, 1,442 s of it in the spec
-check and 21 s in the faults check, and 145.0 CPU-minutes in all (144m41s user and 20 s system on the `times`
-line at its end), against the 160 CPU-minutes allowed at this stage. A 2-core machine would need about 73
-minutes. Each bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
-`prop_unit_halved` is caught by a DC deck. The lock flag's windows and the seeded `lock_window` took 54
-CPU-minutes of the run against the 40 meant for them, although the window on the loop now also carries the
-settled reading. The CPU of each run in this CI run, from the bench's own count (the process's user and system
-time for the decks, ngspice's elapsed analysis time summed over the runs for the scripts, which equals its CPU
-time while the machine is not oversubscribed):
+The last `.ci/run` on a clean clone with an empty HOME took about 26 minutes on 8 cores, 1,544 s of it in the spec
+check and 21 s in the faults check, and 158.7 CPU-minutes in all (158m19s user and 22 s system on the `times`
+line at its end), against the 160 CPU-minutes allowed at this stage and 210 with every row. The clean-clone run
+before it made the same simulations with the same figures in 145.0 CPU-minutes, so the machine moves the count by
+about a tenth, and the margin to 160 is smaller than that. A 2-core machine would need about 80 minutes. Each
+bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
+`prop_unit_halved` is caught by a DC deck. The lock flag's windows and the seeded `lock_window` took 60
+CPU-minutes of the last run (54 in the one before) against the 40 meant for them, although the window on the
+loop now also carries the settled reading. The CPU of each run in the last CI run, from the bench's own count
+(the process's user and system time for the decks, ngspice's elapsed analysis time summed over the runs for the
+scripts, which equals its CPU time while the machine is not oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 159 s | 154 s | 148 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 83 s | 74 s | 107 s | spur and reset width at both vint ends |
-| pump_match | 4 s | 4 s | 4 s | DC sweeps of the static pumps |
-| phase_hit | 176 s | 145 s | 169 s | |
-| divider | 89 s | 89 s | 89 s | |
-| lock_window | 317 s | 313 s | 323 s | ten seeds, comparator ramps and the square cases |
-| duty_path | 42 s | 49 s | 70 s | |
-| loop_model | 379 s | 476 s | 408 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
-| lock_corner | 1,099 s | 1,067 s | 1,189 s | fit and probe, settling, the two windows, ten cycles |
-| closed_loop | 1,358 s | | | loop 1,083 s, then release and preset |
+| ring_bands | 174 s | 172 s | 163 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 97 s | 88 s | 106 s | spur and reset width at both vint ends |
+| pump_match | 3 s | 3 s | 3 s | DC sweeps of the static pumps |
+| phase_hit | 173 s | 185 s | 216 s | |
+| divider | 115 s | 107 s | 99 s | |
+| lock_window | 353 s | 354 s | 366 s | ten seeds, comparator ramps and the square cases |
+| duty_path | 41 s | 45 s | 78 s | |
+| loop_model | 390 s | 504 s | 427 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
+| lock_corner | 1,211 s | 1,188 s | 1,293 s | fit and probe, settling, the two windows, ten cycles |
+| closed_loop | 1,446 s | | | loop 1,189 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
