@@ -1,0 +1,282 @@
+"""Where the integral pump balances at N = 16, at two time steps, and the lock flag over a full window there."""
+
+import numpy as np
+
+import lock_decks
+import lock_flag
+import measure
+from closed_loop import EDGE, REFERENCE_PERIOD
+from lock_corner import lock_setting, read_operating_point, window_charges
+from spice_frame import RING_START, BenchError, environment, run, run_main
+
+# BALANCE DECKS
+# The balance at the sense taps read -1.84, -2.23, -2.32 and -2.36 ps at steps
+# of 2, 1, 0.5 and 0.25 ps at tt. The coarse step gives the slope from two
+# skews, and the fine one rereads the balance from one skew placed there.
+COARSE_STEP = "1p"
+FINE_STEP = "0.5p"
+SKEWS = (-2e-12, 2e-12)
+FIRST_EDGE = 0.4e-9
+# clear falls after the first edge, as at a window's start, and the lock
+# detector then swaps its inputs' loads on every cycle. The balance is the mean
+# over one pair of cycles, and the next cycle, in the first one's phase, must
+# repeat it. Each cycle is read from a quarter period before its edge, so the
+# lock detector's kick on the falling edge falls in the same cycle as the pulses.
+BALANCE_CYCLES = 4
+PAIR = slice(1, 3)
+REPEAT = (1, 3)
+DRIVER = 15e-12  # ref_pin after ref's source, 14.7 to 17.7 ps over the corners
+# vring sits at 0.33 to 0.41 V in lock. The proportional pump reaches the
+# balance only through the shared bias lines.
+VRING = 0.38
+SLOPE_RANGE = (4e-6, 20e-6)  # C/s, the integral pump at codes 3 and 4
+CHARGE_REPEAT = 1.5e-18
+
+# WINDOW DECK
+# The window runs at 2 ps with the pumps' input gates in place of the pumps and
+# the bias, which costs 0.6 of the whole deck. At tt its edges lay within
+# 0.08 ps of those of the whole deck at 1 ps. A short balance deck at the
+# window's step places fb where the taps read the fine balance, and the window
+# must then read it within PLACEMENT. At 4 ps the taps' reading jumped by up to
+# 0.6 ps with the skew, so no placement held.
+WINDOW_STEP = "2p"
+PLACEMENT = 0.2e-12
+PUMP_INSTANCES = ("xpump_prop", "xpump_int", "xbias")
+PUMP_NETS = ("nbias", "pbias", "vtail", "vmid")
+
+BALANCE_SIGNALS = "v(ref_pin) v(fb) v(sense_up) v(sense_dn) i(vint_hold)"
+MARGIN_SIGNALS = "v(xlock.hi_p) v(xlock.hi_n) v(xlock.lo_p) v(xlock.lo_n)"
+MARGIN_LEAD = 20e-12
+
+# The lock detector's latches are bistable, and at ff ngspice found no operating
+# point for them until each was given a side.
+LATCH_SIDES = {"xpos.q": 1, "xpos.qb": 0, "xneg.q": 1, "xneg.qb": 0, "high_q": 0, "high_qb": 1,
+               "low_q": 0, "low_qb": 1, "hold_b_in": 1, "tog_m_in": 1}
+
+
+class Failure(BenchError):
+    pass
+
+
+# DECKS
+
+def clock_points(edges, shift):
+    return lock_flag.shifted_points(edges, shift, REFERENCE_PERIOD, EDGE)
+
+
+def circuit(env, setting, vint, edges, skew, clear, start=None, pumps=True):
+    """Detector, both pumps, bias and lock detector as in the top, vint and vring held, ref and fb driven.
+
+    fb's source lags ref's by skew. clear falls after the given time at ref_pin,
+    or stays high when it is None. Without a start the lock detector's input
+    load stands in for it, for the operating point that the other decks hold.
+    Without pumps their input gates stand in for the pumps and the bias.
+    """
+    vdd = env["vdd"]
+    blocks = lock_decks.loop_blocks(setting, "vdd")
+    loads = [index for index, line in enumerate(blocks) if line.split()[-1:] == ["lock_load"]]
+    if len(loads) != 1:
+        raise Failure(f"the loop's blocks hold {len(loads)} lock detector loads, expected one")
+    left_out = [*lock_flag.SOURCE_NODES] if pumps else [*lock_flag.SOURCE_NODES, *PUMP_NETS]
+    prefixes = (lock_flag.DROPPED_PREFIX,) if pumps else (lock_flag.DROPPED_PREFIX, *(f"{name}." for name in PUMP_INSTANCES))
+    if start is None:
+        starting = [line for line in RING_START if not line.startswith((".ic", "+ v(xring"))]
+    else:
+        blocks[loads[0]] = lock_flag.LOCK_DETECT
+        held = {node: value for node, value in start.items() if node not in left_out and not node.startswith(prefixes)}
+        sides = " ".join(f"v(xlock.{node})={level * vdd:.6g}" for node, level in LATCH_SIDES.items())
+        starting = [*lock_flag.initial_lines(held), f".nodeset {sides}"]
+    if not pumps:
+        blocks = [line for line in blocks if line.split()[0] not in PUMP_INSTANCES] + lock_flag.PUMP_GATES
+    clearing = ["* CLEAR", "vclear clear 0 {vdd}"] if clear is None else lock_flag.clear_driver(clear, vdd)
+    return [
+        "* SUPPLIES AND HELD NODES",
+        "vdd vdd 0 {vdd}",
+        f"vint_hold vint 0 {vint:.6f}",
+        f"vring_hold vring 0 {VRING}",
+        "",
+        *lock_decks.reference_driver(),
+        f"vref ref_source 0 {lock_flag.pwl_text(clock_points(edges, 0.0), vdd)}",
+        *lock_flag.fb_driver(),
+        f"vfb fb_source 0 {lock_flag.pwl_text(clock_points(edges, -skew), vdd)}",
+        *clearing,
+        "",
+        *blocks,
+        *lock_flag.flag_loads(),
+        "",
+        "* START",
+        *starting,
+    ]
+
+
+def start_deck(env, setting, vint):
+    """Operating point with ref and fb low and the lock detector's input load in its place.
+
+    ngspice found no operating point with the lock detector itself, so the
+    other decks hold every node of this one and solve only the lock detector's.
+    """
+    body = circuit(env, setting, vint, [FIRST_EDGE], 0.0, None)
+    return lock_decks.deck(env, "start", body, ["op", "print all"], klu=True)
+
+
+def balance_deck(env, name, setting, vint, skew, step, start):
+    edges = FIRST_EDGE + REFERENCE_PERIOD * np.arange(BALANCE_CYCLES)
+    stop = edges[-1] + 0.8 * REFERENCE_PERIOD
+    body = circuit(env, setting, vint, edges, skew, edges[0] + DRIVER, start)
+    control = [f"save {BALANCE_SIGNALS}", f"tran 0.1p {stop:.9e} 0 {step}", f"wrdata {name}.txt {BALANCE_SIGNALS}"]
+    return lock_decks.deck(env, name, body, control, klu=True)
+
+
+def window_deck(env, setting, vint, skew, driver, start):
+    """clear over the first cycle and 64 rising edges after it, the last of which ends the window."""
+    edges = FIRST_EDGE + REFERENCE_PERIOD * np.arange(lock_flag.WINDOW_CYCLES)
+    stop = edges[-1] + driver + lock_flag.STOP_AFTER
+    body = circuit(env, setting, vint, edges, skew, edges[0] + driver, start, pumps=False)
+    signals = f"{lock_flag.SIGNALS} {MARGIN_SIGNALS}"
+    control = [f"save {signals}", f"tran 1p {stop:.9e} 0 {WINDOW_STEP}", f"wrdata window.txt {signals}"]
+    return lock_decks.deck(env, "window", body, control, klu=True)
+
+
+# READINGS
+
+def balance_reading(table, vdd):
+    """Mean pin error, detector error and charge into vint over the pair of cycles, and the driver's delay.
+
+    repeat is the change of the charge between the pair's first cycle and the
+    next cycle in the same phase.
+    """
+    missing = [name for name in ("time", *BALANCE_SIGNALS.split()) if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the balance table holds no {', '.join(missing)}")
+    time = table["time"]
+    level = vdd / 2
+    reference = measure.crossings(time, table["v(ref_pin)"], level, "rise")
+    if reference.size != BALANCE_CYCLES:
+        raise measure.MeasureError(f"{reference.size} rising reference edges, expected {BALANCE_CYCLES}")
+    pair = reference[PAIR]
+    fb = measure.crossings(time, table["v(fb)"], level, "rise")
+    pins = lock_flag.pin_errors(pair, fb, REFERENCE_PERIOD)
+    taps = lock_flag.tap_errors(time, table["v(sense_up)"], table["v(sense_dn)"], level, pair, REFERENCE_PERIOD)
+    # A source's current is positive into its + node, which is vint here.
+    charges = window_charges(time, table["i(vint_hold)"], reference[1:] - REFERENCE_PERIOD / 4,
+                             reference[1:] + 0.75 * REFERENCE_PERIOD)
+    edges = FIRST_EDGE + REFERENCE_PERIOD * np.arange(BALANCE_CYCLES)
+    return {"pins": float(np.mean(pins)), "taps": float(np.mean(taps)), "charge": float(np.mean(charges[:2])),
+            "repeat": float(charges[REPEAT[1] - 1] - charges[REPEAT[0] - 1]),
+            "driver": float(np.mean(reference - edges))}
+
+
+def balance_point(low, high):
+    """Pin error, detector error and source skew where the charge per cycle is zero, from two readings.
+
+    Each reading holds its source skew beside pins, taps and charge. The slope
+    is the charge per second of pin error, and taps_per_pin the detector's move
+    per pin move.
+    """
+    if high["pins"] <= low["pins"]:
+        raise measure.MeasureError("the second balance reading does not lie later at the pins than the first")
+    slope = (high["charge"] - low["charge"]) / (high["pins"] - low["pins"])
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise measure.MeasureError(f"the charge per cycle changes by {slope * 1e6:.2f} aC a ps, outside "
+                                   f"{SLOPE_RANGE[0] * 1e6:.0f} to {SLOPE_RANGE[1] * 1e6:.0f}")
+    taps_per_pin = (high["taps"] - low["taps"]) / (high["pins"] - low["pins"])
+    skew_per_pin = (high["skew"] - low["skew"]) / (high["pins"] - low["pins"])
+    return moved(low, slope, taps_per_pin, skew_per_pin)
+
+
+def moved(reading, slope, taps_per_pin, skew_per_pin):
+    """The balance from one reading and the slopes, by a straight line through it."""
+    shift = -reading["charge"] / slope
+    return {
+        "pins": reading["pins"] + shift,
+        "taps": reading["taps"] + taps_per_pin * shift,
+        "skew": reading["skew"] + skew_per_pin * shift,
+        "slope": slope,
+        "taps_per_pin": taps_per_pin,
+        "skew_per_pin": skew_per_pin,
+        "shift": shift,
+    }
+
+
+def margins(table, sample):
+    """The window comparators' input differences 20 ps before the last falling reference edge before sample, in V.
+
+    Both are positive when the signal lies inside the window.
+    """
+    missing = [name for name in ("time", "v(ref_pin)", *MARGIN_SIGNALS.split()) if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the window table holds no {', '.join(missing)}")
+    time = table["time"]
+    falls = measure.crossings(time, table["v(ref_pin)"], 0.5 * np.max(table["v(ref_pin)"]), "fall")
+    falls = falls[falls < sample]
+    if falls.size == 0:
+        raise measure.MeasureError("no falling reference edge before the sample")
+    at = falls[-1] - MARGIN_LEAD
+    value = {name: float(np.interp(at, time, table[f"v(xlock.{name})"])) for name in ("hi_p", "hi_n", "lo_p", "lo_n")}
+    return {"upper": value["hi_n"] - value["hi_p"], "lower": value["lo_p"] - value["lo_n"]}
+
+
+# RUNS
+
+def balance_run(env, name, setting, vint, skew, step, start, cpu, repeat=True):
+    """One balance deck and its reading. The placement run reads only the taps, so it passes repeat=False."""
+    cpu[name] = run(env, name, balance_deck(env, name, setting, vint, skew, step, start))
+    reading = balance_reading(measure.read_table(env["folder"] / f"{name}.txt"), env["vdd"])
+    if repeat and abs(reading["repeat"]) > CHARGE_REPEAT:
+        raise Failure(f"the charge per cycle of {name} moves by {reading['repeat'] * 1e18:.2f} aC over two cycles")
+    return dict(reading, skew=skew)
+
+
+def main():
+    env = environment()
+    cpu = {}
+    setting, vint = lock_setting(env)
+    cpu["start"] = run(env, "start", start_deck(env, setting, vint))
+    start = read_operating_point(env["folder"] / "start.log")
+
+    # Balance at the coarse step from two skews, then at the fine step from one
+    low, high = (balance_run(env, f"coarse_{index}", setting, vint, skew, COARSE_STEP, start, cpu)
+                 for index, skew in enumerate(SKEWS))
+    coarse = balance_point(low, high)
+    fine_reading = balance_run(env, "fine", setting, vint, coarse["skew"], FINE_STEP, start, cpu)
+    fine = moved(fine_reading, coarse["slope"], coarse["taps_per_pin"], coarse["skew_per_pin"])
+
+    # Full window at the fine balance, placed at the window's step
+    placing = balance_run(env, "placement", setting, vint, fine["skew"], WINDOW_STEP, start, cpu, repeat=False)
+    skew = fine["skew"] + (fine["taps"] - placing["taps"]) / coarse["taps_per_pin"] * coarse["skew_per_pin"]
+    cpu["window"] = run(env, "window", window_deck(env, setting, vint, skew, low["driver"], start))
+    table = measure.read_table(env["folder"] / "window.txt")
+    window = lock_flag.window_reading(table, env["vdd"], REFERENCE_PERIOD)
+    end = measure.crossings(table["time"], table["v(ref_pin)"], env["vdd"] / 2, "rise")[-1]
+    margin = margins(table, end - lock_flag.SAMPLE_LEAD)
+
+    print(f"band = {setting['band']}")
+    print(f"prop_code = {setting['prop']}")
+    print(f"int_code = {setting['int']}")
+    print(f"balance_vint_v = {vint:.5f}")
+    print(f"balance_slope_ac_per_ps = {coarse['slope'] * 1e6:.3f}")
+    print(f"balance_coarse_detector_ps = {coarse['taps'] * 1e12:.3f}")
+    print(f"balance_coarse_pins_ps = {coarse['pins'] * 1e12:.3f}")
+    print(f"balance_detector_ps = {fine['taps'] * 1e12:.3f}")
+    print(f"balance_pins_ps = {fine['pins'] * 1e12:.3f}")
+    print(f"balance_fine_shift_ps = {fine['shift'] * 1e12:.3f}")
+    print(f"balance_step_move_ps = {abs(fine['taps'] - coarse['taps']) * 1e12:.3f}")
+    print(f"balance_placement_detector_ps = {placing['taps'] * 1e12:.3f}")
+    print(f"balance_window_detector_ps = {window['detector'] * 1e12:.3f}")
+    print(f"balance_window_pins_ps = {window['pins'] * 1e12:.3f}")
+    print(f"balance_window_clear_delay_ps = {window['clear_delay'] * 1e12:.1f}")
+    print(f"balance_upper_margin_mv = {margin['upper'] * 1e3:.2f}")
+    print(f"balance_lower_margin_mv = {margin['lower'] * 1e3:.2f}")
+    print(f"balance_inside = {window['inside']}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    if not lock_flag.CLEAR_RANGE[0] <= window["clear_delay"] <= lock_flag.CLEAR_RANGE[1]:
+        raise Failure(f"clear fell {window['clear_delay'] * 1e12:.1f} ps after the reference edge")
+    if abs(window["detector"] - fine["taps"]) > PLACEMENT:
+        raise Failure(f"the window's detector error reads {window['detector'] * 1e12:.3f} ps against the balance's "
+                      f"{fine['taps'] * 1e12:.3f} ps")
+
+
+if __name__ == "__main__":
+    run_main(main, "lock_balance")
