@@ -11,14 +11,15 @@ from spice_frame import RING_START, BenchError, environment, run, run_main
 
 # BALANCE DECKS
 # The balance at the sense taps read -1.84, -2.23, -2.32 and -2.36 ps at steps
-# of 2, 1, 0.5 and 0.25 ps at tt. The coarse step gives the slope from two
-# skews, and the fine one rereads the balance from one skew placed there.
+# of 2, 1, 0.5 and 0.25 ps at tt, with the earlier follower. The coarse step
+# gives the slope from two skews, and the fine one rereads the balance from one
+# skew placed there.
 COARSE_STEP = "1p"
 FINE_STEP = "0.5p"
 SKEWS = (-2e-12, 2e-12)
 FIRST_EDGE = 0.4e-9
 # clear falls after the first edge, as at a window's start, and the lock
-# detector then swaps its inputs' loads on every cycle. The balance is the mean
+# detector then chops its inputs on every cycle. The balance is the mean
 # over one pair of cycles, and the next cycle, in the first one's phase, must
 # repeat it. Each cycle is read from a quarter period before its edge, so the
 # lock detector's kick on the falling edge falls in the same cycle as the pulses.

@@ -15,7 +15,7 @@ CODE_RANGE = (1, 15)
 
 # Design values for what loop_model does not measure
 DESIGN = {
-    "lock_window_s": 4.0e-12,
+    "lock_window_s": 1.4e-12,
     "vlow_threshold_v": 0.22,
     "vhigh_threshold_v": 0.43,
     "monitor_offset_deg": 0.81,

@@ -101,6 +101,10 @@ Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=16
 * The idle currents land on the dummy node, which must sit within a few mV of vint.
 * The source nodes carry about 10 fF, and every mV between dummy and vint becomes a
 * fixed charge per cycle that the loop can only cancel with a static phase offset.
+* The switches' own edges leave such a charge too, which held the balance 2.3 ps
+* early at the sense taps at tt with the dummy on vint. The output sink therefore
+* sets the dummy 1.0 to 2.4 mV below vint at the N = 16 lock point, which cancels
+* most of it.
 * Both input drains see a diode, so drain-induced barrier lowering cannot skew the pair.
 Ntail_p tail pref vdd vdd pmos_lvt l=20n nfin=6 $ about 12 uA
 Nin_plus side_a vint tail vdd pmos_slvt l=20n nfin=40 $ weak inversion up to vint = 0.45 V at ss
@@ -115,8 +119,8 @@ Nturn_p1 turn turn turn_p1 vdd pmos_lvt l=20n nfin=64
 Nturn_p2 turn_p1 turn vdd vdd pmos_lvt l=20n nfin=16
 Nout_p1 dummy turn out_p1 vdd pmos_lvt l=20n nfin=256 $ four times the side current
 Nout_p2 out_p1 turn vdd vdd pmos_lvt l=20n nfin=64
-Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=264 $ 3 % over the pull-up, which centres the offset on vint = 0.35 V
-Nout_n2 out_n1 side_a vss vss nmos_slvt l=20n nfin=66
+Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=282 $ 10 % over the pull-up, moves the balance 1.75 ps later at tt
+Nout_n2 out_n1 side_a vss vss nmos_slvt l=20n nfin=70
 Cdummy dummy vss {50f*cap_scale} $ rides out one-sided pulses
 
 * PARK

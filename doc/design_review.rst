@@ -6,7 +6,8 @@ nothing was simulated for it. Each fault below comes with the case that showed i
 first review and cases 14 to 18 from a second reading of the plan. Cases R1 to R9 come from a review of the first
 transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. Cases R10 to R15 come from a review of the landed tree, which read its clean-clone CI run and ran
 ``closed_loop`` at ss and ff. Cases R16 to R21 come from a review after lock at every corner, which reran the
-settling deck of ``lock_corner`` with the lock detector in place and ran the clock path over mismatch seeds. A status of *covered* means that the named
+settling deck of ``lock_corner`` with the lock detector in place and ran the clock path over mismatch seeds. Case R22 comes from
+the integral pump's balance read at a converged step against a full window of the lock detector. A status of *covered* means that the named
 bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
 in ``signoff/pending`` until it is.
 
@@ -347,3 +348,9 @@ in ``signoff/pending`` until it is.
        output path for 2.7 deg.
      - own row ``ring_start_failures`` of ``quadrature``, ``quadrature_error``
      - pending
+   * - R22
+     - At a converged step the integral pump balanced at -2.31 ps at tt, beyond the full window's -1.54 ps edge.
+     - serious
+     - The dummy follower sits 1 to 2 mV below vint, which moves the balance into the window.
+     - own row ``lock_flag_balance`` of ``lock_balance``
+     - covered

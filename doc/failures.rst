@@ -413,6 +413,37 @@ CPU of the lock flag's windows (open)
   The seeded window's decks from that run, rerun at 6 ps in place of 4 ps, stopped on a too-small step in all
   three window decks at ff and in the ramp deck at tt (hand runs).
 
+Settled loop outside the full window, at ``lock_flag_balance`` (fixed)
+  Read at a converged step the integral pump balanced at -2.31 ps at the sense taps at tt, and the lock
+  detector's full window ended at -1.54 ps, so the lock flag could not rise in the settled loop.
+  ``lock_balance`` on the earlier follower read -2.17 ps at 1 ps and -2.31 ps at 0.5 ps, and its full window at
+  that error read inside low with the lower comparator 11.9 mV outside (hand run of the bench at tt). Hand runs
+  of its balance decks with clear held read -1.84, -2.23, -2.32 and -2.36 ps at 2, 1, 0.5 and 0.25 ps, so the
+  3 ps settling run of ``lock_corner`` read the balance about 1 ps short, and full windows at 1 ps at two errors
+  put the edges at -1.54 and +1.35 ps.
+
+  At 11.9 aC a ps the pump took a fixed 27 aC into vint at every event. Single changes, each in the balance decks
+  at tt and 1 ps, moved the balance by +0.11 and +0.33 ps (upb's pull-up at 5 and 6 fins), -1.07 ps (dn's
+  pull-down at 2 fins), -0.45 ps (up's pull-up at 2 fins) and +1.73 ps (the follower's output sink at 280 and
+  70 fins). The follower moves it about 1 ps per mV that the dummy sits below vint, because the switches' source
+  nodes carry that difference into vint at every event. From vint 0.22 to 0.43 V the balance moved by 2.5 ps
+  with the earlier follower and by 1.9 ps with a sink of 284 and 71 fins, both with clear held. The sink now has
+  282 and 70 fins, which sets the dummy 1.78, 2.36 and 1.04 mV below vint at tt, ss and ff (282 against 280 fins
+  moved the balance by only 0.03 ps). The balance reads -0.56, +0.55 and -0.96 ps at the three corners, and full
+  windows put the edges at -1.62 and +1.41, -1.68 and +1.40, and -1.51 and +1.46 ps, so the least margin is
+  0.55 ps, at ff. What is left moves with the corner by about 1.5 ps, more than one trim can take out. Seen in
+  ``signoff sim`` runs of ``lock_balance`` at each corner and hand runs of its decks.
+
+Window deck of ``lock_balance``
+  The first window decks ran at 4 ps and read the taps 0.2 to 0.9 ps away from a short deck at the same step
+  and skew, because the taps' reading at that step jumped by up to 0.6 ps with the skew, so no short deck could
+  place the window within 0.2 ps. At 2 ps, with the pumps and the bias replaced by their input gates, a short
+  deck and the window read the same taps within 0.02 ps, and the window's margins lay within 2 mV (about 0.1 ps)
+  of those of the whole deck at 1 ps, at 0.3 of its CPU. The balance decks first held clear high, and then
+  released it after their first edge so that the lock detector chops as in lock, which moved the balance by
+  0.02 ps at tt and 0.04 ps at ff. The lock detector found no operating point at ff until its latches were given
+  a side by nodeset. Hand runs at tt and ff, and ``signoff sim`` runs at each corner.
+
 Loop rows of the model
 ----------------------
 

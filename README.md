@@ -72,9 +72,11 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 4.93 % | tt | closed_loop | met |
 | lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.70 ps | ss | lock_corner | met |
 | static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.70 ps | ss | lock_corner | met |
-| lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot | 1 | 1 | all | lock_corner | met |
+| lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot, 3 ps step | 1 | 1 | all | lock_corner | met |
 | detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ss | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
+| lock_flag_balance (own): inside at the end of a full window at the integral pump's balance, read at 0.5 ps | 1 | 1 | all | lock_balance | met |
+| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.165 ps | tt | lock_balance | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
 | bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.01 MHz | tt | loop_model | met |
@@ -134,40 +136,54 @@ transistors' by at most 4.93 % of the step, and run on for 400 cycles the model 
 
 ### Where the loop settles
 
-The loop settles where the integral pump's net charge per detector event is zero. An open-loop copy of the
-settling deck at tt, with vint held and fb at a chosen skew, balanced within 0.04 ps of the loop, and changing
-one thing at a time showed what set it:
+The loop settles where the integral pump's net charge per reference cycle is zero, and the lock flag can rise only
+if the lock detector's full window holds that point. The bench `lock_balance` reads both at N = 16 with the
+detector, both pumps, the bias and the lock detector as in the top, vint held at the lock point of the committed
+parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters each.
 
-- The integral pump's dummy follower sat 1.1 mV above vint at tt and 1.5 mV at ss near mid range, and its
-  source nodes carried that into vint at every event, a fixed charge of about 7 aC. Its output sink is now 3 %
-  stronger, which centres the offset on vint 0.35 V (0.01, 0.13 and 0.23 mV at tt, ss and ff).
-- The detector's set stages sat on the pins, and their nmos trip well below half supply, so a slower fb edge
-  reached the detector later than the pins showed. Two balanced inverters now buffer each input.
-- The proportional pump on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
+- Balance. Decks of four reference cycles, with clear released after the first edge so that the lock detector
+  chops as it does in lock. Two at a 1 ps step, with fb's source 2 ps early and 2 ps late, give the charge into
+  vint per cycle against the error, and one at 0.5 ps, placed at their zero, reads the balance again. The charge
+  is taken over the second and third cycles, one chop pair, and the fourth cycle must repeat the second within
+  1.5 aC. The error is the lock detector's own view, the mean width of `sense_up` less that of `sense_dn`.
+- Window. A short deck at 2 ps places fb where the taps read the balance, and one full window follows at that
+  step, with clear high for the first cycle and falling 30 ps after a rising edge, and `inside` read 20 ps before
+  the 64th rising edge after it. The pumps and the bias give way to their input gates there, as in the held-off
+  window below, and the bench fails unless the window's taps read the balance within 0.2 ps.
 
-The model settles at −0.18, −0.73 and −0.31 ps at tt, ss and ff against −1.46, −1.70 and −0.18 ps for the
-transistors (`lock_corner`), so it misses by up to 1.28 ps against the 0.5 ps sought. About −0.55 ps of that
-comes from the lock detector itself: with `lock_load` in its place the same loop settles at −0.92 and −1.14 ps at
-tt and ss. At tt the pins move from −1.25 ps before the window to −1.74 ps five cycles into it, after a one-cycle
-blip to −0.50 ps where clear is released, and end the window at −1.51 ps, where a kick at its start would have
-died. This points at the detector's load on the sense taps (its vint comparators were ruled out by a hand run).
-The rest comes from the detector's own edges, and a balance measured with a stand-in fb driver moved with the
-driver by more than the offset itself, so the model takes no offset parameter and the gap stays listed in
-`signoff/pending`.
+| figure (`signoff sim` of `lock_balance`, schematic) | tt | ss | ff |
+|---|---|---|---|
+| balance at the taps, 1 and 0.5 ps step | −0.39, −0.56 ps | +0.61, +0.55 ps | −0.83, −0.96 ps |
+| balance at the pins, 0.5 ps step | +0.42 ps | +1.63 ps | −0.06 ps |
+| charge into vint per ps of error | 11.9 aC | 16.0 aC | 13.5 aC |
+| window: taps, `inside` | −0.55 ps, 1 | +0.57 ps, 1 | −0.98 ps, 1 |
+| window: upper and lower comparator margin | 31.7, 15.2 mV | 8.0, 21.5 mV | 66.7, 13.4 mV |
+| full-window edges at the taps (hand runs of the window deck) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
+| CPU | 714 s | 715 s | 697 s |
 
-Every settled figure is read past the undershoot as the final value of a fitted tail. The fit starts three cycles
-past the extreme and takes the longest stretch to the last error that one exponential holds within 0.002 ps, and
-the bench fails when it has fewer than eight points, when τ is not positive or longer than the stretch, or when
-e∞ lies more than 0.35 ps past the last error.
+The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
+with a static phase offset. With the dummy follower centred on vint the pump balanced at −2.31 ps at tt, beyond
+the full window's lower edge, so the lock flag could not rise there. Every millivolt that the dummy sits below
+vint moves the balance about 1 ps later, because the switches' source nodes carry that difference into vint at
+every event. The follower's output sink is therefore 10 % stronger than its pull-up, which sets the dummy 1.78,
+2.36 and 1.04 mV below vint at the lock point at tt, ss and ff. What is left moves with the corner by about 1.5 ps,
+since the edges' charge weighs less against the integral code of 4 at ss than against 3 at tt and ff. The
+balance moves by about 2 ps over the vint range of one band (hand runs at tt), which the other N meet at their
+own lock points. The proportional pump on the shared bias lines and leakage into vint moved the balance by 0.04
+and 0.05 ps.
 
-Halving the time step still moves the settled figure. With the buffered inputs, the CI run's settling decks
-run for 100 cycles read −0.95, −1.68 and −1.86 ps at 3, 1.5 and 0.75 ps at tt, −0.22, −1.54 and −1.86 ps at ff,
-and −0.95 against −1.07 ps at ss (hand runs, fitted tail). The figure converges near −1.9 ps at tt and −2.0 ps
-at ff, so the bench's 3 ps step reads the offset about 1 ps short at tt and 1.7 ps short at ff. The converged
-figures still meet `static_offset` by about 0.5 ps. These decks carry `lock_load`, and with the lock detector in
-the loop the 3 ps figure at tt is −1.46 ps, so if the step moves it as much, the converged offset there lies near
-−2.4 ps. A 1.5 ps run would double the CPU of the settling run and the window, so `lock_step_halving` stays in
-`signoff/pending`.
+The model holds no offset of its own edges or of the pump's fixed charge, and it settles within 0.75 ps of zero
+at every corner from the same step (`lock_corner`). Where the transistors settle against it stands in
+`signoff/pending` as `model_static_offset`.
+
+Every settled figure of `lock_corner` and `closed_loop` is read past the undershoot as the final value of a
+fitted tail. The fit starts three cycles past the extreme and takes the longest stretch to the last error that
+one exponential holds within 0.002 ps, and the bench fails when it has fewer than eight points, when τ is not
+positive or longer than the stretch, or when e∞ lies more than 0.35 ps past the last error.
+
+These loop runs step at 3 ps, where the balance decks read short: at tt they balanced 0.5 ps nearer zero at
+2 ps than at 0.5 ps (hand runs on the earlier follower). `lock_balance` therefore carries the converged balance,
+and `lock_step_halving` stays in `signoff/pending` for the loop runs.
 
 ### Lock at every corner
 
@@ -264,12 +280,17 @@ window's signal by the loss that the nominal copies show.
 | vhigh and vlow thresholds | 0.429, 0.220 V | 0.423, 0.215 V | 0.441, 0.224 V |
 | CPU | 337 s | 331 s | 340 s |
 
+These edges come from the compressed window and do not give the edges of a full one. Full 64-cycle windows of
+the same cell, from the window deck of `lock_balance` at two or more errors a corner, put the edges at the taps at
+−1.62 and +1.41 ps at tt, −1.68 and +1.40 ps at ss and −1.51 and +1.46 ps at ff (hand runs at 2 ps, and −1.54
+and +1.35 ps at tt at 1 ps with the whole pumps). That is 0.4 of the compressed nominal edges at tt and ss and
+0.2 at ff, where the full window is no wider than at tt.
+The model takes a window of 1.4 ps, the narrowest of these.
+
 The window rows stay in `signoff/pending` after four attempts (`doc/failures.rst`). The seeds' edges spread by
-1.1 to 1.4 ps σ, because the loss at every edge scales each pulse's unchopped offset up against the reference.
-At ff the loss at each edge nearly doubles, so the full window weighs its signal by 0.25 and the window is twice
-as wide as at tt. There inside also falls for the square wave of +6 and −6 ps with a zero mean, because the
-pair's decay over the compressed window lets the later half outweigh the earlier one. The model takes a design
-window of 4.0 ps.
+1.1 to 1.4 ps σ in the compressed window, because the loss at every edge scales each pulse's unchopped offset up
+against the reference. At ff inside also falls for the square wave of +6 and −6 ps with a zero mean, because the
+pair's decay over the compressed window lets the later half outweigh the earlier one.
 
 ### Bench run times
 
