@@ -237,7 +237,9 @@ in ``signoff/pending`` until it is.
      - ``loop_model`` measurements
      - covered (``loop_model`` takes every gain from settled periods at one step)
    * - R9
-     - At ff, 125 C and 0.665 V the lowest frequency is 3.057 GHz, 2.2 % of margin, which no CI corner shows.
+     - At ff, 125 C and 0.665 V the lowest frequency is 3.057 GHz with vint at 0.20 V, below the vlow threshold
+       that the logic keeps, so it gives no margin. At ff, 125 C and 0.735 V band 0 runs at 3.19 GHz with vint
+       at that threshold (0.224 V), above 3.125 GHz.
      - minor
      - Report it in the crossings table, and keep it as a row or list it if a fix moves it.
      - crossings run

@@ -806,6 +806,14 @@ Bench slips in the ngspice control language
   ``>`` inside ``let`` redirects to a file, and ``vector(n)`` counts from 0. Each gave wrong figures in
   ``ring_bands``, ``duty_path`` or ``lock_window`` at tt until the decks were changed to avoid it.
 
+3.125 GHz out of reach at ff, 125 C and 0.735 V (open)
+  ``ring_bands`` reads the range with vint at 0.20 and 0.45 V, outside the vlow and vhigh thresholds that the
+  logic keeps, and only at the three corners. At ff, 125 C and 0.735 V the vlow threshold sits at 0.2236 V, and
+  band 0 runs at 3.19 GHz with vint there (3.06 GHz at 0.20 V), so N = 10 cannot lock. The threshold rises with
+  the supply, from 0.2103 V at 0.665 V. Not fixed yet and listed as ``range_ff_hot``. Hand
+  runs of an ``op`` of the lock detector's reference network and of the bias, ring and idle proportional pump in
+  band 0, schematic.
+
 Output path
 -----------
 

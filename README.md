@@ -50,8 +50,9 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
-| range_low: lowest frequency, vint at 0.20 V | ≤ 3.125 GHz | 2.817 GHz | ff | ring_bands | met |
-| range_high: highest frequency, vint at 0.45 V | ≥ 5.0 GHz | 7.276 GHz | ss | ring_bands | met |
+| range_low: lowest frequency, vint at 0.20 V, below the vlow threshold that the logic keeps | ≤ 3.125 GHz | 2.817 GHz | ff | ring_bands | met |
+| range_high: highest frequency, vint at 0.45 V, above the vhigh threshold that the logic keeps | ≥ 5.0 GHz | 7.276 GHz | ss | ring_bands | met |
+| 3.125 GHz at ff, 125 °C and 0.735 V: band 0 with vint at the vlow threshold (0.224 V) | ≤ 3.125 GHz | 3.19 GHz | ff, 125 °C, 0.735 V | hand run | missed, pending |
 | band_overlap: least overlap of adjacent bands | ≥ 0 % | 29.53 % | ss | ring_bands | met |
 | fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.20 % | ss | ring_bands | met |
 | hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.56 % | ss | ring_bands | met |
@@ -62,7 +63,7 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
-| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds | within ±5 ps | 15.30 and −13.44 ps | ff | lock_window | missed, pending |
+| lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds, compressed window | within ±5 ps | 15.30 and −13.44 ps | ff | lock_window | missed, pending |
 | lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 | all | lock_window | met |
 | lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 | ff | lock_window | missed, pending |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
@@ -94,6 +95,10 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.21 ps | ss | loop_model | missed, printed |
 | supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 5.14 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
+
+The row at ff, 125 °C and 0.735 V comes from a hand run of the bias, ring and idle proportional pump with every
+tap loaded as in `ring_bands`, vint at the vlow threshold that an `op` of the lock detector's reference network
+gives there (0.2236 V). It is a crossing of the ranges that no CI corner covers.
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
@@ -167,10 +172,10 @@ the full window's lower edge, so the lock flag could not rise there. Every milli
 vint moves the balance about 1 ps later, because the switches' source nodes carry that difference into vint at
 every event. The follower's output sink is therefore 10 % stronger than its pull-up, which sets the dummy 1.78,
 2.36 and 1.04 mV below vint at the lock point at tt, ss and ff. What is left moves with the corner by about 1.5 ps,
-since the edges' charge weighs less against the integral code of 4 at ss than against 3 at tt and ff. The
-balance moves by about 2 ps over the vint range of one band (hand runs at tt), which the other N meet at their
-own lock points. The proportional pump on the shared bias lines and leakage into vint moved the balance by 0.04
-and 0.05 ps.
+in part because the integral code is 4 at ss against 3 at tt and ff, so a fixed charge weighs less there. The
+balance moves by about 2 ps from vint 0.22 to 0.43 V (hand runs at tt with clear held). The other N lock within
+18 mV of the N = 16 point at tt but at codes of their own, and their balance was not run. The proportional pump
+on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
 
 The model holds no offset of its own edges or of the pump's fixed charge, and it settles within 0.75 ps of zero
 at every corner from the same step (`lock_corner`). Where the transistors settle against it stands in
@@ -207,7 +212,8 @@ corner with the bench `lock_corner`, in four runs.
   `clear` through an inverter, high for one cycle and falling 30 ps after a rising reference edge. `inside` is
   read 20 ps before the rising edge that ends the 64-cycle window (`settled_inside`). `detector_view_error_ps`
   is the mean of width(sense_up) − width(sense_dn) over the window's cycles less the mean of fb − ref at the
-  pins over the same cycles.
+  pins over the same cycles. Both runs step at 3 ps, where the settle point reads short, so the flag at the
+  converged settle point is `lock_flag_balance` of `lock_balance` (above).
 - Window held off. The detector with the pumps' input gates and the lock detector, with ref and fb through
   equal inverters about 6 ps apart on the side of the settled error, over one window (`offset_inside`). It
   runs at a 4 ps step at tt and ss, which moves the detector's mean error by 0.46 and 0.13 ps, and at 3 ps at ff,
@@ -271,7 +277,7 @@ window's signal by the loss that the nominal copies show.
 
 | figure (`signoff sim` of `lock_window`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| nominal edges | ±3.69 ps | ±3.35 ps | ±7.54 ps |
+| nominal edges, compressed window | ±3.69 ps | ±3.35 ps | ±7.54 ps |
 | upper edge at 3σ, inner | 8.19, 0.32 ps | 7.03, −0.60 ps | 15.30, 1.14 ps |
 | lower edge at 3σ, inner | −7.38, −0.76 ps | −7.33, 0.95 ps | −13.44, −2.67 ps |
 | loss at each falling edge | 4.1 % | 2.7 % | 7.0 % |
