@@ -308,7 +308,7 @@ in ``signoff/pending`` until it is.
        pins' half-supply crossings. ``lock_corner`` runs a 64-cycle window on the settled loop with the
        transistor lock detector, and a window held 6 ps off zero.
      - own rows ``lock_flag_settled``, ``lock_flag_offset`` and ``detector_view`` of ``lock_corner``
-     - covered
+     - covered, but ``detector_view`` misses at ss and ff
    * - R17
      - The loop settled 5 to 10 times further from zero than its blocks predicted, and the drift test read the
        settled error at the bottom of the undershoot.

@@ -444,6 +444,15 @@ Window deck of ``lock_balance``
   0.02 ps at tt and 0.04 ps at ff. The lock detector found no operating point at ff until its latches were given
   a side by nodeset. Hand runs at tt and ff, and ``signoff sim`` runs at each corner.
 
+Detector view after the balance moved, attempt 2 at ``detector_view`` (open)
+  With the dummy below vint the loop of ``lock_corner`` settles at +0.40, -0.41 and +0.26 ps at tt, ss and ff,
+  and the lock flag holds in its window at every corner, but the detector's mean error less the pins' there
+  grew from 0.46, 0.74 and 0.59 ps to 0.80, 1.14 and 1.01 ps against 1 ps. In that window the taps read 0.8 to
+  1.4 ps after the pins at zero error, and they move about 1.4 ps per ps at the pins (the balance decks of
+  ``lock_balance`` show the same slope), so the figure grows as the settle point moves later. Meeting it at ss
+  would take the balance about 0.5 ps earlier there, which leaves ff 0.2 ps inside its full window, so the trim
+  was kept and the row is listed. Clean-clone CI run.
+
 Loop rows of the model
 ----------------------
 

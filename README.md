@@ -59,7 +59,7 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pump_match | met |
 | prop_unit (own): one proportional pump unit at vint 0.325 V | ≥ 44 µA | 53.8 µA | ss | pump_match | met |
-| reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.3 ps | ss | pfd_pump | met |
+| reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.7 ps | ss | pfd_pump | met |
 | phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
@@ -68,13 +68,13 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 | ff | lock_window | missed, pending |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 1.34 ps | tt | closed_loop | met |
+| lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 0.57 ps | tt | closed_loop | met |
 | power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
-| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 4.93 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.70 ps | ss | lock_corner | met |
-| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.70 ps | ss | lock_corner | met |
+| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 3.67 % | tt | closed_loop | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 0.41 ps | ss | lock_corner | met |
+| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 0.41 ps | ss | lock_corner | met |
 | lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot, 3 ps step | 1 | 1 | all | lock_corner | met |
-| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ss | lock_corner | met |
+| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 1.14 ps | ss | lock_corner | missed, pending |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
 | lock_flag_balance (own): inside at the end of a full window at the integral pump's balance, read at 0.5 ps | 1 | 1 | all | lock_balance | met |
 | balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.165 ps | tt | lock_balance | met |
@@ -120,16 +120,15 @@ The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt 
 `bench/plot_lock.py` as `make lock` does. The whole top starts with its supplies ramped from 0 V, vint preset to
 0.3397 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
 counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error crosses zero
-and undershoots to −3.19 ps, and the integral path then returns it. The mean over the last ten of 24 cycles is
-−2.86 ps, still on that return, and the top draws 2.41 mW. The preset landed 0.0065 % fast, inside the bench's
+and undershoots to −2.75 ps, and the integral path then returns it. The mean over the last ten of 24 cycles is
+−2.36 ps, still on that return, and the top draws 2.41 mW. The preset landed 0.0065 % fast, inside the bench's
 0.02 % tolerance, so vint was not corrected.
 
 The 24 cycles end before the integral tail has died, so `settled_phase_error_ps` is the final value of an
 exponential e∞ + A·exp(−k/τ) fitted to the errors from three cycles past the undershoot's extreme to the last.
 τ is not free there: it is taken from the model's run of the same step from the same start (19.6 cycles), and the
-bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.0085 ps) and how far e∞ lies past the last
-error (1.20 ps). The reading is −1.34 ps. Before the follower trim and the buffered inputs, the mean of the last ten
-cycles, read at the flat bottom of the undershoot, gave −3.00 ps.
+bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.021 ps) and how far e∞ lies past the last
+error (1.40 ps). The reading is −0.57 ps.
 
 The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.301 and
 0.229) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
@@ -137,7 +136,7 @@ The same run takes the band's slope from the preset, g for 20 ps up and dn pulse
 lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
 is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
 The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from the
-transistors' by at most 4.93 % of the step, and run on for 400 cycles the model settles to −0.17 ps.
+transistors' by at most 3.67 % of the step, and run on for 400 cycles the model settles to −0.17 ps.
 
 ### Where the loop settles
 
@@ -156,7 +155,7 @@ parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two in
   the 64th rising edge after it. The pumps and the bias give way to their input gates there, as in the held-off
   window below, and the bench fails unless the window's taps read the balance within 0.2 ps.
 
-| figure (`signoff sim` of `lock_balance`, schematic) | tt | ss | ff |
+| figure (`.ci/run` of `lock_balance`, schematic) | tt | ss | ff |
 |---|---|---|---|
 | balance at the taps, 1 and 0.5 ps step | −0.39, −0.56 ps | +0.61, +0.55 ps | −0.83, −0.96 ps |
 | balance at the pins, 0.5 ps step | +0.42 ps | +1.63 ps | −0.06 ps |
@@ -177,9 +176,9 @@ balance moves by about 2 ps from vint 0.22 to 0.43 V (hand runs at tt with clear
 18 mV of the N = 16 point at tt but at codes of their own, and their balance was not run. The proportional pump
 on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
 
-The model holds no offset of its own edges or of the pump's fixed charge, and it settles within 0.75 ps of zero
-at every corner from the same step (`lock_corner`). Where the transistors settle against it stands in
-`signoff/pending` as `model_static_offset`.
+The model holds no offset of its own edges or of the pump's fixed charge, and it settles at −0.18, −0.73 and
+−0.31 ps at tt, ss and ff from the same step, against +0.40, −0.41 and +0.26 ps for the loop of `lock_corner` at
+3 ps. The gap stands in `signoff/pending` as `model_static_offset`.
 
 Every settled figure of `lock_corner` and `closed_loop` is read past the undershoot as the final value of a
 fitted tail. The fit starts three cycles past the extreme and takes the longest stretch to the last error that
@@ -230,19 +229,19 @@ corner with the bench `lock_corner`, in four runs.
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
 | band, proportional and integral code | 22, 11, 3 | 27, 11, 4 | 14, 11, 3 |
-| deepest error, cycles read (settling and window) | −1.79 ps, 83 | −2.05 ps, 83 | −0.62 ps, 83 |
-| settled phase error (static offset), τ, fit from cycle | −1.46 ps, 25.1, 32 | −1.70 ps, 17.0, 35 | −0.18 ps, 8.8, 26 |
+| deepest error, cycles read (settling and window) | −0.65 ps, 83 | −1.28 ps, 83 | −0.37 ps, 83 |
+| settled phase error (static offset), τ, fit from cycle | +0.40 ps, 24.9, 32 | −0.41 ps, 24.0, 36 | +0.26 ps, 4.4, 24 |
 | model's final error from the same step | −0.18 ps | −0.73 ps | −0.31 ps |
-| window: pins, detector, inside | −1.59, −1.13 ps, 1 | −1.82, −1.08 ps, 1 | −0.20, 0.39 ps, 1 |
-| detector_view_error_ps | 0.46 ps | 0.74 ps | 0.59 ps |
-| held off: pins, detector, inside | −5.56, −8.34 ps, 0 | −5.43, −7.52 ps, 0 | −5.68, −8.43 ps, 0 |
+| window: pins, detector, inside | −0.03, 0.77 ps, 1 | −0.72, 0.42 ps, 1 | 0.25, 1.26 ps, 1 |
+| detector_view_error_ps | 0.80 ps | 1.14 ps | 1.01 ps |
+| held off: pins, detector, inside | 6.30, 9.39 ps, 0 | −5.43, −7.52 ps, 0 | 6.25, 8.85 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
-| error at the start and after ten cycles on transistors | 4.52, −0.92 ps | 5.44, −2.29 ps | 5.03, −1.19 ps |
-| CPU: fit and probe, settling, window, held off, ten cycles | 73, 82, 592, 233, 226 s | 67, 84, 593, 230, 210 s | 83, 84, 585, 294, 244 s |
+| error at the start and after ten cycles on transistors | 4.52, −0.49 ps | 5.44, −1.87 ps | 5.03, −0.67 ps |
+| CPU: fit and probe, settling, window, held off, ten cycles | 66, 65, 408, 199, 159 s | 60, 66, 405, 198, 147 s | 72, 63, 402, 257, 165 s |
 
-With the lock detector in place the loop moves by up to 0.6 ps during the window (−0.94 to −1.56 ps at tt), and
-the cause was not traced. In the held-off window the taps read 1.9 to 2.7 ps beyond the pins, against 0.5 to
-0.8 ps in the settled loop. That case only has to drop `inside`, which it does, and the cause of the gap was not
+With the lock detector in place the loop moves by up to 1.2 ps during the window (+0.06 to −1.13 ps at ss), and
+the cause was not traced. In the held-off window the taps read 2.1 to 3.1 ps beyond the pins, against 0.8 to
+1.1 ps in the settled loop. That case only has to drop `inside`, which it does, and the cause of the gap was not
 traced either.
 
 Before the replica loop changed for supply pushing, the whole transistor loop also ran outside CI at ss with
