@@ -163,7 +163,7 @@ parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two in
 | window: taps, `inside` | −0.55 ps, 1 | +0.57 ps, 1 | −0.98 ps, 1 |
 | window: upper and lower comparator margin | 31.7, 15.2 mV | 8.0, 21.5 mV | 66.7, 13.4 mV |
 | full-window edges at the taps (hand runs of the window deck) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
-| CPU | 714 s | 715 s | 697 s |
+| CPU | 720 s | 714 s | 704 s |
 
 The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
 with a static phase offset. With the dummy follower centred on vint the pump balanced at −2.31 ps at tt, beyond
@@ -191,7 +191,7 @@ and `lock_step_halving` stays in `signoff/pending` for the loop runs.
 
 ### Lock at every corner
 
-The whole transistor loop costs about 23 CPU-minutes for its 24 cycles, and running it until its tail has died
+The whole transistor loop costs about 20 CPU-minutes for its 24 cycles, and running it until its tail has died
 would take about an hour of one core at each corner. CI therefore runs it at tt alone and shows lock at every
 corner with the bench `lock_corner`, in four runs.
 
@@ -237,7 +237,7 @@ corner with the bench `lock_corner`, in four runs.
 | held off: pins, detector, inside | 6.30, 9.39 ps, 0 | −5.43, −7.52 ps, 0 | 6.25, 8.85 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.52, −0.49 ps | 5.44, −1.87 ps | 5.03, −0.67 ps |
-| CPU: fit and probe, settling, window, held off, ten cycles | 66, 65, 408, 199, 159 s | 60, 66, 405, 198, 147 s | 72, 63, 402, 257, 165 s |
+| CPU: fit and probe, settling, window, held off, ten cycles | 61, 63, 412, 200, 153 s | 56, 65, 419, 195, 141 s | 68, 67, 410, 255, 166 s |
 
 With the lock detector in place the loop moves by up to 1.2 ps during the window (+0.06 to −1.13 ps at ss), and
 the cause was not traced. In the held-off window the taps read 2.1 to 3.1 ps beyond the pins, against 0.8 to
@@ -299,30 +299,28 @@ pair's decay over the compressed window lets the later half outweigh the earlier
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 26 minutes on 8 cores, 1,544 s of it in the spec
-check and 21 s in the faults check, and 158.7 CPU-minutes in all (158m19s user and 22 s system on the `times`
-line at its end), against the 160 CPU-minutes allowed at this stage and 210 with every row. The clean-clone run
-before it made the same simulations with the same figures in 145.0 CPU-minutes, so the machine moves the count by
-about a tenth, and the margin to 160 is smaller than that. A 2-core machine would need about 80 minutes. Each
-bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
-`prop_unit_halved` is caught by a DC deck. The lock flag's windows and the seeded `lock_window` took 60
-CPU-minutes of the last run (54 in the one before) against the 40 meant for them, although the window on the
-loop now also carries the settled reading. The CPU of each run in the last CI run, from the bench's own count
-(the process's user and system time for the decks, ngspice's elapsed analysis time summed over the runs for the
-scripts, which equals its CPU time while the machine is not oversubscribed):
+The last `.ci/run` on a clean clone with an empty HOME took about 27 minutes on 8 cores, 1,436 s of it in the spec
+check and 21 s in the faults check, and 156.6 CPU-minutes in all (156m10s user and 28 s system on the `times`
+line at its end), against 210 with every row. A 2-core machine would need about 80 minutes. Each bench runs its
+decks one at a time, since `signoff` runs the benches side by side, and the fault `prop_unit_halved` is caught
+by a DC deck. `lock_balance` takes 36 CPU-minutes over the three corners, and the lock flag's windows in
+`lock_corner` and the seeded `lock_window` take 44 more. The CPU of each run in the last CI run, from the bench's
+own count (the process's user and system time for the decks, ngspice's elapsed analysis time summed over the runs
+for the scripts, which equals its CPU time while the machine is not oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 174 s | 172 s | 163 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 97 s | 88 s | 106 s | spur and reset width at both vint ends |
-| pump_match | 3 s | 3 s | 3 s | DC sweeps of the static pumps |
-| phase_hit | 173 s | 185 s | 216 s | |
-| divider | 115 s | 107 s | 99 s | |
-| lock_window | 353 s | 354 s | 366 s | ten seeds, comparator ramps and the square cases |
-| duty_path | 41 s | 45 s | 78 s | |
-| loop_model | 390 s | 504 s | 427 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
-| lock_corner | 1,211 s | 1,188 s | 1,293 s | fit and probe, settling, the two windows, ten cycles |
-| closed_loop | 1,446 s | | | loop 1,189 s, then release and preset |
+| ring_bands | 141 s | 138 s | 132 s | three sweeps of 32 bands, then the drift points |
+| pfd_pump | 76 s | 71 s | 82 s | spur and reset width at both vint ends |
+| pump_match | 3 s | 2 s | 3 s | DC sweeps of the static pumps |
+| phase_hit | 131 s | 127 s | 154 s | |
+| divider | 83 s | 83 s | 80 s | |
+| lock_window | 255 s | 252 s | 256 s | ten seeds, comparator ramps and the square cases |
+| duty_path | 35 s | 35 s | 57 s | |
+| loop_model | 310 s | 396 s | 339 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
+| lock_corner | 892 s | 879 s | 968 s | fit and probe, settling, the two windows, ten cycles |
+| lock_balance | 720 s | 714 s | 704 s | balance 368, 363 and 356 s, window 351, 351 and 348 s |
+| closed_loop | 1,174 s | | | loop 964 s, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
