@@ -90,11 +90,11 @@ def circuit(env, setting, vint, edges, skew, clear, start=None, pumps=True):
     if not pumps:
         blocks = [line for line in blocks if line.split()[0] not in PUMP_INSTANCES] + lock_flag.PUMP_GATES
     clearing = ["* CLEAR", "vclear clear 0 {vdd}"] if clear is None else lock_flag.clear_driver(clear, vdd)
+    held_nodes = [f"vint_hold vint 0 {vint:.6f}"] + ([f"vring_hold vring 0 {VRING}"] if pumps else [])
     return [
         "* SUPPLIES AND HELD NODES",
         "vdd vdd 0 {vdd}",
-        f"vint_hold vint 0 {vint:.6f}",
-        f"vring_hold vring 0 {VRING}",
+        *held_nodes,
         "",
         *lock_decks.reference_driver(),
         f"vref ref_source 0 {lock_flag.pwl_text(clock_points(edges, 0.0), vdd)}",
