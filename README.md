@@ -299,14 +299,16 @@ pair's decay over the compressed window lets the later half outweigh the earlier
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 27 minutes on 8 cores, 1,436 s of it in the spec
-check and 21 s in the faults check, and 156.6 CPU-minutes in all (156m10s user and 28 s system on the `times`
-line at its end), against 210 with every row. A 2-core machine would need about 80 minutes. Each bench runs its
-decks one at a time, since `signoff` runs the benches side by side, and the fault `prop_unit_halved` is caught
-by a DC deck. `lock_balance` takes 36 CPU-minutes over the three corners, and the lock flag's windows in
-`lock_corner` and the seeded `lock_window` take 44 more. The CPU of each run in the last CI run, from the bench's
-own count (the process's user and system time for the decks, ngspice's elapsed analysis time summed over the runs
-for the scripts, which equals its CPU time while the machine is not oversubscribed):
+The last `.ci/run` on a clean clone with an empty HOME took about 28 minutes on 8 cores, 1,567 s of it in the spec
+check and 27 s in the faults check, and 168.2 CPU-minutes in all (167m37s user and 33 s system on the `times`
+line at its end), against 210 with every row. The run before it made the same simulations with the same figures
+in 156.6 CPU-minutes, so the machine moves the count by about a tenth. A 2-core machine would need about 85
+minutes. Each bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
+`prop_unit_halved` is caught by a DC deck. `lock_balance` takes 36 CPU-minutes over the three corners, and the
+lock flag's windows in `lock_corner` and the seeded `lock_window` take 44 more. The CPU of each run in the run
+before the last, from the bench's own count (the process's user and system time for the decks, ngspice's elapsed
+analysis time summed over the runs for the scripts, which equals its CPU time while the machine is not
+oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
