@@ -124,13 +124,13 @@ def divider_path(vdd, f0):
     ]
     sources += [f"v{name} {name} 0 {vdd * bit:.6g}" for name, bit in DIVIDER_CODES.items()]
     ports = f"source rstb {codes} vdd 0"
-    # The nodes that set the fb edge: the counter's last stage (j3_n) and fb,
-    # the prescaler output div that clocks it and the prescaler latch node a
-    # that drives div. The other prescaler nodes (ckb, clk) had under 13 ps/fC
+    # The nodes that set the fb edge: the counter's last stage (j3_n), its fb
+    # driver (fb_a, fb_b) and fb, the prescaler output div that clocks it and
+    # the prescaler latch node a that drives div. The other prescaler nodes (ckb, clk) had under 13 ps/fC
     # at tt against 65 ps/fC on j3_n. h changes slowly on the prescaler nodes,
     # so they take three offsets.
     kicked = {"xprescaler.a": ("fb", "fall"), "div": ("fb", "rise"), "xcounter.j3_n": ("fb", "fall"),
-              "fb": ("fb", "rise")}
+              "xcounter.fb_a": ("fb", "rise"), "xcounter.fb_b": ("fb", "fall"), "fb": ("fb", "rise")}
     # The first fb edge comes 13 input cycles after the release. Its path from
     # div to fb is the one of every later edge, so the reference run stops there.
     return Path("divider", {"fb": ("fb", "rise")}, kicked, subckt, sources, ports,

@@ -315,15 +315,19 @@ TAIL_RESIDUAL = 0.002e-12
 
 
 def undershoot_extreme(errors):
-    """Index of the error furthest past zero on the side away from the first error."""
+    """Index of the error furthest on the side away from the first error, where the errors turn back.
+
+    The loop settles at its static offset, not at zero, so the undershoot need
+    not cross zero. It must lie between the first and the last error.
+    """
     errors = _series("errors", errors)
     if errors.size < 2:
         raise MeasureError(f"need at least two errors, got {errors.size}")
     if errors[0] == 0:
         raise MeasureError("the first error is exactly zero, so no side can be told")
     index = int(np.argmax(-np.sign(errors[0]) * errors))
-    if np.sign(errors[index]) == np.sign(errors[0]):
-        raise MeasureError("the errors never cross zero, so there is no undershoot to read past")
+    if index in (0, errors.size - 1):
+        raise MeasureError("the errors never turn back, so there is no undershoot to read past")
     return index
 
 

@@ -142,8 +142,17 @@ Nj3_q_n1 j3_n in j3_q_mid vss nmos_lvt l=20n nfin=1
 Nj3_q_n2 j3_q_mid j3_y j3_q_low vss nmos_lvt l=20n nfin=1
 Nj3_q_n3 j3_q_low run vss vss nmos_lvt l=20n nfin=1
 Nj3_set j3_n run vdd vdd pmos_lvt l=20n nfin=1
-Nfb_p fb j3_n vdd vdd pmos_lvt l=20n nfin=2 $ detector input and j0, 6 fins
-Nfb_n fb j3_n vss vss nmos_lvt l=20n nfin=2
+
+* FB DRIVER
+* Three inverters give fb a 7 ps edge at tt, near the reference's at the
+* detector's pins, because the detector reads a slower edge later, by about
+* 0.2 ps per ps of rise time.
+Nfb_a_p fb_a j3_n vdd vdd pmos_lvt l=20n nfin=1 $ light load on j3_n
+Nfb_a_n fb_a j3_n vss vss nmos_lvt l=20n nfin=1
+Nfb_b_p fb_b fb_a vdd vdd pmos_lvt l=20n nfin=2
+Nfb_b_n fb_b fb_a vss vss nmos_lvt l=20n nfin=2
+Nfb_p fb fb_b vdd vdd pmos_lvt l=20n nfin=2 $ detector input and j0, 6 fins
+Nfb_n fb fb_b vss vss nmos_lvt l=20n nfin=2
 
 * LOAD
 * load is high through state 7, so the start value is taken on the edge that
@@ -250,6 +259,8 @@ Cw_j3_y_mid j3_y_mid vss {cwire}
 Cw_j3_q_mid j3_q_mid vss {cwire}
 Cw_j3_q_low j3_q_low vss {cwire}
 Cw_j3_n j3_n vss {cwire}
+Cw_fb_a fb_a vss {cwire}
+Cw_fb_b fb_b vss {cwire}
 Cw_fb fb vss {cwire}
 Cw_load_x load_x vss {cwire}
 Cw_load_x_top load_x_top vss {cwire}

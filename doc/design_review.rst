@@ -305,10 +305,11 @@ in ``signoff/pending`` until it is.
      - serious
      - The lock detector reads the detector's first balanced inverters (``sense_up`` and ``sense_dn``), whose
        width difference is the phase error, and the detector's inputs are buffered so that it decides near the
-       pins' half-supply crossings. ``lock_corner`` runs a 64-cycle window on the settled loop with the
-       transistor lock detector, and a window held 6 ps off zero.
+       pins' half-supply crossings. Three inverters drive fb, so its edge is near the reference's.
+       ``lock_corner`` runs a 64-cycle window on the settled loop with the transistor lock detector, and a
+       window held 6 ps off zero.
      - own rows ``lock_flag_settled``, ``lock_flag_offset`` and ``detector_view`` of ``lock_corner``
-     - covered, but ``detector_view`` misses at ss and ff
+     - covered
    * - R17
      - The loop settled 5 to 10 times further from zero than its blocks predicted, and the drift test read the
        settled error at the bottom of the undershoot.

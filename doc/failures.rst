@@ -444,7 +444,7 @@ Window deck of ``lock_balance``
   0.02 ps at tt and 0.04 ps at ff. The lock detector found no operating point at ff until its latches were given
   a side by nodeset. Hand runs at tt and ff, and ``signoff sim`` runs at each corner.
 
-Detector view after the balance moved, attempt 2 at ``detector_view`` (open)
+Detector view after the balance moved, attempt 2 at ``detector_view``
   With the dummy below vint the loop of ``lock_corner`` settles at +0.40, -0.41 and +0.26 ps at tt, ss and ff,
   and the lock flag holds in its window at every corner, but the detector's mean error less the pins' there
   grew from 0.46, 0.74 and 0.59 ps to 0.80, 1.14 and 1.01 ps against 1 ps. In that window the taps read 0.8 to
@@ -452,6 +452,22 @@ Detector view after the balance moved, attempt 2 at ``detector_view`` (open)
   ``lock_balance`` show the same slope), so the figure grows as the settle point moves later. Meeting it at ss
   would take the balance about 0.5 ps earlier there, which leaves ff 0.2 ps inside its full window, so the trim
   was kept and the row is listed. Clean-clone CI run.
+
+Detector view and fb's edge, attempt 3 at ``detector_view`` (fixed)
+  The detector reads a slower input edge later. In hand runs of the balance decks at tt and 1 ps, with ref_pin
+  rising in 6.3 ps, fb from an ideal source with a 6.4, 9.0 and 12.5 ps edge made the taps read -0.44, +0.20 and
+  +0.90 ps at zero error at the pins, and fb through the bench's inverter (3.2 ps) -1.19 ps, each taken back to
+  zero from about -1.5 ps at the pins along the slope below. The counter's one 2-fin inverter on j3_n gave fb a
+  12.5 ps edge at tt, and ``lock_corner``'s fitted divider copies it. Each sense tap also drives the detector's
+  first output stages and has not settled when reset comes, so the side that rose later falls sooner and the
+  taps move 1.43 ps per ps at the pins. A 4-fin inverter alone gave 10.4 ps, because j3_n itself is slow. Three
+  inverters of 1, 2 and 2 fins give 7.3 ps at tt and 1 ps (7.9, 11.1 and 6.3 ps at tt, ss and ff as
+  ``lock_corner`` reads them at 3 ps), with the divider still correct to 9 GHz, and ``edge_noise`` kicks the two
+  new nodes too. The row then reads 0.165, 0.131 and 0.630 ps at tt, ss and ff, and the loop settles at +1.07,
+  +0.61 and +0.64 ps at the pins, while the taps hold the same balance. The settled loop no longer crosses zero
+  on its way from +5 ps, so the tail's reading now starts from the turning point of the undershoot, wherever it
+  lies. ``signoff sim`` runs of ``lock_corner`` and ``divider`` at each corner and of ``closed_loop`` at tt, and
+  hand runs of the balance and probe decks.
 
 Loop rows of the model
 ----------------------

@@ -431,8 +431,17 @@ def test_far_reach():
 
 
 def test_no_undershoot():
-    with pytest.raises(MeasureError, match="never cross"):
+    with pytest.raises(MeasureError, match="never turn back"):
         settled_tail(20 * PS * np.exp(-np.arange(60) / 10.0) + 1 * PS)
+    with pytest.raises(MeasureError, match="never turn back"):
+        undershoot_extreme([5 * PS, 6 * PS, 7 * PS])
+
+
+def test_undershoot_short_of_zero():
+    # The loop settles at +1.4 ps and its undershoot turns at +0.2 ps.
+    errors = stepped(first=5 * PS, extreme=0.2 * PS, final=1.4 * PS)
+    assert undershoot_extreme(errors) == 15
+    assert settled_tail(errors)["final"] == pytest.approx(1.4 * PS, abs=1e-4 * PS)
 
 
 def test_tail_garbled():

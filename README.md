@@ -181,9 +181,11 @@ The model holds no offset of its own edges or of the pump's fixed charge, and it
 3 ps. The gap stands in `signoff/pending` as `model_static_offset`.
 
 Every settled figure of `lock_corner` and `closed_loop` is read past the undershoot as the final value of a
-fitted tail. The fit starts three cycles past the extreme and takes the longest stretch to the last error that
-one exponential holds within 0.002 ps, and the bench fails when it has fewer than eight points, when τ is not
-positive or longer than the stretch, or when e∞ lies more than 0.35 ps past the last error.
+fitted tail. The undershoot's extreme is the error furthest from the first error's side, where the errors turn
+back, and it need not cross zero, since the loop settles at its static offset. The fit starts three cycles past
+the extreme and takes the longest stretch to the last error that one exponential holds within 0.002 ps, and the
+bench fails when it has fewer than eight points, when τ is not positive or longer than the stretch, or when e∞
+lies more than 0.35 ps past the last error.
 
 These loop runs step at 3 ps, where the balance decks read short: at tt they balanced 0.5 ps nearer zero at
 2 ps than at 0.5 ps (hand runs on the earlier follower). `lock_balance` therefore carries the converged balance,
