@@ -16,7 +16,7 @@ def read_tuning(path):
     header = lines[0].split()
     if len(header) != 4 or header[0] != "band":
         raise ValueError(f"{path}: unexpected header {lines[0]!r}")
-    volts = [float(name.split("_")[2].rstrip("V")) for name in header[1:]]
+    volts = [float(name.rsplit("_", 1)[1]) for name in header[1:]]
     rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
     if len(rows) != 32 or any(len(row) != 4 for row in rows):
         raise ValueError(f"{path}: expected 32 bands of three frequencies")

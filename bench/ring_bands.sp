@@ -2,6 +2,7 @@ ring_bands: tuning curves of the bias and ring cells with their real loads
 
 .include ../cells/bias.sp
 .include ../cells/ring.sp
+.include ../cells/lock_detect.sp
 
 * Every transient is held to 3 ps steps, because larger steps end in a step
 * collapse on these models, mostly at ff. The 10 Gohm shunts let the operating
@@ -31,6 +32,15 @@ rband0 code0 band0 1k
 * CELLS UNDER TEST
 xbias vint pd vtail nbias pbias vmid vddcore 0 bias
 xring vtail vring band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vddcore 0 ring
+
+* VINT THRESHOLDS
+* The lock detector's references set the vint window that the logic keeps, so
+* the range and overlap are read at them. Its clock stands still and clear
+* holds it. It has a supply of its own, which is up only while the
+* thresholds are read: with it up, the transients found no operating point in
+* its latches.
+vlock_supply lock_supply 0 0
+xlock 0 0 vint 0 lock_supply pd inside vlow vhigh lock_supply 0 lock_detect
 
 * TAP LOADS
 .subckt tapload in vdd vss
@@ -72,6 +82,11 @@ vpref pref 0 0.35
 + v(xring.n4)=0.17 v(xring.n5)=0.2 v(xring.n6)=0.2 v(xring.n7)=0.2
 .nodeset v(xbias.ncore)=0.22 v(xbias.pcore)=0.39 v(vtail)=0.3 v(xbias.amp)=0.24
 + v(nbias)=0.4 v(pbias)=0.26 v(vring)=0.38
+* The lock detector's latches are bistable, and at ff the operating point needs
+* a side for each.
+.nodeset v(xlock.xpos.q)=0.7 v(xlock.xpos.qb)=0 v(xlock.xneg.q)=0.7 v(xlock.xneg.qb)=0
++ v(xlock.high_q)=0 v(xlock.high_qb)=0.7 v(xlock.low_q)=0 v(xlock.low_qb)=0.7
++ v(xlock.hold_b_in)=0.7 v(xlock.tog_m_in)=0.7
 
 .control
 setplot const
@@ -98,6 +113,23 @@ set vmidv = "$&x"
 let x = floor((v(thermo) - 1)*1000 + 27 + 0.5)
 set owntemp = "$&x"
 
+* THRESHOLDS
+* The lock detector's supply is swept up to vdd, because at ff and -40 C no
+* operating point was found for it at once.
+let x = $vsup/35
+dc vlock_supply 0 $vsup $&x
+let last = length(v(xlock.ref_low)) - 1
+let x = v(lock_supply)[last]
+set supplied = "$&x"
+let x = v(xlock.ref_low)[last]
+set vlowref = "$&x"
+let x = v(xlock.ref_high)[last]
+set vhighref = "$&x"
+setplot const
+if abs($supplied - $vsup) > 1e-6
+  echo "Error: the lock detector's supply sweep ended at $supplied V"
+end
+
 * REPLICA LOOP POLE
 setplot const
 let polemin = 1e12
@@ -116,7 +148,7 @@ foreach vi 0.2 0.325 0.45
 end
 
 * PILOT RUNS
-* Bands 0 and 31 at 0.20 V and band 31 at 0.325 V, each run alone, time the
+* Bands 0 and 31 at the vlow threshold and band 31 at 0.325 V, each run alone, time the
 * sweeps.
 foreach pilot 1 2 3
   reset
@@ -126,7 +158,7 @@ foreach pilot 1 2 3
     let c = 0
   end
   if $pilot < 3
-    alter vint dc=0.2
+    alter vint dc=$vlowref
   end
   let pw4 = vector(4)
   let pw4[1] = $vsup*(floor(c/16) - 2*floor(c/32))
@@ -231,10 +263,10 @@ foreach sweep 1 2 3
 
     reset
     if $sweep = 1
-      alter vint dc=0.2
+      alter vint dc=$vlowref
     end
     if $sweep = 3
-      alter vint dc=0.45
+      alter vint dc=$vhighref
     end
     setplot const
     let pw4 = vector(4*nslot)
@@ -347,7 +379,7 @@ let stepmin = 1e3
 let fine = 1e3
 let miss = 1e12
 let f5 = 0
-echo "band f_at_0.200V_GHz f_at_0.325V_GHz f_at_0.450V_GHz" > ring_bands_tuning.txt
+echo "band f_ghz_at_$vlowref f_ghz_at_0.325 f_ghz_at_$vhighref" > ring_bands_tuning.txt
 let k = 0
 while k < 32
   let a1 = fslow[k]/1e9
@@ -416,16 +448,19 @@ let pw0[3] = pw0[1]
 let dutyerr = 0
 let phaseerr = 0
 
-foreach vi 0.2 0.325 0.45
+foreach point 1 2 3
   setplot const
-  if $vi = 0.2
+  if $point = 1
     let x = fslow[f5]
+    set vi = $vlowref
   end
-  if $vi = 0.325
+  if $point = 2
     let x = fmid[f5]
+    set vi = 0.325
   end
-  if $vi = 0.45
+  if $point = 3
     let x = fhigh[f5]
+    set vi = $vhighref
   end
   let per = 1/x
   let x = 1.8e-9 + 3.2*per
@@ -458,7 +493,7 @@ foreach vi 0.2 0.325 0.45
     if $dv > dutyerr
       let dutyerr = $dv
     end
-    if $vi = 0.325
+    if $point = 2
       if $pv > phaseerr
         let phaseerr = $pv
       end
@@ -534,9 +569,9 @@ let hopband = -1
 let k = 0
 while k < 32
   if $vmidv > 0.325
-    let fpark[k] = fmid[k] + (fhigh[k] - fmid[k])*($vmidv - 0.325)/0.125
+    let fpark[k] = fmid[k] + (fhigh[k] - fmid[k])*($vmidv - 0.325)/($vhighref - 0.325)
   else
-    let fpark[k] = fslow[k] + (fmid[k] - fslow[k])*($vmidv - 0.2)/0.125
+    let fpark[k] = fslow[k] + (fmid[k] - fslow[k])*($vmidv - $vlowref)/(0.325 - $vlowref)
   end
   let x = fpark[k]
   if x < race
@@ -614,10 +649,10 @@ foreach tdrift $owntemp -40 125
         let vrun = $vmidv
       end
       if point = 1
-        let vrun = 0.43
+        let vrun = $vhighref
       end
       if point = 2
-        let vrun = 0.22
+        let vrun = $vlowref
       end
       if point = 3
         if fpoint[0] < 5e9
@@ -637,9 +672,9 @@ foreach tdrift $owntemp -40 125
       end
     end
     if vrun > 0.325
-      let fpred = fmid[hopband] + (fhigh[hopband] - fmid[hopband])*(vrun - 0.325)/0.125
+      let fpred = fmid[hopband] + (fhigh[hopband] - fmid[hopband])*(vrun - 0.325)/($vhighref - 0.325)
     else
-      let fpred = fslow[hopband] + (fmid[hopband] - fslow[hopband])*(vrun - 0.2)/0.125
+      let fpred = fslow[hopband] + (fmid[hopband] - fslow[hopband])*(vrun - $vlowref)/(0.325 - $vlowref)
     end
     let x = 0.5e-9 + 5.4/fpred
     set tstop = "$&x"
@@ -712,6 +747,8 @@ if driftrun[0] + driftrun[1] = 0
   echo "Error: no drift run at another temperature"
 end
 
+echo "vlow_threshold_v = $vlowref"
+echo "vhigh_threshold_v = $vhighref"
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_min_pct = $&overlap"
