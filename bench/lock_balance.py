@@ -51,7 +51,7 @@ MARGIN_LEAD = 20e-12
 
 # The lock detector's latches are bistable, and at ff ngspice found no operating
 # point for them until each was given a side.
-LATCH_SIDES = {"xpos.q": 1, "xpos.qb": 0, "xneg.q": 1, "xneg.qb": 0, "high_q": 0, "high_qb": 1,
+LATCH_SIDES = {"pos_q": 1, "xpos.qb": 0, "neg_q": 1, "xneg.qb": 0, "high_q": 0, "high_qb": 1,
                "low_q": 0, "low_qb": 1, "hold_b_in": 1, "tog_m_in": 1}
 
 

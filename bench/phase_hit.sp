@@ -17,9 +17,9 @@ vhold_event hold_event 0 0.325
 vhold_quiet hold_quiet 0 0.325
 
 * LOOP SLICE
-* Detector, both pumps, bias and ring in band 22, with the taps loaded as in the
+* Detector, both pumps, bias and ring in band 23, with the taps loaded as in the
 * oscillator bench. Proportional code 11 and integral code 3, as the pump table
-* gives at N = 16 in band 22, the band of N = 16 at tt. vint is held through
+* gives at N = 16 in band 23, the band of N = 16 at tt. vint is held through
 * 10 ohm from its own source, so that the integral current can be read and Cint
 * does not ring. The bias reads the set voltage through 1 kohm, because without
 * it the shared source stopped the run on a too-small step at tt and ff.
@@ -60,7 +60,7 @@ Rvint vint vint_hold 10
 Xprop up upb dn dnb nbias pbias vtail vdd vss vdd vdd vdd vring vdd vss pump_prop
 Rbias vint_set bias_vint 1k
 Xbias bias_vint vss vtail nbias pbias vmid vdd vss bias
-Xring vtail vring vdd vss vdd vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
+Xring vtail vring vdd vss vdd vdd vdd p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 Xload0 p0 vdd vss tapload
 Xload1 p1 vdd vss tapload
 Xload2 p2 vdd vss tapload

@@ -84,7 +84,7 @@ vpref pref 0 0.35
 + v(nbias)=0.4 v(pbias)=0.26 v(vring)=0.38
 * The lock detector's latches are bistable, and at ff the operating point needs
 * a side for each.
-.nodeset v(xlock.xpos.q)=0.7 v(xlock.xpos.qb)=0 v(xlock.xneg.q)=0.7 v(xlock.xneg.qb)=0
+.nodeset v(xlock.pos_q)=0.7 v(xlock.xpos.qb)=0 v(xlock.neg_q)=0.7 v(xlock.xneg.qb)=0
 + v(xlock.high_q)=0 v(xlock.high_qb)=0.7 v(xlock.low_q)=0 v(xlock.low_qb)=0.7
 + v(xlock.hold_b_in)=0.7 v(xlock.tog_m_in)=0.7
 

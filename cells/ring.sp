@@ -112,169 +112,170 @@ Cw_bandb1 bandb1 vss {cwire}
 Cw_bandb0 bandb0 vss {cwire}
 
 * BAND CAPACITORS
-* 3 fF unit for a 6 % top step, switch fins scale with the capacitor. The
-* resistors hold every plate at 0 V in both states, so a band change moves no
-* plate charge. An open plate swings about 0.17 V below ground, where rvt
-* switches leak a tenth of what lvt ones do. Each resistor stays several times
-* the reactance of its plate at 5 GHz.
-Cb0_0 n0 c0_0 {3e-15*cap_scale}
-Nw0_0 c0_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+* The 3.3 fF unit puts band 0 below 3.125 GHz at the vlow threshold with fast
+* devices at 125 C and 0.735 V, where the threshold rises with the supply.
+* Switch fins scale with the capacitor. The resistors hold every plate at 0 V
+* in both states, so a band change moves no plate charge. An open plate swings
+* about 0.17 V below ground, where rvt switches leak a tenth of what lvt ones
+* do. Each resistor stays several times the reactance of its plate at 5 GHz.
+Cb0_0 n0 c0_0 {3.3e-15*cap_scale}
+Nw0_0 c0_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw0_0 c0_0 vss {200e3*res_scale}
 Cw_c0_0 c0_0 vss {cwire}
-Cb0_1 n0 c0_1 {6e-15*cap_scale}
-Nw0_1 c0_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb0_1 n0 c0_1 {6.6e-15*cap_scale}
+Nw0_1 c0_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw0_1 c0_1 vss {100e3*res_scale}
 Cw_c0_1 c0_1 vss {cwire}
-Cb0_2 n0 c0_2 {12e-15*cap_scale}
-Nw0_2 c0_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb0_2 n0 c0_2 {13.2e-15*cap_scale}
+Nw0_2 c0_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw0_2 c0_2 vss {50e3*res_scale}
 Cw_c0_2 c0_2 vss {cwire}
-Cb0_3 n0 c0_3 {24e-15*cap_scale}
-Nw0_3 c0_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb0_3 n0 c0_3 {26.4e-15*cap_scale}
+Nw0_3 c0_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw0_3 c0_3 vss {25e3*res_scale}
 Cw_c0_3 c0_3 vss {cwire}
-Cb0_4 n0 c0_4 {48e-15*cap_scale}
-Nw0_4 c0_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb0_4 n0 c0_4 {52.8e-15*cap_scale}
+Nw0_4 c0_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw0_4 c0_4 vss {12.5e3*res_scale}
 Cw_c0_4 c0_4 vss {cwire}
-Cb1_0 n1 c1_0 {3e-15*cap_scale}
-Nw1_0 c1_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb1_0 n1 c1_0 {3.3e-15*cap_scale}
+Nw1_0 c1_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw1_0 c1_0 vss {200e3*res_scale}
 Cw_c1_0 c1_0 vss {cwire}
-Cb1_1 n1 c1_1 {6e-15*cap_scale}
-Nw1_1 c1_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb1_1 n1 c1_1 {6.6e-15*cap_scale}
+Nw1_1 c1_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw1_1 c1_1 vss {100e3*res_scale}
 Cw_c1_1 c1_1 vss {cwire}
-Cb1_2 n1 c1_2 {12e-15*cap_scale}
-Nw1_2 c1_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb1_2 n1 c1_2 {13.2e-15*cap_scale}
+Nw1_2 c1_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw1_2 c1_2 vss {50e3*res_scale}
 Cw_c1_2 c1_2 vss {cwire}
-Cb1_3 n1 c1_3 {24e-15*cap_scale}
-Nw1_3 c1_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb1_3 n1 c1_3 {26.4e-15*cap_scale}
+Nw1_3 c1_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw1_3 c1_3 vss {25e3*res_scale}
 Cw_c1_3 c1_3 vss {cwire}
-Cb1_4 n1 c1_4 {48e-15*cap_scale}
-Nw1_4 c1_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb1_4 n1 c1_4 {52.8e-15*cap_scale}
+Nw1_4 c1_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw1_4 c1_4 vss {12.5e3*res_scale}
 Cw_c1_4 c1_4 vss {cwire}
-Cb2_0 n2 c2_0 {3e-15*cap_scale}
-Nw2_0 c2_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb2_0 n2 c2_0 {3.3e-15*cap_scale}
+Nw2_0 c2_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw2_0 c2_0 vss {200e3*res_scale}
 Cw_c2_0 c2_0 vss {cwire}
-Cb2_1 n2 c2_1 {6e-15*cap_scale}
-Nw2_1 c2_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb2_1 n2 c2_1 {6.6e-15*cap_scale}
+Nw2_1 c2_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw2_1 c2_1 vss {100e3*res_scale}
 Cw_c2_1 c2_1 vss {cwire}
-Cb2_2 n2 c2_2 {12e-15*cap_scale}
-Nw2_2 c2_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb2_2 n2 c2_2 {13.2e-15*cap_scale}
+Nw2_2 c2_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw2_2 c2_2 vss {50e3*res_scale}
 Cw_c2_2 c2_2 vss {cwire}
-Cb2_3 n2 c2_3 {24e-15*cap_scale}
-Nw2_3 c2_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb2_3 n2 c2_3 {26.4e-15*cap_scale}
+Nw2_3 c2_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw2_3 c2_3 vss {25e3*res_scale}
 Cw_c2_3 c2_3 vss {cwire}
-Cb2_4 n2 c2_4 {48e-15*cap_scale}
-Nw2_4 c2_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb2_4 n2 c2_4 {52.8e-15*cap_scale}
+Nw2_4 c2_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw2_4 c2_4 vss {12.5e3*res_scale}
 Cw_c2_4 c2_4 vss {cwire}
-Cb3_0 n3 c3_0 {3e-15*cap_scale}
-Nw3_0 c3_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb3_0 n3 c3_0 {3.3e-15*cap_scale}
+Nw3_0 c3_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw3_0 c3_0 vss {200e3*res_scale}
 Cw_c3_0 c3_0 vss {cwire}
-Cb3_1 n3 c3_1 {6e-15*cap_scale}
-Nw3_1 c3_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb3_1 n3 c3_1 {6.6e-15*cap_scale}
+Nw3_1 c3_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw3_1 c3_1 vss {100e3*res_scale}
 Cw_c3_1 c3_1 vss {cwire}
-Cb3_2 n3 c3_2 {12e-15*cap_scale}
-Nw3_2 c3_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb3_2 n3 c3_2 {13.2e-15*cap_scale}
+Nw3_2 c3_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw3_2 c3_2 vss {50e3*res_scale}
 Cw_c3_2 c3_2 vss {cwire}
-Cb3_3 n3 c3_3 {24e-15*cap_scale}
-Nw3_3 c3_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb3_3 n3 c3_3 {26.4e-15*cap_scale}
+Nw3_3 c3_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw3_3 c3_3 vss {25e3*res_scale}
 Cw_c3_3 c3_3 vss {cwire}
-Cb3_4 n3 c3_4 {48e-15*cap_scale}
-Nw3_4 c3_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb3_4 n3 c3_4 {52.8e-15*cap_scale}
+Nw3_4 c3_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw3_4 c3_4 vss {12.5e3*res_scale}
 Cw_c3_4 c3_4 vss {cwire}
-Cb4_0 n4 c4_0 {3e-15*cap_scale}
-Nw4_0 c4_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb4_0 n4 c4_0 {3.3e-15*cap_scale}
+Nw4_0 c4_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw4_0 c4_0 vss {200e3*res_scale}
 Cw_c4_0 c4_0 vss {cwire}
-Cb4_1 n4 c4_1 {6e-15*cap_scale}
-Nw4_1 c4_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb4_1 n4 c4_1 {6.6e-15*cap_scale}
+Nw4_1 c4_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw4_1 c4_1 vss {100e3*res_scale}
 Cw_c4_1 c4_1 vss {cwire}
-Cb4_2 n4 c4_2 {12e-15*cap_scale}
-Nw4_2 c4_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb4_2 n4 c4_2 {13.2e-15*cap_scale}
+Nw4_2 c4_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw4_2 c4_2 vss {50e3*res_scale}
 Cw_c4_2 c4_2 vss {cwire}
-Cb4_3 n4 c4_3 {24e-15*cap_scale}
-Nw4_3 c4_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb4_3 n4 c4_3 {26.4e-15*cap_scale}
+Nw4_3 c4_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw4_3 c4_3 vss {25e3*res_scale}
 Cw_c4_3 c4_3 vss {cwire}
-Cb4_4 n4 c4_4 {48e-15*cap_scale}
-Nw4_4 c4_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb4_4 n4 c4_4 {52.8e-15*cap_scale}
+Nw4_4 c4_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw4_4 c4_4 vss {12.5e3*res_scale}
 Cw_c4_4 c4_4 vss {cwire}
-Cb5_0 n5 c5_0 {3e-15*cap_scale}
-Nw5_0 c5_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb5_0 n5 c5_0 {3.3e-15*cap_scale}
+Nw5_0 c5_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw5_0 c5_0 vss {200e3*res_scale}
 Cw_c5_0 c5_0 vss {cwire}
-Cb5_1 n5 c5_1 {6e-15*cap_scale}
-Nw5_1 c5_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb5_1 n5 c5_1 {6.6e-15*cap_scale}
+Nw5_1 c5_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw5_1 c5_1 vss {100e3*res_scale}
 Cw_c5_1 c5_1 vss {cwire}
-Cb5_2 n5 c5_2 {12e-15*cap_scale}
-Nw5_2 c5_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb5_2 n5 c5_2 {13.2e-15*cap_scale}
+Nw5_2 c5_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw5_2 c5_2 vss {50e3*res_scale}
 Cw_c5_2 c5_2 vss {cwire}
-Cb5_3 n5 c5_3 {24e-15*cap_scale}
-Nw5_3 c5_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb5_3 n5 c5_3 {26.4e-15*cap_scale}
+Nw5_3 c5_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw5_3 c5_3 vss {25e3*res_scale}
 Cw_c5_3 c5_3 vss {cwire}
-Cb5_4 n5 c5_4 {48e-15*cap_scale}
-Nw5_4 c5_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb5_4 n5 c5_4 {52.8e-15*cap_scale}
+Nw5_4 c5_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw5_4 c5_4 vss {12.5e3*res_scale}
 Cw_c5_4 c5_4 vss {cwire}
-Cb6_0 n6 c6_0 {3e-15*cap_scale}
-Nw6_0 c6_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb6_0 n6 c6_0 {3.3e-15*cap_scale}
+Nw6_0 c6_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw6_0 c6_0 vss {200e3*res_scale}
 Cw_c6_0 c6_0 vss {cwire}
-Cb6_1 n6 c6_1 {6e-15*cap_scale}
-Nw6_1 c6_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb6_1 n6 c6_1 {6.6e-15*cap_scale}
+Nw6_1 c6_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw6_1 c6_1 vss {100e3*res_scale}
 Cw_c6_1 c6_1 vss {cwire}
-Cb6_2 n6 c6_2 {12e-15*cap_scale}
-Nw6_2 c6_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb6_2 n6 c6_2 {13.2e-15*cap_scale}
+Nw6_2 c6_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw6_2 c6_2 vss {50e3*res_scale}
 Cw_c6_2 c6_2 vss {cwire}
-Cb6_3 n6 c6_3 {24e-15*cap_scale}
-Nw6_3 c6_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb6_3 n6 c6_3 {26.4e-15*cap_scale}
+Nw6_3 c6_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw6_3 c6_3 vss {25e3*res_scale}
 Cw_c6_3 c6_3 vss {cwire}
-Cb6_4 n6 c6_4 {48e-15*cap_scale}
-Nw6_4 c6_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb6_4 n6 c6_4 {52.8e-15*cap_scale}
+Nw6_4 c6_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw6_4 c6_4 vss {12.5e3*res_scale}
 Cw_c6_4 c6_4 vss {cwire}
-Cb7_0 n7 c7_0 {3e-15*cap_scale}
-Nw7_0 c7_0 bandb0 vss vss nmos_rvt l=20n nfin=9
+Cb7_0 n7 c7_0 {3.3e-15*cap_scale}
+Nw7_0 c7_0 bandb0 vss vss nmos_rvt l=20n nfin=10
 Rw7_0 c7_0 vss {200e3*res_scale}
 Cw_c7_0 c7_0 vss {cwire}
-Cb7_1 n7 c7_1 {6e-15*cap_scale}
-Nw7_1 c7_1 bandb1 vss vss nmos_rvt l=20n nfin=18
+Cb7_1 n7 c7_1 {6.6e-15*cap_scale}
+Nw7_1 c7_1 bandb1 vss vss nmos_rvt l=20n nfin=20
 Rw7_1 c7_1 vss {100e3*res_scale}
 Cw_c7_1 c7_1 vss {cwire}
-Cb7_2 n7 c7_2 {12e-15*cap_scale}
-Nw7_2 c7_2 bandb2 vss vss nmos_rvt l=20n nfin=36
+Cb7_2 n7 c7_2 {13.2e-15*cap_scale}
+Nw7_2 c7_2 bandb2 vss vss nmos_rvt l=20n nfin=40
 Rw7_2 c7_2 vss {50e3*res_scale}
 Cw_c7_2 c7_2 vss {cwire}
-Cb7_3 n7 c7_3 {24e-15*cap_scale}
-Nw7_3 c7_3 bandb3 vss vss nmos_rvt l=20n nfin=72
+Cb7_3 n7 c7_3 {26.4e-15*cap_scale}
+Nw7_3 c7_3 bandb3 vss vss nmos_rvt l=20n nfin=80
 Rw7_3 c7_3 vss {25e3*res_scale}
 Cw_c7_3 c7_3 vss {cwire}
-Cb7_4 n7 c7_4 {48e-15*cap_scale}
-Nw7_4 c7_4 bandb4 vss vss nmos_rvt l=20n nfin=144
+Cb7_4 n7 c7_4 {52.8e-15*cap_scale}
+Nw7_4 c7_4 bandb4 vss vss nmos_rvt l=20n nfin=160
 Rw7_4 c7_4 vss {12.5e3*res_scale}
 Cw_c7_4 c7_4 vss {cwire}
 

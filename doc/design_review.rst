@@ -213,7 +213,7 @@ in ``signoff/pending`` until it is.
      - moderate
      - Phase per pulse linear within 10 % from 20 to 200 ps, up and down, at both vint ends and every corner.
      - own row ``prop_linearity`` in ``loop_model``
-     - open after three attempts (6.9, 13.3 and 7.8 % at tt, ss and ff, and the ring alone read 21 % at ss with ideal current pulses in a hand run)
+     - covered (7.05, 7.19 and 6.46 % at tt, ss and ff since the N = 16 bands moved, and the ring alone read 21 % at ss in the earlier band with ideal current pulses in a hand run)
    * - R6
      - The counter's first fb edge comes P - 2 prescaler cycles after its release, so a band-search race started
        on a reference edge leads by about 2.2 ring cycles at N = 16.
@@ -241,9 +241,10 @@ in ``signoff/pending`` until it is.
        that the logic keeps, so it gives no margin. At ff, 125 C and 0.735 V band 0 runs at 3.19 GHz with vint
        at that threshold (0.224 V), above 3.125 GHz.
      - minor
-     - Report it in the crossings table, and keep it as a row or list it if a fix moves it.
-     - crossings run
-     - pending
+     - ``ring_bands`` reads the range at the lock detector's thresholds, and a 3.3 fF band unit puts band 0 at
+       3.03 GHz there.
+     - own row ``range_low_hot`` of ``ring_bands``
+     - covered
    * - R10
      - CI took 66 minutes on 8 cores and 252 CPU-minutes in all, about 126 minutes on a 2-core machine against
        CI's 120. ``loop_model`` took 33 CPU-minutes a corner (three 32-band transients 785 s, two pulse decks

@@ -518,7 +518,7 @@ Pump on the tail current and a table from every corner, attempt 3 at ``bandwidth
   and a 20 ps pulse moves the ring by 0.287, 0.287 and 0.283 of its width. Seen in ``.ci/run`` (``loop_model``
   at the three corners, ``closed_loop`` at tt, ``phase_hit`` and ``pfd_pump`` at the three corners).
 
-Linearity, attempt 3 at ``prop_linearity`` (open)
+Linearity, attempt 3 at ``prop_linearity``
   With the pump on the tail current the row read 17.4, 13.7 and 13.3 % at tt, ss and ff. Hand runs of
   loop_model's two pulse decks split the rest between pump and ring.
 
@@ -537,6 +537,11 @@ Linearity, attempt 3 at ``prop_linearity`` (open)
   The row reads 6.9, 13.3 and 7.8 % at tt, ss and ff with the kept drivers, and stays open at ss, where the
   dn pulses at vint 0.45 V are what is left. Seen in ``loop_model`` at the three corners and in hand runs of
   its pulse decks with each pump variant.
+
+  When the 3.3 fF band unit moved the N = 16 bands from 22, 27 and 14 to 23, 28 and 15, the row read 7.05, 7.19
+  and 6.46 % at tt, ss and ff with no change to the pump (``signoff sim`` runs of ``loop_model``), so it is met
+  now. It has moved by several percent between earlier runs of one corner (5.2 to 13.3 % at ss), and the ring
+  alone still reads about 21 % at ss in the earlier band, so it rests on the band that N = 16 lands in.
 
 Cost of the loop model
   The bench took 33 CPU-minutes a corner. Five measured bands a vint with a fit of the period linear in the
@@ -831,13 +836,25 @@ Bench slips in the ngspice control language
   ``>`` inside ``let`` redirects to a file, and ``vector(n)`` counts from 0. Each gave wrong figures in
   ``ring_bands``, ``duty_path`` or ``lock_window`` at tt until the decks were changed to avoid it.
 
-3.125 GHz out of reach at ff, 125 C and 0.735 V (open)
-  ``ring_bands`` reads the range with vint at 0.20 and 0.45 V, outside the vlow and vhigh thresholds that the
+3.125 GHz out of reach at ff, 125 C and 0.735 V (fixed)
+  ``ring_bands`` read the range with vint at 0.20 and 0.45 V, outside the vlow and vhigh thresholds that the
   logic keeps, and only at the three corners. At ff, 125 C and 0.735 V the vlow threshold sits at 0.2236 V, and
-  band 0 runs at 3.19 GHz with vint there (3.06 GHz at 0.20 V), so N = 10 cannot lock. The threshold rises with
-  the supply, from 0.2103 V at 0.665 V. Not fixed yet and listed as ``range_ff_hot``. Hand
-  runs of an ``op`` of the lock detector's reference network and of the bias, ring and idle proportional pump in
-  band 0, schematic.
+  band 0 ran at 3.19 GHz with vint there (3.06 GHz at 0.20 V), so N = 10 could not lock. The threshold rises with
+  the supply, from 0.2103 V at 0.665 V, while the ring's frequency at a given vint barely moves. Hand runs of an
+  ``op`` of the lock detector's reference network and of the bias, ring and idle proportional pump in band 0,
+  schematic.
+
+  ``ring_bands`` now sweeps at the thresholds that the lock detector's references give at the corner, and the
+  row ``range_low_hot`` runs it at ff, 125 C and 0.735 V. On the earlier ring it read 3.204 GHz there. With the
+  lock detector's supply up the transients found no operating point in its latches (and at ff and -40 C not
+  even the first), so it has a supply of its own, swept up to vdd for the thresholds alone. The band unit went
+  from 3 to 3.3 fF, with the switches from 9 to 10 fins a unit, which lowers the bottom of the range and leaves
+  the top: band 0 then runs at 3.031 GHz there and band 31 at 7.01 GHz at ss. Hand runs at the 27 crossings of
+  tt, ss and ff with 0.665, 0.70 and 0.735 V and -40, 25 and 125 C put band 0 at the vlow threshold at 3.037 GHz
+  at most (ff, 125 C, 0.735 V) and band 31 at the vhigh threshold at 7.02 GHz at least (ss, 125 C, 0.665 V).
+  The lock bands of N = 16 moved from 22, 27 and 14 to 23, 28 and 15 at tt, ss and ff, so ``make model-params``
+  and ``make pump-table`` were rerun, and ``loop_model``'s guess of the band periods was raised to match.
+  ``signoff sim`` runs of ``ring_bands`` at each corner.
 
 Output path
 -----------

@@ -10,63 +10,63 @@ module bocquad_pump_table (
         prop_code = 4'd13;
         int_code = 4'd3;
         case ({n, band})
-            {5'd10, 5'd0}: begin prop_code = 4'd9; int_code = 4'd3; end
-            {5'd10, 5'd1}: begin prop_code = 4'd9; int_code = 4'd3; end
-            {5'd10, 5'd2}: begin prop_code = 4'd9; int_code = 4'd3; end
-            {5'd10, 5'd3}: begin prop_code = 4'd9; int_code = 4'd3; end
-            {5'd10, 5'd4}: begin prop_code = 4'd9; int_code = 4'd3; end
-            {5'd10, 5'd5}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd10, 5'd6}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd10, 5'd7}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd10, 5'd8}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd10, 5'd9}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd10, 5'd10}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd0}: begin prop_code = 4'd9; int_code = 4'd2; end
+            {5'd10, 5'd1}: begin prop_code = 4'd9; int_code = 4'd2; end
+            {5'd10, 5'd2}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd3}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd4}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd5}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd6}: begin prop_code = 4'd9; int_code = 4'd3; end
+            {5'd10, 5'd7}: begin prop_code = 4'd9; int_code = 4'd3; end
+            {5'd10, 5'd8}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd9}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd10}: begin prop_code = 4'd10; int_code = 4'd4; end
             {5'd10, 5'd11}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd10, 5'd12}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd10, 5'd13}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd12}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd13}: begin prop_code = 4'd10; int_code = 4'd3; end
             {5'd10, 5'd14}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd10, 5'd15}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd10, 5'd16}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd10, 5'd17}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd10, 5'd18}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd10, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd16}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd17}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd18}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd10, 5'd19}: begin prop_code = 4'd12; int_code = 4'd5; end
             {5'd10, 5'd20}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd10, 5'd21}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd10, 5'd22}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd23}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd24}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd25}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd26}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd27}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd28}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd29}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd30}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd10, 5'd31}: begin prop_code = 4'd9; int_code = 4'd1; end
-            {5'd11, 5'd0}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd11, 5'd1}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd11, 5'd2}: begin prop_code = 4'd9; int_code = 4'd2; end
-            {5'd11, 5'd3}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd11, 5'd4}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd11, 5'd5}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd11, 5'd6}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd11, 5'd7}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd10, 5'd22}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd10, 5'd23}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd24}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd25}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd26}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd27}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd28}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd29}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd30}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd10, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd11, 5'd0}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd11, 5'd1}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd11, 5'd2}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd11, 5'd3}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd11, 5'd4}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd11, 5'd5}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd11, 5'd6}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd11, 5'd7}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd11, 5'd8}: begin prop_code = 4'd10; int_code = 4'd3; end
             {5'd11, 5'd9}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd11, 5'd10}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd11}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd11, 5'd10}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd11, 5'd11}: begin prop_code = 4'd10; int_code = 4'd3; end
             {5'd11, 5'd12}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd11, 5'd13}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd14}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd11, 5'd14}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd11, 5'd15}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd16}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd17}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd11, 5'd16}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd11, 5'd17}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd11, 5'd18}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd19}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd11, 5'd20}: begin prop_code = 4'd11; int_code = 4'd5; end
-            {5'd11, 5'd21}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd22}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd23}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd11, 5'd24}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd11, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd11, 5'd20}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd11, 5'd21}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd11, 5'd22}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd11, 5'd23}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd11, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd11, 5'd25}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd11, 5'd26}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd11, 5'd27}: begin prop_code = 4'd10; int_code = 4'd2; end
@@ -80,70 +80,70 @@ module bocquad_pump_table (
             {5'd12, 5'd3}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd12, 5'd4}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd12, 5'd5}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd12, 5'd6}: begin prop_code = 4'd11; int_code = 4'd2; end
-            {5'd12, 5'd7}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd8}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd12, 5'd9}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd12, 5'd6}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd12, 5'd7}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd12, 5'd8}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd12, 5'd9}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd12, 5'd10}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd12, 5'd11}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd12, 5'd12}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd12, 5'd13}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd14}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd12, 5'd15}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd12, 5'd16}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd12, 5'd12}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd12, 5'd13}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd12, 5'd14}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd12, 5'd15}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd12, 5'd16}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd12, 5'd17}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd12, 5'd18}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd20}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd12, 5'd19}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd12, 5'd20}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd12, 5'd21}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd22}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd12, 5'd23}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd25}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd12, 5'd26}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd12, 5'd22}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd12, 5'd23}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd12, 5'd24}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd12, 5'd25}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd12, 5'd26}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd12, 5'd27}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd12, 5'd28}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd12, 5'd29}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd12, 5'd30}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd12, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
-            {5'd13, 5'd0}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd13, 5'd1}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd13, 5'd2}: begin prop_code = 4'd12; int_code = 4'd3; end
+            {5'd13, 5'd0}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd13, 5'd1}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd13, 5'd2}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd3}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd4}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd5}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd6}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd7}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd8}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd13, 5'd9}: begin prop_code = 4'd11; int_code = 4'd2; end
-            {5'd13, 5'd10}: begin prop_code = 4'd11; int_code = 4'd2; end
-            {5'd13, 5'd11}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd13, 5'd12}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd13, 5'd13}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd13, 5'd9}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd13, 5'd10}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd13, 5'd11}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd13, 5'd12}: begin prop_code = 4'd10; int_code = 4'd2; end
+            {5'd13, 5'd13}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd13, 5'd14}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd13, 5'd15}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd13, 5'd16}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd13, 5'd17}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd13, 5'd16}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd13, 5'd17}: begin prop_code = 4'd10; int_code = 4'd3; end
             {5'd13, 5'd18}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd13, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd13, 5'd20}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd13, 5'd21}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd13, 5'd19}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd13, 5'd20}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd13, 5'd21}: begin prop_code = 4'd12; int_code = 4'd5; end
             {5'd13, 5'd22}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd13, 5'd23}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd13, 5'd24}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd13, 5'd25}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd13, 5'd26}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd13, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd13, 5'd25}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd13, 5'd26}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd13, 5'd27}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd13, 5'd28}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd13, 5'd29}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd13, 5'd30}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd13, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
-            {5'd14, 5'd0}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd14, 5'd1}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd14, 5'd0}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd14, 5'd1}: begin prop_code = 4'd12; int_code = 4'd8; end
             {5'd14, 5'd2}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd14, 5'd3}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd14, 5'd4}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd14, 5'd5}: begin prop_code = 4'd12; int_code = 4'd3; end
+            {5'd14, 5'd4}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd14, 5'd5}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd14, 5'd6}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd7}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd8}: begin prop_code = 4'd11; int_code = 4'd3; end
@@ -151,54 +151,54 @@ module bocquad_pump_table (
             {5'd14, 5'd10}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd11}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd12}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd14, 5'd13}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd14, 5'd13}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd14}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd14, 5'd15}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd14, 5'd15}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd14, 5'd16}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd17}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd14, 5'd18}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd14, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd14, 5'd20}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd14, 5'd21}: begin prop_code = 4'd10; int_code = 4'd3; end
-            {5'd14, 5'd22}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd14, 5'd23}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd14, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd14, 5'd25}: begin prop_code = 4'd11; int_code = 4'd5; end
-            {5'd14, 5'd26}: begin prop_code = 4'd11; int_code = 4'd5; end
-            {5'd14, 5'd27}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd14, 5'd28}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd14, 5'd19}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd14, 5'd20}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd14, 5'd21}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd14, 5'd22}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd14, 5'd23}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd14, 5'd24}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd14, 5'd25}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd14, 5'd26}: begin prop_code = 4'd13; int_code = 4'd5; end
+            {5'd14, 5'd27}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd14, 5'd28}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd14, 5'd29}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd14, 5'd30}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd14, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
-            {5'd15, 5'd0}: begin prop_code = 4'd11; int_code = 4'd7; end
-            {5'd15, 5'd1}: begin prop_code = 4'd11; int_code = 4'd7; end
-            {5'd15, 5'd2}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd15, 5'd3}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd15, 5'd4}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd15, 5'd0}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd15, 5'd1}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd15, 5'd2}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd15, 5'd3}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd15, 5'd4}: begin prop_code = 4'd12; int_code = 4'd8; end
             {5'd15, 5'd5}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd15, 5'd6}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd15, 5'd7}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd15, 5'd8}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd15, 5'd9}: begin prop_code = 4'd12; int_code = 4'd3; end
+            {5'd15, 5'd7}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd15, 5'd8}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd15, 5'd9}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd10}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd11}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd12}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd13}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd14}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd15, 5'd15}: begin prop_code = 4'd11; int_code = 4'd2; end
-            {5'd15, 5'd16}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd15, 5'd17}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd15, 5'd15}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd15, 5'd16}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd15, 5'd17}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd15, 5'd18}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd19}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd15, 5'd20}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd15, 5'd21}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd15, 5'd22}: begin prop_code = 4'd10; int_code = 4'd4; end
-            {5'd15, 5'd23}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd15, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd15, 5'd21}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd15, 5'd22}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd15, 5'd23}: begin prop_code = 4'd10; int_code = 4'd3; end
+            {5'd15, 5'd24}: begin prop_code = 4'd12; int_code = 4'd5; end
             {5'd15, 5'd25}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd15, 5'd26}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd15, 5'd27}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd15, 5'd28}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd15, 5'd27}: begin prop_code = 4'd11; int_code = 4'd4; end
+            {5'd15, 5'd28}: begin prop_code = 4'd12; int_code = 4'd5; end
             {5'd15, 5'd29}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd15, 5'd30}: begin prop_code = 4'd10; int_code = 4'd2; end
             {5'd15, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
@@ -206,33 +206,33 @@ module bocquad_pump_table (
             {5'd16, 5'd1}: begin prop_code = 4'd12; int_code = 4'd8; end
             {5'd16, 5'd2}: begin prop_code = 4'd12; int_code = 4'd8; end
             {5'd16, 5'd3}: begin prop_code = 4'd12; int_code = 4'd8; end
-            {5'd16, 5'd4}: begin prop_code = 4'd12; int_code = 4'd7; end
-            {5'd16, 5'd5}: begin prop_code = 4'd12; int_code = 4'd7; end
-            {5'd16, 5'd6}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd16, 5'd7}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd16, 5'd4}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd16, 5'd5}: begin prop_code = 4'd12; int_code = 4'd8; end
+            {5'd16, 5'd6}: begin prop_code = 4'd12; int_code = 4'd7; end
+            {5'd16, 5'd7}: begin prop_code = 4'd12; int_code = 4'd7; end
             {5'd16, 5'd8}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd16, 5'd9}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd16, 5'd10}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd16, 5'd11}: begin prop_code = 4'd12; int_code = 4'd3; end
+            {5'd16, 5'd10}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd16, 5'd11}: begin prop_code = 4'd12; int_code = 4'd4; end
             {5'd16, 5'd12}: begin prop_code = 4'd12; int_code = 4'd3; end
-            {5'd16, 5'd13}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd16, 5'd14}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd16, 5'd13}: begin prop_code = 4'd12; int_code = 4'd3; end
+            {5'd16, 5'd14}: begin prop_code = 4'd12; int_code = 4'd3; end
             {5'd16, 5'd15}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd16}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd17}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd18}: begin prop_code = 4'd11; int_code = 4'd3; end
-            {5'd16, 5'd19}: begin prop_code = 4'd11; int_code = 4'd3; end
+            {5'd16, 5'd19}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd16, 5'd20}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd21}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd22}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd23}: begin prop_code = 4'd11; int_code = 4'd3; end
             {5'd16, 5'd24}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd16, 5'd25}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd16, 5'd26}: begin prop_code = 4'd12; int_code = 4'd4; end
-            {5'd16, 5'd27}: begin prop_code = 4'd11; int_code = 4'd4; end
-            {5'd16, 5'd28}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd16, 5'd26}: begin prop_code = 4'd12; int_code = 4'd5; end
+            {5'd16, 5'd27}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd16, 5'd28}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd16, 5'd29}: begin prop_code = 4'd12; int_code = 4'd5; end
-            {5'd16, 5'd30}: begin prop_code = 4'd12; int_code = 4'd4; end
+            {5'd16, 5'd30}: begin prop_code = 4'd11; int_code = 4'd4; end
             {5'd16, 5'd31}: begin prop_code = 4'd10; int_code = 4'd2; end
             default: ;
         endcase

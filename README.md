@@ -50,17 +50,17 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
-| range_low: lowest frequency, vint at 0.20 V, below the vlow threshold that the logic keeps | ≤ 3.125 GHz | 2.817 GHz | ff | ring_bands | met |
-| range_high: highest frequency, vint at 0.45 V, above the vhigh threshold that the logic keeps | ≥ 5.0 GHz | 7.276 GHz | ss | ring_bands | met |
-| 3.125 GHz at ff, 125 °C and 0.735 V: band 0 with vint at the vlow threshold (0.224 V) | ≤ 3.125 GHz | 3.19 GHz | ff, 125 °C, 0.735 V | hand run | missed, pending |
-| band_overlap: least overlap of adjacent bands | ≥ 0 % | 29.53 % | ss | ring_bands | met |
-| fine_range (own): fine range either side of vint = 0.325 V | ≥ 9 % | 15.20 % | ss | ring_bands | met |
-| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.56 % | ss | ring_bands | met |
+| range_low: lowest frequency, band 0 with vint at the lock detector's vlow threshold | ≤ 3.125 GHz | 2.833 GHz | ff | ring_bands | met |
+| range_high: highest frequency, band 31 with vint at the vhigh threshold | ≥ 5.0 GHz | 7.012 GHz | ss | ring_bands | met |
+| range_low_hot (own): range_low with fast devices at 125 °C and 0.735 V | ≤ 3.125 GHz | 3.031 GHz | ff, 125 °C, 0.735 V | ring_bands | met |
+| band_overlap: least overlap of adjacent bands, each at the thresholds | ≥ 0 % | 21.86 % | ss | ring_bands | met |
+| fine_range (own): fine range either side of vint = 0.325 V to the thresholds | ≥ 9 % | 11.80 % | ss | ring_bands | met |
+| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.41 % | ss | ring_bands | met |
 | tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pump_match | met |
 | prop_unit (own): one proportional pump unit at vint 0.325 V | ≥ 44 µA | 53.8 µA | ss | pump_match | met |
 | reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.7 ps | ss | pfd_pump | met |
-| phase_hit (own): ring phase moved by one detector event at zero error, band 22 | ≤ 0.5 ps | 0.21 ps | ss | phase_hit | met |
+| phase_hit (own): ring phase moved by one detector event at zero error, band 23 | ≤ 0.5 ps | 0.227 ps | ss | phase_hit | met |
 | reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds, compressed window | within ±5 ps | 15.30 and −13.44 ps | ff | lock_window | missed, pending |
@@ -96,19 +96,24 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 5.14 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
 
-The row at ff, 125 °C and 0.735 V comes from a hand run of the bias, ring and idle proportional pump with every
-tap loaded as in `ring_bands`, vint at the vlow threshold that an `op` of the lock detector's reference network
-gives there (0.2236 V). It is a crossing of the ranges that no CI corner covers.
+`ring_bands` reads the vlow and vhigh thresholds from the lock detector's references at the corner, with the
+lock detector's own supply swept up to vdd because its latches found no operating point at once, and it sweeps
+every band with vint at each of them and at 0.325 V, so the range, overlap and fine range lie inside the
+vint window that the logic keeps. `range_low_hot` runs it at ff with 125 °C and 0.735 V, where the threshold
+rises with the supply. Hand runs of the reference network and of band 0 and band 31 at every crossing of tt, ss
+and ff with 0.665, 0.70 and 0.735 V and −40, 25 and 125 °C found band 0 fastest there (3.037 GHz on the schematic,
+taps loaded but no pump) and band 31 slowest at ss, 125 °C and 0.665 V (7.02 GHz).
 
 The list of what is not met or not built yet is `signoff/pending`, and CI prints it. The design notes on faults
 found in the plan are in `doc/design_review.rst`, and every failure met on the way is in `doc/failures.rst`.
 
-At 5 GHz and tt the ring runs in band 22 with K_v = 7.8 GHz/V at vint, K_f = 2.1 GHz/mA at vring and a tail
-current of 1.36 mA, and the ring with its bias draws 1.15 mW (ring_bands, tt). The proportional pump's unit is a
-copy of 1/22 of the tail current, 61.4 uA at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the
-detector's reset width at the integral pump is 31 ps (pfd_pump, tt). At N = 16 in band 22 the pump table gives the proportional pump
-code 11 and the integral pump code 3. A 20 ps pulse then moves the ring by 4.9 ps up and 5.7 ps down at tt, 0.264
-of its width, and 0.252 and 0.256 at ss and ff (phase_hit, band 22).
+At 4.91 GHz and tt, the nearest to 5 GHz at vint = 0.325 V, the ring runs in band 23 with K_v = 7.8 GHz/V at
+vint, K_f = 2.1 GHz/mA at vring and a tail current of 1.36 mA, and the ring with its bias draws 1.15 mW
+(`signoff sim` of ring_bands, tt). The proportional pump's unit is a copy of 1/22 of the tail current, 61.4 uA
+at vint = 0.325 V, the integral pump's unit is 2.6 uA, and the detector's reset width at the integral pump is
+31 ps (pfd_pump, tt). At N = 16 in band 23 the pump table gives the proportional pump code 11 and the integral
+pump code 3. A 20 ps pulse then moves the ring by 5.4 ps up and 6.0 ps down at tt, 0.287 of its width, and
+0.282 and 0.269 at ss and ff (`signoff sim` of phase_hit, band 23).
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
