@@ -117,8 +117,11 @@ def instances(text):
     return found
 
 
-def comparators(netlist_text):
-    """Each comparator instance of the cell: its subcircuit text and, by port, the cell net it is wired to."""
+COMPARATORS = ("Xneg", "Xpos")
+
+
+def cell_instances(netlist_text):
+    """Each subcircuit instance of the cell: its subcircuit, its text and, by port, the cell net it is wired to."""
     library = subcircuits(netlist_text)
     found = {}
     for name, nets, subcircuit in instances(cell_text(netlist_text)):
@@ -128,12 +131,19 @@ def comparators(netlist_text):
         names = ports(text)
         if len(names) != len(nets):
             raise BenchError(f"instance {name} has {len(nets)} nets for {len(names)} ports of {subcircuit}")
-        for port in ("clk", "q", "vdd", "vss"):
-            if port not in names:
-                raise BenchError(f"{subcircuit} has no port {port}")
         found[name] = {"subcircuit": subcircuit, "text": text, "nets": dict(zip(names, nets))}
-    if set(found) != {"Xpos", "Xneg"}:
+    return found
+
+
+def comparators(netlist_text):
+    """The two window comparators of the cell, as cell_instances gives them."""
+    found = {name: value for name, value in cell_instances(netlist_text).items() if name in COMPARATORS}
+    if set(found) != set(COMPARATORS):
         raise BenchError(f"the cell's comparators are {sorted(found)}, expected Xneg and Xpos")
+    for name, comparator in found.items():
+        for port in ("clk", "q", "vdd", "vss"):
+            if port not in comparator["nets"]:
+                raise BenchError(f"{comparator['subcircuit']} has no port {port}")
     return found
 
 
@@ -183,14 +193,20 @@ def seeded_copy(text, name, delta, renamed=None):
 
 
 def seeded_cell(netlist_text, seed, sigma_fin):
-    """Subcircuit texts of one seed: its comparators first, then the cell, and the names of each."""
+    """Subcircuit texts of one seed: its comparators and other instances first, then the cell, and the names of each.
+
+    Each instance takes a random stream of its own, the comparators 2 and 3 and the others 4 on in name order.
+    """
     cell = cell_text(netlist_text)
-    found = comparators(netlist_text)
+    comparators(netlist_text)
+    found = cell_instances(netlist_text)
+    order = sorted(COMPARATORS) + sorted(name for name in found if name not in COMPARATORS)
     renamed, texts = {}, []
-    for stream, (instance, comparator) in enumerate(sorted(found.items()), start=2):
-        name = f"{comparator['subcircuit']}_seed{seed}_{instance.lower()}"
-        delta = shifts(devices(comparator["text"]), sigma_fin, seed, stream)
-        texts.append(seeded_copy(comparator["text"], name, delta))
+    for stream, instance in enumerate(order, start=2):
+        subcircuit = found[instance]
+        name = f"{subcircuit['subcircuit']}_seed{seed}_{instance.lower()}"
+        delta = shifts(devices(subcircuit["text"]), sigma_fin, seed, stream)
+        texts.append(seeded_copy(subcircuit["text"], name, delta))
         renamed[instance] = name
     name = f"lock_detect_seed{seed}"
     texts.append(seeded_copy(cell, name, shifts(devices(cell), sigma_fin, seed), renamed))

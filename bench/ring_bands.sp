@@ -35,12 +35,9 @@ xring vtail vring band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vddcore 
 
 * VINT THRESHOLDS
 * The lock detector's references set the vint window that the logic keeps, so
-* the range and overlap are read at them. Its clock stands still and clear
-* holds it. It has a supply of its own, which is up only while the
-* thresholds are read: with it up, the transients found no operating point in
-* its latches.
-vlock_supply lock_supply 0 0
-xlock 0 0 vint 0 lock_supply pd inside vlow vhigh lock_supply 0 lock_detect
+* the range and overlap are read at them. They run from vdd, so the ring's
+* supply current stays its own.
+xreference pd ref_low ref_high vdd 0 lock_reference
 
 * TAP LOADS
 .subckt tapload in vdd vss
@@ -82,11 +79,6 @@ vpref pref 0 0.35
 + v(xring.n4)=0.17 v(xring.n5)=0.2 v(xring.n6)=0.2 v(xring.n7)=0.2
 .nodeset v(xbias.ncore)=0.22 v(xbias.pcore)=0.39 v(vtail)=0.3 v(xbias.amp)=0.24
 + v(nbias)=0.4 v(pbias)=0.26 v(vring)=0.38
-* The lock detector's latches are bistable, and at ff the operating point needs
-* a side for each.
-.nodeset v(xlock.pos_q)=0.7 v(xlock.xpos.qb)=0 v(xlock.neg_q)=0.7 v(xlock.xneg.qb)=0
-+ v(xlock.high_q)=0 v(xlock.high_qb)=0.7 v(xlock.low_q)=0 v(xlock.low_qb)=0.7
-+ v(xlock.hold_b_in)=0.7 v(xlock.tog_m_in)=0.7
 
 .control
 setplot const
@@ -112,23 +104,10 @@ let x = v(vmid)
 set vmidv = "$&x"
 let x = floor((v(thermo) - 1)*1000 + 27 + 0.5)
 set owntemp = "$&x"
-
-* THRESHOLDS
-* The lock detector's supply is swept up to vdd, because at ff and -40 C no
-* operating point was found for it at once.
-let x = $vsup/35
-dc vlock_supply 0 $vsup $&x
-let last = length(v(xlock.ref_low)) - 1
-let x = v(lock_supply)[last]
-set supplied = "$&x"
-let x = v(xlock.ref_low)[last]
+let x = v(ref_low)
 set vlowref = "$&x"
-let x = v(xlock.ref_high)[last]
+let x = v(ref_high)
 set vhighref = "$&x"
-setplot const
-if abs($supplied - $vsup) > 1e-6
-  echo "Error: the lock detector's supply sweep ended at $supplied V"
-end
 
 * REPLICA LOOP POLE
 setplot const

@@ -43,6 +43,25 @@ Cw_qb qb vss {cwire}
 Cw_l2m l2m vss {cwire}
 .ends
 
+.subckt lock_reference pd ref_low ref_high vdd vss
+
+* VINT REFERENCES
+* The diode runs near 13 uA, where its voltage moves least over the corners.
+* The divider sets ref_low at 0.51 of ref_high.
+Np_vref_on vref_top pd vdd vdd pmos_lvt l=20n nfin=8
+Rvref vref_top ref_high {17.5k*res_scale}
+Nn_vref ref_high ref_high vss vss nmos_lvt l=20n nfin=1
+Rdiv_top ref_high ref_low {195k*res_scale}
+Rdiv_bottom ref_low vss {203k*res_scale}
+Cref_high ref_high vss {100f*cap_scale}   $ absorbs kickback
+Cref_low ref_low vss {100f*cap_scale}
+
+* WIRE LOADS
+Cw_vref_top vref_top vss {cwire}
+Cw_ref_high ref_high vss {cwire}
+Cw_ref_low ref_low vss {cwire}
+.ends
+
 .subckt lock_detect up dn vint clk clear pd inside vlow vhigh vdd vss
 
 * INPUT INVERTERS
@@ -326,15 +345,7 @@ Clo_p lo_p sig_p {280f*cap_scale}
 Clo_n lo_n sig_n {280f*cap_scale}
 
 * VINT REFERENCES
-* The diode runs near 13 uA, where its voltage moves least over the corners.
-* The divider sets ref_low at 0.51 of ref_high.
-Np_vref_on vref_top pd vdd vdd pmos_lvt l=20n nfin=8
-Rvref vref_top ref_high {17.5k*res_scale}
-Nn_vref ref_high ref_high vss vss nmos_lvt l=20n nfin=1
-Rdiv_top ref_high ref_low {195k*res_scale}
-Rdiv_bottom ref_low vss {203k*res_scale}
-Cref_high ref_high vss {100f*cap_scale}   $ absorbs kickback
-Cref_low ref_low vss {100f*cap_scale}
+Xreference pd ref_low ref_high vdd vss lock_reference
 
 * WINDOW COMPARATORS
 * pos_q is high while the signal is below the upper edge, neg_q while it is
@@ -550,9 +561,6 @@ Cw_lo_source lo_source vss {cwire}
 Cw_lo_park lo_park vss {cwire}
 Cw_lo_p lo_p vss {cwire}
 Cw_lo_n lo_n vss {cwire}
-Cw_vref_top vref_top vss {cwire}
-Cw_ref_high ref_high vss {cwire}
-Cw_ref_low ref_low vss {cwire}
 Cw_pos_q pos_q vss {cwire}
 Cw_neg_q neg_q vss {cwire}
 Cw_high_t high_t vss {cwire}

@@ -287,9 +287,10 @@ in ``signoff/pending`` until it is.
    * - R14
      - ``phase_hit`` parked its ring in band 16 while its codes were those of band 22 at N = 16.
      - minor
-     - The ring runs in band 22, and the unit test checks the band and both codes against the table.
+     - The ring runs in the band of N = 16 at tt, and the unit test checks the band and both codes against the
+       table.
      - own row ``phase_hit``
-     - covered (0.05, 0.05 and 0.12 ps at tt, ss and ff in band 22)
+     - covered (0.17, 0.23 and 0.05 ps at tt, ss and ff in band 23)
    * - R15
      - The case ``reference_step_1pct`` expected ``lost``, but the loop follows a 1 % step with at most one
        window outside and no slipped cycle, which is the wanted behaviour.

@@ -846,15 +846,18 @@ Bench slips in the ngspice control language
 
   ``ring_bands`` now sweeps at the thresholds that the lock detector's references give at the corner, and the
   row ``range_low_hot`` runs it at ff, 125 C and 0.735 V. On the earlier ring it read 3.204 GHz there. With the
-  lock detector's supply up the transients found no operating point in its latches (and at ff and -40 C not
-  even the first), so it has a supply of its own, swept up to vdd for the thresholds alone. The band unit went
-  from 3 to 3.3 fF, with the switches from 9 to 10 fins a unit, which lowers the bottom of the range and leaves
-  the top: band 0 then runs at 3.031 GHz there and band 31 at 7.01 GHz at ss. Hand runs at the 27 crossings of
-  tt, ss and ff with 0.665, 0.70 and 0.735 V and -40, 25 and 125 C put band 0 at the vlow threshold at 3.037 GHz
-  at most (ff, 125 C, 0.735 V) and band 31 at the vhigh threshold at 7.02 GHz at least (ss, 125 C, 0.665 V).
-  The lock bands of N = 16 moved from 22, 27 and 14 to 23, 28 and 15 at tt, ss and ff, so ``make model-params``
-  and ``make pump-table`` were rerun, and ``loop_model``'s guess of the band periods was raised to match.
-  ``signoff sim`` runs of ``ring_bands`` at each corner.
+  whole lock detector in the bench the transients found no operating point in its latches, and with its supply
+  held at 0 V outside a sweep for the thresholds each transient still took three times its CPU (12.6 against 4.0
+  s for one 2.8 ns run in a hand run at tt), which put the clean-clone CI run at 217.4 CPU-minutes. The
+  reference network is now a subcircuit of its own, ``lock_reference``, which the lock detector instantiates and
+  the bench uses alone, and ``lock_window`` seeds it on a random stream of its own. The band unit went from 3 to
+  3.3 fF, with the switches from 9 to 10 fins a unit, which lowers the bottom of the range and leaves the top:
+  band 0 then runs at 3.031 GHz there and band 31 at 7.01 GHz at ss. Hand runs at the 27 crossings of tt, ss and
+  ff with 0.665, 0.70 and 0.735 V and -40, 25 and 125 C put band 0 at the vlow threshold at 3.037 GHz at most
+  (ff, 125 C, 0.735 V) and band 31 at the vhigh threshold at 7.02 GHz at least (ss, 125 C, 0.665 V). The lock
+  bands of N = 16 moved from 22, 27 and 14 to 23, 28 and 15 at tt, ss and ff, so ``make model-params`` and
+  ``make pump-table`` were rerun, and ``loop_model``'s guess of the band periods was raised to match. ``signoff
+  sim`` runs of ``ring_bands`` at each corner.
 
 Output path
 -----------

@@ -93,6 +93,22 @@ def test_seeded_cell_gives_each_comparator_its_own_shifts():
     assert texts == lock_window.seeded_cell(CELL, 3, 0.02)[0]
 
 
+def test_seeded_cell_seeds_other_instances_on_their_own_stream():
+    cell = CELL.replace(".subckt lock_detect", ".subckt lock_reference pd lo hi vdd vss\n"
+                        "Nn_vref hi hi vss vss nmos_lvt l=20n nfin=1\n.ends\n.subckt lock_detect")
+    cell = cell.replace("Cw_x x vss", "Xreference pd lo hi vdd vss lock_reference\nCw_x x vss")
+    texts, name, renamed = lock_window.seeded_cell(cell, 3, 0.02)
+    assert set(renamed) == {"Xpos", "Xneg", "Xreference"}
+    reference = next(text for text in texts if text.startswith(f".subckt {renamed['Xreference']}"))
+    expected = lock_window.shifts([("Nn_vref", 1)], 0.02, 3, 4)["Nn_vref"]
+    assert f"delvtrand={expected:.6e}" in reference
+    # The comparators and the cell's own devices keep the shifts they have without the other instance.
+    assert texts[:2] == lock_window.seeded_cell(CELL, 3, 0.02)[0][:2]
+    assert lock_window.comparators(cell).keys() == {"Xpos", "Xneg"}
+    with pytest.raises(BenchError):
+        lock_window.seeded_cell(cell.replace(".subckt lock_reference", ".subckt lock_missing"), 3, 0.02)
+
+
 def test_tap_fins_follow_the_pfd():
     assert lock_window.tap_fins("") == lock_window.TAP_FINS
     with pytest.raises(BenchError):

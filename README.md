@@ -53,52 +53,51 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | range_low: lowest frequency, band 0 with vint at the lock detector's vlow threshold | ≤ 3.125 GHz | 2.833 GHz | ff | ring_bands | met |
 | range_high: highest frequency, band 31 with vint at the vhigh threshold | ≥ 5.0 GHz | 7.012 GHz | ss | ring_bands | met |
 | range_low_hot (own): range_low with fast devices at 125 °C and 0.735 V | ≤ 3.125 GHz | 3.031 GHz | ff, 125 °C, 0.735 V | ring_bands | met |
-| band_overlap: least overlap of adjacent bands, each at the thresholds | ≥ 0 % | 21.86 % | ss | ring_bands | met |
-| fine_range (own): fine range either side of vint = 0.325 V to the thresholds | ≥ 9 % | 11.80 % | ss | ring_bands | met |
-| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.41 % | ss | ring_bands | met |
-| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.42 % | ss | ring_bands | met |
+| band_overlap: least overlap of adjacent bands, each at the thresholds | ≥ 0 % | 21.72 % | ss | ring_bands | met |
+| fine_range (own): fine range either side of vint = 0.325 V to the thresholds | ≥ 9 % | 11.79 % | ss | ring_bands | met |
+| hop_margin (own): fine range of the N = 16 band to the vlow or vhigh threshold, less a band step and the drift to −40 or 125 °C | ≥ 0 % | 1.42 % | ss | ring_bands | met |
+| tap_duty (own): duty error of the restored taps | ≤ 2 % | 0.43 % | ss | ring_bands | met |
 | pump_match (own): integral pump mismatch at the vint ends | ≤ 5 % | 2.58 % | ss | pump_match | met |
 | prop_unit (own): one proportional pump unit at vint 0.325 V | ≥ 44 µA | 53.8 µA | ss | pump_match | met |
 | reset_width (own): time both halves of the integral pump conduct at zero error | ≤ 50 ps | 42.7 ps | ss | pfd_pump | met |
 | phase_hit (own): ring phase moved by one detector event at zero error, band 23 | ≤ 0.5 ps | 0.227 ps | ss | phase_hit | met |
-| reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −38.4 dBc (vint 0.20 V) | tt | pfd_pump | met |
+| reference_spur (stretch): from the ring's phase over a reference period, vint 0.20 and 0.45 V | ≤ −35 dBc | −39.6 dBc (vint 0.20 V) | tt | pfd_pump | met |
 | divider_speed (own): highest ring frequency divided correctly at every N | ≥ 7 GHz | 9 GHz (top of its list) | all | divider | met |
 | lock_window_high and lock_window_low (own): window edges at 3σ over ten seeds, compressed window | within ±5 ps | 15.30 and −13.44 ps | ff | lock_window | missed, pending |
 | lock_window_square (own): inside holds for a square wave of error with a 5 ps mean | 0 | 0 | all | lock_window | met |
 | lock_window_zero_mean (own): inside holds for a square wave of error with a zero mean | 1 | 0 | ff | lock_window | missed, pending |
 | trim_range_low and trim_range_high (own): duty change at trim 0 and 31 | beyond ±6 % | −12.2 and +12.3 % | ff | duty_path | met |
 | trimmed_duty (own): duty error after trim, inputs at 53 %, no mismatch | ≤ 2 % | 0.75 % | ff | duty_path | met |
-| lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 0.57 ps | tt | closed_loop | met |
-| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.41 mW | tt | closed_loop | met |
-| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 3.67 % | tt | closed_loop | met |
-| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 0.41 ps | ss | lock_corner | met |
-| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 0.41 ps | ss | lock_corner | met |
+| lock_typical: settled phase error of the whole loop, N = 16, fitted tail | ≤ 5 ps | 0.008 ps | tt | closed_loop | met |
+| power: supply power in lock at 5.0 GHz, buffers and multiplexer load included | ≤ 16 mW | 2.40 mW | tt | closed_loop | met |
+| model_agreement: largest model less transistor error over a 20 ps step, of the step | ≤ 20 % | 3.94 % | tt | closed_loop | met |
+| lock_every_corner: settled phase error, fitted behavioural ring and divider | ≤ 5 ps | 1.08 ps | tt | lock_corner | met |
+| static_offset (own): the same figure, as the loop's static offset at the pins | ≤ 2.5 ps | 1.08 ps | tt | lock_corner | met |
 | lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot, 3 ps step | 1 | 1 | all | lock_corner | met |
-| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 1.14 ps | ss | lock_corner | missed, pending |
+| detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ff | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
 | lock_flag_balance (own): inside at the end of a full window at the integral pump's balance, read at 0.5 ps | 1 | 1 | all | lock_balance | met |
-| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.165 ps | tt | lock_balance | met |
+| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.162 ps | tt | lock_balance | met |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
-| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.01 MHz | tt | loop_model | met |
-| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.34 MHz | tt | loop_model | met |
-| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 66.1° | ff | loop_model | met |
+| bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.41 MHz | tt | loop_model | met |
+| bandwidth_high: greatest closed-loop bandwidth (model) | ≤ 30 MHz | 23.95 MHz | ff | loop_model | met |
+| phase_margin: least margin, sample delay and both poles included (model) | ≥ 55° | 66.9° | ff | loop_model | met |
 | lock_time: band-search start to lock flag, worst over N (model) | ≤ 2 µs | 1.501 µs | all | loop_model | met |
-| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.55 ps | ss | loop_model | met |
-| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 11.2 % | ss | loop_model | missed, pending |
-| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 151 MHz | ss | loop_model | met |
+| lock_phase_error: phase error when the flag rises, worst over N (model) | ≤ 5 ps | 1.68 ps | ss | loop_model | met |
+| prop_linearity (own): phase per pulse from 20 to 200 ps, both ends of vint | ≤ 10 % | 7.2 % | ss | loop_model | met |
+| replica_pole (own): pole from vint to the ring's tail current | ≥ 50 MHz | 178 MHz | ss | loop_model | met |
 | params_fresh (own): largest change of a measured parameter from the committed file | ≤ 1 % | 0.00 % | all | loop_model | met |
 | pump_table_fresh (own): table entries that the measured parameters would change | 0 | 0 | all | loop_model | met |
 | logic_bench: failed cases of the logic around the model, listed misses apart | 0 | 0 (1 listed miss) | | logic_bench | met |
 | logic_reset: outputs ever unknown after reset in Icarus | 0 | 0 | | logic_reset | met |
-| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 4.21 ps | ss | loop_model | met |
-| jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.21 ps | ss | loop_model | missed, printed |
-| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 5.14 ps | ss | loop_model | met |
+| jitter: integrated random jitter, 10 kHz to 100 MHz, 5.0 GHz (model, estimate) | ≤ 5 ps | 4.42 ps | ss | loop_model | met |
+| jitter_stretch (stretch): the same figure | ≤ 4 ps | 4.42 ps | ss | loop_model | missed, printed |
+| supply_jitter: deviation for a 2 mV supply sine, 1 to 200 MHz, worst over N and the vint ends (model, estimate from bench pushing) | ≤ 16 ps | 5.21 ps | ss | loop_model | met |
 | every quadrature, monitor and logic-flow row | | | | | not built yet |
 
-`ring_bands` reads the vlow and vhigh thresholds from the lock detector's references at the corner, with the
-lock detector's own supply swept up to vdd because its latches found no operating point at once, and it sweeps
-every band with vint at each of them and at 0.325 V, so the range, overlap and fine range lie inside the
+`ring_bands` reads the vlow and vhigh thresholds from the lock detector's reference network at the corner, a
+subcircuit of its own (`lock_reference`) that the lock detector instantiates, and it sweeps every band with vint at each of them and at 0.325 V, so the range, overlap and fine range lie inside the
 vint window that the logic keeps. `range_low_hot` runs it at ff with 125 °C and 0.735 V, where the threshold
 rises with the supply. Hand runs of the reference network and of band 0 and band 31 at every crossing of tt, ss
 and ff with 0.665, 0.70 and 0.735 V and −40, 25 and 125 °C found band 0 fastest there (3.037 GHz on the schematic,
@@ -123,25 +122,25 @@ The tuning curves come from the `ring_bands` run at tt (schematic), made by `mak
 
 The lock transient comes from the `closed_loop` run of the last `.ci/run` at tt (schematic), plotted by
 `bench/plot_lock.py` as `make lock` does. The whole top starts with its supplies ramped from 0 V, vint preset to
-0.3397 V in band 22, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
-counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.0 ps. The error crosses zero
-and undershoots to −2.75 ps, and the integral path then returns it. The mean over the last ten of 24 cycles is
-−2.36 ps, still on that return, and the top draws 2.41 mW. The preset landed 0.0065 % fast, inside the bench's
+0.339 V in band 23, every node of the bias at its operating point and the pump codes of the table (11 and 3). The
+counter is released at 11.5 ns (15.5 ns at ss), and the first comparison reads 20.1 ps. The error crosses zero
+and undershoots to −2.49 ps, and the integral path then returns it. The mean over the last ten of 24 cycles is
+−1.89 ps, still on that return, and the top draws 2.40 mW. The preset landed 0.0095 % fast, inside the bench's
 0.02 % tolerance, so vint was not corrected.
 
 The 24 cycles end before the integral tail has died, so `settled_phase_error_ps` is the final value of an
 exponential e∞ + A·exp(−k/τ) fitted to the errors from three cycles past the undershoot's extreme to the last.
-τ is not free there: it is taken from the model's run of the same step from the same start (19.6 cycles), and the
-bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.021 ps) and how far e∞ lies past the last
-error (1.40 ps). The reading is −0.57 ps.
+τ is not free there: it is taken from the model's run of the same step from the same start (21.2 cycles), and the
+bench prints `settled_tau_from_model = 1`, the fit's largest miss (0.005 ps) and how far e∞ lies past the last
+error (1.50 ps). The reading is −0.01 ps.
 
-The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.301 and
-0.229) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
+The same run takes the band's slope from the preset, g for 20 ps up and dn pulses at the preset vint (0.299 and
+0.241) from three detector events in its last preset run, and the integral pump's unit current at the loop's vint
 (2.57 uA), and puts them in place of the committed parameters of the corner (`step_keys.txt` in the run folder
 lists which). The band's three tuning points are the preset's line extended to vint 0.20, 0.325 and 0.45 V, and g
 is held flat in width and vint, since the step's pulses are at most 20 ps wide and vint moves by a few millivolts.
 The model then runs the same 20 ps step from the same band, vint and codes. Its error differs from the
-transistors' by at most 3.67 % of the step, and run on for 400 cycles the model settles to −0.17 ps.
+transistors' by at most 3.94 % of the step, and run on for 400 cycles the model settles to −0.17 ps.
 
 ### Where the loop settles
 
@@ -162,12 +161,12 @@ parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two in
 
 | figure (`.ci/run` of `lock_balance`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| balance at the taps, 1 and 0.5 ps step | −0.39, −0.56 ps | +0.61, +0.55 ps | −0.83, −0.96 ps |
-| balance at the pins, 0.5 ps step | +0.42 ps | +1.63 ps | −0.06 ps |
+| balance at the taps, 1 and 0.5 ps step | −0.41, −0.57 ps | +0.32, +0.26 ps | −0.77, −0.87 ps |
+| balance at the pins, 0.5 ps step | +0.41 ps | +1.43 ps | −0.00 ps |
 | charge into vint per ps of error | 11.9 aC | 16.0 aC | 13.5 aC |
-| window: taps, `inside` | −0.55 ps, 1 | +0.57 ps, 1 | −0.98 ps, 1 |
-| window: upper and lower comparator margin | 31.7, 15.2 mV | 8.0, 21.5 mV | 66.7, 13.4 mV |
-| full-window edges at the taps (hand runs of the window deck) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
+| window: taps, `inside` | −0.56 ps, 1 | +0.28 ps, 1 | −0.92 ps, 1 |
+| window: upper and lower comparator margin | 31.9, 15.0 mV | 10.8, 18.8 mV | 64.8, 15.2 mV |
+| full-window edges at the taps (hand runs of the window deck, at the lock points of the earlier ring) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
 | CPU | 720 s | 714 s | 704 s |
 
 The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
@@ -181,8 +180,8 @@ balance moves by about 2 ps from vint 0.22 to 0.43 V (hand runs at tt with clear
 18 mV of the N = 16 point at tt but at codes of their own, and their balance was not run. The proportional pump
 on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
 
-The model holds no offset of its own edges or of the pump's fixed charge, and it settles at −0.18, −0.73 and
-−0.31 ps at tt, ss and ff from the same step, against +0.40, −0.41 and +0.26 ps for the loop of `lock_corner` at
+The model holds no offset of its own edges or of the pump's fixed charge, and it settles at −0.19, −0.92 and
+−0.27 ps at tt, ss and ff from the same step, against +1.08, +0.40 and +0.62 ps for the loop of `lock_corner` at
 3 ps. The gap stands in `signoff/pending` as `model_static_offset`.
 
 Every settled figure of `lock_corner` and `closed_loop` is read past the undershoot as the final value of a
@@ -235,21 +234,22 @@ corner with the bench `lock_corner`, in four runs.
 
 | figure (`.ci/run`, schematic and fitted ring) | tt | ss | ff |
 |---|---|---|---|
-| band, proportional and integral code | 22, 11, 3 | 27, 11, 4 | 14, 11, 3 |
-| deepest error, cycles read (settling and window) | −0.65 ps, 83 | −1.28 ps, 83 | −0.37 ps, 83 |
-| settled phase error (static offset), τ, fit from cycle | +0.40 ps, 24.9, 32 | −0.41 ps, 24.0, 36 | +0.26 ps, 4.4, 24 |
-| model's final error from the same step | −0.18 ps | −0.73 ps | −0.31 ps |
-| window: pins, detector, inside | −0.03, 0.77 ps, 1 | −0.72, 0.42 ps, 1 | 0.25, 1.26 ps, 1 |
-| detector_view_error_ps | 0.80 ps | 1.14 ps | 1.01 ps |
-| held off: pins, detector, inside | 6.30, 9.39 ps, 0 | −5.43, −7.52 ps, 0 | 6.25, 8.85 ps, 0 |
+| band, proportional and integral code | 23, 11, 3 | 28, 11, 4 | 15, 11, 3 |
+| undershoot's extreme, cycles read (settling and window) | +0.06 ps, 83 | −0.23 ps, 83 | +0.05 ps, 83 |
+| settled phase error (static offset), τ, fit from cycle | +1.08 ps, 24.1, 51 | +0.40 ps, 23.0, 31 | +0.62 ps, 8.0, 26 |
+| model's final error from the same step | −0.19 ps | −0.92 ps | −0.27 ps |
+| window: pins, detector, inside | 0.66, 0.80 ps, 1 | 0.16, 0.20 ps, 1 | 0.61, 1.35 ps, 1 |
+| detector_view_error_ps | 0.14 ps | 0.04 ps | 0.74 ps |
+| held off: pins, detector, inside | 6.30, 9.39 ps, 0 | 6.51, 9.46 ps, 0 | 6.25, 8.85 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
-| error at the start and after ten cycles on transistors | 4.52, −0.49 ps | 5.44, −1.87 ps | 5.03, −0.67 ps |
+| error at the start and after ten cycles on transistors | 4.41, +0.03 ps | 5.46, −1.11 ps | 4.52, +0.07 ps |
 | CPU: fit and probe, settling, window, held off, ten cycles | 61, 63, 412, 200, 153 s | 56, 65, 419, 195, 141 s | 68, 67, 410, 255, 166 s |
 
-With the lock detector in place the loop moves by up to 1.2 ps during the window (+0.06 to −1.13 ps at ss), and
-the cause was not traced. In the held-off window the taps read 2.1 to 3.1 ps beyond the pins, against 0.8 to
-1.1 ps in the settled loop. That case only has to drop `inside`, which it does, and the cause of the gap was not
-traced either.
+The detector reads a slower input edge later, so the counter drives fb through three inverters and its edge
+(7.9, 11.1 and 6.3 ps from 10 to 90 % at tt, ss and ff, as the fit reads it) comes near the reference's. The
+sense taps have not settled when reset comes, so the side that rose later falls sooner and the taps move about
+1.43 ps per ps at the pins. That is why the taps read 2.6 to 3.1 ps beyond the pins in the held-off window, 6 ps
+off, against 0.04 to 0.74 ps in the settled loop. The held-off case only has to drop `inside`, which it does.
 
 Before the replica loop changed for supply pushing, the whole transistor loop also ran outside CI at ss with
 `make lock CORNER=ss`, and these runs were not repeated since: band 27, codes 12 and 3, first
@@ -388,34 +388,34 @@ by `loop_model`. They enter the parameter files as design values, marked as such
 
 | figure (`.ci/run`, schematic, then model) | tt | ss | ff |
 |---|---|---|---|
-| closed-loop bandwidth over N, MHz | 15.07 to 23.54 | 15.95 to 20.07 | 17.76 to 23.40 |
-| crossover over N, MHz | 11.53 to 16.45 | 12.08 to 14.59 | 13.41 to 16.21 |
-| least phase margin | 68.5° | 70.6° | 65.9° |
+| closed-loop bandwidth over N, MHz | 15.41 to 23.64 | 16.06 to 20.34 | 17.63 to 23.95 |
+| crossover over N, MHz | 11.65 to 16.50 | 11.97 to 14.51 | 13.30 to 16.88 |
+| least phase margin | 68.7° | 69.8° | 66.9° |
 | lock time, worst over N (model) | 1.501 µs | 1.501 µs | 1.501 µs |
-| phase error at the lock flag, worst over N (model) | 0.83 ps | 1.55 ps | 1.16 ps |
-| g for 20 ps up and dn at vint 0.20 V | 0.296, 0.382 | 0.303, 0.353 | 0.276, 0.394 |
-| g for 20 ps up and dn at vint 0.45 V | 0.275, 0.324 | 0.223, 0.315 | 0.270, 0.308 |
-| prop_linearity_pct | 7.3 | 5.2 | 16.5 |
-| phase hit at zero error, vint 0.20 and 0.45 V, ps | 0.21, −0.05 | 0.31, −0.22 | −0.27, −0.07 |
-| replica and vring poles, MHz | 371, 1120 | 151, 853 | 674, 1880 |
-| reset width, ps | 35.6 | 47.0 | 28.8 |
-| settled supply pushing at the N = 16 lock point, per volt | 0.002 | 0.051 | −0.004 |
+| phase error at the lock flag, worst over N (model) | 0.85 ps | 1.68 ps | 0.97 ps |
+| g for 20 ps up and dn at vint 0.20 V | 0.288, 0.406 | 0.294, 0.357 | 0.324, 0.381 |
+| g for 20 ps up and dn at vint 0.45 V | 0.267, 0.328 | 0.219, 0.324 | 0.274, 0.310 |
+| prop_linearity_pct | 7.1 | 7.2 | 6.5 |
+| phase hit at zero error, vint 0.20 and 0.45 V, ps | −0.15, −0.14 | 0.18, −0.23 | 0.04, −0.00 |
+| replica and vring poles, MHz | 369, 1155 | 178, 499 | 774, 1879 |
+| reset width, ps | 35.5 | 47.0 | 28.5 |
+| settled supply pushing at the N = 16 lock point, per volt | 0.004 | 0.053 | −0.008 |
 | vring at vint 0.20 and 0.45 V, V | 0.334, 0.413 | 0.327, 0.413 | 0.339, 0.412 |
 | vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.287 | 0.338, 0.252 | 0.396, 0.323 |
-| worst miss of the band fit on the measured bands | 0.59 % | 0.56 % | 0.58 % |
+| worst miss of the band fit on the measured bands | 0.67 % | 0.65 % | 0.64 % |
 | CPU, s (ngspice's count, machine shared with the rest of CI) | 810 | 799 | 870 |
 
 The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
 then changes by 1.08 to 1.18 at tt and 1.1 to 1.4 at ss across the vint range, against about 2 at tt and up to
 4.3 at ss with the earlier fixed unit. The tail current spreads over the corners, and the pump with it, but the
-table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 15.1 to
-23.5 MHz at every corner. The linearity row stays open at ff, where in the N = 16 band (14 since the bias core
-changed, 13 before) a 200 ps up pulse at vint 0.20 V moves the ring 16.5 % more per picosecond than a 20 ps one.
-In a hand run of the two pulse decks with the pump idle and ideal current pulses pushed into vring, the ring alone
-read 21 % at ss, so no pump that pushes vring meets 10 % there.
+table takes each entry from the corners whose band reaches N there, which holds the bandwidth within 15.4 to
+23.9 MHz at every corner. The linearity row reads 7.1, 7.2 and 6.5 % at tt, ss and ff since the 3.3 fF band unit
+moved the N = 16 bands to 23, 28 and 15. It read up to 16.5 % in earlier runs, and in a hand run of the two pulse
+decks with the pump idle and ideal current pulses pushed into vring the ring alone read 21 % at ss in the earlier
+band, so the row rests on the band that N = 16 lands in.
 
-`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.5, 33.3
-and 39.6 % a cycle over the first five cycles at tt, ss and ff.
+`loop_model` also prints the decay of a 20 ps step in the loop equation at N = 16 and codes 13 and 3, 37.8, 34.6
+and 40.2 % a cycle over the first five cycles at tt, ss and ff.
 
 ## Jitter and supply budget
 
@@ -470,16 +470,16 @@ model's supply-tone cases in `logic_bench` take `kvdd_per_v` from the N = 16 ste
 | peak-to-peak deviation for 2 mV (`supply_dj_pp_ps`), worst case | 2.60 ps, vint 0.20 V at 56 MHz | 4.77 ps, vint 0.20 V at 6.3 MHz | 2.06 ps, vint 0.20 V at 63 MHz |
 
 The table above comes from the clean-clone run before the detector's inputs were buffered, when the noise decks
-still ran at every corner, so its tt and ff noise figures are no longer remade. In the last one
-`jitter_rms_ps` reads 4.21 ps and `supply_dj_pp_ps` 5.14 ps at ss, both still met, and the per-source figures
-were not copied here.
+still ran at every corner, so its tt and ff noise figures are no longer remade. With the three-inverter fb
+driver and the 3.3 fF band unit, `jitter_rms_ps` reads 4.42 ps and `supply_dj_pp_ps` 5.21 ps at ss (`signoff sim`
+of `loop_model`), both still met, and the per-source figures were not copied here.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
 The plot comes from `make noise-plot`, which runs `loop_model` at ss and plots its `budget.json` with
 `model/budget.py`.
 
-The row `jitter` is met at ss, 4.04 ps against 5 ps, and `jitter_stretch` misses its 4 ps there by 0.04 ps.
+The row `jitter` is met at ss, 4.42 ps against 5 ps, and `jitter_stretch` misses its 4 ps there by 0.42 ps.
 The tail current still sets most of it. Its noise came from the bias core, which reaches the tail through the
 offset sink and the 48 times mirror, and the same core let the sink's current follow vdd by 0.40 per volt at ss,
 which set the supply pushing at the low end of vint (0.166 per volt from 1 to 20 MHz at ss and vint 0.20 V).
