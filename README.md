@@ -167,7 +167,7 @@ parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two in
 | window: taps, `inside` | −0.56 ps, 1 | +0.28 ps, 1 | −0.92 ps, 1 |
 | window: upper and lower comparator margin | 31.9, 15.0 mV | 10.8, 18.8 mV | 64.8, 15.2 mV |
 | full-window edges at the taps (hand runs of the window deck, at the lock points of the earlier ring) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
-| CPU | 720 s | 714 s | 704 s |
+| CPU | 723 s | 714 s | 719 s |
 
 The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
 with a static phase offset. With the dummy follower centred on vint the pump balanced at −2.31 ps at tt, beyond
@@ -243,7 +243,7 @@ corner with the bench `lock_corner`, in four runs.
 | held off: pins, detector, inside | 6.30, 9.39 ps, 0 | 6.51, 9.46 ps, 0 | 6.25, 8.85 ps, 0 |
 | count_error, correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | error at the start and after ten cycles on transistors | 4.41, +0.03 ps | 5.46, −1.11 ps | 4.52, +0.07 ps |
-| CPU: fit and probe, settling, window, held off, ten cycles | 61, 63, 412, 200, 153 s | 56, 65, 419, 195, 141 s | 68, 67, 410, 255, 166 s |
+| CPU: fit and probe, settling, window, held off, ten cycles | 68, 63, 450, 271, 160 s | 55, 65, 455, 208, 140 s | 64, 63, 460, 206, 153 s |
 
 The detector reads a slower input edge later, so the counter drives fb through three inverters and its edge
 (7.9, 11.1 and 6.3 ps from 10 to 90 % at tt, ss and ff, as the fit reads it) comes near the reference's. The
@@ -306,30 +306,30 @@ pair's decay over the compressed window lets the later half outweigh the earlier
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 28 minutes on 8 cores, 1,567 s of it in the spec
-check and 27 s in the faults check, and 168.2 CPU-minutes in all (167m37s user and 33 s system on the `times`
-line at its end), against 210 with every row. The run before it made the same simulations with the same figures
-in 156.6 CPU-minutes, so the machine moves the count by about a tenth. A 2-core machine would need about 85
-minutes. Each bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
-`prop_unit_halved` is caught by a DC deck. `lock_balance` takes 36 CPU-minutes over the three corners, and the
-lock flag's windows in `lock_corner` and the seeded `lock_window` take 44 more. The CPU of each run in the run
-before the last, from the bench's own count (the process's user and system time for the decks, ngspice's elapsed
-analysis time summed over the runs for the scripts, which equals its CPU time while the machine is not
-oversubscribed):
+The last `.ci/run` on a clean clone with an empty HOME took about 27 minutes on 8 cores, 1,522 s of it in the spec
+check and 25 s in the faults check, and 164.7 CPU-minutes in all (164m13s user and 30 s system on the `times`
+line at its end), against 210 with every row. A run before it, with the whole lock detector in `ring_bands`,
+took 217.4 CPU-minutes, about a tenth of it from the machine, which moves the count from run to run. A 2-core
+machine would need about 83 minutes. Each bench runs its decks one at a time, since `signoff` runs the benches
+side by side, and the fault `prop_unit_halved` is caught by a DC deck. `lock_balance` takes 36 CPU-minutes over
+the three corners, and the lock flag's windows in `lock_corner` and the seeded `lock_window` take 49 more. The
+CPU of each run in the last clean-clone run, from the bench's own count (the process's user and system time for
+the decks, ngspice's elapsed analysis time summed over the runs for the scripts, which equals its CPU time while
+the machine is not oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 141 s | 138 s | 132 s | three sweeps of 32 bands, then the drift points |
-| pfd_pump | 76 s | 71 s | 82 s | spur and reset width at both vint ends |
+| ring_bands | 141 s | 141 s | 135 s | three sweeps of 32 bands, then the drift points; 118 s more at ff, 125 °C and 0.735 V |
+| pfd_pump | 72 s | 67 s | 84 s | spur and reset width at both vint ends |
 | pump_match | 3 s | 2 s | 3 s | DC sweeps of the static pumps |
-| phase_hit | 131 s | 127 s | 154 s | |
-| divider | 83 s | 83 s | 80 s | |
-| lock_window | 255 s | 252 s | 256 s | ten seeds, comparator ramps and the square cases |
-| duty_path | 35 s | 35 s | 57 s | |
-| loop_model | 310 s | 396 s | 339 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
-| lock_corner | 892 s | 879 s | 968 s | fit and probe, settling, the two windows, ten cycles |
-| lock_balance | 720 s | 714 s | 704 s | balance 368, 363 and 356 s, window 351, 351 and 348 s |
-| closed_loop | 1,174 s | | | loop 964 s, then release and preset |
+| phase_hit | 124 s | 121 s | 150 s | |
+| divider | 85 s | 84 s | 84 s | |
+| lock_window | 288 s | 300 s | 297 s | ten seeds, comparator ramps and the square cases |
+| duty_path | 36 s | 40 s | 78 s | |
+| loop_model | 314 s | 405 s | 342 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
+| lock_corner | 948 s | 925 s | 1,015 s | fit and probe, settling, the two windows, ten cycles |
+| lock_balance | 723 s | 714 s | 719 s | balance decks and one full window |
+| closed_loop | 1,211 s | | | the loop, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
@@ -403,7 +403,7 @@ by `loop_model`. They enter the parameter files as design values, marked as such
 | vring at vint 0.20 and 0.45 V, V | 0.334, 0.413 | 0.327, 0.413 | 0.339, 0.412 |
 | vdd less vring at vint 0.20 and 0.45 V, V | 0.366, 0.287 | 0.338, 0.252 | 0.396, 0.323 |
 | worst miss of the band fit on the measured bands | 0.67 % | 0.65 % | 0.64 % |
-| CPU, s (ngspice's count, machine shared with the rest of CI) | 810 | 799 | 870 |
+| CPU, s (ngspice's count, machine shared with the rest of CI) | 314 | 405 | 342 |
 
 The proportional pump's up reference copies the ring's tail current, so its unit follows the tail over vint. g
 then changes by 1.08 to 1.18 at tt and 1.1 to 1.4 at ss across the vint range, against about 2 at tt and up to
