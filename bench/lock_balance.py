@@ -1,22 +1,31 @@
-"""Where the integral pump balances at N = 16, at two time steps, and the lock flag over a full window there."""
+"""Where the integral pump balances at every N, and the lock flag over a full window at the balance furthest out."""
 
 import numpy as np
 
 import lock_decks
 import lock_flag
 import measure
-from closed_loop import EDGE, REFERENCE_PERIOD
-from lock_corner import lock_setting, read_operating_point, window_charges
-from spice_frame import RING_START, BenchError, environment, run, run_main
+from closed_loop import EDGE, PUMP_TABLE, REFERENCE_PERIOD
+from lock_corner import read_operating_point, window_charges
+from model_params import N_VALUES, lock_point, read_params, read_pump_table
+from spice_frame import ROOT, RING_START, BenchError, environment, run, run_main
 
 # BALANCE DECKS
 # The balance at the sense taps read -1.84, -2.23, -2.32 and -2.36 ps at steps
-# of 2, 1, 0.5 and 0.25 ps at tt, with the earlier follower. The coarse step
-# gives the slope from two skews, and the fine one rereads the balance from one
-# skew placed there.
+# of 2, 1, 0.5 and 0.25 ps at tt, with the earlier follower. Two coarse decks at
+# N = 16 give the slopes. Every other N runs one coarse deck at N = 16's balance
+# and moves to its own by the slope scaled to its integral code, since the
+# charge per ps is the integral current. The N whose balance lies furthest from
+# zero is read again at the fine step from one skew placed there.
 COARSE_STEP = "1p"
 FINE_STEP = "0.5p"
 SKEWS = (-2e-12, 2e-12)
+SLOPE_N = 16
+# ngspice found no operating point for about a third of these decks at ff. A
+# deck that fails there runs again at its N with vint 0.4 or 0.9 mV away, which
+# moved the charge per cycle by under 0.1 aC a mV in hand runs at ff.
+VINT_NUDGES = (0.0, 0.4e-3, -0.4e-3, 0.9e-3)
+NO_OPERATING_POINT = ("Transient op failed", "operating point could not be simulated")
 FIRST_EDGE = 0.4e-9
 # clear falls after the first edge, as at a window's start, and the lock
 # detector then chops its inputs on every cycle. The balance is the mean
@@ -219,49 +228,127 @@ def margins(table, sample):
 
 # RUNS
 
-def balance_run(env, name, setting, vint, skew, step, start, cpu, repeat=True):
-    """One balance deck and its reading. The placement run reads only the taps, so it passes repeat=False."""
-    cpu[name] = run(env, name, balance_deck(env, name, setting, vint, skew, step, start))
+def lock_points(env):
+    """Each N's band, pump codes and vint at the lock point of the corner's committed parameters."""
+    params = read_params(ROOT / "model" / "params" / f"{env['corner']}.txt")
+    table = read_pump_table(PUMP_TABLE)
+    points = {}
+    for n in N_VALUES:
+        band, vint = lock_point(params, n)
+        prop, integral = table[n, band]
+        points[n] = {"n": n, "setting": {"band": band, "prop": prop, "int": integral}, "vint": vint, "nudge": 0,
+                     "start": None}
+    return points
+
+
+def operating_point_failed(env, name):
+    log = env["folder"] / f"{name}.log"
+    return log.is_file() and any(text in log.read_text(errors="replace") for text in NO_OPERATING_POINT)
+
+
+def started(env, point, cpu):
+    """The point with the start deck's operating point at its present vint."""
+    name = f"start_n{point['n']}"
+    cpu[name] = run(env, name, start_deck(env, point["setting"], held_vint(point)))
+    return dict(point, start=read_operating_point(env["folder"] / f"{name}.log"))
+
+
+def held_vint(point):
+    return point["vint"] + VINT_NUDGES[point["nudge"]]
+
+
+def tried(env, point, name, make, cpu):
+    """Runs the deck that make(point) gives, with the next vint nudge while ngspice finds no operating point.
+
+    Returns the point as the deck ran, which later decks at that N take.
+    """
+    if point["start"] is None:
+        point = started(env, point, cpu)
+    while True:
+        try:
+            cpu[name] = run(env, name, make(point))
+            return point
+        except BenchError:
+            if not operating_point_failed(env, name) or point["nudge"] + 1 == len(VINT_NUDGES):
+                raise
+        point = started(env, dict(point, nudge=point["nudge"] + 1), cpu)
+
+
+def balance_run(env, point, name, skew, step, cpu, repeat=True):
+    """One balance deck and its reading, and the point as it ran. The placement run passes repeat=False."""
+    point = tried(env, point, name, lambda at: balance_deck(env, name, at["setting"], held_vint(at), skew, step,
+                                                             at["start"]), cpu)
     reading = balance_reading(measure.read_table(env["folder"] / f"{name}.txt"), env["vdd"])
     if repeat and abs(reading["repeat"]) > CHARGE_REPEAT:
         raise Failure(f"the charge per cycle of {name} moves by {reading['repeat'] * 1e18:.2f} aC over two cycles")
-    return dict(reading, skew=skew)
+    return dict(reading, skew=skew), point
+
+
+def scaled(slopes, point, reference):
+    """The charge per second of pin error at the point, from the reference's by the integral codes."""
+    return slopes["slope"] * point["setting"]["int"] / reference["setting"]["int"]
+
+
+def furthest(balances):
+    """The N whose balance at the taps lies furthest from zero, either side."""
+    if not balances:
+        raise measure.MeasureError("no balance to choose from")
+    return max(balances, key=lambda n: abs(balances[n]["taps"]))
 
 
 def main():
     env = environment()
     cpu = {}
-    setting, vint = lock_setting(env)
-    cpu["start"] = run(env, "start", start_deck(env, setting, vint))
-    start = read_operating_point(env["folder"] / "start.log")
+    points = lock_points(env)
 
-    # Balance at the coarse step from two skews, then at the fine step from one
-    low, high = (balance_run(env, f"coarse_{index}", setting, vint, skew, COARSE_STEP, start, cpu)
-                 for index, skew in enumerate(SKEWS))
-    coarse = balance_point(low, high)
-    fine_reading = balance_run(env, "fine", setting, vint, coarse["skew"], FINE_STEP, start, cpu)
-    fine = moved(fine_reading, coarse["slope"], coarse["taps_per_pin"], coarse["skew_per_pin"])
+    # Slopes from two coarse decks at N = 16
+    low, points[SLOPE_N] = balance_run(env, points[SLOPE_N], "coarse_0", SKEWS[0], COARSE_STEP, cpu)
+    high, points[SLOPE_N] = balance_run(env, points[SLOPE_N], "coarse_1", SKEWS[1], COARSE_STEP, cpu)
+    slopes = balance_point(low, high)
+    coarse = {SLOPE_N: slopes}
 
-    # Full window at the fine balance, placed at the window's step
-    placing = balance_run(env, "placement", setting, vint, fine["skew"], WINDOW_STEP, start, cpu, repeat=False)
-    skew = fine["skew"] + (fine["taps"] - placing["taps"]) / coarse["taps_per_pin"] * coarse["skew_per_pin"]
-    cpu["window"] = run(env, "window", window_deck(env, setting, vint, skew, low["driver"], start))
+    # One coarse deck at every other N, at N = 16's balance
+    for n, point in points.items():
+        if n == SLOPE_N:
+            continue
+        reading, points[n] = balance_run(env, point, f"coarse_n{n}", slopes["skew"], COARSE_STEP, cpu)
+        coarse[n] = moved(reading, scaled(slopes, points[n], points[SLOPE_N]), slopes["taps_per_pin"],
+                          slopes["skew_per_pin"])
+
+    # The balance furthest from zero at the fine step
+    outer = furthest(coarse)
+    fine_reading, points[outer] = balance_run(env, points[outer], "fine", coarse[outer]["skew"], FINE_STEP, cpu)
+    fine = moved(fine_reading, coarse[outer]["slope"], slopes["taps_per_pin"], slopes["skew_per_pin"])
+
+    # Full window there, placed at the window's step
+    placing, points[outer] = balance_run(env, points[outer], "placement", fine["skew"], WINDOW_STEP, cpu, repeat=False)
+    skew = fine["skew"] + (fine["taps"] - placing["taps"]) / slopes["taps_per_pin"] * slopes["skew_per_pin"]
+    points[outer] = tried(env, points[outer], "window", lambda at: window_deck(
+        env, at["setting"], held_vint(at), skew, low["driver"], at["start"]), cpu)
     table = measure.read_table(env["folder"] / "window.txt")
     window = lock_flag.window_reading(table, env["vdd"], REFERENCE_PERIOD)
     end = measure.crossings(table["time"], table["v(ref_pin)"], env["vdd"] / 2, "rise")[-1]
     margin = margins(table, end - lock_flag.SAMPLE_LEAD)
 
-    print(f"band = {setting['band']}")
-    print(f"prop_code = {setting['prop']}")
-    print(f"int_code = {setting['int']}")
-    print(f"balance_vint_v = {vint:.5f}")
-    print(f"balance_slope_ac_per_ps = {coarse['slope'] * 1e6:.3f}")
-    print(f"balance_coarse_detector_ps = {coarse['taps'] * 1e12:.3f}")
-    print(f"balance_coarse_pins_ps = {coarse['pins'] * 1e12:.3f}")
+    for n, point in points.items():
+        print(f"n{n}_band = {point['setting']['band']}")
+        print(f"n{n}_prop_code = {point['setting']['prop']}")
+        print(f"n{n}_int_code = {point['setting']['int']}")
+        print(f"n{n}_vint_v = {held_vint(point):.5f}")
+        print(f"n{n}_vint_nudge_mv = {VINT_NUDGES[point['nudge']] * 1e3:.1f}")
+        print(f"n{n}_balance_detector_ps = {coarse[n]['taps'] * 1e12:.3f}")
+        print(f"n{n}_balance_pins_ps = {coarse[n]['pins'] * 1e12:.3f}")
+    print(f"balance_detector_min_ps = {min(value['taps'] for value in coarse.values()) * 1e12:.3f}")
+    print(f"balance_detector_max_ps = {max(value['taps'] for value in coarse.values()) * 1e12:.3f}")
+    print(f"balance_n = {outer}")
+    print(f"balance_slope_ac_per_ps = {slopes['slope'] * 1e6:.3f}")
+    print(f"balance_coarse_detector_ps = {coarse[outer]['taps'] * 1e12:.3f}")
+    print(f"balance_coarse_pins_ps = {coarse[outer]['pins'] * 1e12:.3f}")
     print(f"balance_detector_ps = {fine['taps'] * 1e12:.3f}")
+    print(f"balance_detector_abs_ps = {abs(fine['taps']) * 1e12:.3f}")
     print(f"balance_pins_ps = {fine['pins'] * 1e12:.3f}")
     print(f"balance_fine_shift_ps = {fine['shift'] * 1e12:.3f}")
-    print(f"balance_step_move_ps = {abs(fine['taps'] - coarse['taps']) * 1e12:.3f}")
+    print(f"balance_step_move_ps = {abs(fine['taps'] - coarse[outer]['taps']) * 1e12:.3f}")
     print(f"balance_placement_detector_ps = {placing['taps'] * 1e12:.3f}")
     print(f"balance_window_detector_ps = {window['detector'] * 1e12:.3f}")
     print(f"balance_window_pins_ps = {window['pins'] * 1e12:.3f}")

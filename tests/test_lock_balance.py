@@ -144,3 +144,40 @@ def test_margins_missing_node():
     del table["v(xlock.lo_n)"]
     with pytest.raises(MeasureError):
         lock_balance.margins(table, 1e-9 + 3 * PERIOD)
+
+
+# EVERY N
+
+def test_furthest_either_side_and_order():
+    assert lock_balance.furthest({10: {"taps": -1.8e-12}, 16: {"taps": 1.2e-12}}) == 10
+    assert lock_balance.furthest({10: {"taps": 1.2e-12}, 16: {"taps": -1.8e-12}}) == 16
+    assert lock_balance.furthest({12: {"taps": 0.9e-12}, 11: {"taps": -0.3e-12}}) == 12
+
+
+def test_furthest_none():
+    with pytest.raises(MeasureError):
+        lock_balance.furthest({})
+
+
+def test_scaled_by_integral_code():
+    reference = {"setting": {"int": 3}}
+    assert lock_balance.scaled({"slope": 12e-6}, {"setting": {"int": 2}}, reference) == pytest.approx(8e-6)
+    assert lock_balance.scaled({"slope": 12e-6}, {"setting": {"int": 5}}, reference) == pytest.approx(20e-6)
+
+
+def test_lock_points_every_n():
+    points = lock_balance.lock_points({"corner": "tt"})
+    assert sorted(points) == list(range(10, 17))
+    for point in points.values():
+        assert 0 <= point["setting"]["band"] < 32
+        assert 1 <= point["setting"]["int"] <= 15
+        assert 0.2 < point["vint"] < 0.45
+
+
+def test_operating_point_failed(tmp_path):
+    env = {"folder": tmp_path}
+    (tmp_path / "deck.log").write_text("Note: Transient op started\nError: Transient op failed, timestep too small\n")
+    assert lock_balance.operating_point_failed(env, "deck")
+    (tmp_path / "other.log").write_text("Error: no such vector v(ref_pin)\n")
+    assert not lock_balance.operating_point_failed(env, "other")
+    assert not lock_balance.operating_point_failed(env, "missing")

@@ -76,8 +76,8 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot, 3 ps step | 1 | 1 | all | lock_corner | met |
 | detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ff | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
-| lock_flag_balance (own): inside at the end of a full window at the integral pump's balance, read at 0.5 ps | 1 | 1 | all | lock_balance | met |
-| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.162 ps | tt | lock_balance | met |
+| lock_flag_balance (own): inside at the end of a full window at the integral pump's balance of the N furthest from zero, read at 0.5 ps | 1 | 0 | ff | lock_balance | missed |
+| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.284 ps | ff | lock_balance | missed |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
 | bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.41 MHz | tt | loop_model | met |
@@ -145,7 +145,9 @@ transistors' by at most 3.94 % of the step, and run on for 400 cycles the model 
 ### Where the loop settles
 
 The loop settles where the integral pump's net charge per reference cycle is zero, and the lock flag can rise only
-if the lock detector's full window holds that point. The bench `lock_balance` reads both at N = 16 with the
+if the lock detector's full window holds that point. At ff with N = 10 (band 0, codes 9 and 2, vint 0.264 V) the
+balance lies at −1.75 ps at the taps, beyond the full window's lower edge, and the lock flag fails there
+(`signoff sim` of `lock_balance` at ff, schematic). The bench `lock_balance` reads both at N = 16 with the
 detector, both pumps, the bias and the lock detector as in the top, vint held at the lock point of the committed
 parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters each.
 
