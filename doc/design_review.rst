@@ -7,7 +7,8 @@ first review and cases 14 to 18 from a second reading of the plan. Cases R1 to R
 transistor cut, in which the cells, benches and notes were read and ``bench/closed_loop.py`` was run at tt. Cases R10 to R15 come from a review of the landed tree, which read its clean-clone CI run and ran
 ``closed_loop`` at ss and ff. Cases R16 to R21 come from a review after lock at every corner, which reran the
 settling deck of ``lock_corner`` with the lock detector in place and ran the clock path over mismatch seeds. Case R22 comes from
-the integral pump's balance read at a converged step against a full window of the lock detector. A status of *covered* means that the named
+the integral pump's balance read at a converged step against a full window of the lock detector, and case R23 from
+that balance read at every N. A status of *covered* means that the named
 bench or test runs in CI and shows the fix. *Pending* means that the part is not built yet, and the case stands
 in ``signoff/pending`` until it is.
 
@@ -356,6 +357,13 @@ in ``signoff/pending`` until it is.
    * - R22
      - At a converged step the integral pump balanced at -2.31 ps at tt, beyond the full window's -1.54 ps edge.
      - serious
-     - The dummy follower sits 1 to 2 mV below vint, which moves the balance into the window.
+     - The dummy follower sits 1.5 to 2.7 mV below vint, which moves the balance into the window.
+     - own row ``lock_flag_balance`` of ``lock_balance``
+     - covered
+   * - R23
+     - At ff with N = 10 the integral pump balanced at -1.75 ps, beyond the full window, because the dummy's offset
+       moved with vint.
+     - serious
+     - Four-high follower mirrors halve that move, and the balance is read at every N.
      - own row ``lock_flag_balance`` of ``lock_balance``
      - covered
