@@ -101,41 +101,26 @@ Nsteer_dn_dummy dummy dnb source_n vss nmos_slvt l=20n nfin=16
 * The idle currents land on the dummy node, which must sit within a few mV of vint.
 * The source nodes carry about 10 fF, and every mV between dummy and vint becomes a
 * fixed charge per cycle that the loop can only cancel with a static phase offset.
-* The switches' own edges leave such a charge too, about 15 to 20 aC with the dummy
-* held on vint. The output sink is therefore a little stronger than its pull-up,
-* which sets the dummy below vint and cancels most of it.
-* The cancellation holds only while that offset stays put as vint moves. Every mirror
-* is a stack of four with the top device four times wider, as in the pump's sources.
-* With stacks of two the offset moved by 10 mV a volt of vint at ff, which put the
-* balance at N = 10 (vint 0.26 V) 0.7 ps earlier than at N = 16 (0.33 V).
+* The switches' own edges leave such a charge too, which held the balance 2.3 ps
+* early at the sense taps at tt with the dummy on vint. The output sink therefore
+* sets the dummy 1.0 to 2.4 mV below vint at the N = 16 lock point, which cancels
+* most of it.
 * Both input drains see a diode, so drain-induced barrier lowering cannot skew the pair.
 Ntail_p tail pref vdd vdd pmos_lvt l=20n nfin=6 $ about 12 uA
 Nin_plus side_a vint tail vdd pmos_slvt l=20n nfin=40 $ weak inversion up to vint = 0.45 V at ss
 Nin_minus side_b dummy tail vdd pmos_slvt l=20n nfin=40
 Nside_a1 side_a side_a side_a1 vss nmos_slvt l=20n nfin=64 $ low diode voltage keeps the pair saturated at 0.20 V
-Nside_a2 side_a1 side_a side_a2 vss nmos_slvt l=20n nfin=16
-Nside_a3 side_a2 side_a side_a3 vss nmos_slvt l=20n nfin=16
-Nside_a4 side_a3 side_a vss vss nmos_slvt l=20n nfin=16
+Nside_a2 side_a1 side_a vss vss nmos_slvt l=20n nfin=16
 Nside_b1 side_b side_b side_b1 vss nmos_slvt l=20n nfin=64
-Nside_b2 side_b1 side_b side_b2 vss nmos_slvt l=20n nfin=16
-Nside_b3 side_b2 side_b side_b3 vss nmos_slvt l=20n nfin=16
-Nside_b4 side_b3 side_b vss vss nmos_slvt l=20n nfin=16
+Nside_b2 side_b1 side_b vss vss nmos_slvt l=20n nfin=16
 Nturn_n1 turn side_b turn_n1 vss nmos_slvt l=20n nfin=64 $ side b turned up to the pmos output
-Nturn_n2 turn_n1 side_b turn_n2 vss nmos_slvt l=20n nfin=16
-Nturn_n3 turn_n2 side_b turn_n3 vss nmos_slvt l=20n nfin=16
-Nturn_n4 turn_n3 side_b vss vss nmos_slvt l=20n nfin=16
+Nturn_n2 turn_n1 side_b vss vss nmos_slvt l=20n nfin=16
 Nturn_p1 turn turn turn_p1 vdd pmos_lvt l=20n nfin=64
-Nturn_p2 turn_p1 turn turn_p2 vdd pmos_lvt l=20n nfin=16
-Nturn_p3 turn_p2 turn turn_p3 vdd pmos_lvt l=20n nfin=16
-Nturn_p4 turn_p3 turn vdd vdd pmos_lvt l=20n nfin=16
+Nturn_p2 turn_p1 turn vdd vdd pmos_lvt l=20n nfin=16
 Nout_p1 dummy turn out_p1 vdd pmos_lvt l=20n nfin=256 $ four times the side current
-Nout_p2 out_p1 turn out_p2 vdd pmos_lvt l=20n nfin=64
-Nout_p3 out_p2 turn out_p3 vdd pmos_lvt l=20n nfin=64
-Nout_p4 out_p3 turn vdd vdd pmos_lvt l=20n nfin=64
-Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=274 $ 7 % over the pull-up, 1.5 to 2.7 mV below vint at N = 16
-Nout_n2 out_n1 side_a out_n2 vss nmos_slvt l=20n nfin=69
-Nout_n3 out_n2 side_a out_n3 vss nmos_slvt l=20n nfin=69
-Nout_n4 out_n3 side_a vss vss nmos_slvt l=20n nfin=69
+Nout_p2 out_p1 turn vdd vdd pmos_lvt l=20n nfin=64
+Nout_n1 dummy side_a out_n1 vss nmos_slvt l=20n nfin=282 $ 10 % over the pull-up, moves the balance 1.75 ps later at tt
+Nout_n2 out_n1 side_a vss vss nmos_slvt l=20n nfin=70
 Cdummy dummy vss {50f*cap_scale} $ rides out one-sided pulses
 
 * PARK
@@ -200,25 +185,13 @@ Cw_source_n source_n vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_side_a side_a vss {cwire}
 Cw_side_a1 side_a1 vss {cwire}
-Cw_side_a2 side_a2 vss {cwire}
-Cw_side_a3 side_a3 vss {cwire}
 Cw_side_b side_b vss {cwire}
 Cw_side_b1 side_b1 vss {cwire}
-Cw_side_b2 side_b2 vss {cwire}
-Cw_side_b3 side_b3 vss {cwire}
 Cw_turn turn vss {cwire}
 Cw_turn_n1 turn_n1 vss {cwire}
-Cw_turn_n2 turn_n2 vss {cwire}
-Cw_turn_n3 turn_n3 vss {cwire}
 Cw_turn_p1 turn_p1 vss {cwire}
-Cw_turn_p2 turn_p2 vss {cwire}
-Cw_turn_p3 turn_p3 vss {cwire}
 Cw_out_p1 out_p1 vss {cwire}
-Cw_out_p2 out_p2 vss {cwire}
-Cw_out_p3 out_p3 vss {cwire}
 Cw_out_n1 out_n1 vss {cwire}
-Cw_out_n2 out_n2 vss {cwire}
-Cw_out_n3 out_n3 vss {cwire}
 Cw_dummy dummy vss {cwire}
 Cw_vint vint vss {cwire}
 .ends

@@ -357,13 +357,14 @@ in ``signoff/pending`` until it is.
    * - R22
      - At a converged step the integral pump balanced at -2.31 ps at tt, beyond the full window's -1.54 ps edge.
      - serious
-     - The dummy follower sits 1.5 to 2.7 mV below vint, which moves the balance into the window.
+     - The dummy follower sits 1 to 2 mV below vint, which moves the balance into the window.
      - own row ``lock_flag_balance`` of ``lock_balance``
      - covered
    * - R23
      - At ff with N = 10 the integral pump balanced at -1.75 ps, beyond the full window, because the dummy's offset
        moved with vint.
      - serious
-     - Four-high follower mirrors halve that move, and the balance is read at every N.
-     - own row ``lock_flag_balance`` of ``lock_balance``
-     - covered
+     - Hold the cancellation over vint and code. Four-high follower mirrors halved that move but slowed the
+       settled loop at ff.
+     - own row ``lock_flag_balance`` of ``lock_balance``, read at every N
+     - pending

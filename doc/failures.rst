@@ -434,7 +434,7 @@ Settled loop outside the full window, at ``lock_flag_balance`` (fixed)
   0.55 ps, at ff. What is left moves with the corner by about 1.5 ps, more than one trim can take out. Seen in
   ``signoff sim`` runs of ``lock_balance`` at each corner and hand runs of its decks.
 
-Balance at N = 10 at ff, at ``lock_flag_balance`` (fixed)
+Balance at N = 10 at ff, at ``lock_flag_balance`` (open)
   Read at every N, the integral pump balanced at -1.75 ps at the sense taps at ff with N = 10 (band 0, codes 9
   and 2, vint 0.264 V), and the full window there read inside low with the lower comparator 6.7 mV outside.
   The other N at ff lay at -0.62 to -0.77 ps at 1 ps (``signoff sim`` of ``lock_balance`` at ff, commit
@@ -445,29 +445,41 @@ Balance at N = 10 at ff, at ``lock_flag_balance`` (fixed)
   as the part of the charge per cycle that does not scale from integral code 2 to 4, was 15.9 aC at ff at vint
   0.332 V with an ideal source holding the dummy on vint, and 13.7 to 15.9 aC over vint 0.22 to 0.43 V. Runs
   with one pair switching put 15.8, 15.0 and 9.7 aC on the nmos pair and -0.6, 3.8 and 10.1 aC on the pmos
-  pair at ff, tt and ss. With
-  the follower in place it fell from +6.3 to -2.2 aC over the same vint at ff, because the follower's offset
-  moved by 10.3, 11.4 and 17 mV a volt of vint at ff, tt and ss (DC runs of the pump at code 8, idle). So the
-  dummy's offset cancelled the switches' charge only near one vint, and the low vint and low code of N = 10 at
-  ff met the largest remainder.
+  pair at ff, tt and ss. With the follower in place it fell from +6.3 to -2.2 aC over the same vint at ff,
+  because the follower's offset moved by 10.3, 11.4 and 17 mV a volt of vint at ff, tt and ss (DC runs of the
+  pump at code 8, idle). So the dummy's offset cancels the switches' charge only near one vint, and the low
+  vint and low code of N = 10 at ff meet the largest remainder. Each attempt below ran in the balance decks, from
+  one reading moved by the slope.
 
-  Changes tried in the balance decks, each from one reading moved by the slope:
+Attempt 1: twice the integral current, at ``lock_flag_balance``
+  The local bias copy at 4 fins and Cint at 8 pF left the fixed charge the same in aC, so N = 10 at ff read
+  -0.64 ps, but ss moved to +1.1 ps and ``pump_match`` read 8.8 % at ss against 5 %, from the sources' headroom.
 
-  - Twice the integral current from the local bias copy, with Cint at 8 pF. The fixed charge stayed the same in
-    aC, so N = 10 at ff read -0.64 ps, but ss moved to +1.1 ps and ``pump_match`` read 8.8 % at ss against 5 %.
-  - The sources' top devices at one and two times the width of the devices below them. At vint 0.264 V the
-    fixed charge rose from 5.2 to 7.6 aC over the corners to 7.1 to 17.7 aC, and the sources' mismatch moved
-    with vint.
-  - dn's pull-down at 4 fins. The fixed charge at ff stayed within 0.2 aC over vint, but with the sink at 5 %
-    over its pull-up tt and ss read -1.0 to -1.3 ps.
-  - The follower's sink 12.5 and 15 % over its pull-up. Every corner moved by about 1 ps a 2 % step, ss to
-    +1.3 and +2.0 ps.
+Attempt 2: narrower source cascodes, at ``lock_flag_balance``
+  With the sources' top devices at one and two times the width of the devices below them, the fixed charge at
+  vint 0.264 V rose from 5.2 to 7.6 aC over the corners to 7.1 to 17.7 aC, and the sources' mismatch moved with
+  vint.
 
-  Every mirror of the follower is now a stack of four with the top device four times wider, as in the pump's
-  sources, which halves the offset's move with vint (5.1, 5.9 and 10 mV a volt in the same DC runs), and the
-  sink is 7 % over the pull-up. At 1 ps the balances over N = 10 to 16 span -0.21 to +0.11, +0.72 to +0.94 and
-  -0.39 to -0.26 ps at tt, ss and ff, and the furthest reads -0.36, +0.90 and -0.55 ps at 0.5 ps (N = 15, 14
-  and 16). Seen in ``signoff sim`` runs of ``lock_balance`` at each corner.
+Attempt 3: dn's pull-down at 4 fins, at ``lock_flag_balance``
+  The fixed charge at ff stayed within 0.2 aC over vint, but with the follower's sink at 5 % over its pull-up
+  tt and ss read -1.0 to -1.3 ps.
+
+Attempt 4: a stronger sink, at ``lock_flag_balance``
+  With the follower's sink 12.5 and 15 % over its pull-up every corner moved by about 1 ps for each 2 %, ss to
+  +1.3 and +2.0 ps.
+
+Attempt 5: four-high follower mirrors, at ``lock_flag_balance`` (not kept)
+  Every mirror of the follower as a stack of four with the top device four times wider, as in the pump's
+  sources, halved the offset's move with vint (5.1, 5.9 and 10 mV a volt in the same DC runs). With the sink 7 %
+  over its pull-up the balances over N = 10 to 16 spanned -0.21 to +0.11, +0.72 to +0.94 and -0.39 to -0.26 ps
+  at tt, ss and ff at 1 ps, the furthest read -0.36, +0.90 and -0.55 ps at 0.5 ps, and full windows there read
+  inside high with 18.5, 4.7 and 28.2 mV of least margin (``signoff sim`` runs and hand runs of the window
+  deck). Hand runs at the crossings of 0.665 and 0.735 V with -40 and 125 C, at the corners' N = 10 and 16 lock
+  points, read -1.23 to +1.09 ps. But in the clean-clone CI run of commit f4d9648 the loop of ``lock_corner`` at
+  ff no longer settled inside its window: past a fast recovery from the window's restart its error still rose
+  by 0.0043 ps a cycle at the last of 83 cycles, so no exponential with a time constant inside the stretch fits
+  the tail, and every row of ``lock_corner`` at ff gave no value. tt and ss settled at +1.19 and +0.79 ps at the
+  pins with time constants of 18.5 and 27.3 cycles. The change is not kept, and the row stays open.
 
 Window deck of ``lock_balance``
   The first window decks ran at 4 ps and read the taps 0.2 to 0.9 ps away from a short deck at the same step

@@ -76,8 +76,8 @@ the table comes from the last `.ci/run` on a clean clone, and "worst" is the wor
 | lock_flag_settled (own): inside at the end of a 64-cycle window of the loop, begun past its undershoot, 3 ps step | 1 | 1 | all | lock_corner | met |
 | detector_view (own): lock detector's mean error less the pins' over that window | ≤ 1 ps | 0.74 ps | ff | lock_corner | met |
 | lock_flag_offset (own): inside at the end of a window held about 6 ps off | 0 | 0 | all | lock_corner | met |
-| lock_flag_balance (own): inside at the end of a full window at the integral pump's balance of the N furthest from zero, read at 0.5 ps | 1 | 1 | all | lock_balance | met |
-| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.158 ps | ff | lock_balance | met |
+| lock_flag_balance (own): inside at the end of a full window at the integral pump's balance of the N furthest from zero, read at 0.5 ps | 1 | 0 | ff | lock_balance | missed |
+| balance_step (own): move of that balance when the step is halved from 1 to 0.5 ps | ≤ 0.2 ps | 0.284 ps | ff | lock_balance | missed |
 | lock_count: ring cycles per reference cycle less N, ten cycles on transistors | 0 | 0 | all | lock_corner | met |
 | lock_correction: pumps move the ring against a 5 ps error on transistors | 1 | 1 | all | lock_corner | met |
 | bandwidth_low: least closed-loop bandwidth over N and the vint range (model) | ≥ 12 MHz | 15.41 MHz | tt | loop_model | met |
@@ -145,46 +145,42 @@ transistors' by at most 3.94 % of the step, and run on for 400 cycles the model 
 ### Where the loop settles
 
 The loop settles where the integral pump's net charge per reference cycle is zero, and the lock flag can rise only
-if the lock detector's full window holds that point. The bench `lock_balance` reads that balance at the lock
-point of every N from 10 to 16 (the band of the committed parameters whose vint lies nearest mid range, that vint
-and the pump table's codes there), with the detector, both pumps, the bias and the lock detector as in the top,
-vint held, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters each. It then runs a full
-window at the balance that lies furthest from zero.
+if the lock detector's full window holds that point. At ff with N = 10 (band 0, codes 9 and 2, vint 0.264 V) the
+balance lies at −1.75 ps at the taps, beyond the full window's lower edge, and the lock flag fails there
+(`signoff sim` of `lock_balance` at ff, schematic). The bench `lock_balance` reads both at N = 16 with the
+detector, both pumps, the bias and the lock detector as in the top, vint held at the lock point of the committed
+parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters each.
 
 - Balance. Decks of four reference cycles, with clear released after the first edge so that the lock detector
-  chops as it does in lock. Two at N = 16 at a 1 ps step, with fb's source 2 ps early and 2 ps late, give the
-  charge into vint per cycle against the error. Every other N runs one deck at 1 ps at N = 16's balance and moves
-  to its own by that slope scaled to its integral code. The N furthest from zero runs once more at 0.5 ps, placed
-  at its balance. The charge is taken over the second and third cycles, one chop pair, and the fourth cycle must
-  repeat the second within 1.5 aC. The error is the lock detector's own view, the mean width of `sense_up` less
-  that of `sense_dn`.
-- Window. A short deck at 2 ps places fb where the taps read that balance, and one full window follows at that
+  chops as it does in lock. Two at a 1 ps step, with fb's source 2 ps early and 2 ps late, give the charge into
+  vint per cycle against the error, and one at 0.5 ps, placed at their zero, reads the balance again. The charge
+  is taken over the second and third cycles, one chop pair, and the fourth cycle must repeat the second within
+  1.5 aC. The error is the lock detector's own view, the mean width of `sense_up` less that of `sense_dn`.
+- Window. A short deck at 2 ps places fb where the taps read the balance, and one full window follows at that
   step, with clear high for the first cycle and falling 30 ps after a rising edge, and `inside` read 20 ps before
   the 64th rising edge after it. The pumps and the bias give way to their input gates there, as in the held-off
   window below, and the bench fails unless the window's taps read the balance within 0.2 ps.
-- ngspice finds no operating point for some of these decks at ff. Such a deck runs again with vint 0.4 or 0.9 mV
-  away, which moves the charge per cycle by under 0.1 aC a mV, and the bench prints the nudge of each N.
 
-| figure (`signoff sim` of `lock_balance`, schematic) | tt | ss | ff |
+| figure (`.ci/run` of `lock_balance`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| balance at the taps over N = 10 to 16, 1 ps step | −0.21 to +0.11 ps | +0.72 to +0.94 ps | −0.39 to −0.26 ps |
-| N furthest from zero, its balance at 1 and 0.5 ps | 15, −0.21 and −0.36 ps | 14, +0.94 and +0.90 ps | 16, −0.39 and −0.55 ps |
-| charge into vint per ps of error at N = 16 | 11.9 aC | 16.0 aC | 13.5 aC |
-| full-window edges at the taps (hand runs of the window deck at the N = 16 lock point) | −1.59, +1.42 ps | −1.67, +1.40 ps | −1.63, +1.51 ps |
+| balance at the taps, 1 and 0.5 ps step | −0.41, −0.57 ps | +0.32, +0.26 ps | −0.77, −0.87 ps |
+| balance at the pins, 0.5 ps step | +0.41 ps | +1.43 ps | −0.00 ps |
+| charge into vint per ps of error | 11.9 aC | 16.0 aC | 13.5 aC |
+| window: taps, `inside` | −0.56 ps, 1 | +0.28 ps, 1 | −0.92 ps, 1 |
+| window: upper and lower comparator margin | 31.9, 15.0 mV | 10.8, 18.8 mV | 64.8, 15.2 mV |
+| full-window edges at the taps (hand runs of the window deck, at the lock points of the earlier ring) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
+| CPU | 723 s | 714 s | 719 s |
 
-The switches of the integral pump leave a fixed charge of 15 to 20 aC in vint at every event with the dummy held
-on vint (hand runs with an ideal source on the dummy at vint 0.33 V), which the loop can only cancel with a static
-phase offset. The follower's output sink is therefore 7 % stronger than its pull-up, which sets the dummy below
-vint, and the switches' source nodes carry that difference into vint at every event against the switches' own
-charge. That holds at every N only while the follower's offset stays put as vint moves. With stacks of two in the
-follower's mirrors the offset moved by 10 mV a volt of vint at ff, and the balance at N = 10 (vint 0.264 V,
-integral code 2) read −1.75 ps, beyond the full window. Stacks of four halve that move. What is left moves with
-the corner by about 1.5 ps, and the least margin to a window edge is 0.50 ps, at ss.
-
-Hand runs of the balance decks at 1 ps at the crossings of 0.665 and 0.735 V with −40 and 125 °C, at the corner's
-lock points of N = 10 and 16, read −1.23 to +1.09 ps at the taps. The balance moves by +0.9 to +1.4 ps from −40 to
-125 °C at tt and ff, and the widest spread, −0.47 ps at N = 16 against −1.23 ps at N = 10, lies at ff, 0.665 V
-and −40 °C. ngspice found no operating point at ss and −40 °C, and no full window ran at a crossing.
+The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
+with a static phase offset. With the dummy follower centred on vint the pump balanced at −2.31 ps at tt, beyond
+the full window's lower edge, so the lock flag could not rise there. Every millivolt that the dummy sits below
+vint moves the balance about 1 ps later, because the switches' source nodes carry that difference into vint at
+every event. The follower's output sink is therefore 10 % stronger than its pull-up, which sets the dummy 1.78,
+2.36 and 1.04 mV below vint at the lock point at tt, ss and ff. What is left moves with the corner by about 1.5 ps,
+in part because the integral code is 4 at ss against 3 at tt and ff, so a fixed charge weighs less there. The
+balance moves by about 2 ps from vint 0.22 to 0.43 V (hand runs at tt with clear held). The other N lock within
+18 mV of the N = 16 point at tt but at codes of their own, and their balance was not run. The proportional pump
+on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
 
 The model holds no offset of its own edges or of the pump's fixed charge, and it settles at −0.19, −0.92 and
 −0.27 ps at tt, ss and ff from the same step, against +1.08, +0.40 and +0.62 ps for the loop of `lock_corner` at
@@ -299,9 +295,10 @@ window's signal by the loss that the nominal copies show.
 | CPU | 337 s | 331 s | 340 s |
 
 These edges come from the compressed window and do not give the edges of a full one. Full 64-cycle windows of
-the same cell, from the window deck of `lock_balance` at the N = 16 lock point, give the edges in the table of
-"Where the loop settles" (hand runs at 2 ps, each edge from the comparator margins of two windows, one within
-0.35 ps of it). That is 0.4 of the compressed nominal edges at tt and ss and 0.2 at ff.
+the same cell, from the window deck of `lock_balance` at the N = 16 lock point, put the edges at the taps at
+−1.59 and +1.42 ps at tt, −1.67 and +1.40 ps at ss and −1.63 and +1.51 ps at ff (hand runs at 2 ps, each edge
+from the comparator margins of two windows, one within 0.35 ps of it). That is 0.4 of the compressed nominal
+edges at tt and ss and 0.2 at ff.
 The model takes a window of 1.4 ps, the narrowest of these.
 
 The window rows stay in `signoff/pending` after four attempts (`doc/failures.rst`). The seeds' edges spread by
