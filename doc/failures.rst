@@ -479,7 +479,9 @@ Attempt 5: four-high follower mirrors, at ``lock_flag_balance`` (not kept)
   ff no longer settled inside its window: past a fast recovery from the window's restart its error still rose
   by 0.0043 ps a cycle at the last of 83 cycles, so no exponential with a time constant inside the stretch fits
   the tail, and every row of ``lock_corner`` at ff gave no value. tt and ss settled at +1.19 and +0.79 ps at the
-  pins with time constants of 18.5 and 27.3 cycles. The change is not kept, and the row stays open.
+  pins with time constants of 18.5 and 27.3 cycles. With two-high mirrors the same bench at ff settles at
+  +0.62 ps with a time constant of 8.0 cycles (``signoff sim`` at ff), so the deeper mirrors slowed the
+  settling itself. The change is not kept, and the row stays open.
 
 Window deck of ``lock_balance``
   The first window decks ran at 4 ps and read the taps 0.2 to 0.9 ps away from a short deck at the same step

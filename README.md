@@ -146,41 +146,51 @@ transistors' by at most 3.94 % of the step, and run on for 400 cycles the model 
 
 The loop settles where the integral pump's net charge per reference cycle is zero, and the lock flag can rise only
 if the lock detector's full window holds that point. At ff with N = 10 (band 0, codes 9 and 2, vint 0.264 V) the
-balance lies at −1.75 ps at the taps, beyond the full window's lower edge, and the lock flag fails there
-(`signoff sim` of `lock_balance` at ff, schematic). The bench `lock_balance` reads both at N = 16 with the
-detector, both pumps, the bias and the lock detector as in the top, vint held at the lock point of the committed
-parameters, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters each.
+balance lies at −1.75 ps at the taps, beyond the full window's lower edge at −1.63 ps, and the lock flag fails
+there, so `lock_flag_balance` and `balance_step` stand in `signoff/pending`. The bench `lock_balance` reads the
+balance at the lock point of every N from 10 to 16 (the band of the committed parameters whose vint lies nearest
+mid range, that vint and the pump table's codes there), with the detector, both pumps, the bias and the lock
+detector as in the top, vint held, vring held at 0.38 V, and ref and fb from 15 ps ramps through two inverters
+each. It then runs a full window at the balance that lies furthest from zero.
 
 - Balance. Decks of four reference cycles, with clear released after the first edge so that the lock detector
-  chops as it does in lock. Two at a 1 ps step, with fb's source 2 ps early and 2 ps late, give the charge into
-  vint per cycle against the error, and one at 0.5 ps, placed at their zero, reads the balance again. The charge
-  is taken over the second and third cycles, one chop pair, and the fourth cycle must repeat the second within
-  1.5 aC. The error is the lock detector's own view, the mean width of `sense_up` less that of `sense_dn`.
-- Window. A short deck at 2 ps places fb where the taps read the balance, and one full window follows at that
+  chops as it does in lock. Two at N = 16 at a 1 ps step, with fb's source 2 ps early and 2 ps late, give the
+  charge into vint per cycle against the error. Every other N runs one deck at 1 ps at N = 16's balance and moves
+  to its own by that slope scaled to its integral code. The N furthest from zero runs once more at 0.5 ps, placed
+  at its balance. The charge is taken over the second and third cycles, one chop pair, and the fourth cycle must
+  repeat the second within 1.5 aC. The error is the lock detector's own view, the mean width of `sense_up` less
+  that of `sense_dn`.
+- Window. A short deck at 2 ps places fb where the taps read that balance, and one full window follows at that
   step, with clear high for the first cycle and falling 30 ps after a rising edge, and `inside` read 20 ps before
   the 64th rising edge after it. The pumps and the bias give way to their input gates there, as in the held-off
   window below, and the bench fails unless the window's taps read the balance within 0.2 ps.
+- ngspice finds no operating point for some of these decks at ff. Such a deck runs again with vint 0.4 or 0.9 mV
+  away, which moved the charge per cycle by under 0.1 aC a mV in hand runs, and the bench prints the nudge of
+  each N.
 
 | figure (`.ci/run` of `lock_balance`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| balance at the taps, 1 and 0.5 ps step | −0.41, −0.57 ps | +0.32, +0.26 ps | −0.77, −0.87 ps |
-| balance at the pins, 0.5 ps step | +0.41 ps | +1.43 ps | −0.00 ps |
-| charge into vint per ps of error | 11.9 aC | 16.0 aC | 13.5 aC |
-| window: taps, `inside` | −0.56 ps, 1 | +0.28 ps, 1 | −0.92 ps, 1 |
-| window: upper and lower comparator margin | 31.9, 15.0 mV | 10.8, 18.8 mV | 64.8, 15.2 mV |
-| full-window edges at the taps (hand runs of the window deck, at the lock points of the earlier ring) | −1.62, +1.41 ps | −1.68, +1.40 ps | −1.51, +1.46 ps |
-| CPU | 723 s | 714 s | 719 s |
+| balance at the taps over N = 10 to 16, 1 ps step | −0.61 to −0.16 ps | +0.25 to +0.61 ps | −1.46 to −0.62 ps |
+| N furthest from zero, its balance at 1 and 0.5 ps | 15, −0.61 and −0.73 ps | 14, +0.61 and +0.57 ps | 10, −1.46 and −1.75 ps |
+| its balance at the pins, 0.5 ps step | +0.30 ps | +1.64 ps | −0.57 ps |
+| charge into vint per ps of error at N = 16 | 11.9 aC | 16.0 aC | 13.5 aC |
+| window: taps, `inside` | −0.71 ps, 1 | +0.59 ps, 1 | −1.93 ps, 0 |
+| window: upper and lower comparator margin | 34.4, 12.5 mV | 7.8, 21.8 mV | 86.7, −6.7 mV |
+| full-window edges at the taps (hand runs of the window deck at the N = 16 lock point) | −1.59, +1.42 ps | −1.67, +1.40 ps | −1.63, +1.51 ps |
+| CPU | 1,594 s | 1,487 s | 1,498 s |
 
-The switches of the integral pump leave a fixed charge in vint at every event, which the loop can only cancel
-with a static phase offset. With the dummy follower centred on vint the pump balanced at −2.31 ps at tt, beyond
-the full window's lower edge, so the lock flag could not rise there. Every millivolt that the dummy sits below
-vint moves the balance about 1 ps later, because the switches' source nodes carry that difference into vint at
-every event. The follower's output sink is therefore 10 % stronger than its pull-up, which sets the dummy 1.78,
-2.36 and 1.04 mV below vint at the lock point at tt, ss and ff. What is left moves with the corner by about 1.5 ps,
-in part because the integral code is 4 at ss against 3 at tt and ff, so a fixed charge weighs less there. The
-balance moves by about 2 ps from vint 0.22 to 0.43 V (hand runs at tt with clear held). The other N lock within
-18 mV of the N = 16 point at tt but at codes of their own, and their balance was not run. The proportional pump
-on the shared bias lines and leakage into vint moved the balance by 0.04 and 0.05 ps.
+The switches of the integral pump leave a fixed charge of 15 to 20 aC in vint at every event with the dummy held
+on vint (hand runs with an ideal source on the dummy at vint 0.33 V), which the loop can only cancel with a static
+phase offset. The follower's output sink is 10 % stronger than its pull-up, which sets the dummy 1.78, 2.36 and
+1.04 mV below vint at the N = 16 lock point at tt, ss and ff, and the switches' source nodes carry that difference
+into vint at every event against the switches' own charge. That cancels the charge only near one vint, because
+the follower's offset moves by 10.3, 11.4 and 17 mV a volt of vint at ff, tt and ss (DC runs of the pump at code
+8). At N = 10 at ff the low vint and integral code 2 meet the largest remainder. Hand runs of the balance decks at
+ff from the N = 10 point moved the balance by +0.75 ps with vint at 0.332 V, by +0.42 ps with integral code 3 and
+by nothing with proportional code 11. Of five changes tried (`doc/failures.rst`), four-high follower mirrors
+brought every N inside the window at every corner but slowed the settled loop of `lock_corner` at ff past what its
+window can read, and are not kept. The proportional pump on the shared bias lines and leakage into vint moved the
+N = 16 balance by 0.04 and 0.05 ps.
 
 The model holds no offset of its own edges or of the pump's fixed charge, and it settles at −0.19, −0.92 and
 −0.27 ps at tt, ss and ff from the same step, against +1.08, +0.40 and +0.62 ps for the loop of `lock_corner` at
@@ -308,30 +318,30 @@ pair's decay over the compressed window lets the later half outweigh the earlier
 
 ### Bench run times
 
-The last `.ci/run` on a clean clone with an empty HOME took about 27 minutes on 8 cores, 1,522 s of it in the spec
-check and 25 s in the faults check, and 164.7 CPU-minutes in all (164m13s user and 30 s system on the `times`
-line at its end), against 210 with every row. A run before it, with the whole lock detector in `ring_bands`,
-took 217.4 CPU-minutes, about a tenth of it from the machine, which moves the count from run to run. A 2-core
-machine would need about 83 minutes. Each bench runs its decks one at a time, since `signoff` runs the benches
-side by side, and the fault `prop_unit_halved` is caught by a DC deck. `lock_balance` takes 36 CPU-minutes over
-the three corners, and the lock flag's windows in `lock_corner` and the seeded `lock_window` take 49 more. The
-CPU of each run in the last clean-clone run, from the bench's own count (the process's user and system time for
-the decks, ngspice's elapsed analysis time summed over the runs for the scripts, which equals its CPU time while
-the machine is not oversubscribed):
+The last `.ci/run` on a clean clone with an empty HOME took about 50 minutes on 8 cores, 2,801 s of it in the spec
+check and 25 s in the faults check, and 259 CPU-minutes in all (258m15s user and 44 s system on the `times` line at
+its end), over the 210 allowed with every row. `lock_balance` reading every N takes 76 CPU-minutes of that, 40 more
+than at N = 16 alone, and as the longest bench it runs beside all the others. The same benches' own counts rose by
+a third to a half against the run before at 164.7 CPU-minutes, with no change to their decks, so much of the rest
+is the machine running more processes than it has cores. A 2-core machine would need about 130 minutes, more than
+CI's 120. Each bench runs its decks one at a time, since `signoff` runs the benches side by side, and the fault
+`prop_unit_halved` is caught by a DC deck. The CPU of each run in the last clean-clone run, from the bench's own
+count (the process's user and system time for the decks, ngspice's elapsed analysis time summed over the runs for
+the scripts, which equals its CPU time while the machine is not oversubscribed):
 
 | bench | tt | ss | ff | where it goes |
 |---|---|---|---|---|
-| ring_bands | 141 s | 141 s | 135 s | three sweeps of 32 bands, then the drift points; 118 s more at ff, 125 °C and 0.735 V |
-| pfd_pump | 72 s | 67 s | 84 s | spur and reset width at both vint ends |
-| pump_match | 3 s | 2 s | 3 s | DC sweeps of the static pumps |
-| phase_hit | 124 s | 121 s | 150 s | |
-| divider | 85 s | 84 s | 84 s | |
-| lock_window | 288 s | 300 s | 297 s | ten seeds, comparator ramps and the square cases |
-| duty_path | 36 s | 40 s | 78 s | |
-| loop_model | 314 s | 405 s | 342 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
-| lock_corner | 948 s | 925 s | 1,015 s | fit and probe, settling, the two windows, ten cycles |
-| lock_balance | 723 s | 714 s | 719 s | balance decks and one full window |
-| closed_loop | 1,211 s | | | the loop, then release and preset |
+| ring_bands | 199 s | 203 s | 186 s | three sweeps of 32 bands, then the drift points; 170 s more at ff, 125 °C and 0.735 V |
+| pfd_pump | 111 s | 103 s | 126 s | spur and reset width at both vint ends |
+| pump_match | 4 s | 2 s | 3 s | DC sweeps of the static pumps |
+| phase_hit | 201 s | 187 s | 213 s | |
+| divider | 106 s | 102 s | 107 s | |
+| lock_window | 455 s | 452 s | 466 s | ten seeds, comparator ramps and the square cases |
+| duty_path | 49 s | 58 s | 103 s | |
+| loop_model | 512 s | 680 s | 578 s | pulse decks and supply pushing, with the random-jitter runs at ss alone |
+| lock_corner | 1,452 s | 1,444 s | 1,557 s | fit and probe, settling, the two windows, ten cycles |
+| lock_balance | 1,594 s | 1,487 s | 1,498 s | eight balance decks at 1 ps, one at 0.5 ps and one full window |
+| closed_loop | 1,837 s | | | the loop, then release and preset |
 | logic_bench, logic_reset | | | | not counted by the benches; about 30 s and 5 s in hand runs |
 
 ## Planted faults
